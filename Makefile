@@ -1,0 +1,52 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+BASE_PYTHON := $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),python3)
+
+.PHONY: all venv netlist layout signoff test clean
+
+all: venv netlist layout
+
+# PYTHON ENVIRONMENT
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	test -x $(PYTHON) || $(BASE_PYTHON) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# SCHEMATIC NETLISTS
+# xschem exits 0 on a missing symbol but writes 'IS MISSING', so the netlist is checked.
+netlist: build/netlist/ctle_core.spice
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	mkdir -p "$(HOME)/.xschem" build/netlist
+	xschem -q -x -n -s --rcfile xschem/xschemrc \
+		--tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
+	grep -q '^\.subckt $* ' $@
+	! grep -q 'IS MISSING' $@
+
+# LAYOUT
+layout: build/layout/ctle_core.gds
+
+build/layout/ctle_core.gds: layout/ctle_core.tcl layout/draw.tcl build/netlist/ctle_core.spice
+	rm -rf build/layout/mag $@
+	mkdir -p build/layout
+	CTLE_NETLIST=build/netlist/ctle_core.spice CTLE_OUT=build/layout \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/ctle_core.tcl </dev/null \
+		> build/layout/ctle_core.log 2>&1 || { tail -20 build/layout/ctle_core.log; exit 1; }
+	grep 'Magic DRC count' build/layout/ctle_core.log
+	test -s $@
+
+# SIGN-OFF
+signoff: all
+	signoff run signoff/ctle.toml
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/ctle.toml
+
+clean:
+	rm -rf build

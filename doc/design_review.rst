@@ -1,0 +1,303 @@
+Design review findings
+======================
+
+The plan (lode-sizer architecture) was examined in one round before any design
+work, by reading, hand calculation and one-line ngspice checks of single
+numbers. Twelve findings, R1 to R12, remained after checking and are listed in
+Design review of the plan. Each one changed the plan, and no requirement was
+eased. This note is our record of the findings, of the test or run that is to
+cover each one, and of where that coverage stands in this repository.
+
+State of the repository
+-----------------------
+
+Only the equalizer core, ``ctle_core``, is built. It contains the flat, boost,
+dummy and cross-coupled pairs, the RL loads, Cb and Rb, and the tail mirrors.
+It is drawn in xschem, laid out by the Magic generator ``layout/ctle_core.tcl``
+and taken through DRC, LVS and extraction by ``signoff run signoff/ctle.toml``.
+The short-form bench ``benches/ctle_core_ac.sp`` runs on ideal bias and prints
+DC gain, bandwidth and boost at zero and at full boost-tail current at every
+corner. ``doc/ctle_core.md`` compares these figures with a hand calculation.
+
+We have no gm/ID tables, no sizing tool and no ``lode-sizer check`` yet. The
+bias, reference, controls and power-down, the op, pd, wake, cmrr, eye and noise
+benches, the top-level ``ctle``, the TIA, the CACE datasheet, the faults and the
+guard-ring check are not built either.
+
+The first-cut core sizes already follow the fixes of R1 to R5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 60 15
+
+   * - Quantity
+     - First cut
+     - Finding
+   * - gm3 RL at tt
+     - about 0.19, with the gain factor taken as 1/(1 - gm3 RL)
+     - R1
+   * - RL per side
+     - about 480 ohm, two 960 ohm ``res_high_po`` units in parallel
+     - R2
+   * - Load drop split
+     - about 0.09 V flat, 0.29 V boost and 0.02 V cross-coupled
+     - R3
+   * - Cb
+     - 23 um x 23 um MIM, about 1.08 pF, about 10 times the Miller-loaded Cin
+       of about 0.1 pF
+     - R4, R5
+   * - Rb
+     - about 675 ohm, which puts fp near 200 MHz, with fz = fp/(1 + r)
+     - R5
+
+Findings and fixes
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 8 38 32
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix in the plan
+   * - R1
+     - Cross-coupled pair counted at half its effect
+     - high
+     - Each device's gate sits on the opposite output, so each output sees
+       1/RL - gm3 and not 1/RL - gm3/2. At the old limit gm3 RL/2 = 0.3 the
+       real factor 1 - gm3 RL is 0.4. Ideal ngspice at tt gave a DC gain of
+       1.75 and 505 MHz where 1.0 and 884 MHz were expected.
+     - DC gain scales by 1/(1 - gm3 RL) and the output pole by 1 - gm3 RL,
+       with gm3 RL at most 0.2, in the plan and in the sizing equations.
+   * - R2
+     - Output-pole budget open at ss_hot_lowv
+     - high
+     - RL of 700 ohm with 180 fF gives 1.26 GHz at tt, already under the
+       plan's 1.3 GHz. ``res_high_po`` rises about 21 % at the high corner and
+       125 C, which takes the pole to about 1.05 GHz before the cross-coupled
+       division and 0.4 to 0.74 GHz after it, against 900 MHz. Wiring was
+       counted twice.
+     - RL about 480 ohm (1.5 GHz at tt and 1.15 GHz at ss_hot_lowv after the
+       division), load current about 1.7 mA, wiring counted once, from
+       extraction.
+   * - R3
+     - Boost split did not fit the 0.40 V load drop
+     - high
+     - The whole drop went to the flat and boost pairs at DC gm RL. The
+       cross-coupled share, the Cb divider and the high-pass loss were left
+       out. At gm/ID 11 the boost at VC = VDD was 7.95 dB before corners.
+     - Split taken from a boost ratio r = Ab D / Af of 3, about 0.09 V flat
+       (Af about 1), 0.29 V boost and 0.02 V cross-coupled. The tool rejects a
+       solution whose shares exceed the drop.
+   * - R4
+     - Table capacitances without overlap and junction parts
+     - high
+     - For nfet 10/0.15 at tt the operating-point cgg is 7.5 fF against
+       12.4 fF from an AC gate current, cgd 0.006 fF against 2.46 fF and cdd
+       about 0 against 3.6 fF. fT came out at 47 GHz instead of 29 GHz.
+       Cb = 5 Cgg was really 3 Cgg, with 2.5 to 4.3 dB of divider loss, and the
+       solver missed 30 to 45 fF on the output node.
+     - Tables store Cgg = cgg + cgso + cgdo, Cgd = cgd + cgdo and
+       Cdd = cdd + cgdo + capbd, with the drawn AD, AS, PD and PS.
+       Cin = Cgg + (1 + A) Cgd and Cb is at least 10 Cin.
+   * - R5
+     - Boost-path pole taken for the zero
+     - medium
+     - With H = Af (1 + s tau (1 + r)) / (1 + s tau), 1/(2 pi Rb Cb) is the
+       pole. At r = 2.9 the real zero was at 51 MHz, 3.9 times under the
+       predicted 200 MHz, and the pole and zero check would fail at every VC
+       above 0.
+     - Predict fp = 1/(2 pi Rb (Cb + Cin)) and fz(VC) = fp/(1 + r), with fp
+       budgeted at 150 to 250 MHz. Low boost serves the 10 m fibre.
+   * - R6
+     - One bench cannot serve as both sign-off deck and CACE template
+     - medium
+     - A netlist holding CACE{vc} is an ngspice error in sign-off and voids
+       every run. A deck on {vdd} that prints "name = value" gives CACE no
+       placeholders and no .data file.
+     - One bench body, included on ``.param`` names, with a thin sign-off
+       wrapper and a thin CACE wrapper.
+   * - R7
+     - Dummy TIA without current leaves half the swing as offset
+     - medium
+     - A differential output of -I RF from 0 to -200 mV has a mean of
+       -100 mV. This compresses the DC-coupled flat pair and moves the input
+       common mode by 50 mV. The equalizer benches use a zero-mean source and
+       cannot see it.
+     - The dummy TIA is fed the mean photocurrent from an average detector
+       that is reset at wake. One eye case runs through the TIA models, and the
+       long-form eye adds a 20 mV input offset case.
+   * - R8
+     - Supply current peaks where no corner runs
+     - high
+     - The constant-gm reference gives I proportional to 1/(mu R^2), about 1.6
+       times tt at ff, 125 C and low R. 3.5 mA at tt becomes about 5.5 mA. The
+       named corners pair hot with high R and cold with low R, and show the
+       least current.
+     - The supply_current row also runs at -40, 27 and 125 C at each corner. A
+       locked test condition was added and the limit is unchanged. The tt
+       budget is 3.1 mA.
+   * - R9
+     - VC and VG converters conduct in power-down
+     - high
+     - A converter whose input gate is the VG pin carries about 59 uA at ff,
+       125 C and 1.98 V with VG = VDD and PD high. A pd bench at VC = VG = 0
+       hides it.
+     - A series switch opened by PD in each converter's resistor leg. The pd
+       bench prints the largest current over VC and VG at 0, VDD/2 and VDD.
+   * - R10
+     - Guard-ring check blind to the boost pair's gates
+     - medium
+     - The boost gates reach no port through conductors, only through Cb and
+       Rb. A check that traces from INP and INN sees only the flat pair, and
+       one that looks inside rings finds nothing once a ring is removed, and
+       passes.
+     - The generator labels the boost gate nets. The check counts gate
+       fingers on the four gate nets against nf in ``sizing/ctle.json`` and
+       fails on a shortfall. The fault removes the boost pair's ring.
+   * - R11
+     - CI budget assumed 8 cores
+     - medium
+     - About 50 bench runs at about 8 s of model load each, plus six faults,
+       came to about 113 min on 2 cores against 60 min. The 8-core sum was
+       46, not 45.
+     - Budget in CPU minutes (about 59). Settings stay inside one deck with
+       ``alterparam``, and the short-form eye is one PRBS7 period with both
+       fibres in one run.
+   * - R12
+     - Swapped-table fault had no passing check to turn
+     - medium
+     - With R4 open the clean design already failed ``lode-sizer check ctle``
+       on its poles, so planting the swap changed nothing.
+     - The check must pass on the clean design before the fault is added.
+       This follows from the fixes of R1, R4 and R5.
+
+Coverage today
+--------------
+
+Steps refer to the list in lode-sizer architecture, section Order of work.
+"Partly, at core level" means the core bench or the hand calculation in
+``doc/ctle_core.md`` shows part of the fix with ideal bias. The binding check
+of such a row comes with the top-level cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - #
+     - Covering test or run
+     - Status
+   * - R1
+     - ``lode-sizer check ctle`` holds the predicted DC gain and output pole
+       to the tt AC run. The bandwidth row holds at every corner.
+     - Partly, at core level. The core bench prints DC gain and bandwidth at
+       every corner against a hand calculation with the full factor
+       1/(1 - gm3 RL) (see ``doc/ctle_core.md``). The check is not built yet
+       (step 3), and the binding bandwidth row comes with the top-level cell.
+   * - R2
+     - The bandwidth row after extraction at every corner. The sizing report
+       shows the predicted ss_hot_lowv pole.
+     - Partly, at core level. The core bench prints bandwidth at every
+       corner, ss_hot_lowv included (see ``doc/ctle_core.md``). The sizing
+       report is not built yet (step 3), and the binding row with wiring from
+       extraction comes with the top-level cell (steps 5 and 6).
+   * - R3
+     - The boost_range row at every corner. A sizing test whose drop budget
+       is just exceeded must be rejected.
+     - Partly, at core level. The core bench prints boost at zero and full
+       boost-tail current at every corner (see ``doc/ctle_core.md``). The
+       rejection test is not built yet (step 3), and boost_range over VC and
+       VG through the converters comes with the top-level cell (steps 4 to 6).
+   * - R4
+     - A table test holds one point per length to an AC-measured capacitance
+       within 10 %.
+     - Not built yet (step 2, gm/ID tables). The core's Cb was set from a
+       hand estimate of Cin that includes the Miller term, with no table to
+       compare it against.
+   * - R5
+     - ``lode-sizer check ctle`` holds fp and fz at two VC settings to the tt
+       AC run.
+     - Partly, at core level. The hand calculation places fp near 200 MHz and
+       fz at fp/(1 + r) (see ``doc/ctle_core.md``). The core bench prints no
+       pole or zero, so no simulated fp or fz exists yet. The check is not
+       built yet (step 3).
+   * - R6
+     - Sign-off runs every bench, and the CACE run of the datasheet reads the
+       same body.
+     - Not built yet. The op, ac and other bench bodies come with steps 4 and
+       5, and the CACE wrapper and datasheet with step 7.
+   * - R7
+     - The TIA bench output offset, and the eye case through the TIA models.
+     - Not built yet (step 9 for the TIA and dummy TIA, step 5 for the eye
+       bench).
+   * - R8
+     - The supply_current row at 125 C on ff_cold_highv.
+     - Not built yet (step 4, reference and op bench). The core runs on ideal
+       bias and cannot show the reference current.
+   * - R9
+     - The pd_current row over the VC and VG grid at 125 C.
+     - Not built yet (step 4, converters, power-down and pd bench).
+   * - R10
+     - The guard_ring_removed fault, and a ring-with-gap case and a
+       missing-GDS case that must both fail.
+     - Not built yet (step 6, guard-ring check and layout faults).
+   * - R11
+     - ``.ci/run`` prints nproc and the elapsed time of each step, and CI ends
+       within 60 min.
+     - Not built yet. The budget concerns the full set of benches and faults,
+       which can only be timed once they exist.
+   * - R12
+     - The tables_swapped fault in sign-off's faults check.
+     - Not built yet (steps 2 and 3). The fault is added together with the
+       check that it tests.
+
+Cases from the second review
+----------------------------
+
+A second pass over the plan and the specification found three more cases. They
+were found by reading alone, and nothing was simulated for them. Each is
+carried as a pending row until its bench or fix exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 14 36
+
+   * - Pending row
+     - Case
+     - Holds for the plan
+     - Proposed rule and status
+   * - lode:review:wake_settling
+     - The dummy pair holds the output common mode whatever the split, so a
+       slow VC converter or boost-gate replica (settling in about 1 us) never
+       shows in a wake measurement that watches only the common mode. The
+       receiver must equalize within 200 ns of wake.
+     - Yes. The wake row ends at the output common mode within 1 %, so it can
+       pass while gain and boost are still settling.
+     - During wake the bench drives a small differential pattern at each VC
+       and VG setting, and t_wake_ns is the later of common-mode settling and
+       the output waveform reaching its final shape. The wake bench is not
+       built yet (step 4), and this rule goes into its description.
+   * - lode:review:crossings_ac
+     - The corner crossings run only the op bench, which cannot see lost gain
+       or boost. At ss, -40 C and 1.62 V a tail can leave saturation while the
+       supply current falls as well. The gm/ID tables hold no ss data at
+       -40 C.
+     - Yes, for the crossings and the table axes as planned.
+     - Run the ac bench at every crossing over all short-form VC and VG
+       settings against the binding limits, and add ss at -40 C to the tables.
+       Not built yet (steps 2 and 10). The core's first cut was simulated once
+       at ss, -40 C and 1.62 V with ideal bias. The tail nodes sat at 0.33 V
+       against the 0.25 V budget and the output common mode at 1.22 V. This is
+       a single probe, not a closed crossing.
+   * - lode:review:input_clipping
+     - The inputs may carry 400 mV peak-to-peak differential. A linear pair at
+       gm/ID 12 would need 12 x 0.2 = 2.4 ID of current swing against a tail
+       of 2 ID, and at reduced VG (gm/ID about 16) 3.2 ID. The pairs clip, and
+       worst at minimum gain.
+     - Yes, by hand calculation. Whether the flat path actually limits at
+       400 mV is a simulation we still owe.
+     - Source degeneration between split tails, varied by VG, and a 400 mV
+       compression or eye case at VG = 0. Still open. The core has no
+       degeneration, and no large-signal case is built yet.

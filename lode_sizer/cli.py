@@ -1,0 +1,26 @@
+import argparse
+import sys
+
+from lode_sizer import __version__
+
+
+def build_parser():
+    parser = argparse.ArgumentParser(
+        prog="lode-sizer",
+        description="gm/ID sizing of analog front-end cells on sky130",
+    )
+    parser.add_argument("--version", action="version", version=f"%(prog)s {__version__}")
+    parser.add_subparsers(dest="command", metavar="COMMAND")
+    return parser
+
+
+def main(argv=None):
+    parser = build_parser()
+    arguments = parser.parse_args(argv)
+
+    handler = getattr(arguments, "handler", None)
+    if handler is None:
+        parser.print_help(sys.stderr)
+        return 2
+
+    return handler(arguments)

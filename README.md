@@ -1,0 +1,45 @@
+# lode-sizer
+
+lode-sizer is a gm/ID sizing tool for analog front-end cells on the sky130 PDK. It characterises the kit's 1.8 V transistors in batch ngspice into gm/ID tables, sizes a cell from those tables by the gm/ID method, writes the device parameters into the cell's xschem schematic and records what it predicts. We prove it on `ctle`, the line equalizer of a 1.25 Gb/s plastic-optical-fibre receiver, which is taken through layout and sign-off, and on a shunt-feedback TIA at schematic level.
+
+## Building and testing
+
+Two commands are used, both from the root of the repository:
+
+```
+make
+make test
+```
+
+`make` installs what is missing into build/venv, netlists the schematics and builds the layouts into build/. `make test` runs pytest and the sign-off. Only a last line of `SIGNOFF PASS` counts as signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+
+signoff/pending is the list of what is not met yet, a row per open item with its reason. CI (`.ci/run`) calls `make test` and prints the list after it, whatever the result.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off command, required |
+| ngspice | transistor characterisation and testbenches |
+| xschem | schematics, symbols and netlisting |
+| Magic | layout generation, DRC and extraction |
+| KLayout | DRC and the guard-ring check |
+| netgen | LVS |
+| OpenVAF | compiling the Verilog-A model, not used yet |
+| CACE | the characterisation datasheet, not used yet |
+
+The sky130A PDK is expected under `$PDK_ROOT`. OpenVAF and CACE belong to later work, and nothing in the build calls them yet.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| lode_sizer/ | the Python package and the `lode-sizer` command |
+| xschem/ | schematics, symbols and testbenches |
+| layout/ | Magic Tcl layout generators and the guard-ring check |
+| benches/ | testbench decks that sign-off runs |
+| signoff/ | sign-off configurations, locked limits and the pending list |
+| doc/ | design notes and datasheets |
+| tests/ | pytest suites, with our own inputs in tests/cases, inputs from elsewhere in tests/fixtures and fault patches in tests/faults |
+
+Built files go to build/, which is not committed. GDS, waveforms and extraction output are never committed.
