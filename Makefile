@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 BASE_PYTHON := $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),python3)
 
-.PHONY: all venv netlist layout signoff test clean
+.PHONY: all venv netlist layout figures signoff test clean
 
 all: venv netlist layout
 
@@ -39,6 +39,13 @@ build/layout/ctle_core.gds: layout/ctle_core.tcl layout/draw.tcl build/netlist/c
 		> build/layout/ctle_core.log 2>&1 || { tail -20 build/layout/ctle_core.log; exit 1; }
 	grep 'Magic DRC count' build/layout/ctle_core.log
 	test -s $@
+
+# FIGURES
+# Pictures of the layouts for the design notes, committed with this rule as their generator.
+figures: doc/figures/ctle_core_layout.png
+
+doc/figures/%_layout.png: build/layout/%.gds layout/render_png.py
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/render_png.py
 
 # SIGN-OFF
 signoff: all

@@ -181,23 +181,23 @@ spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -30 2 0 {name=CBP
 model=cap_mim_m3_1
-W=23
-L=23
+W=24
+L=24
 MF=1
 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -30 2 1 {name=CBN
 model=cap_mim_m3_1
-W=23
-L=23
+W=24
+L=24
 MF=1
 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_1p41.sym} 500 30 2 0 {name=RBP
-L=1.75
+L=1.5
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1000 30 2 1 {name=RBN
-L=1.75
+L=1.5
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
@@ -231,7 +231,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1760 0 0 0 {name=M3P
 W=2.4
-L=0.15
+L=0.25
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -245,7 +245,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2060 0 0 1 {name=M3N
 W=2.4
-L=0.15
+L=0.25
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
