@@ -240,9 +240,10 @@ if {[catch {
         set top [dict get $ucon top]
         set center [expr {round(($bottom + $top) * 50.0) / 100.0}]
         lassign [sd_tracks $w] d tw
+        # the common source runs between the two drain tracks and shields them
         set da_y [expr {$center + $d}]
-        set db_y $center
-        set s_y [expr {$center - $d}]
+        set s_y $center
+        set db_y [expr {$center - $d}]
         set pad_high -1e9
         foreach item [lrange $row 1 4] {
             foreach pad [dict get [lindex $item 3] above] {
@@ -447,17 +448,19 @@ if {[catch {
     set pitch 1.0
     set trunk_x [dict create]
     set x [expr {$core_left - 1.2}]
-    foreach net {VCM GBN GBP INN INP} {
+    # VCM sits between the two boost-gate trunks as a shield, because their
+    # coupling counts twice for differential signals.
+    foreach net {GBN VCM GBP INN INP} {
         dict set trunk_x $net $x
         set x [expr {$x - $pitch}]
     }
     set left_channel [expr {$x + $pitch}]
+    # The output trunks stand two pitches apart to cut their coupling.
     set x [expr {$core_right + 1.2}]
     foreach net {OUTP OUTN} {
         dict set trunk_x $net $x
-        set x [expr {$x + $pitch}]
+        set x [expr {$x + 2 * $pitch}]
     }
-    set right_channel [expr {$x - $pitch}]
     set trunk_low [dict create]
     set trunk_high [dict create]
 
@@ -589,7 +592,7 @@ if {[catch {
     set cap_x [expr {$left_channel - 4.0 - $c}]
     set boost_block [dict get $blocks boost]
     set cbn_y [expr {[dict get $boost_block bottom] + 2.0 - $b}]
-    set cbp_y [expr {$cbn_y + $cap_height + 4.0}]
+    set cbp_y [expr {$cbn_y + $cap_height + 5.0}]
     draw::place $cbn CBN $cap_x $cbn_y
     draw::place $cbp CBP $cap_x $cbp_y
 
@@ -602,14 +605,15 @@ if {[catch {
         draw::rect m4 [expr {$cap_x + $e - 0.05}] [expr {$yb - 0.5}] [expr {$tx + 0.2}] [expr {$yb + 0.5}]
         draw::via3 $tx $yb
         reach $bottom_net $yb
-        # top plate: metal4 out of the plate's far edge, then over to its trunk
+        # top plate: metal4 out of the plate's edge facing the other capacitor,
+        # so that both boost-gate nets stay short
         set tx [dict get $trunk_x $top_net]
         if {$top_net eq "GBP"} {
-            set yt [expr {$y + $d + 1.6}]
-            draw::rect m4 [expr {$cap_x + $a + 1.0}] [expr {$y + $d - 0.5}] [expr {$cap_x + $a + 2.0}] [expr {$yt + 0.25}]
-        } else {
-            set yt [expr {$y + $b - 1.6}]
+            set yt [expr {$y + $b - 1.3}]
             draw::rect m4 [expr {$cap_x + $a + 1.0}] [expr {$yt - 0.25}] [expr {$cap_x + $a + 2.0}] [expr {$y + $b + 0.5}]
+        } else {
+            set yt [expr {$y + $d + 1.3}]
+            draw::rect m4 [expr {$cap_x + $a + 1.0}] [expr {$y + $d - 0.5}] [expr {$cap_x + $a + 2.0}] [expr {$yt + 0.25}]
         }
         draw::hwire m4 $yt [expr {$cap_x + $a + 1.0}] [expr {$tx + 0.2}] 0.5
         draw::via3 $tx $yt
