@@ -17,7 +17,10 @@ It is drawn in xschem, laid out by the Magic generator ``layout/ctle_core.tcl``
 and taken through DRC, LVS and extraction by ``signoff run signoff/ctle.toml``.
 The short-form bench ``benches/ctle_core_ac.sp`` runs on ideal bias and prints
 DC gain, bandwidth and boost at zero and at full boost-tail current at every
-corner. ``doc/ctle_core.md`` compares these figures with a hand calculation.
+corner, and ``benches/ctle_core_large.sp`` prints the gain compression at
+400 mV peak-to-peak. ``doc/ctle_core.md`` compares these figures with a hand
+calculation. Two rows of our own, ``core_bandwidth`` (at least 900 MHz) and
+``core_boost_range`` (at least 8 dB), hold the extracted core at every corner.
 
 We have no gm/ID tables, no sizing tool and no ``lode-sizer check`` yet. The
 bias, reference, controls and power-down, the op, pd, wake, cmrr, eye and noise
@@ -34,7 +37,9 @@ The first-cut core sizes already follow the fixes of R1 to R5.
      - First cut
      - Finding
    * - gm3 RL at tt
-     - about 0.19, with the gain factor taken as 1/(1 - gm3 RL)
+     - about 0.185 (cross-coupled devices at L = 0.25 um), with the gain factor
+       taken as 1/(1 - gm3 RL). The first cut at L = 0.15 um had 0.211 and
+       was lengthened.
      - R1
    * - RL per side
      - about 480 ohm, two 960 ohm ``res_high_po`` units in parallel
@@ -43,11 +48,13 @@ The first-cut core sizes already follow the fixes of R1 to R5.
      - about 0.09 V flat, 0.29 V boost and 0.02 V cross-coupled
      - R3
    * - Cb
-     - 23 um x 23 um MIM, about 1.08 pF, about 10 times the Miller-loaded Cin
-       of about 0.1 pF
+     - 24 um x 24 um ``cap_mim_m3_1``, about 1.17 pF, more than 10 times the
+       Miller-loaded Cin of about 0.11 pF at full boost current. The first
+       cut at 23 um had 9.8 times and was enlarged.
      - R4, R5
    * - Rb
-     - about 675 ohm, which puts fp near 200 MHz, with fz = fp/(1 + r)
+     - about 623 ohm (``res_high_po_1p41``, L = 1.5 um), which keeps fp near
+       200 MHz with the larger Cb, with fz = fp/(1 + r)
      - R5
 
 Findings and fixes
@@ -199,17 +206,21 @@ of such a row comes with the top-level cell.
    * - R2
      - The bandwidth row after extraction at every corner. The sizing report
        shows the predicted ss_hot_lowv pole.
-     - Partly, at core level. The core bench prints bandwidth at every
-       corner, ss_hot_lowv included (see ``doc/ctle_core.md``). The sizing
-       report is not built yet (step 3), and the binding row with wiring from
-       extraction comes with the top-level cell (steps 5 and 6).
+     - Partly, at core level. The row ``core_bandwidth`` holds the extracted
+       core at every corner, with 998 MHz at ss_hot_lowv as the least
+       (``signoff run signoff/ctle.toml`` at commit 2dda967). The margin at
+       ss_hot_lowv is 11 %, and extraction adds about 46 fF of wiring to each
+       output, 11.6 fF of it between OUTP and OUTN. The sizing report is not
+       built yet (step 3), and the binding row comes with the top-level cell
+       (steps 5 and 6).
    * - R3
      - The boost_range row at every corner. A sizing test whose drop budget
        is just exceeded must be rejected.
-     - Partly, at core level. The core bench prints boost at zero and full
-       boost-tail current at every corner (see ``doc/ctle_core.md``). The
-       rejection test is not built yet (step 3), and boost_range over VC and
-       VG through the converters comes with the top-level cell (steps 4 to 6).
+     - Partly, at core level. The row ``core_boost_range`` holds the
+       extracted core at every corner, with 10.95 dB at ff_cold_highv as the
+       least (same run as R2). The rejection test is not built yet (step 3),
+       and boost_range over VC and VG through the converters comes with the
+       top-level cell (steps 4 to 6).
    * - R4
      - A table test holds one point per length to an AC-measured capacitance
        within 10 %.
@@ -256,48 +267,53 @@ of such a row comes with the top-level cell.
 Cases from the second review
 ----------------------------
 
-A second pass over the plan and the specification found three more cases. They
-were found by reading alone, and nothing was simulated for them. Each is
-carried as a pending row until its bench or fix exists.
+A second pass over the plan and the specification found three more cases by
+reading alone. Each case that holds is kept as a row of our own sign-off
+configuration or folded into a locked pending row, so that it stays printed
+until its bench or fix exists.
 
 .. list-table::
    :header-rows: 1
    :widths: 16 34 14 36
 
-   * - Pending row
+   * - Row
      - Case
      - Holds for the plan
-     - Proposed rule and status
-   * - lode:review:wake_settling
+     - Rule and status
+   * - ``wake_equalized`` (own spec row, pending as
+       ``ctle:spec:wake_equalized``)
      - The dummy pair holds the output common mode whatever the split, so a
        slow VC converter or boost-gate replica (settling in about 1 us) never
        shows in a wake measurement that watches only the common mode. The
        receiver must equalize within 200 ns of wake.
      - Yes. The wake row ends at the output common mode within 1 %, so it can
        pass while gain and boost are still settling.
-     - During wake the bench drives a small differential pattern at each VC
-       and VG setting, and t_wake_ns is the later of common-mode settling and
-       the output waveform reaching its final shape. The wake bench is not
-       built yet (step 4), and this rule goes into its description.
-   * - lode:review:crossings_ac
+     - The wake bench drives a small differential pattern through wake at
+       each VC and VG setting and prints ``t_equalized_ns``, the time until the
+       output pattern is within 1 dB of its settled amplitude, held to 200 ns
+       at -40, 27 and 125 C. Not built yet (step 4).
+   * - ``lode:corners:crossings`` (locked pending row, reason extended)
      - The corner crossings run only the op bench, which cannot see lost gain
        or boost. At ss, -40 C and 1.62 V a tail can leave saturation while the
        supply current falls as well. The gm/ID tables hold no ss data at
        -40 C.
      - Yes, for the crossings and the table axes as planned.
-     - Run the ac bench at every crossing over all short-form VC and VG
-       settings against the binding limits, and add ss at -40 C to the tables.
-       Not built yet (steps 2 and 10). The core's first cut was simulated once
-       at ss, -40 C and 1.62 V with ideal bias. The tail nodes sat at 0.33 V
-       against the 0.25 V budget and the output common mode at 1.22 V. This is
+     - Every crossing also runs the ac bench over the short-form VC and VG
+       settings against the binding limits, and the tables gain ss at -40 C.
+       Not built yet (steps 2 and 10). One probe of the core's first cut at
+       ss, -40 C and 1.62 V with ideal bias put the tail nodes at 0.33 V
+       against the 0.25 V budget and the output common mode at 1.22 V. That is
        a single probe, not a closed crossing.
-   * - lode:review:input_clipping
+   * - ``input_compression`` (own spec row, pending as
+       ``ctle:spec:input_compression``)
      - The inputs may carry 400 mV peak-to-peak differential. A linear pair at
        gm/ID 12 would need 12 x 0.2 = 2.4 ID of current swing against a tail
-       of 2 ID, and at reduced VG (gm/ID about 16) 3.2 ID. The pairs clip, and
-       worst at minimum gain.
-     - Yes, by hand calculation. Whether the flat path actually limits at
-       400 mV is a simulation we still owe.
-     - Source degeneration between split tails, varied by VG, and a 400 mV
-       compression or eye case at VG = 0. Still open. The core has no
-       degeneration, and no large-signal case is built yet.
+       of 2 ID, and at reduced VG (gm/ID about 16) 3.2 ID.
+     - Yes. The core bench ``benches/ctle_core_large.sp`` measures the DC gain
+       compression at +/-200 mV against small signal, at full and at a quarter
+       flat-tail current. After extraction it is 3.9 to 6.9 dB over the three
+       corners, worst at ff_cold_highv and a quarter of the current, against
+       the row's 1 dB (``signoff run signoff/ctle.toml``).
+     - Still open. The planned fix is source degeneration between split tails,
+       varied by VG. It changes the architecture, so it waits for a design
+       review and for the VG control (step 4).

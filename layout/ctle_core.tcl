@@ -73,6 +73,9 @@ if {[catch {
 
     proc check_model {name model} {
         global devices
+        if {![dict exists $devices $name]} {
+            error "netlist has no instance $name"
+        }
         set found [dict get $devices $name model]
         if {$found ne $model} {
             error "instance $name is $found, the generator draws $model"

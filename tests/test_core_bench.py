@@ -40,6 +40,7 @@ NOMINAL = {
     "kb": 192.0,
     "kx": 8.0,
     "kdc": 6.0,
+    "kdb": 6.0,
 }
 
 
@@ -93,10 +94,12 @@ def expected_figures(values):
     }
     figures["boost_range_db"] = figures["boost_full_db"] - figures["boost_zero_db"]
 
-    # every bias input adds to the load current, and IBF, IBX and one of IBB and IBD carry a unit
-    load_current = values["kdc"] * 3 * UNIT_CURRENT
-    figures["vocm_v"] = VDD - values["rl"] * load_current
-    figures["idd_ma"] = 2 * load_current * 1e3
+    # every bias input adds to the load current, and IBF, IBX and one of IBB and IBD carry a unit;
+    # vocm is printed at zero boost-tail current and idd is the larger of the two settings
+    load_zero = values["kdc"] * 3 * UNIT_CURRENT
+    load_full = (values["kdc"] * 2 + values["kdb"]) * UNIT_CURRENT
+    figures["vocm_v"] = VDD - values["rl"] * load_zero
+    figures["idd_ma"] = 2 * max(load_zero, load_full) * 1e3
     return figures
 
 
@@ -181,6 +184,18 @@ def test_resized_stand_in(tmp_path):
     changes = {"rl": 400.0, "cout": 20e-15, "cin": 600e-15, "kb": 96.0, "rb": 10e3}
     printed = run_case(tmp_path, changes)
     check_figures(printed, dict(NOMINAL, **changes))
+
+
+# LARGER SUPPLY CURRENT OF THE TWO SETTINGS
+@pytest.mark.parametrize("kdb", [9.0, 3.0], ids=["full_draws_more", "zero_draws_more"])
+def test_supply_current_is_the_larger_setting(tmp_path, kdb):
+    printed = run_case(tmp_path, {"kdb": kdb})
+    values = dict(NOMINAL, kdb=kdb)
+    check_figures(printed, values)
+    zero = 2 * 3 * NOMINAL["kdc"] * UNIT_CURRENT * 1e3
+    full = 2 * (2 * NOMINAL["kdc"] + kdb) * UNIT_CURRENT * 1e3
+    assert printed["idd_ma"] == pytest.approx(max(zero, full), rel=0.005)
+    assert abs(zero - full) > 0.05 * max(zero, full)
 
 
 # BANDWIDTH AT THE END OF THE SWEEP

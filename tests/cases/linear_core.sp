@@ -10,6 +10,7 @@
 .param lin_kb = 192         $ boost-pair gm per ampere into IBB
 .param lin_kx = 8           $ cross-coupled gm per device per ampere into IBX
 .param lin_kdc = 6          $ load current per side per ampere of all bias inputs
+.param lin_kdb = 6          $ the same for IBB alone, so the two settings can draw unequal currents
 
 .subckt ctle_core VDD VSS INP INN OUTP OUTN VCM IBF IBB IBD IBX
 
@@ -24,8 +25,8 @@ RLP VDD OUTP {lin_rl}
 RLN VDD OUTN {lin_rl}
 COP OUTP VSS {lin_cout}
 CON OUTN VSS {lin_cout}
-BDP OUTP VSS I = {lin_kdc}*(i(VSF) + i(VSB) + i(VSD) + i(VSX))
-BDN OUTN VSS I = {lin_kdc}*(i(VSF) + i(VSB) + i(VSD) + i(VSX))
+BDP OUTP VSS I = {lin_kdc}*(i(VSF) + i(VSD) + i(VSX)) + {lin_kdb}*i(VSB)
+BDN OUTN VSS I = {lin_kdc}*(i(VSF) + i(VSD) + i(VSX)) + {lin_kdb}*i(VSB)
 
 * INPUTS
 CIP INP VSS {lin_cin}
