@@ -1,14 +1,9 @@
-# Magic generator of the equalizer core, ctle_core. Device sizes are read from
-# the schematic's netlist, so the layout follows the schematic without edits.
-#
-#   CTLE_NETLIST  netlist holding .subckt ctle_core
-#   CTLE_OUT      output folder: ctle_core.gds and mag/
-
 source [file join [file dirname [info script]] draw.tcl]
 
 # A failure anywhere exits non-zero, so that make stops instead of Magic
 # waiting at its prompt.
 if {[catch {
+    # schematic netlist and output folder, passed by make
     set netlist $::env(CTLE_NETLIST)
     set outdir $::env(CTLE_OUT)
     file mkdir $outdir/mag
@@ -79,6 +74,12 @@ if {[catch {
         set found [dict get $devices $name model]
         if {$found ne $model} {
             error "instance $name is $found, the generator draws $model"
+        }
+        set params [dict get $devices $name params]
+        foreach key {m mult mf} {
+            if {[dict exists $params $key] && [dict get $params $key] != 1} {
+                error "instance $name has $key = [dict get $params $key], the generator draws one"
+            }
         }
     }
 

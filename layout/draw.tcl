@@ -1,11 +1,10 @@
-# Drawing procedures shared by the Magic layout generators. Coordinates are in
-# um and are rounded to the 5 nm grid (one internal unit with magscale 1 2).
-
 namespace eval draw {
     variable cells {}
     variable scratch ""
 }
 
+# Coordinates are given in um and rounded to the 5 nm grid, which is one
+# internal unit at magscale 1 2.
 proc draw::u {x} {
     return [expr {int(round($x * 200.0))}]
 }

@@ -55,8 +55,9 @@ def test_schematic_netlist_builds_clean(netlist_text, tmp_path):
         (r"^(XCBN .*) W=24", r"\1 Q=24", "has no parameter w"),
         (r"^(\.subckt ctle_core) VDD VSS", r"\1 VSS VDD", "ports are"),
         (r"^\.ends.*$", "", "no complete .subckt"),
+        (r"^(XMTB .*\n\+.*) m=1$", r"\1 m=2", "the generator draws one"),
     ],
-    ids=["missing_instance", "odd_fingers", "wrong_model", "missing_width", "port_order", "cut_off"],
+    ids=["missing_instance", "odd_fingers", "wrong_model", "missing_width", "port_order", "cut_off", "multiplier"],
 )
 def test_bad_netlist_fails(netlist_text, tmp_path, pattern, replacement, message):
     result = generate(variant(netlist_text, tmp_path, pattern, replacement), tmp_path)
