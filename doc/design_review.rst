@@ -225,8 +225,11 @@ of such a row comes with the top-level cell.
      - A table test holds one point per length to an AC-measured capacitance
        within 10 %.
      - Not built yet (step 2, gm/ID tables). The core's Cb was set from a
-       hand estimate of Cin that includes the Miller term, with no table to
-       compare it against.
+       hand estimate with the Miller term and the overlap parts read from the
+       device's operating point (``doc/ctle_core.md``). Cb is 10.5 times Cin
+       at full boost current without wiring. Extraction adds about 32 fF to
+       each boost gate, which brings it to 8.5 times and the divider to
+       -0.97 dB, still under the 1 dB that the rule protects.
    * - R5
      - ``lode-sizer check ctle`` holds fp and fz at two VC settings to the tt
        AC run.
