@@ -1,9 +1,11 @@
-PDK_ROOT ?= /opt/pdk
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set; it must name the folder that holds sky130A)
+endif
 PDK ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-BASE_PYTHON := $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),python3)
+BASE_PYTHON := $(or $(PYTHON_EXE),python3)
 
 .PHONY: all venv netlist layout figures signoff test clean
 

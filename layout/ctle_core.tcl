@@ -127,14 +127,36 @@ if {[catch {
         return $total
     }
 
-    # Source/drain track offset and width for a finger of width w.
-    proc sd_tracks {w} {
+    # Source/drain tracks over a placed row of fingers of width w: the row's
+    # center on a 10 nm grid, the track offset from it and the track width.
+    proc sd_tracks {contacts w} {
+        set center [expr {round(([dict get $contacts bottom] + [dict get $contacts top]) * 50.0) / 100.0}]
         set d [expr {min(1.0, $w / 2.0 - 0.16)}]
         if {$d < 0.4} {
             error "finger width $w um leaves no room for three tracks"
         }
         set d [expr {floor($d * 100.0) / 100.0}]
-        return [list $d [expr {min(0.4, $d - 0.16)}]]
+        return [list $center $d [expr {min(0.4, $d - 0.16)}]]
+    }
+
+    # Drop vias from a unit's stripes to its tracks: sources (the outer and every
+    # second stripe) at s_y, drains at d_y. Returns the x of both kinds.
+    proc via_stripes {contacts s_y d_y} {
+        set sources {}
+        set drains {}
+        set index 0
+        foreach stripe [dict get $contacts stripes] {
+            set x [lindex $stripe 0]
+            if {$index % 2 == 0} {
+                draw::via1 $x $s_y
+                lappend sources $x
+            } else {
+                draw::via1 $x $d_y
+                lappend drains $x
+            }
+            incr index
+        }
+        return [list $sources $drains]
     }
 
     # Strap every gate pad of a unit to the track at track_y.
@@ -204,16 +226,12 @@ if {[catch {
         # TAIL ROW
         set tail_units [list $dunit $tunit]
         set tail_width [row_width $tail_units]
-        set probe [draw::mos_contacts $tunit 0 0]
         set tail_low [lindex [dict get $tunit extent] 1]
         set ty [expr {$y0 + 0.6 + $ring_margin + 0.4 - $tail_low}]
         set tail_row [place_row $tail_units [expr {-$tail_width / 2.0}] $ty ${tag}_tail]
         set dcon [lindex $tail_row 0 3]
         set tcon [lindex $tail_row 1 3]
-        set tbottom [dict get $tcon bottom]
-        set ttop [dict get $tcon top]
-        set tcenter [expr {round(($tbottom + $ttop) * 50.0) / 100.0}]
-        lassign [sd_tracks $wt] td ttw
+        lassign [sd_tracks $tcon $wt] tcenter td ttw
         set tail_d_y [expr {$tcenter + $td}]
         set tail_s_y [expr {$tcenter - $td}]
 
@@ -228,7 +246,6 @@ if {[catch {
         # PAIR ROW
         set units [list $dummy $unit $unit $unit $unit $dummy]
         set width [row_width $units]
-        set pair_low [lindex [dict get $unit extent] 1]
         set probe [draw::mos_contacts $unit 0 0]
         set pad_low 1e9
         foreach pad [dict get $probe below] {
@@ -239,11 +256,7 @@ if {[catch {
         set ga_bot [expr {$gb_bot + 0.6}]
         set py [expr {$ga_bot + 0.45 - $pad_low}]
         set row [place_row $units [expr {-$width / 2.0}] $py ${tag}_pair]
-        set ucon [lindex $row 1 3]
-        set bottom [dict get $ucon bottom]
-        set top [dict get $ucon top]
-        set center [expr {round(($bottom + $top) * 50.0) / 100.0}]
-        lassign [sd_tracks $w] d tw
+        lassign [sd_tracks [lindex $row 1 3] $w] center d tw
         # the common source runs between the two drain tracks and shields them
         set da_y [expr {$center + $d}]
         set s_y $center
@@ -274,28 +287,18 @@ if {[catch {
         set xs_b {}
         foreach item [lrange $row 1 4] side {A B B A} {
             set con [lindex $item 3]
-            set index 0
-            foreach stripe [dict get $con stripes] {
-                set x [lindex $stripe 0]
-                if {$index % 2 == 0} {
-                    draw::via1 $x $s_y
-                    lappend xs_s $x
-                } elseif {$side eq "A"} {
-                    draw::via1 $x $da_y
-                    lappend xs_a $x
-                } else {
-                    draw::via1 $x $db_y
-                    lappend xs_b $x
-                }
-                incr index
-            }
             if {$side eq "A"} {
+                lassign [via_stripes $con $s_y $da_y] sources drains
+                lappend xs_a {*}$drains
                 strap_pads [dict get $con above] $ga_top
                 strap_pads [dict get $con below] $ga_bot
             } else {
+                lassign [via_stripes $con $s_y $db_y] sources drains
+                lappend xs_b {*}$drains
                 strap_pads [dict get $con above] $gb_top
                 strap_pads [dict get $con below] $gb_bot
             }
+            lappend xs_s {*}$sources
         }
         set xs_s [lsort -real $xs_s]
         draw::hwire m2 $s_y [lindex $xs_s 0] [lindex $xs_s end] $tw
@@ -307,20 +310,12 @@ if {[catch {
         set xs_bias {}
         foreach item $tail_row role {diode tail} {
             set con [lindex $item 3]
-            set index 0
-            foreach stripe [dict get $con stripes] {
-                set x [lindex $stripe 0]
-                if {$index % 2 == 0} {
-                    draw::via1 $x $tail_s_y
-                    lappend xs_ts $x
-                } elseif {$role eq "tail"} {
-                    draw::via1 $x $tail_d_y
-                    lappend xs_td $x
-                } else {
-                    draw::via1 $x $tail_d_y
-                    lappend xs_dd $x
-                }
-                incr index
+            lassign [via_stripes $con $tail_s_y $tail_d_y] sources drains
+            lappend xs_ts {*}$sources
+            if {$role eq "tail"} {
+                lappend xs_td {*}$drains
+            } else {
+                lappend xs_dd {*}$drains
             }
             strap_pads [dict get $con above] $bias_y
             foreach pad [dict get $con above] {
@@ -407,6 +402,15 @@ if {[catch {
         draw::via1 $x $yb
         draw::via1 $x $yt
         draw::vwire m2 $x $yb $yt 0.32
+    }
+
+    # Place a resistor array, short its end dummies and return its columns.
+    proc place_res_array {info instance x y} {
+        draw::place $info $instance $x $y
+        set columns [res_heads $info $x $y]
+        short_dummy [lindex $columns 0]
+        short_dummy [lindex $columns end]
+        return $columns
     }
 
     proc cap_device {name} {
@@ -526,10 +530,7 @@ if {[catch {
     lassign [dict get $rl extent] a b c d
     set rl_x [expr {$core_right - 1.0 - $c}]
     set rl_y [expr {$blocks_top + 2.6 - $b}]
-    draw::place $rl RL $rl_x $rl_y
-    set columns [res_heads $rl $rl_x $rl_y]
-    short_dummy [lindex $columns 0]
-    short_dummy [lindex $columns end]
+    set columns [place_res_array $rl RL $rl_x $rl_y]
     set head_low [lindex $columns 0 1 1]
     set outn_y [expr {$head_low - 0.6}]
     set outp_y [expr {$head_low - 1.4}]
@@ -556,8 +557,7 @@ if {[catch {
     set top_low [lindex $columns 0 2 1]
     set top_high [lindex $columns 0 2 2]
     set rail_y [expr {$top_high + 1.2}]
-    draw::rect m1 [expr {[lindex $columns 0 2 3]}] $top_low [expr {[lindex $columns end 2 4]}] $top_high
-    draw::rect m1 [expr {[lindex $columns 0 2 3]}] $top_low [expr {[lindex $columns end 2 4]}] $rail_y
+    draw::rect m1 [lindex $columns 0 2 3] $top_low [lindex $columns end 2 4] $rail_y
 
     # BOOST-GATE BIAS RESISTORS
     # Dummy RBP RBN dummy, top heads on VCM, bottom heads to the boost-gate trunks.
@@ -565,10 +565,7 @@ if {[catch {
     lassign [dict get $rb extent] a b c d
     set rb_x [expr {$core_left + 1.0 - $a}]
     set rb_y [expr {$rl_y + [lindex [dict get $rl extent] 3] - $d}]
-    draw::place $rb RB $rb_x $rb_y
-    set rcolumns [res_heads $rb $rb_x $rb_y]
-    short_dummy [lindex $rcolumns 0]
-    short_dummy [lindex $rcolumns end]
+    set rcolumns [place_res_array $rb RB $rb_x $rb_y]
     set head_low [lindex $rcolumns 0 1 1]
     set gbp_y [expr {$head_low - 0.6}]
     set gbn_y [expr {$head_low - 1.4}]

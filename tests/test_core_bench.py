@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from decks import assemble
 from lode_sizer.spice import SpiceError, parse_figures, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -120,16 +121,7 @@ def test_hand_calculation_matches_closed_forms():
 
 # DECK ASSEMBLY
 def build_deck(folder, stand_in=CASES / "linear_core.sp", overrides=None):
-    """The bench with what sign-off supplies put after its title line."""
-    title, body = BENCH.read_text().split("\n", 1)
-    lines = [title, ".param vdd=1.8"]
-    if stand_in is not None:
-        lines.append(f".include {stand_in}")
-    for name, value in (overrides or {}).items():
-        lines.append(f".param lin_{name} = {value!r}")
-    deck = Path(folder) / "deck.sp"
-    deck.write_text("\n".join(lines) + "\n" + body)
-    return deck
+    return assemble(BENCH, folder, stand_in, "lin", overrides)
 
 
 def run_case(folder, overrides=None, stand_in=CASES / "linear_core.sp"):

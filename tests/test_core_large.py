@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from decks import assemble
 from lode_sizer.spice import SpiceError, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -58,16 +59,7 @@ def test_small_step_secant_is_negligible():
 
 # DECK ASSEMBLY
 def build_deck(folder, stand_in, prefix="tanh", overrides=None):
-    """The bench with what sign-off supplies put after its title line."""
-    title, body = BENCH.read_text().split("\n", 1)
-    lines = [title, ".param vdd=1.8"]
-    if stand_in is not None:
-        lines.append(f".include {stand_in}")
-    for name, value in (overrides or {}).items():
-        lines.append(f".param {prefix}_{name} = {value!r}")
-    deck = Path(folder) / "deck.sp"
-    deck.write_text("\n".join(lines) + "\n" + body)
-    return deck
+    return assemble(BENCH, folder, stand_in, prefix, overrides)
 
 
 def run_case(folder, stand_in=CASES / "tanh_core.sp", prefix="tanh", overrides=None):

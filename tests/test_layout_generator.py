@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 GENERATOR = ROOT / "layout" / "ctle_core.tcl"
 NETLIST = ROOT / "build" / "netlist" / "ctle_core.spice"
-MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+MAGICRC = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/magic/sky130A.magicrc"
 
 
 def generate(netlist, folder):
@@ -22,6 +22,10 @@ def generate(netlist, folder):
         text=True,
         timeout=600,
     )
+
+
+def test_kit_is_present():
+    assert MAGICRC.is_file(), "PDK_ROOT must name the folder that holds sky130A"
 
 
 @pytest.fixture(scope="module")
