@@ -303,10 +303,13 @@ until its bench or fix exists.
      - Yes, for the crossings and the table axes as planned.
      - Every crossing also runs the ac bench over the short-form VC and VG
        settings against the binding limits, and the tables gain ss at -40 C.
-       Not built yet (steps 2 and 10). One probe of the core's first cut at
-       ss, -40 C and 1.62 V with ideal bias put the tail nodes at 0.33 V
-       against the 0.25 V budget and the output common mode at 1.22 V. That is
-       a single probe, not a closed crossing.
+       Not built yet (steps 2 and 10). As the shortest run that serves, the
+       extracted core was run with ideal bias at ss, -40 C and 1.62 V with
+       high R and C (``signoff sim signoff/ctle.toml core --corner
+       ss_hot_lowv --at temp=-40`` at commit 0ea4fde). It gives 1052 MHz and
+       an 11.4 dB boost range, so the core's own tails and pairs keep their
+       gain there. The case stays open for the real bias, which is not built,
+       and one run is not a closed crossing.
    * - ``input_compression`` (own spec row, pending as
        ``ctle:spec:input_compression``)
      - The inputs may carry 400 mV peak-to-peak differential. A linear pair at
