@@ -260,10 +260,10 @@ of such a row comes with the top-level cell.
    * - R11
      - ``.ci/run`` prints nproc and the elapsed time of each step, and CI ends
        within 60 min.
-     - Partly. ``.ci/run`` prints nproc and the time of each step. A run on
-       a clean clone at commit 0ea4fde took 44 s on 8 cores, 27 s of it in
-       ``make test``. The budget concerns the full set of benches and faults,
-       which can only be timed once they exist, and no 2-core run was made.
+     - Partly. ``.ci/run`` prints nproc and the time of each step. Runs on a
+       clean clone took 44 s on 8 cores (commit 0ea4fde) and 49 s on 2 cores
+       under ``taskset -c 0,1`` (commit 90a167f). The budget concerns the full
+       set of benches and faults, which can only be timed once they exist.
    * - R12
      - The tables_swapped fault in sign-off's faults check.
      - Not built yet (steps 2 and 3). The fault is added together with the
