@@ -304,14 +304,13 @@ if {[catch {
         draw::hwire m2 $s_y [lindex $xs_s 0] [lindex $xs_s end] $tw
 
         # TAIL WIRING
-        set xs_ts {}
         set xs_td {}
         set xs_dd {}
         set xs_bias {}
         foreach item $tail_row role {diode tail} {
             set con [lindex $item 3]
+            # sources reach VSS through the track that runs ring to ring
             lassign [via_stripes $con $tail_s_y $tail_d_y] sources drains
-            lappend xs_ts {*}$sources
             if {$role eq "tail"} {
                 lappend xs_td {*}$drains
             } else {
@@ -351,7 +350,7 @@ if {[catch {
             da [list $da_y [lsort -real $xs_a] $tw] \
             db [list $db_y [lsort -real $xs_b] $tw] \
             ga_top $ga_top gb_top $gb_top ga_bot $ga_bot gb_bot $gb_bot \
-            bias $bias_y bias_x [lindex $xs_dd 0] gate_tw 0.32]
+            bias $bias_y bias_x [lindex $xs_dd 0]]
     }
 
     # CAPACITORS AND RESISTORS
