@@ -37,9 +37,9 @@ The first-cut core sizes already follow the fixes of R1 to R5.
      - First cut
      - Finding
    * - gm3 RL at tt
-     - about 0.185 (cross-coupled devices at L = 0.25 um), with the gain factor
-       taken as 1/(1 - gm3 RL). The first cut at L = 0.15 um had 0.211 and
-       was lengthened.
+     - 0.181 by the hand calculation in ``doc/ctle_core.md`` (cross-coupled
+       devices at L = 0.25 um), with the gain factor taken as 1/(1 - gm3 RL).
+       The first cut at L = 0.15 um had 0.211 and was lengthened.
      - R1
    * - RL per side
      - about 480 ohm, two 960 ohm ``res_high_po`` units in parallel
@@ -48,9 +48,9 @@ The first-cut core sizes already follow the fixes of R1 to R5.
      - about 0.09 V flat, 0.29 V boost and 0.02 V cross-coupled
      - R3
    * - Cb
-     - 24 um x 24 um ``cap_mim_m3_1``, about 1.17 pF, more than 10 times the
-       Miller-loaded Cin of about 0.11 pF at full boost current. The first
-       cut at 23 um had 9.8 times and was enlarged.
+     - 24 um x 24 um ``cap_mim_m3_1``, 1.17 pF, 10.5 times the Miller-loaded
+       Cin at full boost current by the same hand calculation. The first cut
+       at 23 um had 9.8 times and was enlarged.
      - R4, R5
    * - Rb
      - about 623 ohm (``res_high_po_1p41``, L = 1.5 um), which keeps fp near
@@ -227,9 +227,9 @@ of such a row comes with the top-level cell.
      - Not built yet (step 2, gm/ID tables). The core's Cb was set from a
        hand estimate with the Miller term and the overlap parts read from the
        device's operating point (``doc/ctle_core.md``). Cb is 10.5 times Cin
-       at full boost current without wiring. Extraction adds about 32 fF to
-       each boost gate, which brings it to 8.5 times and the divider to
-       -0.97 dB, still under the 1 dB that the rule protects.
+       at full boost current without wiring. Extraction at commit 2dda967
+       adds about 32 fF to each boost gate, which brings it to 8.5 times and
+       the divider to -0.97 dB, still under the 1 dB that the rule protects.
    * - R5
      - ``lode-sizer check ctle`` holds fp and fz at two VC settings to the tt
        AC run.
@@ -321,7 +321,7 @@ until its bench or fix exists.
        compression at +/-200 mV against small signal, at full and at a quarter
        flat-tail current. After extraction it is 3.9 to 6.9 dB over the three
        corners, worst at ff_cold_highv and a quarter of the current, against
-       the row's 1 dB (``signoff run signoff/ctle.toml``).
+       the row's 1 dB (``signoff run signoff/ctle.toml`` at commit d04f670).
      - Still open. The planned fix is source degeneration between split tails,
        varied by VG. It changes the architecture, so it waits for a design
        review and for the VG control (step 4).
