@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {loads} 640 -360 0 0 0.4 0.4 {}
-T {flat pair} -30 260 0 0 0.4 0.4 {}
+T {flat pair, split tails and Rdeg} -160 260 0 0 0.4 0.4 {}
 T {boost pair} 570 260 0 0 0.4 0.4 {}
 T {dummy pair} 1230 260 0 0 0.4 0.4 {}
 T {cross-coupled pair} 1730 260 0 0 0.4 0.4 {}
@@ -27,20 +27,27 @@ N 20 -60 20 -30 {lab=OUTN}
 N 280 -60 280 -30 {lab=OUTP}
 N 20 0 150 0 {lab=VSS}
 N 150 0 280 0 {lab=VSS}
-N 20 30 150 30 {lab=TF}
-N 150 30 280 30 {lab=TF}
-N 150 30 150 80 {lab=TF}
-N 150 80 150 130 {lab=TF}
-N -30 100 -30 130 {lab=IBF}
-N -30 100 60 100 {lab=IBF}
-N 60 100 60 160 {lab=IBF}
-N 10 160 60 160 {lab=IBF}
-N 60 160 110 160 {lab=IBF}
-N -30 160 -30 190 {lab=VSS}
-N 150 160 150 190 {lab=VSS}
-N -30 190 -30 230 {lab=VSS}
-N 150 190 150 230 {lab=VSS}
-N -30 230 150 230 {lab=VSS}
+N 20 30 20 130 {lab=SFP}
+N 280 30 280 130 {lab=SFN}
+N 20 80 120 80 {lab=SFP}
+N 180 80 280 80 {lab=SFN}
+N -160 100 -160 130 {lab=IBF}
+N -160 100 -70 100 {lab=IBF}
+N -70 100 -70 160 {lab=IBF}
+N -120 160 -70 160 {lab=IBF}
+N -70 160 -20 160 {lab=IBF}
+N -70 100 -70 45 {lab=IBF}
+N -70 45 400 45 {lab=IBF}
+N 400 45 400 160 {lab=IBF}
+N 320 160 400 160 {lab=IBF}
+N -160 160 -160 190 {lab=VSS}
+N 20 160 20 190 {lab=VSS}
+N 280 160 280 190 {lab=VSS}
+N -160 190 -160 230 {lab=VSS}
+N 20 190 20 230 {lab=VSS}
+N 280 190 280 230 {lab=VSS}
+N -160 230 20 230 {lab=VSS}
+N 20 230 280 230 {lab=VSS}
 N 500 0 540 0 {lab=GBP}
 N 540 0 580 0 {lab=GBP}
 N 500 -90 500 -60 {lab=INP}
@@ -152,9 +159,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2P
-W=43.2
+W=28.8
 L=0.15
-nf=12
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -166,9 +173,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 1 {name=M2N
-W=43.2
+W=28.8
 L=0.15
-nf=12
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -202,9 +209,9 @@ model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=M4P
-W=43.2
+W=28.8
 L=0.15
-nf=12
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -216,9 +223,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1560 0 0 1 {name=M4N
-W=43.2
+W=28.8
 L=0.15
-nf=12
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -257,7 +264,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} -10 160 0 1 {name=MDF
+C {sky130_fd_pr/nfet_01v8.sym} -140 160 0 1 {name=MDF
 W=4
 L=0.5
 nf=1
@@ -271,10 +278,24 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 130 160 0 0 {name=MTF
-W=40
+C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MTFP
+W=44
 L=0.5
-nf=10
+nf=11
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 300 160 0 1 {name=MTFN
+W=44
+L=0.5
+nf=11
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -300,9 +321,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 730 160 0 0 {name=MTB
-W=128
+W=80
 L=0.5
-nf=32
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -328,9 +349,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1390 160 0 0 {name=MTD
-W=128
+W=80
 L=0.5
-nf=32
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -392,9 +413,6 @@ C {lab_pin.sym} 320 0 0 1 {name=l9 lab=INN}
 C {lab_pin.sym} 20 -60 0 0 {name=l10 lab=OUTN}
 C {lab_pin.sym} 280 -60 0 1 {name=l11 lab=OUTP}
 C {lab_pin.sym} 150 0 0 0 {name=l12 lab=VSS}
-C {lab_pin.sym} 150 80 0 1 {name=l13 lab=TF}
-C {lab_pin.sym} -30 100 0 0 {name=l14 lab=IBF}
-C {lab_pin.sym} -30 230 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 500 -90 0 0 {name=l16 lab=INP}
 C {lab_pin.sym} 500 90 0 0 {name=l17 lab=VCM}
 C {lab_pin.sym} 520 30 0 1 {name=l18 lab=VSS}
@@ -425,3 +443,33 @@ C {lab_pin.sym} 1910 0 0 0 {name=l42 lab=VSS}
 C {lab_pin.sym} 1910 80 0 1 {name=l43 lab=TX}
 C {lab_pin.sym} 1730 100 0 0 {name=l44 lab=IBX}
 C {lab_pin.sym} 1730 230 0 0 {name=l45 lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 150 80 1 0 {name=RDEG
+L=1.83
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 150 60 3 0 {name=l46 lab=VSS}
+C {lab_pin.sym} 20 80 0 0 {name=l47 lab=SFP}
+C {lab_pin.sym} 280 80 0 1 {name=l48 lab=SFN}
+C {lab_pin.sym} -160 100 0 0 {name=l49 lab=IBF}
+C {lab_pin.sym} -160 230 0 0 {name=l50 lab=VSS}
+T {gain shunt} 1440 -360 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 -220 0 0 {name=MSH
+W=24
+L=0.15
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1500 -250 0 1 {name=l51 lab=OUTP}
+C {lab_pin.sym} 1500 -190 0 1 {name=l52 lab=OUTN}
+C {lab_pin.sym} 1460 -220 0 0 {name=l53 lab=VSH}
+C {lab_pin.sym} 1500 -220 0 1 {name=l54 lab=VDD}
+C {ipin.sym} -240 -125 0 0 {name=p12 lab=VSH}

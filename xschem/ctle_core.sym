@@ -20,6 +20,7 @@ L 4 -120 20 -100 20 {}
 L 4 -120 40 -100 40 {}
 L 4 -120 60 -100 60 {}
 L 4 -120 80 -100 80 {}
+L 4 -120 0 -100 0 {}
 L 4 100 -20 120 -20 {}
 L 4 100 20 120 20 {}
 B 5 -2.5 -122.5 2.5 -117.5 {name=VDD dir=inout}
@@ -29,6 +30,7 @@ B 5 -122.5 -42.5 -117.5 -37.5 {name=INN dir=in}
 B 5 117.5 -22.5 122.5 -17.5 {name=OUTP dir=out}
 B 5 117.5 17.5 122.5 22.5 {name=OUTN dir=out}
 B 5 -122.5 -22.5 -117.5 -17.5 {name=VCM dir=in}
+B 5 -122.5 -2.5 -117.5 2.5 {name=VSH dir=in}
 B 5 -122.5 17.5 -117.5 22.5 {name=IBF dir=in}
 B 5 -122.5 37.5 -117.5 42.5 {name=IBB dir=in}
 B 5 -122.5 57.5 -117.5 62.5 {name=IBD dir=in}
@@ -40,6 +42,7 @@ T {VSS} 0 82.5 0 0 0.2 0.2 {hcenter=true}
 T {INP} -95 -67.5 0 0 0.2 0.2 {}
 T {INN} -95 -47.5 0 0 0.2 0.2 {}
 T {VCM} -95 -27.5 0 0 0.2 0.2 {}
+T {VSH} -95 -7.5 0 0 0.2 0.2 {}
 T {IBF} -95 12.5 0 0 0.2 0.2 {}
 T {IBB} -95 32.5 0 0 0.2 0.2 {}
 T {IBD} -95 52.5 0 0 0.2 0.2 {}
