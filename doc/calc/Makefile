@@ -1,5 +1,5 @@
 RUN ?= ../../build/calc
-DECKS := nfet_density pair_op mirror passives
+DECKS := nfet_density pair_op mirror passives shunt
 
 ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT is not set)

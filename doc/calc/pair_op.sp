@@ -2,21 +2,21 @@ Equalizer core devices at their design currents, tt
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 * Each device has its gate and drain at the common mode VDD - 0.40 V and its
-* source on an ideal sink of half its tail current, as in the balanced core.
+* source on an ideal sink of its current per side, as in the balanced core.
 .param vcm = 1.4
 
-* FLAT PAIR, HALF OF 375 UA
+* FLAT PAIR, ONE SPLIT TAIL OF 412.5 UA
 XMF vcm vcm sf 0 sky130_fd_pr__nfet_01v8 L=0.15 W=14.4 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-ISF sf 0 187.5u
+ISF sf 0 412.5u
 
-* BOOST PAIR AND DUMMY, HALF OF 1.2 MA
-XMB vcm vcm sb 0 sky130_fd_pr__nfet_01v8 L=0.15 W=43.2 nf=12 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-ISB sb 0 600u
+* BOOST PAIR AND DUMMY, HALF OF 750 UA
+XMB vcm vcm sb 0 sky130_fd_pr__nfet_01v8 L=0.15 W=28.8 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+ISB sb 0 375u
 
 * BOOST PAIR WITH ITS TAIL OFF
-* The sink is half the leakage of the boost tail with its gate at VSS (about 11 pA).
-XMO vcm vcm so 0 sky130_fd_pr__nfet_01v8 L=0.15 W=43.2 nf=12 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-ISO so 0 5.5p
+* The sink is half the leakage of the boost tail with its gate at VSS (mirror.sp).
+XMO vcm vcm so 0 sky130_fd_pr__nfet_01v8 L=0.15 W=28.8 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+ISO so 0 3.65p
 
 * CROSS-COUPLED PAIR, HALF OF 75 UA
 XMX vcm vcm sx 0 sky130_fd_pr__nfet_01v8 L=0.25 W=2.4 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
@@ -45,6 +45,15 @@ let cgd_ff_flat = 1e15*(@m.xmf.msky130_fd_pr__nfet_01v8[cgd] + @m.xmf.msky130_fd
 let cdd_ff_flat = 1e15*(@m.xmf.msky130_fd_pr__nfet_01v8[cdd] + @m.xmf.msky130_fd_pr__nfet_01v8[cgdo] + @m.xmf.msky130_fd_pr__nfet_01v8[capbd])
 print id_flat gm_flat gmid_flat gds_flat vgs_flat vds_flat vsb_flat
 print cgg_ff_flat cgd_ff_flat cdd_ff_flat
+
+* The flat source moves with the signal through Rdeg, so its body
+* transconductance and the gate's split into source and body parts count.
+* The model reports the off-diagonal capacitances with a negative sign.
+let gmb_flat = @m.xmf.msky130_fd_pr__nfet_01v8[gmbs]
+let cgs_ff_flat = 1e15*(@m.xmf.msky130_fd_pr__nfet_01v8[cgso] - @m.xmf.msky130_fd_pr__nfet_01v8[cgs])
+let cgb_ff_flat = -1e15*@m.xmf.msky130_fd_pr__nfet_01v8[cgb]
+let css_ff_flat = 1e15*(@m.xmf.msky130_fd_pr__nfet_01v8[css] + @m.xmf.msky130_fd_pr__nfet_01v8[cgso] + @m.xmf.msky130_fd_pr__nfet_01v8[capbs])
+print gmb_flat cgs_ff_flat cgb_ff_flat css_ff_flat
 
 * BOOST
 let id_boost = @m.xmb.msky130_fd_pr__nfet_01v8[id]
