@@ -5,57 +5,97 @@ The plan (lode-sizer architecture) was examined in one round before any design
 work, by reading, hand calculation and one-line ngspice checks of single
 numbers. Twelve findings, R1 to R12, remained after checking and are listed in
 Design review of the plan. Each one changed the plan, and no requirement was
-eased. This note is our record of the findings, of the test or run that is to
-cover each one, and of where that coverage stands in this repository.
+eased. After the first core the plan changed its flat path and its gain
+control, and the change was examined again against the requirements, this time
+with simulation at drawn diffusion areas and the R and C corners. Four more
+findings, S1 to S4, remained (Design review of the plan, section Change after
+the first core), and each one changed the plan. This note is our record of the
+findings, of the test or run that is to cover each one, and of where that
+coverage stands in this repository.
 
 State of the repository
 -----------------------
 
-Only the equalizer core, ``ctle_core``, is built. It contains the flat, boost,
-dummy and cross-coupled pairs, the RL loads, Cb and Rb, and the tail mirrors.
-It is drawn in xschem, laid out by the Magic generator ``layout/ctle_core.tcl``
-and taken through DRC, LVS and extraction by ``signoff run signoff/ctle.toml``.
-The short-form bench ``benches/ctle_core_ac.sp`` runs on ideal bias and prints
-DC gain, bandwidth and boost at zero and at full boost-tail current at every
-corner, and ``benches/ctle_core_large.sp`` prints the gain compression at
-400 mV peak-to-peak. ``doc/ctle_core.md`` compares these figures with a hand
-calculation. Two rows of our own, ``core_bandwidth`` (at least 900 MHz) and
-``core_boost_range`` (at least 8 dB), hold the extracted core at every corner.
+Only the equalizer core, ``ctle_core``, is built. Its flat pair has split tails
+with the degeneration resistor Rdeg between its sources, and a pfet shunt
+across the outputs, whose gate is the port VSH, sets the gain. The boost,
+dummy and cross-coupled pairs, the RL loads, Cb and Rb and the tail mirrors
+complete it. It is drawn in xschem, laid out by the Magic generator
+``layout/ctle_core.tcl`` and taken through DRC, LVS and extraction by
+``signoff run signoff/ctle.toml``. The short-form bench
+``benches/ctle_core_ac.sp`` runs on ideal bias with VSH driven directly and
+prints DC gain, bandwidth and boost at zero and at full boost-tail current, at
+VSH = VDD, mid-range and 0, at every corner. ``benches/ctle_core_large.sp``
+prints the DC gain compression at 400 mV peak-to-peak, worst over VSH from 0 to
+VDD in 25 mV steps. The core note (Equalizer core, hand calculation) predicts
+the tt figures by hand. Rows of our own hold the core at every corner:
+
+- ``core_bandwidth``, at least 900 MHz
+- ``core_boost_range``, at least 8 dB
+- ``core_gain_range``, at least 6 dB
+- ``core_boost_shift_vg``, at most 1.5 dB
+- ``input_compression``, at most 1 dB
+
+No run of the new core is recorded here yet. Figures of the first core are
+kept below where they explain a finding, each with the run and commit it came
+from.
 
 We have no gm/ID tables, no sizing tool and no ``lode-sizer check`` yet. The
-bias, reference, controls and power-down, the op, pd, wake, cmrr, eye and noise
-benches, the top-level ``ctle``, the TIA, the CACE datasheet, the faults and the
-guard-ring check are not built either.
+bias, reference, controls (the VC converter and the VG converter that is to
+drive VSH) and power-down, the op, pd, wake, cmrr, eye and noise benches, the
+top-level ``ctle``, the TIA, the CACE datasheet, the faults and the guard-ring
+check are not built either.
 
-The first-cut core sizes already follow the fixes of R1 to R5.
+The core sizes follow the fixes of R1 to R5, S1 and S2. The hand figures in
+the table are from the core note, whose decks ran by ``make -C doc/calc`` at
+commit 69c605f.
 
 .. list-table::
    :header-rows: 1
    :widths: 25 60 15
 
    * - Quantity
-     - First cut
+     - Core
      - Finding
    * - gm3 RL at tt
-     - 0.181 by the hand calculation in ``doc/ctle_core.md`` (cross-coupled
-       devices at L = 0.25 um), with the gain factor taken as 1/(1 - gm3 RL).
-       The first cut at L = 0.15 um had 0.211 and was lengthened.
+     - 0.176 by the hand calculation (cross-coupled devices at L = 0.25 um),
+       with the gain factor taken as 1/(1 - gm3 RL). The first cut at
+       L = 0.15 um had 0.211 and was lengthened.
      - R1
    * - RL per side
-     - about 480 ohm, two 960 ohm ``res_high_po`` units in parallel
-     - R2
+     - about 480 ohm, two 960 ohm ``res_high_po`` units in parallel. The plan
+       now has the sizing tool pick RL between about 380 and 480 ohm, and RL
+       keeps its first-core value until the tool exists.
+     - R2, S2
    * - Load drop split
-     - about 0.09 V flat, 0.29 V boost and 0.02 V cross-coupled
+     - 0.198 V flat (412.5 uA per side on split tails), 0.180 V boost or dummy
+       (375 uA per side) and 0.018 V cross-coupled, 0.396 V in all. The split
+       of R3 (about 0.09 V, 0.29 V and 0.02 V) became about 0.19 V, 0.19 V and
+       0.02 V in the plan, because the degenerated flat pair needs about twice
+       the current. r is 3.04 by the hand calculation.
      - R3
    * - Cb
-     - 24 um x 24 um ``cap_mim_m3_1``, 1.17 pF, 10.5 times the Miller-loaded
-       Cin at full boost current by the same hand calculation. The first cut
-       at 23 um had 9.8 times and was enlarged.
+     - 24 um x 24 um ``cap_mim_m3_1``, 1.17 pF, 18.3 times the Miller-loaded
+       Cin at full boost-tail current by the hand calculation, with the boost
+       pair at 28.8 um. The first core's 43.2 um boost pair gave 10.5 times,
+       and the first cut at 23 um had 9.8 times and was enlarged.
      - R4, R5
    * - Rb
-     - about 623 ohm (``res_high_po_1p41``, L = 1.5 um), which keeps fp near
-       200 MHz with the larger Cb, with fz = fp/(1 + r)
+     - about 623 ohm (``res_high_po_1p41``, L = 1.5 um), which puts fp at
+       208 MHz at full boost-tail current, with fz = fp/(1 + r) at 51 MHz
      - R5
+   * - Rdeg
+     - about 700 ohm (``res_high_po_1p41``, L = 1.83 um) between the flat
+       sources, chosen against the worst shunt gate voltage
+     - S1
+   * - Boost and dummy pairs
+     - 28.8 um / 0.15 um in eight fingers at 375 uA per side
+     - S2
+   * - Output shunt
+     - ``pfet_01v8``, 24 um / 0.15 um in eight fingers, gate on VSH. The gain
+       range is 13.65 dB at tt by the hand calculation, and the width was set
+       by the weakest corner crossing against the 8 dB schematic target.
+     - S2
 
 Findings and fixes
 ------------------
@@ -185,9 +225,9 @@ Coverage today
 --------------
 
 Steps refer to the list in lode-sizer architecture, section Order of work.
-"Partly, at core level" means the core bench or the hand calculation in
-``doc/ctle_core.md`` shows part of the fix with ideal bias. The binding check
-of such a row comes with the top-level cell.
+"Partly, at core level" means the core bench or the hand calculation in the
+core note shows part of the fix with ideal bias. The binding check of such a
+row comes with the top-level cell.
 
 .. list-table::
    :header-rows: 1
@@ -200,43 +240,43 @@ of such a row comes with the top-level cell.
      - ``lode-sizer check ctle`` holds the predicted DC gain and output pole
        to the tt AC run. The bandwidth row holds at every corner.
      - Partly, at core level. The core bench prints DC gain and bandwidth at
-       every corner against a hand calculation with the full factor
-       1/(1 - gm3 RL) (see ``doc/ctle_core.md``). The check is not built yet
-       (step 3), and the binding bandwidth row comes with the top-level cell.
+       every corner, and the core note predicts both at tt with the full
+       factor 1/(1 - gm3 RL). The check is not built yet (step 3), and the
+       binding bandwidth row comes with the top-level cell.
    * - R2
      - The bandwidth row after extraction at every corner. The sizing report
        shows the predicted ss_hot_lowv pole.
      - Partly, at core level. The row ``core_bandwidth`` holds the extracted
-       core at every corner, with 998 MHz at ss_hot_lowv as the least
-       (``signoff run signoff/ctle.toml`` at commit 2dda967). The margin at
-       ss_hot_lowv is 11 %, and extraction adds about 46 fF of wiring to each
-       output, 11.6 fF of it between OUTP and OUTN. The sizing report is not
-       built yet (step 3), and the binding row comes with the top-level cell
-       (steps 5 and 6).
+       core at every corner, smallest over VSH. On the first core the least
+       was 998 MHz at ss_hot_lowv (``signoff run signoff/ctle.toml`` at commit
+       2dda967). S2 carries the bandwidth of the new core. The sizing report
+       is not built yet (step 3), and the binding row comes with the top-level
+       cell (steps 5 and 6).
    * - R3
      - The boost_range row at every corner. A sizing test whose drop budget
        is just exceeded must be rejected.
      - Partly, at core level. The row ``core_boost_range`` holds the
-       extracted core at every corner, with 10.95 dB at ff_cold_highv as the
-       least (same run as R2). The rejection test is not built yet (step 3),
-       and boost_range over VC and VG through the converters comes with the
-       top-level cell (steps 4 to 6).
+       extracted core at every corner, smallest over VSH. On the first core
+       the least was 10.95 dB at ff_cold_highv (same run as R2). The
+       rejection test is not built yet (step 3), and boost_range over VC and
+       VG through the converters comes with the top-level cell (steps 4
+       to 6).
    * - R4
      - A table test holds one point per length to an AC-measured capacitance
        within 10 %.
-     - Not built yet (step 2, gm/ID tables). The core's Cb was set from a
-       hand estimate with the Miller term and the overlap parts read from the
-       device's operating point (``doc/ctle_core.md``). Cb is 10.5 times Cin
-       at full boost current without wiring. Extraction at commit 2dda967
-       adds about 32 fF to each boost gate, which brings it to 8.5 times and
-       the divider to -0.97 dB, still under the 1 dB that the rule protects.
+     - Not built yet (step 2, gm/ID tables). Cb was set from a hand estimate
+       with the Miller term and the overlap parts read from the device's
+       operating point (core note, section Boost path). With the smaller boost
+       pair Cb is 18.3 times Cin at full boost-tail current without wiring.
+       On the first core it was 10.5 times, and extraction at commit 2dda967
+       added about 32 fF to each boost gate and brought it to 8.5 times.
    * - R5
      - ``lode-sizer check ctle`` holds fp and fz at two VC settings to the tt
        AC run.
-     - Partly, at core level. The hand calculation places fp near 200 MHz and
-       fz at fp/(1 + r) (see ``doc/ctle_core.md``). The core bench prints no
-       pole or zero, so no simulated fp or fz exists yet. The check is not
-       built yet (step 3).
+     - Partly, at core level. The hand calculation places fp at 208 MHz and
+       fz at fp/(1 + r) at full boost-tail current (core note, section Boost
+       path). The core bench prints no pole or zero, so no simulated fp or fz
+       exists yet. The check is not built yet (step 3).
    * - R6
      - Sign-off runs every bench, and the CACE run of the datasheet reads the
        same body.
@@ -306,22 +346,139 @@ until its bench or fix exists.
      - Every crossing also runs the ac bench over the short-form VC and VG
        settings against the binding limits, and the tables gain ss at -40 C.
        Not built yet (steps 2 and 10). As the shortest run that serves, the
-       extracted core was run with ideal bias at ss, -40 C and 1.62 V with
-       high R and C (``signoff sim signoff/ctle.toml core --corner
-       ss_hot_lowv --at temp=-40`` at commit 0ea4fde). It gives 1052 MHz and
-       an 11.4 dB boost range, so the core's own tails and pairs keep their
-       gain there. The case stays open for the real bias, which is not built,
-       and one run is not a closed crossing.
+       extracted first core was run with ideal bias at ss, -40 C and 1.62 V
+       with high R and C (``signoff sim signoff/ctle.toml core --corner
+       ss_hot_lowv --at temp=-40`` at commit 0ea4fde). It gave 1052 MHz and
+       an 11.4 dB boost range, so its own tails and pairs kept their gain
+       there. The new core, whose flat tail nodes are tightest at this
+       crossing, has not been run there yet. The case stays open for the real
+       bias, which is not built, and one run is not a closed crossing.
    * - ``input_compression`` (own spec row, pending as
        ``ctle:spec:input_compression``)
      - The inputs may carry 400 mV peak-to-peak differential. A linear pair at
        gm/ID 12 would need 12 x 0.2 = 2.4 ID of current swing against a tail
        of 2 ID, and at reduced VG (gm/ID about 16) 3.2 ID.
-     - Yes. The core bench ``benches/ctle_core_large.sp`` measures the DC gain
-       compression at +/-200 mV against small signal, at full and at a quarter
-       flat-tail current. After extraction it is 3.9 to 6.9 dB over the three
-       corners, worst at ff_cold_highv and a quarter of the current, against
-       the row's 1 dB (``signoff run signoff/ctle.toml`` at commit d04f670).
-     - Still open. The planned fix is source degeneration between split tails,
-       varied by VG. It changes the architecture, so it waits for a design
-       review and for the VG control (step 4).
+     - Yes. On the first core, which had no degeneration,
+       ``benches/ctle_core_large.sp`` measured the DC gain compression at
+       +/-200 mV at full and at a quarter flat-tail current. After extraction
+       it was 3.9 to 6.9 dB over the three corners, worst at ff_cold_highv and
+       a quarter of the current, against the row's 1 dB (``signoff run
+       signoff/ctle.toml`` at commit d04f670).
+     - The schematic now has split flat tails with Rdeg of about 700 ohm
+       between the sources, sized against the worst shunt gate voltage (S1).
+       VG no longer moves a tail current, so the quarter-current case is
+       dropped. The row now takes the worst compression over VSH from 0 to VDD
+       in 25 mV steps, against the small-signal gain of a low-frequency
+       ``.ac`` (S1, S4). No run of the new core exists yet.
+
+Findings after the first core
+-----------------------------
+
+The first core compressed too much at the largest input, so the plan now
+degenerates the flat pair between split tails and sets the gain with a pfet
+shunt across the outputs, which leaves every tail current alone. A feasibility
+sweep of the plan had visited the shunt gate only at its two ends, without
+drawn diffusion areas and at nominal R. The change was examined against the
+requirements with those gaps closed, and four findings remained.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 8 38 32
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix in the plan
+   * - S1
+     - Compression peaks at a middle shunt gate voltage that the sweep never
+       visited
+     - high
+     - Near threshold a small rise of the voltage across the shunt raises its
+       current more than in proportion. With Rdeg = 300 ohm at ff, -40 C and
+       1.98 V the compression was 0.66 dB at VG = VDD and 0.43 dB at VG = 0,
+       but 1.32 dB at VG = 0.65 V, and a second deck with tight tolerances
+       gave 1.60 dB at 0.6 V. The short form's VDD/2 point read 0.67 dB, so
+       sign-off would have passed a failing row.
+     - Rdeg is sized against the worst shunt gate voltage, found by a sweep
+       over the whole range in steps of at most 50 mV (about 500 ohm held
+       0.9 dB there, for about 2 dB less DC gain). The schematic target is
+       0.8 dB. The quarter-tail-current case is dropped, because no state of
+       the new core stands for it.
+   * - S2
+     - Bandwidth after extraction would land near 900 MHz at ss_hot_lowv
+     - high
+     - With drawn diffusion areas and the R corner, ss_hot_lowv gave 1198 MHz
+       where the sweep had 1585 MHz. The first core's extraction ratio of
+       0.76 takes that to about 915 MHz, and the plan's 27 % to 875 MHz. The
+       shunt accounts for 4.8 % and the degenerated pair's higher output
+       resistance for 3.7 %.
+     - The boost and dummy pairs shrink to their new current (28.8 um,
+       1280 MHz, 0.6 dB less boost range). The shunt is no wider than the gain
+       range needs and adds no coupling between the output trunks. The output
+       wiring stays under 30 fF per side, and the sizing tool picks RL between
+       380 and 480 ohm with more current. The schematic target is 1.25 GHz at
+       ss_hot_lowv with drawn areas.
+   * - S3
+     - Most of the VG range does nothing, and the working window moves by
+       about 1 V between corners
+     - medium
+     - With the shunt gate on VSS-referred VG, 32 to 78 % of the range lies
+       within 0.1 dB of maximum gain, and the steepest slope is 17 to
+       36 dB/V. VG = VDD/2 is within 0.03 dB of maximum gain at all three
+       corners, so every row taken over the VG range would be signed off at
+       two settings. The gain follows the supply at 27 dB/V.
+     - The shunt gate is driven from VG through a converter referred to a
+       replica pfet at the output common mode, so VG sets the shunt's
+       overdrive. PD opens the converter, and it settles within the wake
+       budget.
+   * - S4
+     - Compression at minimum gain lies under the simulator's tolerance
+     - medium
+     - At -12 to -16 dB of gain a 1 mV DC step gives about 0.4 mV at the
+       output, under ngspice's default tolerance. At ff_cold_highv with
+       VG = 0 the default settings read 2.83 dB and tight ones 0.43 dB, and at
+       ff, 125 C and 1.62 V they read -3.79 dB against 0.25 dB.
+     - The small-signal gain comes from a low-frequency ``.ac`` at the
+       operating point, and the large-signal step runs with reltol 1e-6 and
+       vntol 1e-9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - #
+     - Covering test or run
+     - Status
+   * - S1
+     - The large bench takes the worst compression over VSH in steps of at
+       most 50 mV at every corner, and over VG at the top level.
+     - Built at core level. ``benches/ctle_core_large.sp`` sweeps VSH from 0
+       to VDD in 25 mV steps at every corner, and the row
+       ``input_compression`` takes the worst point. Rdeg was chosen against
+       the worst VSH at schematic level (core note, section Choice of sizes).
+       The case over VG comes with the VG converter in the top cell (step 4).
+       No run of the new core exists yet.
+   * - S2
+     - The core bench's bandwidth at every corner after extraction. The
+       sizing report shows the predicted ss_hot_lowv pole.
+     - Built at core level. The row ``core_bandwidth`` holds the extracted
+       core at every corner, smallest over VSH, and the boost and dummy pairs
+       are 28.8 um. The layout's target for the output wiring is 30 fF per
+       side. The sizing report, which is also to pick RL, is not built yet
+       (step 3), so RL keeps its first-core value. No run of the new core
+       exists yet.
+   * - S3
+     - The top-level ac bench: VG = VDD/2 lands in the middle third of the
+       gain range in dB at every corner.
+     - Not built yet. The VG converter belongs to the top cell (step 4). The
+       core brings its shunt gate out as VSH and the core benches drive it
+       directly, so their mid-range point still follows the gain law that
+       S3 describes (core note, section Output shunt).
+   * - S4
+     - A test that the minimum-gain point repeats and agrees with the
+       ``.ac`` gain.
+     - Built with the large bench. Its small-signal gain comes from a
+       low-frequency ``.ac``, its DC runs use reltol 1e-6 and vntol 1e-9, and
+       a test checks that the minimum-gain point repeats. No run of the new
+       core exists yet.
