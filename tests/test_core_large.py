@@ -1,4 +1,5 @@
 import math
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -10,21 +11,26 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "ctle_core_large.sp"
 CASES = Path(__file__).resolve().parent / "cases"
 
-FIGURES = ("compression_full_db", "compression_quarter_db", "compression_db")
+FIGURES = ("compression_db", "compression_vsh_v", "compression_max_gain_db", "compression_min_gain_db")
 
 # BENCH CONDITIONS
 INPUT_PEAK = 0.2
-SMALL_STEP = 1e-3
-QUARTER = 0.25
+LARGEST_STEP = 0.025
 
 # NOMINAL TANH STAND-IN, AS IN cases/tanh_core.sp
-TANH = {"vs": 0.3, "iref": 37.5e-6, "power": 0.5}
+TANH = {"vs": 0.3, "vsh_least": 0.9, "curve": 0.0}
+
+LIMITS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "ctle.toml").read_text())["spec"]}
 
 
 # HAND CALCULATION
-def limit_voltage(values, scale):
-    """Vs of the tanh stand-in with the flat-tail current at the given fraction of the unit."""
-    return values["vs"] * scale ** values["power"]
+def shunt_gates(vdd):
+    steps = math.ceil(vdd / LARGEST_STEP - 1e-6)
+    return [vdd * point / steps for point in range(steps + 1)]
+
+
+def limit_voltage(values, vsh):
+    return values["vs"] * (1 + values["curve"] * (vsh - values["vsh_least"]) ** 2)
 
 
 def compression_db(limit):
@@ -32,13 +38,15 @@ def compression_db(limit):
     return 20 * math.log10(ratio / math.tanh(ratio))
 
 
-def expected_figures(values):
-    full = compression_db(limit_voltage(values, 1.0))
-    quarter = compression_db(limit_voltage(values, QUARTER))
+def expected_figures(values, vdd=1.8):
+    gates = shunt_gates(vdd)
+    compressions = [compression_db(limit_voltage(values, vsh)) for vsh in gates]
+    worst = max(range(len(gates)), key=lambda point: compressions[point])
     return {
-        "compression_full_db": full,
-        "compression_quarter_db": quarter,
-        "compression_db": max(full, quarter),
+        "compression_db": compressions[worst],
+        "compression_vsh_v": gates[worst],
+        "compression_max_gain_db": compressions[-1],
+        "compression_min_gain_db": compressions[0],
     }
 
 
@@ -50,20 +58,17 @@ def test_hand_calculation_matches_series():
     assert compression_db(0.3) == pytest.approx(1.168, abs=1e-3)
 
 
-def test_small_step_secant_is_negligible():
-    """The bench takes the small-signal gain from the +/-1 mV points, not from the slope at zero."""
-    for limit in (0.075, 0.15, 0.3, 0.6):
-        secant = limit * math.tanh(SMALL_STEP / limit) / SMALL_STEP
-        assert -20 * math.log10(secant) < 1e-3
+@pytest.mark.parametrize("vdd, steps", [(1.62, 65), (1.8, 72), (1.98, 80)])
+def test_sweep_steps_are_at_most_25_mv(vdd, steps):
+    gates = shunt_gates(vdd)
+    assert len(gates) == steps + 1
+    assert gates[0] == 0 and gates[-1] == pytest.approx(vdd)
+    assert gates[1] <= LARGEST_STEP < vdd / (steps - 1)
 
 
 # DECK ASSEMBLY
-def build_deck(folder, stand_in, prefix="tanh", overrides=None):
-    return assemble(BENCH, folder, stand_in, prefix, overrides)
-
-
-def run_case(folder, stand_in=CASES / "tanh_core.sp", prefix="tanh", overrides=None):
-    deck = build_deck(folder, stand_in, prefix, overrides)
+def run_case(folder, stand_in=CASES / "tanh_core.sp", prefix="tanh", overrides=None, vdd=1.8):
+    deck = assemble(BENCH, folder, stand_in, prefix, overrides, vdd)
     return run_deck(deck, Path(folder) / "run", expected=FIGURES)
 
 
@@ -71,18 +76,28 @@ def output_of(folder):
     return (Path(folder) / "run" / "ngspice.out").read_text()
 
 
+def check_figures(printed, values, vdd=1.8):
+    expected = expected_figures(values, vdd)
+    for name in FIGURES:
+        if name.endswith("_db"):
+            assert printed[name] == pytest.approx(expected[name], abs=0.005), name
+        else:
+            assert printed[name] == pytest.approx(expected[name], abs=1e-6), name
+
+
 # LINEAR STAND-IN
 def test_linear_stand_in_has_no_compression(tmp_path):
+    """The shunt moves the gain by about 10 dB over the sweep, and the gain stays linear throughout."""
     printed = run_case(tmp_path, stand_in=CASES / "linear_core.sp")
-    for name in FIGURES:
-        assert printed[name] == pytest.approx(0.0, abs=0.01), name
+    for name in ("compression_db", "compression_max_gain_db", "compression_min_gain_db"):
+        assert printed[name] == pytest.approx(0.0, abs=1e-4), name
 
 
 def test_resized_linear_stand_in_has_no_compression(tmp_path):
-    changes = {"rl": 800.0, "kf": 120.0, "kx": 20.0}
+    changes = {"rl": 800.0, "kf": 120.0, "kx": 20.0, "ksh": 4e-3}
     printed = run_case(tmp_path, stand_in=CASES / "linear_core.sp", prefix="lin", overrides=changes)
-    for name in FIGURES:
-        assert printed[name] == pytest.approx(0.0, abs=0.01), name
+    for name in ("compression_db", "compression_max_gain_db", "compression_min_gain_db"):
+        assert printed[name] == pytest.approx(0.0, abs=1e-4), name
 
 
 # TANH STAND-IN
@@ -91,46 +106,65 @@ def test_stand_in_values_match_hand_calculation():
     for name, value in TANH.items():
         line = next(row for row in text.splitlines() if row.startswith(f".param tanh_{name} "))
         number = line.split("=")[1].split("$")[0].strip()
-        parsed = float(number[:-1]) * 1e-6 if number.endswith("u") else float(number)
-        assert parsed == pytest.approx(value), name
-
-
-def test_tanh_figures(tmp_path):
-    printed = run_case(tmp_path)
-    expected = expected_figures(TANH)
-    assert expected["compression_quarter_db"] > expected["compression_full_db"] + 2
-    for name in FIGURES:
-        assert printed[name] == pytest.approx(expected[name], abs=0.02), name
+        assert float(number) == pytest.approx(value), name
 
 
 def test_tanh_gain_does_not_set_compression(tmp_path):
     """Halving the load halves both gains and leaves the figures where they were."""
-    printed = run_case(tmp_path, overrides={"rl": 250.0})
-    expected = expected_figures(TANH)
-    for name in FIGURES:
-        assert printed[name] == pytest.approx(expected[name], abs=0.02), name
+    changes = {"rl": 250.0, "curve": 2.0}
+    printed = run_case(tmp_path, overrides=changes)
+    check_figures(printed, dict(TANH, **changes))
 
 
-# LARGER OF THE TWO SETTINGS
+# WORST OVER THE SWEEP
 @pytest.mark.parametrize(
-    "changes, larger",
+    "changes, worst",
     [
-        ({"vs": 0.3, "power": 0.5}, "compression_quarter_db"),
-        ({"vs": 0.15, "power": -1.0}, "compression_full_db"),
+        ({"vsh_least": 0.61, "curve": 100.0}, 0.6),
+        ({"vsh_least": -0.5, "curve": 1.0}, 0.0),
+        ({"vsh_least": 2.3, "curve": 1.0}, 1.8),
     ],
-    ids=["quarter_larger", "full_larger"],
+    ids=["middle", "vsh_zero", "vsh_vdd"],
 )
-def test_larger_setting_is_picked(tmp_path, changes, larger):
+def test_worst_point_is_found(tmp_path, changes, worst):
     values = dict(TANH, **changes)
     expected = expected_figures(values)
-    smaller = ({"compression_full_db", "compression_quarter_db"} - {larger}).pop()
-    assert expected[larger] > expected[smaller] + 1
+    assert expected["compression_vsh_v"] == pytest.approx(worst)
+    gates = shunt_gates(1.8)
+    compressions = sorted(compression_db(limit_voltage(values, vsh)) for vsh in gates)
+    assert compressions[-1] > compressions[-2] + 0.005
 
     printed = run_case(tmp_path, overrides=changes)
-    for name in FIGURES:
-        assert printed[name] == pytest.approx(expected[name], abs=0.02), name
-    assert printed["compression_db"] == pytest.approx(printed[larger], abs=1e-5)
-    assert printed["compression_db"] > printed[smaller] + 1
+    check_figures(printed, values)
+    assert printed["compression_vsh_v"] == pytest.approx(worst, abs=1e-6)
+
+
+@pytest.mark.parametrize("vdd", [1.62, 1.98])
+def test_sweep_follows_the_supply(tmp_path, vdd):
+    """The least Vs sits on a point of the bench's grid and half a step from any coarser grid."""
+    steps = math.ceil(vdd / LARGEST_STEP - 1e-6)
+    least = vdd * round(0.55 * steps) / steps
+    changes = {"vsh_least": least, "curve": 100.0}
+    printed = run_case(tmp_path, overrides=changes, vdd=vdd)
+    check_figures(printed, dict(TANH, **changes), vdd)
+    coarser = [vdd * point / (steps - 1) for point in range(steps)]
+    assert min(abs(printed["compression_vsh_v"] - vsh) for vsh in coarser) > 0.005
+
+
+def test_compression_just_over_its_limit(tmp_path):
+    target = LIMITS["input_compression"]["max"] + 0.1
+    low, high = 0.1, 1.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if compression_db(middle) > target else (low, middle)
+    changes = {"vs": low, "vsh_least": 0.9, "curve": 2.0}
+    values = dict(TANH, **changes)
+    expected = expected_figures(values)
+    assert expected["compression_db"] == pytest.approx(target, abs=1e-3)
+
+    printed = run_case(tmp_path, overrides=changes)
+    assert printed["compression_db"] > LIMITS["input_compression"]["max"]
+    check_figures(printed, values)
 
 
 # BROKEN RUNS
@@ -140,14 +174,14 @@ def test_missing_cell_fails(tmp_path):
 
 
 def test_flat_path_without_gain_fails(tmp_path):
-    with pytest.raises(SpiceError):
+    with pytest.raises(SpiceError, match="zero or of opposite sign"):
         run_case(tmp_path, overrides={"kf": 0.0})
     printed = output_of(tmp_path)
     assert not any(f"{name} =" in printed for name in FIGURES)
 
 
 def test_folded_output_fails(tmp_path):
-    """An output that changes sign before 200 mV gives a negative gain ratio, which has no dB figure."""
+    """An output that changes sign before 200 mV gives gains of opposite sign, which have no dB figure."""
     with pytest.raises(SpiceError, match="opposite sign"):
         run_case(tmp_path, stand_in=CASES / "fold_core.sp")
     printed = output_of(tmp_path)

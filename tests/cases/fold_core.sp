@@ -1,6 +1,6 @@
 * stand-in for ctle_core whose output folds back and changes sign at 100 mV differential input
 
-.subckt ctle_core VDD VSS INP INN OUTP OUTN VCM IBF IBB IBD IBX
+.subckt ctle_core VDD VSS INP INN OUTP OUTN VCM VSH IBF IBB IBD IBX
 
 * BIAS INPUTS
 VSF IBF VSS 0

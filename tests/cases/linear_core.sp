@@ -11,8 +11,17 @@
 .param lin_kx = 8           $ cross-coupled gm per device per ampere into IBX
 .param lin_kdc = 6          $ load current per side per ampere of all bias inputs
 .param lin_kdb = 6          $ the same for IBB alone, so the two settings can draw unequal currents
+.param lin_von = 1.2        $ VSH under which the shunt conducts
+.param lin_ksh = 1.5m       $ shunt conductance per volt of VSH under lin_von
+.param lin_ksb = 0          $ relative change of the shunt conductance per ampere into IBB
+.param lin_csh = 0          $ shunt capacitance per volt of VSH under lin_von
+.param lin_kob = 0          $ conductance across the outputs per ampere into IBB
+.param lin_chump = 0        $ capacitance across the outputs at the top of the hump
+.param lin_ghump = 0        $ conductance across the outputs per ampere into IBB at the top of the hump
+.param lin_isv = 0          $ supply current at VSH = VDD, in proportion to VSH
+.param lin_ihump = 0        $ supply current at the top of the hump
 
-.subckt ctle_core VDD VSS INP INN OUTP OUTN VCM IBF IBB IBD IBX
+.subckt ctle_core VDD VSS INP INN OUTP OUTN VCM VSH IBF IBB IBD IBX
 
 * BIAS INPUTS
 VSF IBF VSS 0
@@ -47,5 +56,21 @@ BBN OUTP VSS I = {lin_kb/2}*i(VSB)*(v(GBN) - v(GBP))
 * CROSS-COUPLED PAIR
 BXP OUTN VSS I = {lin_kx/2}*i(VSX)*(v(OUTP) - v(OUTN))
 BXN OUTP VSS I = {lin_kx/2}*i(VSX)*(v(OUTN) - v(OUTP))
+
+* SHUNT AND HUMP
+* The hump is 4x(1 - x) with x = VSH/VDD, zero at both ends and one at VDD/2.
+BDRIVE DRIVE VSS V = max(0, {lin_von} - v(VSH))
+BHUMP HUMP VSS V = 4*v(VSH)/v(VDD)*(1 - v(VSH)/v(VDD))
+BSH OUTP OUTN I = ({lin_ksh}*v(DRIVE)*(1 + {lin_ksb}*i(VSB)) + ({lin_kob} + {lin_ghump}*v(HUMP))*i(VSB))*(v(OUTP) - v(OUTN))
+
+* The capacitance across the outputs is a copy of the current in a 1 pF reference that
+* sees the output difference, scaled by the wanted capacitance over 1 pF.
+ECR CR VSS OUTP OUTN 1
+VCR CR CRC 0
+CCR CRC VSS 1p
+BCS OUTP OUTN I = ({lin_csh}*v(DRIVE) + {lin_chump}*v(HUMP))/1p*i(VCR)
+
+* SUPPLY CURRENT SET BY VSH
+BSUP VDD VSS I = {lin_isv}*v(VSH)/v(VDD) + {lin_ihump}*v(HUMP)
 
 .ends

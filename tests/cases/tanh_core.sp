@@ -3,12 +3,12 @@
 
 .param tanh_rl = 500        $ load per side, ohm
 .param tanh_kf = 64         $ flat-pair gm per ampere into IBF
-.param tanh_vs = 0.3        $ limit voltage Vs of the flat pair at tanh_iref
-.param tanh_iref = 37.5u    $ current into IBF at which Vs is tanh_vs
-.param tanh_power = 0.5     $ Vs goes as (IBF/tanh_iref) to this power
+.param tanh_vs = 0.3        $ least limit voltage Vs of the flat pair
+.param tanh_vsh_least = 0.9 $ VSH at which Vs is least
+.param tanh_curve = 0       $ rise of Vs per square volt of VSH away from tanh_vsh_least, relative
 .param tanh_kdc = 6         $ load current per side per ampere of all bias inputs
 
-.subckt ctle_core VDD VSS INP INN OUTP OUTN VCM IBF IBB IBD IBX
+.subckt ctle_core VDD VSS INP INN OUTP OUTN VCM VSH IBF IBB IBD IBX
 
 * BIAS INPUTS
 VSF IBF VSS 0
@@ -23,8 +23,7 @@ BDP OUTP VSS I = {tanh_kdc}*(i(VSF) + i(VSB) + i(VSD) + i(VSX))
 BDN OUTN VSS I = {tanh_kdc}*(i(VSF) + i(VSB) + i(VSD) + i(VSX))
 
 * LIMIT VOLTAGE
-* The tail current is floored at 1 pA because Newton starts it at zero, where Vs is zero or infinite.
-BVS VS VSS V = {tanh_vs}*pow(max(i(VSF), 1e-12)/{tanh_iref}, {tanh_power})
+BVS VS VSS V = {tanh_vs}*(1 + {tanh_curve}*(v(VSH) - {tanh_vsh_least})*(v(VSH) - {tanh_vsh_least}))
 
 * FLAT PATH
 BFP OUTN VSS I = {tanh_kf/2}*i(VSF)*v(VS)*tanh((v(INP) - v(INN))/v(VS))
