@@ -83,21 +83,89 @@ if {[catch {
         }
     }
 
-    # Finger width, length and finger count of an nfet; nf must split in two for ABBA.
-    proc nfet_size {name {split 1}} {
-        check_model $name sky130_fd_pr__nfet_01v8
+    # finger width, length and count
+    proc finger_size {name {model sky130_fd_pr__nfet_01v8}} {
+        check_model $name $model
         set w [param $name w]
         set nf [param $name nf]
-        if {$split && $nf % 2 != 0} {
-            error "$name: nf = $nf cannot be split into two common-centroid halves"
-        }
         return [list [expr {$w / double($nf)}] [param $name l] $nf]
+    }
+
+    proc same_size {first second} {
+        if {[finger_size $first] ne [finger_size $second]} {
+            error "$first and $second differ in size"
+        }
+    }
+
+    # The two halves of a pair are drawn as A B B A, so each needs an even nf.
+    proc pair_size {first second} {
+        foreach name [list $first $second] {
+            set nf [lindex [finger_size $name] 2]
+            if {$nf % 2 != 0} {
+                error "$name: nf = $nf cannot be split into two common-centroid halves"
+            }
+        }
+        same_size $first $second
+        return [finger_size $first]
+    }
+
+    set ports [dict get $devices _ports]
+    set expected {VDD VSS INP INN OUTP OUTN VCM VSH IBF IBB IBD IBX}
+    if {$ports ne $expected} {
+        error "ctle_core ports are {$ports}, the generator draws {$expected}"
+    }
+
+    # checks before drawing
+    foreach {first second} {XM1P XM1N XM2P XM2N XM4P XM4N XM3P XM3N} {
+        pair_size $first $second
+    }
+    foreach name {XMTFP XMTFN XMDF XMTB XMDB XMTD XMDD XMTX XMDX} {
+        finger_size $name
+    }
+    same_size XMTFP XMTFN
+    finger_size XMSH sky130_fd_pr__pfet_01v8
+    foreach name {XRLP1 XRLN1 XRLP2 XRLN2 XRBP XRBN XRDEG} {
+        check_model $name sky130_fd_pr__res_high_po_1p41
+        param $name l
+    }
+    foreach name {XCBP XCBN} {
+        check_model $name sky130_fd_pr__cap_mim_m3_1
+        param $name w
+        param $name l
     }
 
     # DEVICE ROWS
 
     set unit_gap 0.34
-    set ring_margin 0.6
+    set ring_margin 0.35
+    # output tracks along the line
+    set out_offset 1.2
+    set out_width 0.4
+    # Percent of a long stripe that carries metal1: a drain's at its own track's
+    # end, a source's about the centre. The local interconnect under the rest
+    # adds a few ohms to each source, under 1 % of a pair's gm. The shunt's
+    # stripes keep more, which holds its added series resistance to about
+    # 10 ohms, because that resistance eats into the gain range.
+    set drain_cover 20
+    set source_cover 30
+    set shunt_cover 35
+    # gate tracks of opposite nets
+    set gate_pitch 1.0
+
+    # A drain via at the output track must land on the metal1 that the kit's
+    # generator leaves on a stripe of finger width w at the given coverage.
+    proc check_reach {name w cover} {
+        global out_offset
+        set top [expr {($w - 0.12) / 2.0 - 0.085}]
+        set bottom [expr {$top - $cover / 100.0 * ($w - 0.12)}]
+        if {$out_offset + 0.13 > $top + 0.03 || $out_offset - 0.13 < $bottom} {
+            error "$name: stripes of $w um fingers at $cover % metal1 miss the output tracks at +-$out_offset um"
+        }
+    }
+
+    proc nfet {w l nf args} {
+        return [draw::device sky130_fd_pr__nfet_01v8 w $w l $l nf $nf guard 0 full_metal 1 {*}$args]
+    }
 
     # Units placed left to right from x0 with their diffusions unit_gap apart.
     # Returns a list of {info x y contacts} in placement order.
@@ -127,36 +195,29 @@ if {[catch {
         return $total
     }
 
-    # Source/drain tracks over a placed row of fingers of width w: the row's
-    # center on a 10 nm grid, the track offset from it and the track width.
-    proc sd_tracks {contacts w} {
-        set center [expr {round(([dict get $contacts bottom] + [dict get $contacts top]) * 50.0) / 100.0}]
-        set d [expr {min(1.0, $w / 2.0 - 0.16)}]
-        if {$d < 0.4} {
-            error "finger width $w um leaves no room for three tracks"
-        }
-        set d [expr {floor($d * 100.0) / 100.0}]
-        return [list $center $d [expr {min(0.4, $d - 0.16)}]]
+    proc row_right {row} {
+        lassign [lindex $row end] info x y contacts
+        return [expr {$x + [lindex [dict get $info extent] 2]}]
     }
 
-    # Drop vias from a unit's stripes to its tracks: sources (the outer and every
-    # second stripe) at s_y, drains at d_y. Returns the x of both kinds.
-    proc via_stripes {contacts s_y d_y} {
-        set sources {}
-        set drains {}
+    # Drop vias from a unit's stripes: the outer and every second stripe at
+    # even_y, the others at odd_y. Returns the x of both kinds.
+    proc via_stripes {contacts even_y odd_y} {
+        set evens {}
+        set odds {}
         set index 0
         foreach stripe [dict get $contacts stripes] {
             set x [lindex $stripe 0]
             if {$index % 2 == 0} {
-                draw::via1 $x $s_y
-                lappend sources $x
+                draw::via1 $x $even_y
+                lappend evens $x
             } else {
-                draw::via1 $x $d_y
-                lappend drains $x
+                draw::via1 $x $odd_y
+                lappend odds $x
             }
             incr index
         }
-        return [list $sources $drains]
+        return [list $evens $odds]
     }
 
     # Strap every gate pad of a unit to the track at track_y.
@@ -171,6 +232,20 @@ if {[catch {
             }
             draw::via1 $x $track_y
         }
+    }
+
+    proc pad_extremes {contacts_list} {
+        set high -1e9
+        set low 1e9
+        foreach contacts $contacts_list {
+            foreach pad [dict get $contacts above] {
+                set high [expr {max($high, [lindex [draw::pad_m1 $pad] 3])}]
+            }
+            foreach pad [dict get $contacts below] {
+                set low [expr {min($low, [lindex [draw::pad_m1 $pad] 1])}]
+            }
+        }
+        return [list $low $high]
     }
 
     # Tie a dummy unit to the ring: stripes joined by a metal1 bar out to ring_x,
@@ -196,168 +271,230 @@ if {[catch {
         }
     }
 
-    # A pair block: the ABBA pair row with end dummies and its gate tracks, the
-    # tail mirror row below it, and the p+ guard ring around both. y0 is the
-    # ring's bottom edge. Returns the exits of the nets and the ring's box.
-    proc pair_block {tag pa pb tail diode y0} {
-        global ring_margin
+    proc span {xs} {
+        set xs [lsort -real $xs]
+        return [list [lindex $xs 0] [lindex $xs end]]
+    }
 
-        lassign [nfet_size $pa] w l nf
-        lassign [nfet_size $pb] wb lb nfb
-        if {$w != $wb || $l != $lb || $nf != $nfb} {
-            error "$pa and $pb differ in size"
+    # Vertical metal3 jogs from a metal2 track at y1 to one at y2, spread over
+    # the x range that both tracks share and kept clear of the jumpers at avoid.
+    proc jogs {lo hi y1 y2 {avoid {}} {pitch 3.0}} {
+        if {$hi - $lo < 0.4} {
+            error "no shared span for jogs between y = $y1 and y = $y2"
         }
+        set count [expr {max(2, int(($hi - $lo) / $pitch))}]
+        set xs {}
+        for {set i 0} {$i < $count} {incr i} {
+            set x [expr {$lo + ($hi - $lo) * ($i + 0.5) / $count}]
+            foreach a $avoid {
+                if {abs($x - $a) < 0.9} {
+                    set x [expr {$x < $a ? $a - 0.9 : $a + 0.9}]
+                }
+            }
+            if {$x < $lo || $x > $hi} {
+                error "no room for a jog between y = $y1 and y = $y2"
+            }
+            draw::vwire m3 $x $y1 $y2 0.4
+            draw::via2 $x $y1
+            draw::via2 $x $y2
+            lappend xs $x
+        }
+        return $xs
+    }
+
+    # The x halfway between the two B units of a pair row.
+    proc middle_x {row} {
+        set pads [lsort -real [dict get $row pads_b]]
+        set count [llength $pads]
+        return [expr {([lindex $pads [expr {$count / 2 - 1}]] + [lindex $pads [expr {$count / 2}]]) / 2.0}]
+    }
+
+    # Gate tracks of side a or b of a pair row, above and below it, spanning its
+    # pads and the x where a metal3 jumper joins the two and leaves.
+    proc gate_tracks {row side x} {
+        set xs [concat [dict get $row pads_$side] [list $x]]
+        lassign [span $xs] lo hi
+        foreach key [list g${side}_top g${side}_bot] {
+            draw::hwire m2 [dict get $row $key] [expr {$lo - 0.2}] [expr {$hi + 0.2}] 0.32
+            draw::via2 $x [dict get $row $key]
+        }
+        draw::vwire m3 $x [expr {[dict get $row g${side}_bot] - 0.2}] [expr {[dict get $row g${side}_top] + 0.2}] 0.4
+    }
+
+    # PAIR ROWS
+    # A matched pair as A B B A between end dummies, centred on y = 0, with A's
+    # drains on the OUTN track and B's on the OUTP track. The sources share the
+    # centre track, or for split tails A's sit above B's. The kit alternates
+    # the gate contacts between the finger ends, so each gate net has a track
+    # on both sides of the row.
+    proc pair_row {tag pa pb x0 split} {
+        global out_offset drain_cover source_cover gate_pitch
+        lassign [pair_size $pa $pb] w l nf
+        check_reach $pa $w $drain_cover
         set half [expr {$nf / 2}]
-        set unit [draw::device sky130_fd_pr__nfet_01v8 w $w l $l nf $half guard 0 \
-            topc 1 botc 1 full_metal 1]
-        set dummy [draw::device sky130_fd_pr__nfet_01v8 w $w l $l nf 1 guard 0 \
-            topc 1 botc 1 full_metal 1]
+        set unit_a [nfet $w $l $half viasrc -$drain_cover viadrn $source_cover]
+        set unit_b [nfet $w $l $half viasrc +$drain_cover viadrn $source_cover]
+        set dummy [nfet $w $l 1]
+        set row [place_row [list $dummy $unit_a $unit_b $unit_b $unit_a $dummy] $x0 0.0 ${tag}_pair]
 
-        lassign [nfet_size $tail 0] wt lt nft
-        lassign [nfet_size $diode 0] wd ld nfd
-        if {$wt != $wd || $lt != $ld} {
-            error "$tail and $diode differ in finger size"
+        if {$split} {
+            set source_a 0.45
+            set source_b -0.45
+            set source_width 0.3
+        } else {
+            set source_a 0.0
+            set source_b 0.0
+            set source_width 0.4
         }
-        set tunit [draw::device sky130_fd_pr__nfet_01v8 w $wt l $lt nf $nft guard 0 \
-            topc 1 botc 0 full_metal 1]
-        set dunit [draw::device sky130_fd_pr__nfet_01v8 w $wd l $ld nf $nfd guard 0 \
-            topc 1 botc 0 full_metal 1]
-
-        # TAIL ROW
-        set tail_units [list $dunit $tunit]
-        set tail_width [row_width $tail_units]
-        set tail_low [lindex [dict get $tunit extent] 1]
-        set ty [expr {$y0 + 0.6 + $ring_margin + 0.4 - $tail_low}]
-        set tail_row [place_row $tail_units [expr {-$tail_width / 2.0}] $ty ${tag}_tail]
-        set dcon [lindex $tail_row 0 3]
-        set tcon [lindex $tail_row 1 3]
-        lassign [sd_tracks $tcon $wt] tcenter td ttw
-        set tail_d_y [expr {$tcenter + $td}]
-        set tail_s_y [expr {$tcenter - $td}]
-
-        set pad_top -1e9
-        foreach con [list $dcon $tcon] {
-            foreach pad [dict get $con above] {
-                set pad_top [expr {max($pad_top, [lindex [draw::pad_m1 $pad] 3])}]
-            }
-        }
-        set bias_y [expr {$pad_top + 0.45}]
-
-        # PAIR ROW
-        set units [list $dummy $unit $unit $unit $unit $dummy]
-        set width [row_width $units]
-        set probe [draw::mos_contacts $unit 0 0]
-        set pad_low 1e9
-        foreach pad [dict get $probe below] {
-            set pad_low [expr {min($pad_low, [lindex [draw::pad_m1 $pad] 1])}]
-        }
-        # bottom gate tracks sit between the tail's bias track and the pair's pads
-        set gb_bot [expr {$bias_y + 0.7}]
-        set ga_bot [expr {$gb_bot + 0.6}]
-        set py [expr {$ga_bot + 0.45 - $pad_low}]
-        set row [place_row $units [expr {-$width / 2.0}] $py ${tag}_pair]
-        lassign [sd_tracks [lindex $row 1 3] $w] center d tw
-        # the common source runs between the two drain tracks and shields them
-        set da_y [expr {$center + $d}]
-        set s_y $center
-        set db_y [expr {$center - $d}]
-        set pad_high -1e9
+        set contacts {}
         foreach item [lrange $row 1 4] {
-            foreach pad [dict get [lindex $item 3] above] {
-                set pad_high [expr {max($pad_high, [lindex [draw::pad_m1 $pad] 3])}]
-            }
+            lappend contacts [lindex $item 3]
         }
-        set ga_top [expr {$pad_high + 0.45}]
-        set gb_top [expr {$ga_top + 0.6}]
+        # B's tracks, which span only the middle units, run next to the pads
+        # and A's outside them, so that no strap crosses a track of the other
+        # side.
+        lassign [pad_extremes $contacts] pad_low pad_high
+        set gb_top [expr {$pad_high + 0.45}]
+        set ga_top [expr {$gb_top + $gate_pitch}]
+        set gb_bot [expr {$pad_low - 0.45}]
+        set ga_bot [expr {$gb_bot - $gate_pitch}]
 
-        # RING
-        set left [expr {min(-$width / 2.0, -$tail_width / 2.0) - $ring_margin - 0.6}]
-        set right [expr {max($width / 2.0, $tail_width / 2.0) + $ring_margin + 0.6}]
-        set top_edge [expr {$gb_top + 0.16 + $ring_margin + 0.6}]
-        draw::ptap_ring $left $y0 $right $top_edge
-        set inner_left [expr {$left + 0.3}]
-        set inner_right [expr {$right - 0.3}]
-
-        # PAIR WIRING
-        # Halves A and B sit as A B B A between the dummies.
-        tie_dummy [lindex $row 0 3] $inner_left
-        tie_dummy [lindex $row 5 3] $inner_right
-        set xs_s {}
-        set xs_a {}
-        set xs_b {}
-        foreach item [lrange $row 1 4] side {A B B A} {
-            set con [lindex $item 3]
+        set drains_a {}
+        set drains_b {}
+        set sources_a {}
+        set sources_b {}
+        set pads_a {}
+        set pads_b {}
+        foreach con $contacts side {A B B A} {
+            foreach pad [concat [dict get $con above] [dict get $con below]] {
+                lappend pads_[string tolower $side] [lindex $pad 0]
+            }
             if {$side eq "A"} {
-                lassign [via_stripes $con $s_y $da_y] sources drains
-                lappend xs_a {*}$drains
+                lassign [via_stripes $con $source_a $out_offset] sources drains
+                lappend sources_a {*}$sources
+                lappend drains_a {*}$drains
                 strap_pads [dict get $con above] $ga_top
                 strap_pads [dict get $con below] $ga_bot
             } else {
-                lassign [via_stripes $con $s_y $db_y] sources drains
-                lappend xs_b {*}$drains
+                lassign [via_stripes $con $source_b -$out_offset] sources drains
+                lappend sources_b {*}$sources
+                lappend drains_b {*}$drains
                 strap_pads [dict get $con above] $gb_top
                 strap_pads [dict get $con below] $gb_bot
             }
-            lappend xs_s {*}$sources
         }
-        set xs_s [lsort -real $xs_s]
-        draw::hwire m2 $s_y [lindex $xs_s 0] [lindex $xs_s end] $tw
+        if {$split} {
+            lassign [span $sources_a] lo hi
+            draw::hwire m2 $source_a $lo $hi $source_width
+            lassign [span $sources_b] lo hi
+            draw::hwire m2 $source_b $lo $hi $source_width
+        } else {
+            lassign [span [concat $sources_a $sources_b]] lo hi
+            draw::hwire m2 0.0 $lo $hi $source_width
+        }
+        return [dict create x1 $x0 x2 [row_right $row] \
+            drains_a $drains_a drains_b $drains_b sources_a $sources_a sources_b $sources_b \
+            pads_a $pads_a pads_b $pads_b \
+            source_a $source_a source_b $source_b source_width $source_width \
+            ga_top $ga_top gb_top $gb_top ga_bot $ga_bot gb_bot $gb_bot \
+            left_dummy [lindex $row 0 3] right_dummy [lindex $row 5 3]]
+    }
 
-        # TAIL WIRING
-        set xs_td {}
-        set xs_dd {}
-        set xs_bias {}
-        foreach item $tail_row role {diode tail} {
+    # Cross-coupled pair: single-finger units, A's gates strapped down to the
+    # OUTP track and B's up to the OUTN track, drains on metal2 stubs.
+    proc cross_row {tag pa pb x0} {
+        global out_offset
+        lassign [pair_size $pa $pb] w l nf
+        set half [expr {$nf / 2}]
+        set unit_a [nfet $w $l $half topc 0 botc 1]
+        set unit_b [nfet $w $l $half topc 1 botc 0]
+        set dummy [nfet $w $l 1 topc 1 botc 0]
+        set row [place_row [list $dummy $unit_a $unit_b $unit_b $unit_a $dummy] $x0 0.0 ${tag}_pair]
+        set reach [expr {floor(($w / 2.0 - 0.16) * 100.0) / 100.0}]
+        if {$reach < 0.4} {
+            error "$pa: finger width $w um leaves no room for three tracks"
+        }
+        set sources {}
+        foreach item [lrange $row 1 4] side {A B B A} {
             set con [lindex $item 3]
-            # sources reach VSS through the track that runs ring to ring
-            lassign [via_stripes $con $tail_s_y $tail_d_y] sources drains
-            if {$role eq "tail"} {
-                lappend xs_td {*}$drains
+            if {$side eq "A"} {
+                lassign [via_stripes $con 0.0 $reach] found drains
+                foreach x $drains {
+                    draw::vwire m2 $x $reach $out_offset 0.32
+                }
+                strap_pads [dict get $con below] -$out_offset
             } else {
-                lappend xs_dd {*}$drains
+                lassign [via_stripes $con 0.0 -$reach] found drains
+                foreach x $drains {
+                    draw::vwire m2 $x -$out_offset -$reach 0.32
+                }
+                strap_pads [dict get $con above] $out_offset
             }
+            lappend sources {*}$found
+        }
+        lassign [span $sources] lo hi
+        draw::hwire m2 0.0 $lo $hi [expr {min(0.4, $reach - 0.16)}]
+        lassign [pad_extremes [list [lindex $row 1 3] [lindex $row 2 3]]] low high
+        return [dict create x1 $x0 x2 [row_right $row] sources $sources \
+            low [expr {min($low, -$out_offset - 0.2)}] high [expr {max($high, $out_offset + 0.2)}] \
+            left_dummy [lindex $row 0 3] right_dummy [lindex $row 5 3]]
+    }
+
+    # A tail row: diode then mirror output, gates on a bias track above the
+    # pads, drains on a track above the row centre and sources below it.
+    proc tail_row {tag tail diode x0 y} {
+        lassign [finger_size $tail] wt lt nft
+        lassign [finger_size $diode] wd ld nfd
+        if {$wt != $wd || $lt != $ld} {
+            error "$tail and $diode differ in finger size"
+        }
+        set tunit [nfet $wt $lt $nft topc 1 botc 0]
+        set dunit [nfet $wd $ld $nfd topc 1 botc 0]
+        set row [place_row [list $dunit $tunit] $x0 $y ${tag}_tail]
+        return [tail_wiring $row $wt $y]
+    }
+
+    proc tail_wiring {row w y} {
+        set d [expr {min(1.0, floor(($w / 2.0 - 0.16) * 100.0) / 100.0)}]
+        set drain_y [expr {$y + $d}]
+        set source_y [expr {$y - $d}]
+        set contacts {}
+        foreach item $row {
+            lappend contacts [lindex $item 3]
+        }
+        lassign [pad_extremes $contacts] low high
+        set bias_y [expr {$high + 0.45}]
+        set result [dict create drain_y $drain_y source_y $source_y bias_y $bias_y \
+            bottom [dict get [lindex $contacts 0] bottom]]
+        set pads {}
+        set index 0
+        foreach con $contacts {
+            lassign [via_stripes $con $source_y $drain_y] sources drains
+            dict set result sources_$index $sources
+            dict set result drains_$index $drains
             strap_pads [dict get $con above] $bias_y
             foreach pad [dict get $con above] {
-                lappend xs_bias [lindex $pad 0]
+                lappend pads [lindex $pad 0]
             }
+            incr index
         }
-        set xs_bias [lsort -real $xs_bias]
-        draw::hwire m2 $bias_y [lindex $xs_bias 0] [lindex $xs_bias end] 0.32
-        # sources to the ring on both sides
-        draw::hwire m2 $tail_s_y [expr {$left + 0.3}] [expr {$right - 0.3}] $ttw
-        draw::via1 [expr {$left + 0.3}] $tail_s_y
-        draw::via1 [expr {$right - 0.3}] $tail_s_y
-        set xs_td [lsort -real $xs_td]
-        draw::hwire m2 $tail_d_y [lindex $xs_td 0] [lindex $xs_td end] $ttw
-        set xs_dd [lsort -real $xs_dd]
-        draw::hwire m2 $tail_d_y [lindex $xs_dd 0] [lindex $xs_dd end] $ttw
-        # diode connection from drain up to the bias track
-        draw::vwire m2 [lindex $xs_dd end] $tail_d_y $bias_y 0.32
-
-        # tail drain up to the pair's common source, on metal3
-        set lo [expr {max([lindex $xs_td 0], [lindex $xs_s 0])}]
-        set hi [expr {min([lindex $xs_td end], [lindex $xs_s end])}]
-        set jogs {}
-        set count [expr {max(2, int(($hi - $lo) / 3.0))}]
-        for {set i 0} {$i < $count} {incr i} {
-            set x [expr {$lo + ($hi - $lo) * ($i + 0.5) / $count}]
-            draw::vwire m3 $x $tail_d_y $s_y 0.4
-            draw::via2 $x $tail_d_y
-            draw::via2 $x $s_y
+        lassign [span $pads] lo hi
+        draw::hwire m2 $bias_y $lo $hi 0.32
+        dict set result bias_span [list $lo $hi]
+        # diode connection from its drain up to the bias track
+        set diode_drains [dict get $result drains_0]
+        draw::vwire m2 [lindex $diode_drains end] $drain_y $bias_y 0.32
+        if {[llength $diode_drains] > 1} {
+            draw::hwire m2 $drain_y [lindex $diode_drains 0] [lindex $diode_drains end] 0.4
         }
-
-        return [dict create left $left right $right bottom $y0 top $top_edge \
-            da [list $da_y [lsort -real $xs_a] $tw] \
-            db [list $db_y [lsort -real $xs_b] $tw] \
-            ga_top $ga_top gb_top $gb_top ga_bot $ga_bot gb_bot $gb_bot \
-            bias $bias_y bias_x [lindex $xs_dd 0]]
+        dict set result x2 [row_right $row]
+        return $result
     }
 
     # CAPACITORS AND RESISTORS
 
     proc res_array {names dummies} {
         set first [lindex $names 0]
-        check_model $first sky130_fd_pr__res_high_po_1p41
         set l [param $first l]
         foreach name $names {
             check_model $name sky130_fd_pr__res_high_po_1p41
@@ -393,22 +530,28 @@ if {[catch {
         return $result
     }
 
+    proc head_center {head} {
+        return [expr {([lindex $head 1] + [lindex $head 2]) / 2.0}]
+    }
+
     # Short a dummy resistor on metal2 from its bottom head to its top head.
     proc short_dummy {column} {
         lassign $column x low high
-        set yb [expr {([lindex $low 1] + [lindex $low 2]) / 2.0}]
-        set yt [expr {([lindex $high 1] + [lindex $high 2]) / 2.0}]
+        set yb [head_center $low]
+        set yt [head_center $high]
         draw::via1 $x $yb
         draw::via1 $x $yt
         draw::vwire m2 $x $yb $yt 0.32
     }
 
     # Place a resistor array, short its end dummies and return its columns.
-    proc place_res_array {info instance x y} {
+    proc place_res_array {info instance x y dummies} {
         draw::place $info $instance $x $y
         set columns [res_heads $info $x $y]
-        short_dummy [lindex $columns 0]
-        short_dummy [lindex $columns end]
+        if {$dummies} {
+            short_dummy [lindex $columns 0]
+            short_dummy [lindex $columns end]
+        }
         return $columns
     }
 
@@ -420,238 +563,418 @@ if {[catch {
     # BUILD
     load ctle_core
     select top cell
+    set ring_step [expr {$ring_margin + 0.6}]
 
-    set ports [dict get $devices _ports]
-    set expected {VDD VSS INP INN OUTP OUTN VCM IBF IBB IBD IBX}
-    if {$ports ne $expected} {
-        error "ctle_core ports are {$ports}, the generator draws {$expected}"
+    # FLAT BLOCK
+    # One ring holds the pair row and, below it, XMDF, XMTFP, Rdeg and XMTFN.
+    # Rdeg stands between the two tail drain tracks: its top head on SFP, its
+    # bottom head linked to SFN.
+    same_size XMTFP XMTFN
+    lassign [finger_size XMTFP] wt lt nft
+    lassign [finger_size XMDF] wd ld nfd
+    if {$wt != $wd || $lt != $ld} {
+        error "XMTFP and XMDF differ in finger size"
+    }
+    set tunit [nfet $wt $lt $nft topc 1 botc 0]
+    set dunit [nfet $wd $ld $nfd topc 1 botc 0]
+    set rdeg [res_array XRDEG 0]
+    set rdeg_gap 0.6
+    lassign [dict get $rdeg extent] ra rb rc rd
+    set rdeg_width [expr {$rc - $ra}]
+
+    set tail_x0 0.0
+    set tp_x0 [expr {$tail_x0 + [row_width [list $dunit]] + $unit_gap}]
+    set rdeg_x0 [expr {$tp_x0 + [row_width [list $tunit]] + $rdeg_gap}]
+    set tn_x0 [expr {$rdeg_x0 + $rdeg_width + $rdeg_gap}]
+    set tail_x2 [expr {$tn_x0 + [row_width [list $tunit]]}]
+
+    set flat [pair_row flat XM1P XM1N $rdeg_x0 1]
+    set inn_x [middle_x $flat]
+    if {[dict get $flat x2] > $tail_x2} {
+        set tail_shift [expr {[dict get $flat x2] - $tail_x2}]
+    } else {
+        set tail_shift 0.0
     }
 
-    # Blocks from the bottom: cross-coupled, dummy, boost and flat pairs.
-    set y 0.0
+    # flat tails below the bottom gate tracks
+    set probe [draw::mos_contacts $tunit 0 0]
+    lassign [pad_extremes [list $probe [draw::mos_contacts $dunit 0 0]]] low pad_top
+    set bias_y [expr {[dict get $flat ga_bot] - 0.75}]
+    set ty [expr {$bias_y - 0.45 - $pad_top}]
+    set diode_row [place_row [list $dunit] [expr {$tail_x0 + $tail_shift}] $ty flat_diode]
+    set tp_row [place_row [list $tunit] [expr {$tp_x0 + $tail_shift}] $ty flat_tailp]
+    set tn_row [place_row [list $tunit] [expr {$tn_x0 + $tail_shift}] $ty flat_tailn]
+    set flat_tail [tail_wiring [concat $diode_row $tp_row $tn_row] $wt $ty]
+    set sfp_tail_y [dict get $flat_tail drain_y]
+
+    # Rdeg, top head on the SFP track
+    set rdeg_x [expr {$rdeg_x0 + $tail_shift - $ra}]
+    set probe_columns [res_heads $rdeg 0 0]
+    lassign [lindex $probe_columns 0] head_x low high
+    set rdeg_y [expr {$sfp_tail_y - [head_center $high]}]
+    draw::place $rdeg RDEG $rdeg_x $rdeg_y
+    lassign [lindex [res_heads $rdeg $rdeg_x $rdeg_y] 0] rdeg_head_x rdeg_low rdeg_high
+    set rdeg_bottom_y [head_center $rdeg_low]
+
+    # SFP: tail drains, Rdeg top head and one jog up to the pair's A sources
+    set tp_drains [dict get $flat_tail drains_1]
+    draw::hwire m2 $sfp_tail_y [lindex [span $tp_drains] 0] $rdeg_head_x 0.4
+    draw::via1 $rdeg_head_x $sfp_tail_y
+    lassign [span [dict get $flat sources_a]] lo hi
+    draw::hwire m2 [dict get $flat source_a] $rdeg_head_x $lo [dict get $flat source_width]
+    draw::vwire m3 $rdeg_head_x $sfp_tail_y [dict get $flat source_a] 0.4
+    draw::via2 $rdeg_head_x $sfp_tail_y
+    draw::via2 $rdeg_head_x [dict get $flat source_a]
+
+    # SFN: tail drains, jogs up to the pair's B sources, link down to Rdeg's bottom head
+    set tn_drains [dict get $flat_tail drains_2]
+    set link_x [expr {$rdeg_x + $rc + $rdeg_gap / 2.0}]
+    lassign [span $tn_drains] lo hi
+    draw::hwire m2 $sfp_tail_y $link_x $hi 0.4
+    lassign [span [dict get $flat sources_b]] blo bhi
+    jogs [expr {max($lo, $blo)}] [expr {min($hi, $bhi)}] $sfp_tail_y [dict get $flat source_b] [list $inn_x]
+    draw::via1 $rdeg_head_x $rdeg_bottom_y
+    draw::hwire m2 $rdeg_bottom_y $rdeg_head_x $link_x 0.4
+    draw::vwire m3 $link_x $rdeg_bottom_y $sfp_tail_y 0.4
+    draw::via2 $link_x $rdeg_bottom_y
+    draw::via2 $link_x $sfp_tail_y
+
+    # flat ring
+    set flat_left [expr {$tail_x0 + $tail_shift - $ring_step}]
+    set flat_right [expr {max([dict get $flat x2], $tail_x2 + $tail_shift) + $ring_step}]
+    set flat_top [expr {[dict get $flat ga_top] + 0.16 + $ring_step}]
+    set rdeg_bottom [expr {$rdeg_y + $rb}]
+    # poly resistors keep 0.48 um from any diffusion, the ring's tap included
+    set flat_bottom [expr {min([dict get $flat_tail bottom] - $ring_step, $rdeg_bottom - 0.5 - 0.6)}]
+    draw::ptap_ring $flat_left $flat_bottom $flat_right $flat_top
+    tie_dummy [dict get $flat left_dummy] [expr {$flat_left + 0.3}]
+    tie_dummy [dict get $flat right_dummy] [expr {$flat_right - 0.3}]
+
+    # tail sources to the ring on both sides
+    set tail_source_y [dict get $flat_tail source_y]
+    set left_sources [concat [dict get $flat_tail sources_0] [dict get $flat_tail sources_1]]
+    draw::hwire m2 $tail_source_y [expr {$flat_left + 0.3}] [lindex [span $left_sources] 1] 0.4
+    draw::via1 [expr {$flat_left + 0.3}] $tail_source_y
+    draw::hwire m2 $tail_source_y [lindex [span [dict get $flat_tail sources_2]] 0] [expr {$flat_right - 0.3}] 0.4
+    draw::via1 [expr {$flat_right - 0.3}] $tail_source_y
+
+    # INPUT TRUNKS
+    # INN rises between the two B units rather than beside INP, so that its
+    # gate tracks run beside INP's over those units only.
+    set inp_x [expr {[dict get $flat x1] - 1.0}]
+    gate_tracks $flat a $inp_x
+    gate_tracks $flat b $inn_x
+
+    # LINE OF PAIRS
+    # boost, dummy and cross-coupled rows, rings sharing sides
     set blocks [dict create]
-    foreach {tag pa pb tail diode} {
-        cross XM3P XM3N XMTX XMDX
-        dummy XM4P XM4N XMTD XMDD
-        boost XM2P XM2N XMTB XMDB
-        flat  XM1P XM1N XMTF XMDF
-    } {
-        set block [pair_block $tag $pa $pb $tail $diode $y]
-        dict set blocks $tag $block
-        set y [expr {[dict get $block top] - 0.6}]
+    set x [expr {$flat_right + $ring_margin}]
+    set line_top $flat_top
+    set line_bottom [expr {[dict get $flat ga_bot] - 0.16 - $ring_step}]
+    foreach {tag pa pb} {boost XM2P XM2N dummy XM4P XM4N} {
+        set row [pair_row $tag $pa $pb $x 0]
+        set left [expr {$x - $ring_step}]
+        set right [expr {[dict get $row x2] + $ring_step}]
+        draw::ptap_ring $left $line_bottom $right $line_top
+        tie_dummy [dict get $row left_dummy] [expr {$left + 0.3}]
+        tie_dummy [dict get $row right_dummy] [expr {$right - 0.3}]
+        dict set row left $left
+        dict set row right $right
+        dict set blocks $tag $row
+        set x [expr {$right + $ring_margin}]
     }
-    set blocks_top [expr {$y + 0.6}]
+    # a low ring, so that the loads above sit low
+    set cross [cross_row cross XM3P XM3N $x]
+    set left [expr {$x - $ring_step}]
+    set right [expr {[dict get $cross x2] + $ring_step}]
+    set cross_top [expr {[dict get $cross high] + $ring_step}]
+    draw::ptap_ring $left $line_bottom $right $cross_top
+    tie_dummy [dict get $cross left_dummy] [expr {$left + 0.3}]
+    tie_dummy [dict get $cross right_dummy] [expr {$right - 0.3}]
+    dict set cross left $left
+    dict set cross right $right
+    set cross_right $right
 
-    set core_left 1e9
-    set core_right -1e9
-    dict for {tag block} $blocks {
-        set core_left [expr {min($core_left, [dict get $block left])}]
-        set core_right [expr {max($core_right, [dict get $block right])}]
-    }
-
-    # TRUNKS
-    # Vertical metal3 nets in the channels beside the blocks; left: inputs, boost
-    # gates and VCM, right: outputs.
-    set pitch 1.0
-    set trunk_x [dict create]
-    set x [expr {$core_left - 1.2}]
-    # VCM sits between the two boost-gate trunks as a shield, because their
-    # coupling counts twice for differential signals.
-    foreach net {GBN VCM GBP INN INP} {
-        dict set trunk_x $net $x
-        set x [expr {$x - $pitch}]
-    }
-    set left_channel [expr {$x + $pitch}]
-    # The output trunks stand two pitches apart to cut their coupling.
-    set x [expr {$core_right + 1.2}]
-    foreach net {OUTP OUTN} {
-        dict set trunk_x $net $x
-        set x [expr {$x + 2 * $pitch}]
-    }
-    set trunk_low [dict create]
-    set trunk_high [dict create]
-
-    proc reach {net y} {
-        global trunk_low trunk_high
-        if {![dict exists $trunk_low $net]} {
-            dict set trunk_low $net $y
-            dict set trunk_high $net $y
+    # gate jumpers: GBN's between the B units, the others at the row's left end
+    set jumpers [dict create]
+    foreach {tag xb} [list boost [middle_x [dict get $blocks boost]] dummy {}] {
+        set row [dict get $blocks $tag]
+        set xa [expr {[dict get $row x1] - 0.3}]
+        if {$xb eq ""} {
+            set xb $xa
         }
-        dict set trunk_low $net [expr {min([dict get $trunk_low $net], $y)}]
-        dict set trunk_high $net [expr {max([dict get $trunk_high $net], $y)}]
+        gate_tracks $row a $xa
+        gate_tracks $row b $xb
+        dict set jumpers $tag [list $xa $xb]
     }
 
-    # Run a metal2 track from its farthest contact to a trunk and drop a via2 there.
-    proc to_trunk {net y xs width} {
-        global trunk_x
-        set tx [dict get $trunk_x $net]
-        if {$tx < [lindex $xs 0]} {
-            draw::hwire m2 $y $tx [lindex $xs end] $width
-        } else {
-            draw::hwire m2 $y [lindex $xs 0] $tx $width
-        }
-        draw::via2 $tx $y
-        reach $net $y
-    }
-
-    # Gate tracks span the block and leave on the side of their trunk.
-    proc gate_track {block key net} {
-        set y [dict get $block $key]
-        set xs [list [expr {[dict get $block left] + 0.8}] [expr {[dict get $block right] - 0.8}]]
-        to_trunk $net $y $xs 0.32
-    }
-
-    foreach {tag ga gb} {cross OUTP OUTN dummy VCM VCM boost GBP GBN flat INP INN} {
-        set block [dict get $blocks $tag]
-        gate_track $block ga_top $ga
-        gate_track $block ga_bot $ga
-        gate_track $block gb_top $gb
-        gate_track $block gb_bot $gb
-        lassign [dict get $block da] y xs width
-        to_trunk OUTN $y $xs $width
-        lassign [dict get $block db] y xs width
-        to_trunk OUTP $y $xs $width
-    }
-
-    # Bias inputs leave to the left of the channel as metal2 pins.
-    set bias_pins [dict create]
-    foreach {tag net} {flat IBF boost IBB dummy IBD cross IBX} {
-        set block [dict get $blocks $tag]
-        set y [dict get $block bias]
-        set xend [expr {$left_channel - 1.5}]
-        draw::hwire m2 $y $xend [dict get $block bias_x] 0.32
-        dict set bias_pins $net [list $xend $y]
-    }
-
-    # LOAD RESISTORS
-    # Interdigitated as dummy P N P N dummy under the VDD rail.
+    # SHUNT
+    # XMSH sits at the end of the line in its own n-well, between the two output
+    # tracks, which land on its stripes directly: even stripes on OUTP below,
+    # odd stripes on OUTN above. Its gate tracks carry VSH out to the right.
+    lassign [finger_size XMSH sky130_fd_pr__pfet_01v8] ws ls nfs
+    check_reach XMSH $ws $shunt_cover
+    set shunt_unit [draw::device sky130_fd_pr__pfet_01v8 w $ws l $ls nf $nfs guard 0 full_metal 1 \
+        viadrn +$shunt_cover viasrc -$shunt_cover]
+    set nring_left [expr {$cross_right + 0.8}]
+    set shunt_x1 [expr {$nring_left + $ring_step}]
+    set shunt_row [place_row [list $shunt_unit] $shunt_x1 0.0 shunt]
+    set shunt_x2 [row_right $shunt_row]
+    set shunt_con [lindex $shunt_row 0 3]
+    lassign [via_stripes $shunt_con -$out_offset $out_offset] shunt_outp shunt_outn
+    lassign [pad_extremes [list $shunt_con]] low high
+    set vsh_top [expr {$high + 0.45}]
+    set vsh_bot [expr {$low - 0.45}]
+    strap_pads [dict get $shunt_con above] $vsh_top
+    strap_pads [dict get $shunt_con below] $vsh_bot
+    # The loads will sit centred over the shunt, and the VSH jumper stands
+    # clear of the load drop that lands right of the row.
     set rl [res_array {XRLP1 XRLN1 XRLP2 XRLN2} 1]
     lassign [dict get $rl extent] a b c d
-    set rl_x [expr {$core_right - 1.0 - $c}]
-    set rl_y [expr {$blocks_top + 2.6 - $b}]
-    set columns [place_res_array $rl RL $rl_x $rl_y]
-    set head_low [lindex $columns 0 1 1]
-    set outn_y [expr {$head_low - 0.6}]
-    set outp_y [expr {$head_low - 1.4}]
-    set xs_n {}
-    set xs_p {}
-    foreach column [lrange $columns 1 end-1] net {OUTP OUTN OUTP OUTN} {
-        lassign $column x low high
-        set yv [expr {([lindex $low 1] + [lindex $low 2]) / 2.0}]
-        if {$net eq "OUTN"} {
-            draw::via1 $x $yv
-            draw::vwire m2 $x [expr {$outn_y - 0.2}] $yv 0.32
-            lappend xs_n $x
+    set rl_x [expr {($shunt_x1 + $shunt_x2) / 2.0 - ($a + $c) / 2.0}]
+    set last_drop [lindex [res_heads $rl $rl_x 0] end-1 0]
+    set vsh_x [expr {max($shunt_x2 + 0.3, $last_drop + 0.9)}]
+    set nring_right [expr {$vsh_x + 0.3 + $ring_step}]
+    set nring_top [expr {$vsh_top + 0.16 + 0.3 + 0.6}]
+    set nring_bottom [expr {$vsh_bot - 0.16 - 0.3 - 0.6}]
+    set pin_right [expr {$nring_right + 1.5}]
+    draw::hwire m2 $vsh_top [expr {$shunt_x1 + 0.2}] $pin_right 0.32
+    draw::hwire m2 $vsh_bot [expr {$shunt_x1 + 0.2}] [expr {$vsh_x + 0.2}] 0.32
+    draw::vwire m3 $vsh_x [expr {$vsh_bot - 0.2}] [expr {$vsh_top + 0.2}] 0.4
+    draw::via2 $vsh_x $vsh_top
+    draw::via2 $vsh_x $vsh_bot
+    draw::ntap_ring $nring_left $nring_bottom $nring_right $nring_top
+
+    # TAIL ROWS
+    # Boost, dummy and cross-coupled tails in one ring below the line. A tail
+    # that does not lie under its pair's sources reaches them through an L
+    # whose run is on metal4, because it crosses the metal3 bias pins.
+    set tails_top $line_bottom
+    set tx [expr {$flat_right + $ring_margin}]
+    set tail_rows [dict create]
+    set tail_bias_y [expr {$tails_top - $ring_step - 0.2}]
+    foreach {tag tail diode} {boost XMTB XMDB dummy XMTD XMDD cross XMTX XMDX} {
+        lassign [finger_size $tail] w l nf
+        set probe [draw::mos_contacts [nfet $w $l $nf topc 1 botc 0] 0 0]
+        lassign [pad_extremes [list $probe]] low high
+        set y [expr {$tail_bias_y - 0.45 - $high}]
+        set result [tail_row $tag $tail $diode $tx $y]
+        dict set tail_rows $tag $result
+        set tx [expr {[dict get $result x2] + 1.0}]
+    }
+    set tails_right [expr {max($tx - 1.0 + $ring_step, $cross_right)}]
+    set tails_bottom 1e9
+    dict for {tag result} $tail_rows {
+        set tails_bottom [expr {min($tails_bottom, [dict get $result bottom])}]
+    }
+    set tails_bottom [expr {$tails_bottom - $ring_step}]
+    draw::ptap_ring [expr {$flat_right - 0.6}] $tails_bottom $tails_right $tails_top
+
+    dict for {tag result} $tail_rows {
+        set drains [dict get $result drains_1]
+        lassign [span $drains] lo hi
+        set drain_y [dict get $result drain_y]
+        draw::hwire m2 $drain_y $lo $hi 0.4
+        set source_y [dict get $result source_y]
+        set sources [concat [dict get $result sources_0] [dict get $result sources_1]]
+        lassign [span $sources] slo shi
+        draw::hwire m2 $source_y [expr {$slo - 0.2}] [expr {$shi + 0.2}] 0.4
+        if {$tag eq "cross"} {
+            set pair_sources [dict get $cross sources]
         } else {
-            draw::via12 $x $yv
-            draw::vwire m3 $x [expr {$outp_y - 0.2}] $yv 0.4
-            lappend xs_p $x
+            set row [dict get $blocks $tag]
+            set pair_sources [concat [dict get $row sources_a] [dict get $row sources_b]]
+        }
+        lassign [span $pair_sources] plo phi
+        set a [expr {max($lo, $plo)}]
+        set b [expr {min($hi, $phi)}]
+        if {$b - $a >= 1.0} {
+            if {[dict exists $jumpers $tag]} {
+                jogs $a $b $drain_y 0.0 [dict get $jumpers $tag]
+            } else {
+                jogs $a $b $drain_y 0.0
+            }
+        } else {
+            set xp [expr {$phi < $lo ? $phi : $plo}]
+            set xt [expr {$phi < $lo ? $lo : $hi}]
+            set yl [expr {$drain_y + 0.8}]
+            draw::vwire m3 $xp $yl 0.0 0.4
+            draw::via2 $xp 0.0
+            draw::hwire m4 $yl [expr {min($xp, $xt) - 0.2}] [expr {max($xp, $xt) + 0.2}] 0.4
+            draw::via3 $xp $yl
+            draw::via3 $xt $yl
+            draw::vwire m3 $xt $drain_y $yl 0.4
+            draw::via2 $xt $drain_y
         }
     }
-    to_trunk OUTN $outn_y $xs_n 0.4
-    draw::hwire m3 $outp_y [expr {[lindex $xs_p 0] - 0.2}] [dict get $trunk_x OUTP] 0.4
-    reach OUTP $outp_y
+    # tail sources reach the ring's bottom side through metal2 straps
+    dict for {tag result} $tail_rows {
+        set source_y [dict get $result source_y]
+        set sources [concat [dict get $result sources_0] [dict get $result sources_1]]
+        foreach x [list [lindex [span $sources] 0] [lindex [span $sources] 1]] {
+            draw::vwire m2 $x [expr {$tails_bottom + 0.3}] $source_y 0.32
+            draw::via1 $x [expr {$tails_bottom + 0.3}]
+        }
+    }
 
-    # VDD bar over the top heads and the rail above it
+    # BIAS PINS
+    # metal3 drops to the bottom edge
+    set cell_bottom [expr {min($tails_bottom, $flat_bottom) - 1.0}]
+    set bias_pins [dict create]
+    foreach {tag net} {boost IBB dummy IBD cross IBX} {
+        set result [dict get $tail_rows $tag]
+        set x [lindex [dict get $result bias_span] 0]
+        draw::vwire m3 $x $cell_bottom [dict get $result bias_y] 0.4
+        draw::via2 $x [dict get $result bias_y]
+        dict set bias_pins $net $x
+    }
+    set x [lindex [dict get $flat_tail bias_span] 0]
+    draw::vwire m3 $x $cell_bottom [dict get $flat_tail bias_y] 0.4
+    draw::via2 $x [dict get $flat_tail bias_y]
+    dict set bias_pins IBF $x
+
+    # LOAD RESISTORS
+    # Interdigitated as dummy N P P N dummy over the shunt, which leaves two
+    # places where the heads of opposite outputs face each other. Each bottom
+    # head drops on metal3 straight to its output track.
+    lassign [dict get $rl extent] a b c d
+    set rl_y [expr {max($cross_top, $nring_top + 0.2) + 0.8 - $b}]
+    set columns [place_res_array $rl RL $rl_x $rl_y 1]
+    set load_drops [dict create OUTP {} OUTN {}]
+    foreach column [lrange $columns 1 end-1] net {OUTN OUTP OUTP OUTN} {
+        lassign $column x low high
+        set yv [head_center $low]
+        set target [expr {$net eq "OUTN" ? $out_offset : -$out_offset}]
+        draw::via12 $x $yv
+        draw::vwire m3 $x $target $yv 0.4
+        draw::via2 $x $target
+        dict lappend load_drops $net $x
+    }
+
+    # VDD bar, rail and strap down to the n-tap ring
     set top_low [lindex $columns 0 2 1]
     set top_high [lindex $columns 0 2 2]
     set rail_y [expr {$top_high + 1.2}]
-    draw::rect m1 [lindex $columns 0 2 3] $top_low [lindex $columns end 2 4] $rail_y
+    set rail_left [lindex $columns 0 2 3]
+    set strap_x [expr {$rl_x + $c + 0.6}]
+    set rail_right [expr {$strap_x + 0.2}]
+    draw::rect m1 $rail_left $top_low [lindex $columns end 2 4] $rail_y
+    draw::rect m1 $rail_left [expr {$rail_y - 0.6}] $rail_right $rail_y
+    draw::vwire m1 $strap_x [expr {$nring_top - 0.5}] $rail_y 0.4
+    draw::hwire m1 [expr {$nring_top - 0.3}] [expr {$nring_right - 0.3}] [expr {$strap_x + 0.2}] 0.4
+
+    # OUTPUT TRACKS
+    set outn_xs [concat [dict get $flat drains_a] [dict get $blocks boost drains_a] \
+        [dict get $blocks dummy drains_a] $shunt_outn [dict get $load_drops OUTN]]
+    set outp_xs [concat [dict get $flat drains_b] [dict get $blocks boost drains_b] \
+        [dict get $blocks dummy drains_b] $shunt_outp [dict get $load_drops OUTP]]
+    set out_ends [dict create]
+    foreach net {OUTN OUTP} xs [list $outn_xs $outp_xs] y [list $out_offset -$out_offset] {
+        lassign [span $xs] lo hi
+        draw::hwire m2 $y [expr {$lo - 0.2}] [expr {$hi + 0.2}] $out_width
+        dict set out_ends $net [expr {$hi + 0.2}]
+    }
 
     # BOOST-GATE BIAS RESISTORS
-    # Dummy RBP RBN dummy, top heads on VCM, bottom heads to the boost-gate trunks.
+    # dummy RBP RBN dummy over the boost row, top heads on VCM
     set rb [res_array {XRBP XRBN} 1]
     lassign [dict get $rb extent] a b c d
-    set rb_x [expr {$core_left + 1.0 - $a}]
-    set rb_y [expr {$rl_y + [lindex [dict get $rl extent] 3] - $d}]
-    set rcolumns [place_res_array $rb RB $rb_x $rb_y]
-    set head_low [lindex $rcolumns 0 1 1]
-    set gbp_y [expr {$head_low - 0.6}]
-    set gbn_y [expr {$head_low - 1.4}]
-    foreach column [lrange $rcolumns 1 end-1] net {GBP GBN} yt [list $gbp_y $gbn_y] {
+    set boost [dict get $blocks boost]
+    set rb_x [expr {[dict get $boost x1] + 0.3 - $a}]
+    set rb_y [expr {$line_top + 0.8 - $b}]
+    set rcolumns [place_res_array $rb RB $rb_x $rb_y 1]
+    set gate_drops [dict create]
+    foreach column [lrange $rcolumns 1 end-1] net {GBP GBN} key {ga_top gb_top} {
         lassign $column x low high
-        set yv [expr {([lindex $low 1] + [lindex $low 2]) / 2.0}]
-        draw::via1 $x $yv
-        draw::vwire m2 $x [expr {$yt - 0.16}] $yv 0.32
-        to_trunk $net $yt [list $x] 0.32
+        set yv [head_center $low]
+        draw::via12 $x $yv
+        draw::vwire m3 $x [dict get $boost $key] $yv 0.4
+        draw::via2 $x [dict get $boost $key]
+        dict set gate_drops $net [list $x $yv]
     }
     set rtop_low [lindex $rcolumns 0 2 1]
     set rtop_high [lindex $rcolumns 0 2 2]
-    set vcm_bar_left [expr {[dict get $trunk_x VCM] - 0.25}]
-    draw::rect m1 $vcm_bar_left $rtop_low [lindex $rcolumns end 2 4] $rtop_high
-    draw::via12 [dict get $trunk_x VCM] [expr {($rtop_low + $rtop_high) / 2.0}]
-    reach VCM [expr {($rtop_low + $rtop_high) / 2.0}]
+    set vcm_y [expr {($rtop_low + $rtop_high) / 2.0}]
+    draw::rect m1 [lindex $rcolumns 0 2 3] $rtop_low [lindex $rcolumns end 2 4] $rtop_high
+    # VCM to the dummy row's jumper
+    set vcm_x [lindex [dict get $jumpers dummy] 0]
+    set vcm_start [lindex $rcolumns end 0]
+    draw::via12 $vcm_start $vcm_y
+    draw::hwire m3 $vcm_y [expr {$vcm_start - 0.25}] [expr {$vcm_x + 0.2}] 0.4
+    draw::vwire m3 $vcm_x [dict get $blocks dummy ga_top] $vcm_y 0.4
 
     # COUPLING CAPACITORS
-    # Left of the channel, beside the boost and flat blocks. Bottom plates reach
-    # the input trunks and top plates the boost-gate trunks on metal4.
+    # Side by side above the rest, split between the two input trunks so that
+    # each trunk rises straight into its bottom plate. The top plates reach the
+    # resistor heads on metal4 from opposite sides.
     set cbp [cap_device XCBP]
     set cbn [cap_device XCBN]
     lassign [dict get $cbp extent] a b c d
-    set cap_height [expr {$d - $b}]
-    set cap_x [expr {$left_channel - 4.0 - $c}]
-    set boost_block [dict get $blocks boost]
-    set cbn_y [expr {[dict get $boost_block bottom] + 2.0 - $b}]
-    set cbp_y [expr {$cbn_y + $cap_height + 5.0}]
-    draw::place $cbn CBN $cap_x $cbn_y
-    draw::place $cbp CBP $cap_x $cbp_y
-
-    foreach info [list $cbn $cbp] y [list $cbn_y $cbp_y] bottom_net {INN INP} top_net {GBN GBP} {
-        lassign [draw::bounds [dict get $info mimcapcontact]] a b c d
-        lassign [draw::bounds [dict get $info via3]] e f g h
-        # bottom plate: metal4 strip on the right edge, bridged to its trunk
-        set yb [expr {$y + ($f + $h) / 2.0}]
-        set tx [dict get $trunk_x $bottom_net]
-        draw::rect m4 [expr {$cap_x + $e - 0.05}] [expr {$yb - 0.5}] [expr {$tx + 0.2}] [expr {$yb + 0.5}]
-        draw::via3 $tx $yb
-        reach $bottom_net $yb
-        # top plate: metal4 out of the plate's edge facing the other capacitor,
-        # so that both boost-gate nets stay short
-        set tx [dict get $trunk_x $top_net]
-        if {$top_net eq "GBP"} {
-            set yt [expr {$y + $b - 1.3}]
-            draw::rect m4 [expr {$cap_x + $a + 1.0}] [expr {$yt - 0.25}] [expr {$cap_x + $a + 2.0}] [expr {$y + $b + 0.5}]
-        } else {
-            set yt [expr {$y + $d + 1.3}]
-            draw::rect m4 [expr {$cap_x + $a + 1.0}] [expr {$y + $d - 0.5}] [expr {$cap_x + $a + 2.0}] [expr {$yt + 0.25}]
-        }
-        draw::hwire m4 $yt [expr {$cap_x + $a + 1.0}] [expr {$tx + 0.2}] 0.5
-        draw::via3 $tx $yt
-        reach $top_net $yt
+    set cap_base [expr {max($rail_y, [lindex $rcolumns 0 2 2]) + 2.5}]
+    set cap_y [expr {$cap_base - $b}]
+    set cbn_x [expr {$inn_x - 1.0 - $a}]
+    set cbp_x [expr {$cbn_x + $a - 1.5 - $c}]
+    if {$inp_x < $cbp_x + $a + 1.0} {
+        error "the INP trunk misses the bottom plate of CBP"
     }
+    draw::place $cbp CBP $cbp_x $cap_y
+    draw::place $cbn CBN $cbn_x $cap_y
 
-    # TRUNK METAL
-    dict for {net x} $trunk_x {
-        draw::vwire m3 $x [expr {[dict get $trunk_low $net] - 0.25}] [expr {[dict get $trunk_high $net] + 0.25}] 0.5
+    set trunk_low [expr {[dict get $flat ga_bot] - 0.2}]
+    draw::vwire m3 $inp_x $trunk_low [expr {$cap_y + $b + 0.5}] 0.5
+    draw::vwire m3 $inn_x [dict get $flat gb_top] [expr {$cap_y + $b + 0.5}] 0.5
+
+    set run_y [expr {$cap_base - 0.8}]
+    foreach info [list $cbp $cbn] x [list $cbp_x $cbn_x] net {GBP GBN} {
+        lassign [draw::bounds [dict get $info mimcapcontact]] e f g h
+        lassign [dict get $gate_drops $net] dx dy
+        set plate_y [expr {$cap_y + $f + 0.5}]
+        if {$net eq "GBP"} {
+            set px [expr {$x + $g - 0.5}]
+        } else {
+            set px [expr {$dx + 1.0}]
+        }
+        draw::vwire m4 $px $run_y $plate_y 0.5
+        draw::hwire m4 $run_y [expr {min($px, $dx) - 0.25}] [expr {max($px, $dx) + 0.25}] 0.5
+        draw::vwire m4 $dx $dy $run_y 0.4
+        draw::via3 $dx $dy
     }
 
     # PORTS
-    # Every port is labelled on metal in the top cell, and so are the boost gates.
-    set index 1
-    set rail_left [lindex $columns 0 2 3]
-    set rail_right [lindex $columns end 2 4]
+    # every port and both boost gates labelled in the top cell
     draw::port VDD m1 $rail_left [expr {$rail_y - 0.3}] $rail_right $rail_y 1 inout power
-    set cross [dict get $blocks cross]
-    draw::port VSS m1 [expr {[dict get $cross left] + 0.2}] 0.15 [expr {[dict get $cross right] - 0.2}] 0.45 2 inout ground
-    foreach net {INP INN OUTP OUTN VCM} index {3 4 5 6 7} class {input input output output input} {
-        set x [dict get $trunk_x $net]
-        set y [dict get $trunk_low $net]
-        draw::port $net m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}] $index $class signal
+    draw::port VSS m1 [expr {$flat_left + 0.6}] [expr {$flat_bottom + 0.15}] [expr {$flat_right - 0.6}] \
+        [expr {$flat_bottom + 0.45}] 2 inout ground
+    set index 3
+    foreach {net x} [list INP $inp_x INN $inn_x] {
+        draw::port $net m3 [expr {$x - 0.25}] [expr {$cap_base - 1.0}] [expr {$x + 0.25}] [expr {$cap_base - 0.5}] \
+            $index input signal
+        incr index
     }
-    foreach net {IBF IBB IBD IBX} index {8 9 10 11} {
-        lassign [dict get $bias_pins $net] x y
-        draw::port $net m2 $x [expr {$y - 0.16}] [expr {$x + 0.6}] [expr {$y + 0.16}] $index input signal
+    foreach {net y} [list OUTP -$out_offset OUTN $out_offset] {
+        set x [dict get $out_ends $net]
+        draw::port $net m2 [expr {$x - 0.5}] [expr {$y - 0.2}] $x [expr {$y + 0.2}] \
+            $index output signal
+        incr index
+    }
+    draw::port VCM m3 [expr {$vcm_x - 0.2}] [expr {$vcm_y - 0.2}] [expr {$vcm_x + 0.2}] [expr {$vcm_y + 0.2}] \
+        $index input signal
+    incr index
+    draw::port VSH m2 [expr {$pin_right - 0.6}] [expr {$vsh_top - 0.16}] $pin_right [expr {$vsh_top + 0.16}] \
+        $index input signal
+    incr index
+    foreach net {IBF IBB IBD IBX} {
+        set x [dict get $bias_pins $net]
+        draw::port $net m3 [expr {$x - 0.2}] $cell_bottom [expr {$x + 0.2}] [expr {$cell_bottom + 0.6}] \
+            $index input signal
+        incr index
     }
     foreach net {GBP GBN} {
-        set x [dict get $trunk_x $net]
-        set y [dict get $trunk_high $net]
-        draw::label $net m3 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.2}]
+        lassign [dict get $gate_drops $net] x y
+        draw::label $net m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     }
 
     # OUTPUT
-    dict for {net x} $trunk_x {
-        puts "trunk $net x=$x [dict get $trunk_low $net] .. [dict get $trunk_high $net]"
-    }
     select top cell
     save ctle_core
     gds write $outdir/ctle_core.gds

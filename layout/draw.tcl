@@ -83,13 +83,13 @@ proc draw::port {name layer x1 y1 x2 y2 index class use} {
     magic::port use $use
 }
 
-# GUARD RING
-# A closed ring of p+ tap with licon, local interconnect, mcon and metal1 along
+# GUARD RINGS
+# A closed ring of tap with licon, local interconnect, mcon and metal1 along
 # its whole length. The four sides overlap at the corners.
 
-proc draw::ptap_ring {x1 y1 x2 y2} {
+proc draw::tap_ring {diff cont x1 y1 x2 y2} {
     set width 0.6
-    foreach {layer inset} {psubdiff 0 psubdiffcont 0.215 li 0.13 mcon 0.215 m1 0.115} {
+    foreach {layer inset} [list $diff 0 $cont 0.215 li 0.13 mcon 0.215 m1 0.115] {
         set a [expr {$x1 + $inset}]
         set b [expr {$y1 + $inset}]
         set c [expr {$x2 - $inset}]
@@ -100,6 +100,16 @@ proc draw::ptap_ring {x1 y1 x2 y2} {
         rect $layer $a $b [expr {$a + $t}] $d
         rect $layer [expr {$c - $t}] $b $c $d
     }
+}
+
+proc draw::ptap_ring {x1 y1 x2 y2} {
+    tap_ring psubdiff psubdiffcont $x1 $y1 $x2 $y2
+}
+
+# An n-tap ring in an n-well that covers the ring and everything inside it.
+proc draw::ntap_ring {x1 y1 x2 y2} {
+    rect nwell [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
+    tap_ring nsubdiff nsubdiffcont $x1 $y1 $x2 $y2
 }
 
 # KIT DEVICES
@@ -144,7 +154,7 @@ proc draw::read_contacts {path} {
         error "no contacts found in $path"
     }
     set extent {}
-    foreach layer {ndiff nmos poly ppolyres xpolycontact metal1 metal3 metal4 mimcap} {
+    foreach layer {ndiff nmos pdiff pmos poly ppolyres xpolycontact metal1 metal3 metal4 mimcap} {
         if {![dict exists $shapes $layer]} continue
         foreach r [dict get $shapes $layer] {
             if {$extent eq {}} {
@@ -185,6 +195,8 @@ proc draw::place {info instance x y} {
 
 # Contacts of a placed MOS unit: source/drain stripes sorted by x, and the
 # gate pads above and below the diffusion, all in the parent's coordinates.
+# The row's bottom and top are the diffusion's, because stripes may carry
+# metal1 over only part of their length.
 proc draw::mos_contacts {info x y} {
     set stripes {}
     set pads {}
@@ -198,8 +210,15 @@ proc draw::mos_contacts {info x y} {
         }
     }
     set stripes [lsort -real -index 0 $stripes]
-    set bottom [lindex $stripes 0 1]
-    set top [lindex $stripes 0 2]
+    set diffusion {}
+    foreach layer {ndiff ndiffc pdiff pdiffc} {
+        if {[dict exists $info $layer]} {
+            lappend diffusion {*}[dict get $info $layer]
+        }
+    }
+    lassign [bounds $diffusion] left bottom right top
+    set bottom [expr {$y + $bottom}]
+    set top [expr {$y + $top}]
     set above {}
     set below {}
     foreach p $pads {

@@ -60,8 +60,14 @@ def test_schematic_netlist_builds_clean(netlist_text, tmp_path):
         (r"^(\.subckt ctle_core) VDD VSS", r"\1 VSS VDD", "ports are"),
         (r"^\.ends.*$", "", "no complete .subckt"),
         (r"^(XMTB .*\n\+.*) m=1$", r"\1 m=2", "the generator draws one"),
+        (r"^(XMSH .*)pfet_01v8", r"\1nfet_01v8",
+         "instance XMSH is sky130_fd_pr__nfet_01v8, the generator draws sky130_fd_pr__pfet_01v8"),
+        (r"^XRDEG .*\n", "", "netlist has no instance XRDEG"),
+        (r"^(\.subckt ctle_core .* VCM) VSH", r"\1", "ports are"),
+        (r"^(XMTFN .*) nf=11", r"\1 nf=10", "XMTFP and XMTFN differ in size"),
     ],
-    ids=["missing_instance", "odd_fingers", "wrong_model", "missing_width", "port_order", "cut_off", "multiplier"],
+    ids=["missing_instance", "odd_fingers", "wrong_model", "missing_width", "port_order", "cut_off", "multiplier",
+         "shunt_model", "no_rdeg", "no_vsh_port", "split_tails_differ"],
 )
 def test_bad_netlist_fails(netlist_text, tmp_path, pattern, replacement, message):
     result = generate(variant(netlist_text, tmp_path, pattern, replacement), tmp_path)

@@ -1,0 +1,6 @@
+* layout/wiring.py: OUTN 7 + 2 x 1 = 9 fF is the larger side, OUTP 5 + 2 = 7 fF
+.subckt core VSS OUTP OUTN
+C1 OUTP VSS 5f
+C2 OUTN VSS 7f
+C3 OUTP OUTN 1f
+.ends core
