@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` installs what is missing into build/venv, netlists the schematics and builds the layouts into build/. `make test` runs pytest and the sign-off. `make figures` redraws the layout pictures in doc/figures, and `make -C doc/calc` reruns the single-device decks behind the hand calculation in doc/ctle_core.md. Only a last line of `SIGNOFF PASS` counts as signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+`make` installs what is missing into build/venv, netlists the schematics and builds the layouts into build/. `make test` runs pytest and the sign-off. `make figures` redraws the layout pictures in doc/figures, and `make -C doc/calc` reruns the single-device decks behind the hand calculation in doc/ctle_core.md. After a sign-off run, `python3 layout/wiring.py build/signoff/ctle/netlists/ctle_core.spice` prints the extracted wiring capacitance of each differential pair of the core, per side. Only a last line of `SIGNOFF PASS` counts as signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
 signoff/pending is the list of what is not met yet, a row per open item with its reason. CI (`.ci/run`) calls `make test` and prints the list after it, whatever the result.
 
@@ -36,7 +36,7 @@ The sky130A PDK is expected under `$PDK_ROOT`. OpenVAF and CACE belong to later 
 |---|---|
 | lode_sizer/ | the Python package and the `lode-sizer` command |
 | xschem/ | schematics, symbols and testbenches |
-| layout/ | Magic Tcl layout generators and the guard-ring check |
+| layout/ | Magic Tcl layout generators and the wiring measurement |
 | benches/ | testbench decks that sign-off runs |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | doc/ | design notes and datasheets |
