@@ -671,29 +671,29 @@ if {[catch {
     set x [expr {$flat_right + $ring_margin}]
     set line_top $flat_top
     set line_bottom [expr {[dict get $flat ga_bot] - 0.16 - $ring_step}]
-    foreach {tag pa pb} {boost XM2P XM2N dummy XM4P XM4N} {
-        set row [pair_row $tag $pa $pb $x 0]
+    # Ring a row that starts at x, tie its end dummies to the ring and note the ring's sides.
+    proc ring_row {row x bottom top} {
+        global ring_step
         set left [expr {$x - $ring_step}]
         set right [expr {[dict get $row x2] + $ring_step}]
-        draw::ptap_ring $left $line_bottom $right $line_top
+        draw::ptap_ring $left $bottom $right $top
         tie_dummy [dict get $row left_dummy] [expr {$left + 0.3}]
         tie_dummy [dict get $row right_dummy] [expr {$right - 0.3}]
         dict set row left $left
         dict set row right $right
+        return $row
+    }
+
+    foreach {tag pa pb} {boost XM2P XM2N dummy XM4P XM4N} {
+        set row [ring_row [pair_row $tag $pa $pb $x 0] $x $line_bottom $line_top]
         dict set blocks $tag $row
-        set x [expr {$right + $ring_margin}]
+        set x [expr {[dict get $row right] + $ring_margin}]
     }
     # a low ring, so that the loads above sit low
     set cross [cross_row cross XM3P XM3N $x]
-    set left [expr {$x - $ring_step}]
-    set right [expr {[dict get $cross x2] + $ring_step}]
     set cross_top [expr {[dict get $cross high] + $ring_step}]
-    draw::ptap_ring $left $line_bottom $right $cross_top
-    tie_dummy [dict get $cross left_dummy] [expr {$left + 0.3}]
-    tie_dummy [dict get $cross right_dummy] [expr {$right - 0.3}]
-    dict set cross left $left
-    dict set cross right $right
-    set cross_right $right
+    set cross [ring_row $cross $x $line_bottom $cross_top]
+    set cross_right [dict get $cross right]
 
     # gate jumpers: GBN's between the B units, the others at the row's left end
     set jumpers [dict create]
