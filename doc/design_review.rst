@@ -27,18 +27,24 @@ complete it. It is drawn in xschem, laid out by the Magic generator
 prints DC gain, bandwidth and boost at zero and at full boost-tail current, at
 VSH = VDD, mid-range and 0, at every corner. ``benches/ctle_core_large.sp``
 prints the DC gain compression at 400 mV peak-to-peak, worst over VSH from 0 to
-VDD in 25 mV steps. The core note (Equalizer core, hand calculation) predicts
-the tt figures by hand. Rows of our own hold the core at every corner:
+VDD in 25 mV steps. The core note (Equalizer core, hand calculation and
+simulation) predicts the tt figures by hand and compares them with the runs.
+Rows of our own hold the core at every corner. The worst figure of the
+extracted core is given with each, from ``signoff run signoff/ctle.toml -v`` at
+commit 92ee9e9:
 
-- ``core_bandwidth``, at least 900 MHz
-- ``core_boost_range``, at least 8 dB
-- ``core_gain_range``, at least 6 dB
-- ``core_boost_shift_vg``, at most 1.5 dB
-- ``input_compression``, at most 1 dB
+- ``core_bandwidth``, at least 900 MHz (1138 MHz at ss_hot_lowv)
+- ``core_boost_range``, at least 8 dB (11.46 dB at ff_cold_highv)
+- ``core_gain_range``, at least 6 dB (12.75 dB at ss_hot_lowv)
+- ``core_boost_shift_vg``, at most 1.5 dB (0.76 dB at ss_hot_lowv)
+- ``input_compression``, at most 1 dB (0.72 dB at ff_cold_highv)
 
-No run of the new core is recorded here yet. Figures of the first core are
-kept below where they explain a finding, each with the run and commit it came
-from.
+In that run the core has no DRC violation, its 27 devices and 12 ports match
+in LVS, and extraction finds 309.6 fF of wiring. ``layout/wiring.py`` puts
+25.5 fF per side on the worse output, against the layout's target of 30 fF.
+The verdict is SIGNOFF OPEN, because the top cell, its LEF and the top-level benches do not exist and
+are listed as pending. Figures of the first core are kept below where they
+explain a finding, each with the run and commit it came from.
 
 We have no gm/ID tables, no sizing tool and no ``lode-sizer check`` yet. The
 bias, reference, controls (the VC converter and the VG converter that is to
@@ -48,7 +54,9 @@ check are not built either.
 
 The core sizes follow the fixes of R1 to R5, S1 and S2. The hand figures in
 the table are from the core note, whose decks ran by ``make -C doc/calc`` at
-commit 69c605f.
+commit 69c605f. The simulated figures are from commit 92ee9e9, the schematic
+ones from ``signoff sim signoff/ctle.toml core large --schematic`` and the
+extracted ones from ``signoff run signoff/ctle.toml -v``.
 
 .. list-table::
    :header-rows: 1
@@ -77,8 +85,9 @@ commit 69c605f.
    * - Cb
      - 24 um x 24 um ``cap_mim_m3_1``, 1.17 pF, 18.3 times the Miller-loaded
        Cin at full boost-tail current by the hand calculation, with the boost
-       pair at 28.8 um. The first core's 43.2 um boost pair gave 10.5 times,
-       and the first cut at 23 um had 9.8 times and was enlarged.
+       pair at 28.8 um, and 15.4 times with the extracted gate wiring. The
+       first core's 43.2 um boost pair gave 10.5 times, and the first cut at
+       23 um had 9.8 times and was enlarged.
      - R4, R5
    * - Rb
      - about 623 ohm (``res_high_po_1p41``, L = 1.5 um), which puts fp at
@@ -86,15 +95,20 @@ commit 69c605f.
      - R5
    * - Rdeg
      - about 700 ohm (``res_high_po_1p41``, L = 1.83 um) between the flat
-       sources, chosen against the worst shunt gate voltage
+       sources, chosen against the worst shunt gate voltage. The worst
+       compression over VSH is 0.69 dB on the schematic and 0.72 dB extracted,
+       both at ff_cold_highv.
      - S1
    * - Boost and dummy pairs
-     - 28.8 um / 0.15 um in eight fingers at 375 uA per side
+     - 28.8 um / 0.15 um in eight fingers at 375 uA per side. The bandwidth at
+       ss_hot_lowv is 1322 MHz on the schematic and 1138 MHz extracted.
      - S2
    * - Output shunt
      - ``pfet_01v8``, 24 um / 0.15 um in eight fingers, gate on VSH. The gain
-       range is 13.65 dB at tt by the hand calculation, and the width was set
-       by the weakest corner crossing against the 8 dB schematic target.
+       range is 13.65 dB at tt by the hand calculation and 13.87 dB on the
+       schematic. The width was set by the weakest corner crossing against the
+       8 dB schematic target, and the schematic gives 8.79 dB there (ss,
+       -40 C, 1.62 V).
      - S2
 
 Findings and fixes
@@ -241,15 +255,22 @@ row comes with the top-level cell.
        to the tt AC run. The bandwidth row holds at every corner.
      - Partly, at core level. The core bench prints DC gain and bandwidth at
        every corner, and the core note predicts both at tt with the full
-       factor 1/(1 - gm3 RL). The check is not built yet (step 3), and the
-       binding bandwidth row comes with the top-level cell.
+       factor 1/(1 - gm3 RL). At VSH = VDD the schematic gives -2.84 dB and
+       1564 MHz against -2.82 dB and 1573 MHz by hand (``signoff sim
+       signoff/ctle.toml core large --schematic`` at commit 92ee9e9). The
+       check is not built yet (step 3), and the binding bandwidth row comes
+       with the top-level cell.
    * - R2
      - The bandwidth row after extraction at every corner. The sizing report
        shows the predicted ss_hot_lowv pole.
      - Partly, at core level. The row ``core_bandwidth`` holds the extracted
        core at every corner, smallest over VSH. On the first core the least
        was 998 MHz at ss_hot_lowv (``signoff run signoff/ctle.toml`` at commit
-       2dda967). S2 carries the bandwidth of the new core. The sizing report
+       2dda967). On the new core it is 1138 MHz at ss_hot_lowv
+       (``signoff run signoff/ctle.toml -v`` at commit 92ee9e9), with 25.5 fF
+       of output wiring per side. With wire and contact resistance extracted
+       as well it is 1095 MHz (``signoff sim signoff/ctle.toml core -D
+       parasitics=rc``, same commit, one run outside CI). The sizing report
        is not built yet (step 3), and the binding row comes with the top-level
        cell (steps 5 and 6).
    * - R3
@@ -257,8 +278,12 @@ row comes with the top-level cell.
        is just exceeded must be rejected.
      - Partly, at core level. The row ``core_boost_range`` holds the
        extracted core at every corner, smallest over VSH. On the first core
-       the least was 10.95 dB at ff_cold_highv (same run as R2). The
-       rejection test is not built yet (step 3), and boost_range over VC and
+       the least was 10.95 dB at ff_cold_highv (same run as R2). On the new
+       core it is 11.46 dB at ff_cold_highv (same run as R2 at commit
+       92ee9e9), and 10.31 dB at the crossing of ff, 125 C and 1.62 V
+       (``signoff sim signoff/ctle.toml core large --corner ff_cold_highv --at
+       temp=125 --at vdd=1.62``, one run). The rejection test is not built yet
+       (step 3), and boost_range over VC and
        VG through the converters comes with the top-level cell (steps 4
        to 6).
    * - R4
@@ -269,7 +294,10 @@ row comes with the top-level cell.
        operating point (core note, section Boost path). With the smaller boost
        pair Cb is 18.3 times Cin at full boost-tail current without wiring.
        On the first core it was 10.5 times, and extraction at commit 2dda967
-       added about 32 fF to each boost gate and brought it to 8.5 times.
+       added about 32 fF to each boost gate and brought it to 8.5 times. On
+       the new core the extracted gate wiring at commit 92ee9e9 is 15.4 fF on
+       the worse gate, with 51.4 fF across Cb, which brings it to 15.4 times
+       and the divider to -0.55 dB by hand.
    * - R5
      - ``lode-sizer check ctle`` holds fp and fz at two VC settings to the tt
        AC run.
@@ -350,11 +378,16 @@ until its bench or fix exists.
        with high R and C (``signoff sim signoff/ctle.toml core --corner
        ss_hot_lowv --at temp=-40`` at commit 0ea4fde). It gave 1052 MHz and
        an 11.4 dB boost range, so its own tails and pairs kept their gain
-       there. The new core, whose flat tail nodes are tightest at this
-       crossing, has not been run there yet. The case stays open for the real
-       bias, which is not built, and one run is not a closed crossing.
-   * - ``input_compression`` (own spec row, pending as
-       ``ctle:spec:input_compression``)
+       there. The new core was run once at this crossing and once at ff,
+       125 C and 1.62 V, extracted and on the schematic, with ideal bias
+       (core note, section Corner crossings, at commit 92ee9e9). Every core
+       row held at both. At ss, -40 C and 1.62 V the gain range was the
+       smallest of all runs, 8.79 dB on the schematic and 9.13 dB extracted,
+       and the extracted bandwidth was 1179 MHz. No bench prints the flat
+       tail node voltage, so its 0.25 V budget at this crossing rests on the
+       sizing sweep in the core note. The case stays open for the real bias,
+       which is not built, and one run is not a closed crossing.
+   * - ``input_compression`` (own spec row)
      - The inputs may carry 400 mV peak-to-peak differential. A linear pair at
        gm/ID 12 would need 12 x 0.2 = 2.4 ID of current swing against a tail
        of 2 ID, and at reduced VG (gm/ID about 16) 3.2 ID.
@@ -369,7 +402,11 @@ until its bench or fix exists.
        VG no longer moves a tail current, so the quarter-current case is
        dropped. The row now takes the worst compression over VSH from 0 to VDD
        in 25 mV steps, against the small-signal gain of a low-frequency
-       ``.ac`` (S1, S4). No run of the new core exists yet.
+       ``.ac`` (S1, S4). The extracted core compresses at most 0.72 dB, at
+       ff_cold_highv with VSH = 0.668 V (``signoff run signoff/ctle.toml -v``
+       at commit 92ee9e9), and the schematic 0.69 dB at the same point
+       (``signoff sim signoff/ctle.toml core large --schematic``, same
+       commit). The row is met and is no longer pending.
 
 Findings after the first core
 -----------------------------
@@ -457,28 +494,53 @@ requirements with those gaps closed, and four findings remained.
        to VDD in 25 mV steps at every corner, and the row
        ``input_compression`` takes the worst point. Rdeg was chosen against
        the worst VSH at schematic level (core note, section Choice of sizes).
+       At commit 92ee9e9 the worst point lies 0.03 to 0.16 V above the
+       mid-range VSH at every corner and crossing, and is at least twice the
+       compression at either end. On the schematic the worst is 0.50 dB
+       at tt, 0.42 dB at ss_hot_lowv and 0.69 dB at ff_cold_highv (``signoff
+       sim signoff/ctle.toml core large --schematic``), under the 0.8 dB
+       target, and 0.66 dB at ss, -40 C and 1.62 V (one run). Extracted it is
+       0.52 dB, 0.43 dB and 0.72 dB (``signoff run signoff/ctle.toml -v``).
        The case over VG comes with the VG converter in the top cell (step 4).
-       No run of the new core exists yet.
    * - S2
      - The core bench's bandwidth at every corner after extraction. The
        sizing report shows the predicted ss_hot_lowv pole.
      - Built at core level. The row ``core_bandwidth`` holds the extracted
        core at every corner, smallest over VSH, and the boost and dummy pairs
        are 28.8 um. The layout's target for the output wiring is 30 fF per
-       side. The sizing report, which is also to pick RL, is not built yet
-       (step 3), so RL keeps its first-core value. No run of the new core
-       exists yet.
+       side. At commit 92ee9e9 the schematic gives 1322 MHz at ss_hot_lowv
+       (``signoff sim signoff/ctle.toml core large --schematic``), 72 MHz over
+       the 1.25 GHz target, and the extracted core 1138 MHz (``signoff run
+       signoff/ctle.toml -v``). The output wiring is 25.5 fF per side on the
+       worse output, and extraction keeps 0.86 of the schematic bandwidth at
+       every corner, against 0.76 on the first core. Wire resistance, which
+       the sign-off does not extract, takes it to 1095 MHz (``signoff sim
+       signoff/ctle.toml core -D parasitics=rc``, one run). The sizing
+       report, which is also to pick RL, is not built yet (step 3), so RL
+       keeps its first-core value.
    * - S3
      - The top-level ac bench: VG = VDD/2 lands in the middle third of the
        gain range in dB at every corner.
      - Not built yet. The VG converter belongs to the top cell (step 4). The
        core brings its shunt gate out as VSH and the core benches drive it
        directly, so their mid-range point still follows the gain law that
-       S3 describes (core note, section Output shunt).
+       S3 describes (core note, section Output shunt). At commit 92ee9e9 the
+       VSH that puts the gain halfway in dB between its ends (``vsh_mid_v``)
+       is 0.398 V at tt, 0.325 V at ss_hot_lowv and 0.524 V at ff_cold_highv
+       on the extracted core (``signoff sim signoff/ctle.toml core large``),
+       0.122 V at ss, -40 C and 1.62 V and 0.476 V at ff, 125 C and 1.62 V
+       (one run each). It moves by 0.40 V between corners and lies 0.33 to
+       0.69 V under VDD/2, so VSS-referred control would leave most of the
+       range unused, and that is what the converter is to remove.
    * - S4
      - A test that the minimum-gain point repeats and agrees with the
        ``.ac`` gain.
      - Built with the large bench. Its small-signal gain comes from a
        low-frequency ``.ac``, its DC runs use reltol 1e-6 and vntol 1e-9, and
-       a test checks that the minimum-gain point repeats. No run of the new
-       core exists yet.
+       a test checks that the minimum-gain point repeats. At commit 92ee9e9
+       the VSH = 0 end reads 0.067 to 0.117 dB on the extracted core at the
+       three corners (``signoff sim signoff/ctle.toml core large``) and 0.090
+       and 0.31 dB at the two crossings (one run each), with no negative or
+       outsize value. At ff_cold_highv it is 0.067 dB and at ff, 125 C and
+       1.62 V 0.090 dB, the two points where default tolerances had read
+       2.83 dB and -3.79 dB in the failing case above.

@@ -1,4 +1,4 @@
-# Equalizer core, hand calculation
+# Equalizer core, hand calculation and simulation
 
 The core cell `ctle_core` is the signal path of the equalizer. The flat pair (XM1P, XM1N) takes the inputs directly. Each of its devices has a tail of its own (XMTFP, XMTFN), and the degeneration resistor Rdeg (XRDEG) joins the two sources SFP and SFN. The boost pair (XM2P, XM2N) takes the inputs through Cb (XCBP, XCBN), and its gates are biased from VCM through Rb (XRBP, XRBN). The dummy pair (XM4P, XM4N) has its gates on VCM and carries the boost current whenever the boost tail is off. The cross-coupled pair (XM3P, XM3N) sits across the outputs. All four pairs share the load resistors RL to VDD. The tails mirror a 37.5 uA unit current on IBF, IBB, IBD or IBX, and IBF feeds both flat tails.
 
@@ -13,7 +13,7 @@ The shunt XMSH is a pfet across the outputs, with its drain on OUTN, its source 
 | VSH | shunt gate, VDD for the highest gain and 0 for the lowest |
 | IBF, IBB, IBD, IBX | 37.5 uA unit currents into the flat, boost, dummy and cross-coupled mirrors |
 
-This note works the core out from the budgets in lode-sizer architecture (section Budgets), with the fixes of Design review of the plan (R1 to R5, and S1 to S4 in section Change after the first core), and predicts the figures of the core bench at tt. The bench drives the inputs from an ideal differential source through 100 ohm per side, holds VCM and the input common mode at VDD - 0.40 V, loads each output with 100 fF, feeds the bias inputs from ideal current sources and drives VSH directly. Each of the two settings below is predicted at VSH = VDD and at VSH = 0.
+This note works the core out from the budgets in lode-sizer architecture (section Budgets), with the fixes of Design review of the plan (R1 to R5, and S1 to S4 in section Change after the first core), predicts the figures of the core bench at tt and holds them against simulation. The bench drives the inputs from an ideal differential source through 100 ohm per side, holds VCM and the input common mode at VDD - 0.40 V, loads each output with 100 fF, feeds the bias inputs from ideal current sources and drives VSH directly. Each of the two settings below is predicted at VSH = VDD and at VSH = 0.
 
 | Setting | IBF | IBX | IBB | IBD |
 |---|---|---|---|---|
@@ -34,7 +34,7 @@ The cross-coupled pair, RL, Cb and Rb are those of the first core.
 
 ## Runs
 
-Every number below is a pocket calculation or is read from one of five small decks in doc/calc. `make -C doc/calc` runs each deck in its own folder under build/calc with one thread and prints its results. The figures in this note are from that command at commit 69c605f. PDK_ROOT must be set, because each deck loads the tt models through `$PDK_ROOT` in its `.lib` line, which ngspice expands.
+Every number of the hand calculation is a pocket calculation or is read from one of five small decks in doc/calc. `make -C doc/calc` runs each deck in its own folder under build/calc with one thread and prints its results. The hand figures are from that command at commit 69c605f. The simulated figures are from commit 92ee9e9, and each section names the command that gave them. PDK_ROOT must be set, because each deck loads the tt models through `$PDK_ROOT` in its `.lib` line, which ngspice expands.
 
 The Makefile gives every run the kit's own ngspice settings (`ngbehavior=hsa`), as the sign-off benches have. Without them ngspice bins a multi-finger device by its total width instead of its finger width.
 
@@ -267,3 +267,156 @@ The rows below are from lode-sizer architecture, section Budgets. The corner row
 | Boost-path pole fp | 150 to 250 MHz | 208 MHz at full and 213 MHz at zero boost-tail current |
 | Cb | at least 10 Cin, with Miller | 18.3 Cin, divider -0.46 dB |
 | Supply current at tt | at most 3.1 mA for the whole equalizer | 1.60 mA for the core |
+
+## Comparison at tt
+
+The schematic column is from `signoff sim signoff/ctle.toml core large --schematic` and the extracted column from `signoff sim signoff/ctle.toml core large`, both at commit 92ee9e9 and read at tt. The extraction holds capacitance only. The command's summary line leaves out the last nine figures of the core bench, so idd_ma and boost_full_min_db were read from the run logs of `signoff sim signoff/ctle.toml core --schematic` and `signoff sim signoff/ctle.toml core`, run again at the same commit, which printed every other figure unchanged. In the names, max is VSH = VDD and min is VSH = 0.
+
+| Figure | Hand calculation | Schematic simulation | Extracted simulation |
+|---|---|---|---|
+| dc_gain_zero_max_db | -2.82 dB | -2.84 dB | -2.75 dB |
+| dc_gain_zero_min_db | -16.47 dB | -16.71 dB | -17.23 dB |
+| dc_gain_shift_db | 0 | 0.002 dB | 0.002 dB |
+| gain_range_db | 13.65 dB | 13.87 dB | 14.48 dB |
+| bw_zero_max_mhz | 1573 MHz | 1564 MHz | 1346 MHz |
+| bw_zero_min_mhz | about 6800 MHz | 10090 MHz | 9378 MHz |
+| boost_zero_max_db | -1.45 dB | -1.43 dB | -1.55 dB |
+| boost_zero_min_db | -1.14 dB | -1.10 dB | -1.09 dB |
+| boost_full_max_db | 10.29 dB | 10.21 dB | 10.10 dB |
+| boost_full_min_db | 10.66 dB | 10.62 dB | 10.64 dB |
+| boost_range_db | 11.74 dB | 11.64 dB | 11.65 dB |
+| boost_shift_vsh_db | 0.38 dB | 0.41 dB | 0.54 dB |
+| vsh_mid_v | about 0.39 V | 0.405 V | 0.398 V |
+| vocm_v | 1.417 V | 1.417 V | 1.417 V |
+| idd_ma | 1.60 mA | 1.60 mA | 1.60 mA |
+| compression_max_gain_db | 0.06 dB, flat pair alone | 0.20 dB | 0.21 dB |
+| compression_min_gain_db | 0.06 dB, flat pair alone | 0.078 dB | 0.079 dB |
+| compression_db, worst over VSH | not predicted | 0.50 dB at 0.500 V | 0.52 dB at 0.500 V |
+
+The hand value of vsh_mid_v is read from the shunt table in section Output shunt. The bench bisects for the VSH whose DC gain lies halfway in dB between the two ends, 6.83 dB under the maximum by hand, which asks for g_sh = 1.25 mS and falls between the table's rows at 0.2 V and 0.4 V.
+
+A simulated figure that differs from the hand calculation by more than 20 % (for a figure in dB, a linear ratio outside 0.8 to 1.2) is a miss. There are two, both the bandwidth at VSH = 0:
+
+- bw_zero_min_mhz, schematic: 10090 MHz against about 6800 MHz, a ratio of 1.48.
+- bw_zero_min_mhz, extracted: 9378 MHz against about 6800 MHz, a ratio of 1.38.
+
+The hand expression was set up around an output pole near 2 GHz and does not hold near 10 GHz. The flat pair's source-node zero at 10.8 GHz, which it leaves out, lifts the gain by 1.1 dB at 6.8 GHz. With that zero put in, the same expression gives 13.0 GHz, above both runs, so the parts that are still left out (the feed-forward through the gate-drain capacitances among them) take off the rest. The row core_bandwidth takes the smallest bandwidth over VSH, which lies at VSH = VDD, and there the schematic is within 1 % of the hand calculation.
+
+The schematic's DC gains lie within 0.25 dB and its boosts within 0.1 dB of the hand figures. The extracted bandwidth at VSH = VDD is 14 % under the hand figure, which holds no wiring, and the extracted boost shift is 0.16 dB over it. Both are the output wiring (see Extraction).
+
+Capacitance-only extraction should leave the DC gain alone, but the extracted core is 0.08 dB above the schematic at VSH = VDD and 0.52 dB below it at VSH = 0. The extracted devices carry no nrd and nrs, which the schematic sets to 0.29/W. With those two parameters taken out of the schematic netlist (a one-off edit of build/netlist/ctle_core.spice, run by `signoff sim signoff/ctle.toml core --schematic` at commit 92ee9e9), the schematic gives -2.755 dB, -17.234 dB and a gain range of 14.479 dB at tt, the extracted figures to the third decimal. Most of the difference lies at VSH = 0, where the shunt sets the gain, so the extracted gain range is 0.6 dB larger than the schematic's for want of diffusion resistance.
+
+The hand figure for compression covers the flat pair alone. By the rule the ends of VSH are not misses, but at VSH = VDD the core compresses more than three times as much as the pair. The likely cause is the cross-coupled pair. At the peaks about 145 mV lies between its gates, a good part of its linear range at 37.5 uA per side. In square law its secant transconductance there is about 7 % under the small-signal value, which alone would take about 0.1 dB off the gain, most of the 0.14 dB between the core and the pair. At VSH = 0 the output swing is a fifth as large, and the core compresses little more than the pair.
+
+## Extraction
+
+`signoff run signoff/ctle.toml -v` at commit 92ee9e9 reports 309.6 fF and no resistors of wiring in `ctle_core`, because the sign-off extracts capacitance only, and a cell area of 4270.7 um^2. The first layout had 382.6 fF and 5604.8 um^2. After that run, `python3 layout/wiring.py build/signoff/ctle/netlists/ctle_core.spice` splits the wiring on each differential pair into the part to other nets and the part between the two sides. For differential signals the part between the sides counts twice, so the per-side figure is the first plus twice the second.
+
+| Pair | To other nets | Between the sides | Per side, differential | First layout, per side |
+|---|---|---|---|---|
+| OUTP, OUTN | 16.90 fF, 17.33 fF | 4.07 fF | 25.03 fF, 25.47 fF | 58 to 60 fF |
+| INP, INN | 17.25 fF, 15.79 fF | 1.77 fF | 20.79 fF, 19.32 fF | about 30 fF |
+| GBP, GBN | 10.70 fF, 7.17 fF | 2.36 fF | 15.42 fF, 11.88 fF | about 32 fF |
+| SFP, SFN | 11.65 fF, 12.49 fF | 1.24 fF | 14.14 fF, 14.98 fF | no such node |
+
+The first layout's figures are from `signoff run signoff/ctle.toml` at commit 2dda967. The worse output carries 25.5 fF against the target of 30 fF, under half of the first layout's load, and the coupling between OUTP and OUTN fell from 11.6 fF to 4.07 fF. Each input also has 51.4 fF (INP) or 51.2 fF (INN) to its boost gate, in parallel with Cb, which the script leaves out of the per-side figures.
+
+The output wiring, 25.3 fF per side on average, raises the output node at VSH = VDD from 151.2 fF to 176.5 fF and moves f_out from 2.21 GHz to 1.89 GHz (at VSH = 0 from 9.97 GHz to 8.62 GHz). Put into the hand calculation, it takes the bandwidth at zero boost-tail current from 1573 MHz to 1352 MHz, a factor of 0.859, against 1564 MHz to 1346 MHz (0.861) between the schematic and extracted runs at tt. The input and gate wiring move the hand figure by 0.2 %, to 1354 MHz. The source wiring moves the flat pair's source-node zero from 10.8 GHz to 8.0 GHz, which the hand calculation still leaves out.
+
+With all of the wiring, the hand calculation gives -1.56 dB, 10.16 dB and 11.72 dB for the boost at zero and full boost-tail current and the boost range at VSH = VDD, against -1.55 dB, 10.10 dB and 11.65 dB extracted. Its boost shift over VSH becomes 0.48 dB against 0.54 dB extracted. The wiring lowers the output pole more at VSH = VDD than at VSH = 0, which is why the shift grows with extraction.
+
+The gate wiring loads the Cb divider. With 15.4 fF more on GBP and 51.4 fF more across Cb, Cb/Cin at full boost-tail current and VSH = VDD falls from 18.3 to 15.4, D from -0.46 dB to -0.55 dB and fp from 208 MHz to 197 MHz, which puts fz at 49 MHz. GBN, with less wiring, has 16.1. The first layout's gate wiring had taken the first core to 8.5.
+
+## Extracted core at the corners
+
+The row figures are from the sign-off, `signoff run signoff/ctle.toml -v` at commit 92ee9e9, which extracts the core and runs both benches at tt, ss_hot_lowv and ff_cold_highv. The schematic column is from `signoff sim signoff/ctle.toml core large --schematic` at the same commit. Every row holds.
+
+| Row | Limit | tt | ss_hot_lowv | ff_cold_highv | Margin, extracted | Worst, schematic |
+|---|---|---|---|---|---|---|
+| core_bandwidth | at least 900 MHz | 1346 MHz | 1138 MHz | 1572 MHz | 238 MHz (26 %) at ss_hot_lowv | 1322 MHz at ss_hot_lowv |
+| core_boost_range | at least 8 dB | 11.65 dB | 11.61 dB | 11.46 dB | 3.46 dB at ff_cold_highv | 11.38 dB at ff_cold_highv |
+| core_gain_range | at least 6 dB | 14.48 dB | 12.75 dB | 15.98 dB | 6.75 dB at ss_hot_lowv | 12.32 dB at ss_hot_lowv |
+| core_boost_shift_vg | at most 1.5 dB | 0.54 dB | 0.76 dB | 0.39 dB | 0.74 dB at ss_hot_lowv | 0.58 dB at ss_hot_lowv |
+| input_compression | at most 1 dB | 0.52 dB | 0.43 dB | 0.72 dB | 0.28 dB at ff_cold_highv | 0.69 dB at ff_cold_highv |
+
+The per-setting figures below are from `signoff sim signoff/ctle.toml core large` at commit 92ee9e9, which gives the same row figures as the sign-off. idd_ma and boost_full_min_db are from the run logs of `signoff sim signoff/ctle.toml core`, as at tt.
+
+| Figure | tt | ss_hot_lowv | ff_cold_highv |
+|---|---|---|---|
+| dc_gain_zero_max_db | -2.75 dB | -2.41 dB | -2.88 dB |
+| dc_gain_zero_min_db | -17.23 dB | -15.16 dB | -18.86 dB |
+| vsh_mid_v | 0.398 V | 0.325 V | 0.524 V |
+| bw_zero_max_mhz | 1346 MHz | 1138 MHz | 1572 MHz |
+| bw_zero_mid_mhz | 3090 MHz | 2382 MHz | 3888 MHz |
+| bw_zero_min_mhz | 9378 MHz | 6432 MHz | 12617 MHz |
+| boost_zero_max_db | -1.55 dB | -1.67 dB | -1.49 dB |
+| boost_zero_min_db | -1.09 dB | -0.99 dB | -1.18 dB |
+| boost_full_max_db | 10.10 dB | 9.94 dB | 9.98 dB |
+| boost_full_min_db | 10.64 dB | 10.69 dB | 10.37 dB |
+| vocm_v | 1.417 V | 1.183 V | 1.649 V |
+| idd_ma | 1.60 mA | 1.54 mA | 1.63 mA |
+
+- The bandwidth is smallest at VSH = VDD at every corner, and extraction takes it to 0.86 of the schematic's at all three corners, against 0.76 on the first core.
+- The plan's schematic target for the bandwidth, 1.25 GHz at ss_hot_lowv with drawn areas, is met by 72 MHz.
+- The boost range is smallest at VSH = VDD at every corner.
+- The gain range is smallest at ss_hot_lowv, where the shunt has the least gate drive, and the boost shift is largest there, where the output pole is lowest.
+- The supply current of the extracted core differs from the schematic's by -1.1 % at ss_hot_lowv and +1.6 % at ff_cold_highv (1.56 mA and 1.61 mA on the schematic), though the two agree at tt. The missing nrd and nrs do not account for it, because the schematic without them (the one-off run under Comparison at tt) draws the schematic's current at both corners. The cause is not known.
+
+## Large-signal compression
+
+The large bench sweeps VSH from 0 to VDD in equal steps of at most 25 mV (72 steps at 1.8 V, 65 at 1.62 V, 80 at 1.98 V). At each point it compares the secant gain between -200 mV and +200 mV of differential input with the gain of a 1 kHz `.ac`. The corners are from `signoff sim signoff/ctle.toml core large --schematic` and `signoff sim signoff/ctle.toml core large`, and the two crossings from the runs listed under Corner crossings, all at commit 92ee9e9.
+
+| Corner | Worst, schematic | Worst, extracted | VSH = VDD, schematic and extracted | VSH = 0, schematic and extracted | vsh_mid_v, extracted |
+|---|---|---|---|---|---|
+| tt | 0.50 dB at 0.500 V | 0.52 dB at 0.500 V | 0.20 dB, 0.21 dB | 0.078 dB, 0.079 dB | 0.398 V |
+| ss_hot_lowv | 0.42 dB at 0.399 V | 0.43 dB at 0.399 V | 0.16 dB, 0.17 dB | 0.112 dB, 0.117 dB | 0.325 V |
+| ff_cold_highv | 0.69 dB at 0.668 V | 0.72 dB at 0.668 V | 0.27 dB, 0.28 dB | 0.076 dB, 0.067 dB | 0.524 V |
+| ss, -40 C, 1.62 V | 0.66 dB at 0.150 V | 0.68 dB at 0.150 V | 0.29 dB, 0.31 dB | 0.30 dB, 0.31 dB | 0.122 V |
+| ff, 125 C, 1.62 V | 0.42 dB at 0.648 V | 0.43 dB at 0.623 V | 0.18 dB, 0.18 dB | 0.094 dB, 0.090 dB | 0.476 V |
+
+The worst point lies 0.03 V to 0.16 V above the mid-range VSH at every corner and crossing, near the shunt's threshold, where its conductance rises steeply with the voltage across it (S1). The ends of the sweep compress 0.07 dB to 0.31 dB, so a bench that visited only the ends would have read less than half the worst figure. Extraction adds 0.01 dB to 0.03 dB to the worst point.
+
+The worst schematic figure is 0.69 dB at ff_cold_highv, 0.11 dB under the plan's schematic target of 0.8 dB, and the ss crossing at -40 C gives 0.66 dB. The sizing sweep had 0.70 to 0.76 dB at ff_cold_highv for this Rdeg (section Choice of sizes). After extraction the worst is 0.72 dB against the row's 1 dB. At the cold ss crossing the lowest gain is only -10.7 dB on the schematic, so the output swing at VSH = 0 stays large and that end compresses as much as the VSH = VDD end.
+
+## Corner crossings
+
+Two crossings were run once each, outside CI and outside the sign-off, each on the extracted core and with `--schematic`:
+
+- ss at -40 C and 1.62 V with high R and C: `signoff sim signoff/ctle.toml core large --corner ss_hot_lowv --at temp=-40`
+- ff at 125 C and 1.62 V with low R and C: `signoff sim signoff/ctle.toml core large --corner ff_cold_highv --at temp=125 --at vdd=1.62`
+
+| Row | Limit | ss, -40 C, 1.62 V, schematic | extracted | ff, 125 C, 1.62 V, schematic | extracted |
+|---|---|---|---|---|---|
+| core_bandwidth | at least 900 MHz | 1370 MHz | 1179 MHz | 1750 MHz | 1508 MHz |
+| core_boost_range | at least 8 dB | 12.50 dB | 12.45 dB | 10.25 dB | 10.31 dB |
+| core_gain_range | at least 6 dB | 8.79 dB | 9.13 dB | 13.23 dB | 13.81 dB |
+| core_boost_shift_vg | at most 1.5 dB | 0.48 dB | 0.64 dB | 0.31 dB | 0.41 dB |
+| input_compression | at most 1 dB | 0.66 dB | 0.68 dB | 0.42 dB | 0.43 dB |
+| vsh_mid_v | | 0.120 V | 0.122 V | 0.487 V | 0.476 V |
+
+Every row holds at both crossings. The gain range at ss, -40 C and 1.62 V is the smallest of all runs, 8.79 dB on the schematic against the plan's schematic target of 8 dB, as the sizing sweep had found. The ff crossing at 125 C and 1.62 V has the smallest boost range, 10.25 dB on the schematic, which leaves 2.25 dB over the row.
+
+## Wire resistance
+
+`signoff sim signoff/ctle.toml core -D parasitics=rc --out build/signoff/rc_core` at commit 92ee9e9 extracts the core with wire and contact resistance as well (10115 resistors) and runs the core bench at the three corners. The large bench with this netlist ran past ten minutes a corner and was not run to the end, so there is no compression figure with wire resistance.
+
+| Figure | tt, C only | tt, RC | ss_hot_lowv, C only | ss_hot_lowv, RC | ff_cold_highv, C only | ff_cold_highv, RC |
+|---|---|---|---|---|---|---|
+| core_bandwidth | 1346 MHz | 1284 MHz | 1138 MHz | 1095 MHz | 1572 MHz | 1487 MHz |
+| core_gain_range | 14.48 dB | 13.27 dB | 12.75 dB | 12.00 dB | 15.98 dB | 14.16 dB |
+| core_boost_shift_vg | 0.54 dB | 0.60 dB | 0.76 dB | 0.82 dB | 0.39 dB | 0.44 dB |
+| core_boost_range | 11.65 dB | 11.69 dB | 11.61 dB | 11.62 dB | 11.46 dB | 11.53 dB |
+| dc_gain_zero_max_db | -2.75 dB | -3.13 dB | -2.41 dB | -2.71 dB | -2.88 dB | -3.32 dB |
+| dc_gain_zero_min_db | -17.23 dB | -16.40 dB | -15.16 dB | -14.72 dB | -18.86 dB | -17.49 dB |
+
+The four core rows still hold with wire resistance, and the bandwidth keeps 195 MHz of margin at ss_hot_lowv. The resistance takes 3.8 % to 5.4 % off the bandwidth. The DC gain at VSH = VDD falls by 0.30 dB to 0.45 dB, likely because the resistance of the shortened source stripes adds to the flat pair's degeneration. The DC gain at VSH = 0 rises by 0.44 dB to 1.37 dB, likely because the resistance of the shunt's shortened stripes lies in series with its channel. The gain range therefore drops by 0.7 dB to 1.8 dB, to 13.27 dB at tt, which is under the schematic's 13.87 dB. The sign-off's core_gain_range, from capacitance-only extraction without diffusion resistance, is thus about 0.75 dB more than the RC run gives at ss_hot_lowv.
+
+## Layout
+
+![Layout of ctle_core](figures/ctle_core_layout.png)
+
+The picture is made by `make figures`, which renders the GDS with layout/render_png.py in KLayout.
+
+The four pairs (flat, boost, dummy and cross-coupled) are placed in one horizontal line. Each pair is laid out ABBA with dummy fingers at both ends and has its own p+ guard ring. The OUTP and OUTN metal2 tracks run straight along the line, with each pair's source track between them. The flat pair's ring also holds, below the pair, the diode XMDF, the tails XMTFP and XMTFN and Rdeg between them, with Rdeg's heads on the SFP and SFN tracks. The boost, dummy and cross-coupled tails share a ring of their own below the line, so no output track passes over a tail row. The shunt is placed at the right end of the line in its own n-well, with an n-tap ring to VDD. The RL units above it are ordered dummy, N, P, P, N, dummy as a common centroid and drop straight onto the output tracks. Rb is placed above the boost row and the two Cb capacitors above everything.
+
+The metal1 on the transistor stripes is shortened, the drains by about 20 % at their track's end, the sources by 30 % about the centre and the shunt's stripes by 35 %. This halves the drain-to-source coupling and the shunt's coupling between OUTP and OUTN, at the cost of local-interconnect resistance that only the RC extraction sees (section Wire resistance).
