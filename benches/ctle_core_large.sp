@@ -41,7 +41,8 @@ option reltol=1e-6 vntol=1e-9
 
 * SHUNT GATE SWEEP
 * VSH runs from 0 to VDD in equal steps of at most 25 mV. Results are carried in a plot
-* of their own, because a string copy keeps only six digits.
+* of their own, because a string copy keeps only six digits. The lowest flat-pair source
+* node over the 200 mV points is the headroom left to the flat tails.
 setplot new
 set results = $curplot
 op
@@ -70,11 +71,14 @@ while point le steps
   dc vid -200m 200m 400m
   let vod = v(outp) - v(outn)
   let large = (vod[1] - vod[0])/0.4
+  let tail_p = vecmin(v(xdut.sfp))
+  let tail_n = vecmin(v(xdut.sfn))
   set large_plot = $curplot
 
   setplot $results
   let gain_small = {$small_plot}.small
   let gain_large = {$large_plot}.large
+  let tail_now = ({$large_plot}.tail_p + {$large_plot}.tail_n - abs({$large_plot}.tail_p - {$large_plot}.tail_n))/2
   destroy $small_plot $large_plot
   if gain_small*gain_large le 0
     echo "Error: gains at VSH = $&vsh_now V are zero or of opposite sign"
@@ -88,6 +92,13 @@ while point le steps
     let compression_vsh_v = vsh_now
   end
   if point = 0
+    let flat_tail_min_v = tail_now
+  else
+    if tail_now lt flat_tail_min_v
+      let flat_tail_min_v = tail_now
+    end
+  end
+  if point = 0
     let compression_min_gain_db = compression_now
   end
   if point = steps
@@ -98,6 +109,7 @@ end
 
 if gains_ok
   print compression_db compression_vsh_v compression_max_gain_db compression_min_gain_db
+  print flat_tail_min_v
 end
 .endc
 

@@ -167,6 +167,61 @@ def test_compression_just_over_its_limit(tmp_path):
     check_figures(printed, values)
 
 
+# FLAT TAIL HEADROOM
+# The tanh stand-in's source nodes follow their own gates, so at 200 mV each falls by
+# follow x 0.1 V once, SFN sits skew above SFP and both rise by tilt per volt of VSH.
+TAIL = {"vtail": 0.5, "follow": 0.5, "skew": 0.0, "tilt": 0.0}
+
+
+def flat_tail_nodes(values, vdd=1.8):
+    """Lowest SFP and SFN over the two 200 mV points, at each VSH of the sweep."""
+    nodes = []
+    for vsh in shunt_gates(vdd):
+        base = values["vtail"] + values["tilt"] * vsh - values["follow"] * INPUT_PEAK / 2
+        nodes.append((base, base + values["skew"]))
+    return nodes
+
+
+def flat_tail_min(values, vdd=1.8):
+    return min(min(pair) for pair in flat_tail_nodes(values, vdd))
+
+
+def test_flat_tail_headroom_nominal(tmp_path):
+    printed = run_case(tmp_path)
+    assert printed["flat_tail_min_v"] == pytest.approx(flat_tail_min(TAIL), abs=1e-6)
+    assert printed["flat_tail_min_v"] == pytest.approx(0.45, abs=1e-6)
+
+
+@pytest.mark.parametrize(
+    "changes, where",
+    [
+        ({"skew": 0.03, "tilt": 0.05}, "SFP at VSH = 0"),
+        ({"skew": -0.03, "tilt": -0.05}, "SFN at VSH = VDD"),
+    ],
+    ids=["sfp_low_at_zero", "sfn_low_at_vdd"],
+)
+def test_flat_tail_lowest_node_is_picked(tmp_path, changes, where):
+    values = dict(TAIL, **changes)
+    expected = flat_tail_min(values)
+    # the other node at the same point, and the lower node at the other end of the sweep, lie well above
+    nodes = flat_tail_nodes(values)
+    assert expected < min(max(pair) for pair in nodes) - 0.02
+    assert expected < max(min(pair) for pair in nodes) - 0.02
+
+    printed = run_case(tmp_path, overrides=changes)
+    assert printed["flat_tail_min_v"] == pytest.approx(expected, abs=1e-6), where
+
+
+def test_flat_tail_without_source_nodes_fails(tmp_path):
+    text = (CASES / "linear_core.sp").read_text()
+    stand_in = tmp_path / "no_sources.sp"
+    stand_in.write_text(text.replace("VSN SFN VSS 0.5\n", ""))
+    assert stand_in.read_text() != text
+    with pytest.raises(SpiceError):
+        run_case(tmp_path, stand_in=stand_in, prefix="lin")
+    assert "flat_tail_min_v =" not in output_of(tmp_path)
+
+
 # BROKEN RUNS
 def test_missing_cell_fails(tmp_path):
     with pytest.raises(SpiceError, match="ctle_core|unknown subckt"):

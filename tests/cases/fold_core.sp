@@ -18,4 +18,8 @@ IDN OUTN VSS 500u
 BFP OUTN VSS I = 1m*(v(INP) - v(INN))*(1 - 100*(v(INP) - v(INN))*(v(INP) - v(INN)))
 BFN OUTP VSS I = 1m*(v(INN) - v(INP))*(1 - 100*(v(INP) - v(INN))*(v(INP) - v(INN)))
 
+* FLAT SOURCE NODES
+VSP SFP VSS 0.5
+VSN SFN VSS 0.5
+
 .ends

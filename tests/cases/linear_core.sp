@@ -73,4 +73,8 @@ BCS OUTP OUTN I = ({lin_csh}*v(DRIVE) + {lin_chump}*v(HUMP))/1p*i(VCR)
 * SUPPLY CURRENT SET BY VSH
 BSUP VDD VSS I = {lin_isv}*v(VSH)/v(VDD) + {lin_ihump}*v(HUMP)
 
+* FLAT SOURCE NODES
+VSP SFP VSS 0.5
+VSN SFN VSS 0.5
+
 .ends

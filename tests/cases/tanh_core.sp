@@ -7,6 +7,10 @@
 .param tanh_vsh_least = 0.9 $ VSH at which Vs is least
 .param tanh_curve = 0       $ rise of Vs per square volt of VSH away from tanh_vsh_least, relative
 .param tanh_kdc = 6         $ load current per side per ampere of all bias inputs
+.param tanh_vtail = 0.5     $ flat source nodes at zero input and VSH = 0
+.param tanh_follow = 0.5    $ movement of a flat source node per volt of its own gate
+.param tanh_skew = 0        $ SFN above SFP
+.param tanh_tilt = 0        $ rise of both source nodes per volt of VSH
 
 .subckt ctle_core VDD VSS INP INN OUTP OUTN VCM VSH IBF IBB IBD IBX
 
@@ -28,5 +32,9 @@ BVS VS VSS V = {tanh_vs}*(1 + {tanh_curve}*(v(VSH) - {tanh_vsh_least})*(v(VSH) -
 * FLAT PATH
 BFP OUTN VSS I = {tanh_kf/2}*i(VSF)*v(VS)*tanh((v(INP) - v(INN))/v(VS))
 BFN OUTP VSS I = {tanh_kf/2}*i(VSF)*v(VS)*tanh((v(INN) - v(INP))/v(VS))
+
+* FLAT SOURCE NODES
+BSP SFP VSS V = {tanh_vtail} + {tanh_tilt}*v(VSH) + {tanh_follow}*(v(INP) - v(INN))/2
+BSN SFN VSS V = {tanh_vtail} + {tanh_skew} + {tanh_tilt}*v(VSH) - {tanh_follow}*(v(INP) - v(INN))/2
 
 .ends

@@ -29,4 +29,8 @@ LTN OUTN TN 10n
 CTN TN TNR 2.533p
 RTN TNR VSS 0.5
 
+* FLAT SOURCE NODES
+VSP SFP VSS 0.5
+VSN SFN VSS 0.5
+
 .ends
