@@ -383,10 +383,12 @@ until its bench or fix exists.
        (core note, section Corner crossings, at commit 92ee9e9). Every core
        row held at both. At ss, -40 C and 1.62 V the gain range was the
        smallest of all runs, 8.79 dB on the schematic and 9.13 dB extracted,
-       and the extracted bandwidth was 1179 MHz. No bench prints the flat
-       tail node voltage, so its 0.25 V budget at this crossing rests on the
-       sizing sweep in the core note. The case stays open for the real bias,
-       which is not built, and one run is not a closed crossing.
+       and the extracted bandwidth was 1179 MHz. The large bench prints the
+       lowest flat source node over the +/-200 mV points since commit 23e3de0.
+       At this crossing it is 0.225 V extracted at the peak, against about
+       0.27 V at rest from the sizing sweep and the plan's 0.25 V budget
+       (core note, section Flat tail headroom). The case stays open for the
+       real bias, which is not built, and one run is not a closed crossing.
    * - ``input_compression`` (own spec row)
      - The inputs may carry 400 mV peak-to-peak differential. A linear pair at
        gm/ID 12 would need 12 x 0.2 = 2.4 ID of current swing against a tail

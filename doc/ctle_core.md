@@ -378,6 +378,20 @@ The worst point lies 0.03 V to 0.16 V above the mid-range VSH at every corner an
 
 The worst schematic figure is 0.69 dB at ff_cold_highv, 0.11 dB under the plan's schematic target of 0.8 dB, and the ss crossing at -40 C gives 0.66 dB. The sizing sweep had 0.70 to 0.76 dB at ff_cold_highv for this Rdeg (section Choice of sizes). After extraction the worst is 0.72 dB against the row's 1 dB. At the cold ss crossing the lowest gain is only -10.7 dB on the schematic, so the output swing at VSH = 0 stays large and that end compresses as much as the VSH = VDD end.
 
+### Flat tail headroom
+
+The large bench also prints flat_tail_min_v, the lowest of the two flat source nodes SFP and SFN over the +/-200 mV points of the whole VSH sweep, which is the headroom left to the flat tail mirrors at the largest input. The figures below are from the same commands at commit 23e3de0, which added the figure to the bench.
+
+| Corner | Schematic | Extracted |
+|---|---|---|
+| tt | 0.443 V | 0.445 V |
+| ss_hot_lowv | 0.270 V | 0.271 V |
+| ff_cold_highv | 0.642 V | 0.644 V |
+| ss, -40 C, 1.62 V | 0.224 V | 0.225 V |
+| ff, 125 C, 1.62 V | 0.357 V | 0.360 V |
+
+At tt the hand calculation puts the lower source at 0.439 V at the peak (section Degenerated flat pair), 1 % under the bench. At ss, -40 C and 1.62 V the node sits at about 0.27 V at rest (the sizing sweep of section Choice of sizes), which meets the plan's budget of 0.25 V, and falls to 0.225 V at the 200 mV peak. The compression at that crossing, 0.68 dB extracted, includes whatever the tail loses there.
+
 ## Corner crossings
 
 Two crossings were run once each, outside CI and outside the sign-off, each on the extracted core and with `--schematic`:
@@ -398,7 +412,7 @@ Every row holds at both crossings. The gain range at ss, -40 C and 1.62 V is the
 
 ## Wire resistance
 
-`signoff sim signoff/ctle.toml core -D parasitics=rc --out build/signoff/rc_core` at commit 92ee9e9 extracts the core with wire and contact resistance as well (10115 resistors) and runs the core bench at the three corners. The large bench with this netlist ran past ten minutes a corner and was not run to the end, so there is no compression figure with wire resistance.
+`signoff sim signoff/ctle.toml core -D parasitics=rc --out build/signoff/rc_core` at commit 92ee9e9 extracts the core with wire and contact resistance as well (10115 resistors) and runs the core bench at the three corners. The large bench with this netlist takes about half an hour a corner, so it was run at ff_cold_highv only, the corner with the worst compression: `signoff sim signoff/ctle.toml large --corner ff_cold_highv -D parasitics=rc --out build/signoff/rc_large`, on a clone at commit 81d0f09 with the parasitics variable that commit 92ee9e9 added, whose layout, netlist and benches equal those of 92ee9e9. It gives 0.63 dB at VSH = 0.668 V against 0.72 dB with capacitance only, 0.25 dB at VSH = VDD and 0.063 dB at VSH = 0. The large bench was not run with wire resistance at the other corners.
 
 | Figure | tt, C only | tt, RC | ss_hot_lowv, C only | ss_hot_lowv, RC | ff_cold_highv, C only | ff_cold_highv, RC |
 |---|---|---|---|---|---|---|
