@@ -28,7 +28,8 @@ prints DC gain, bandwidth and boost at zero and at full boost-tail current, at
 VSH = VDD, mid-range and 0, at every corner. ``benches/ctle_core_large.sp``
 prints the DC gain compression at 400 mV peak-to-peak, worst over VSH from 0 to
 VDD in 25 mV steps. The core note (Equalizer core, hand calculation and
-simulation) predicts the tt figures by hand and compares them with the runs.
+simulation) predicts the tt figures from a hand calculation and compares them
+with the runs.
 Rows of our own hold the core at every corner. The worst figure of the
 extracted core is given with each, from ``signoff run signoff/ctle.toml -v`` at
 commit 92ee9e9:
@@ -256,7 +257,7 @@ row comes with the top-level cell.
      - Partly, at core level. The core bench prints DC gain and bandwidth at
        every corner, and the core note predicts both at tt with the full
        factor 1/(1 - gm3 RL). At VSH = VDD the schematic gives -2.84 dB and
-       1564 MHz against -2.82 dB and 1573 MHz by hand (``signoff sim
+       1564 MHz against the hand calculation's -2.82 dB and 1573 MHz (``signoff sim
        signoff/ctle.toml core large --schematic`` at commit 92ee9e9). The
        check is not built yet (step 3), and the binding bandwidth row comes
        with the top-level cell.
@@ -297,7 +298,7 @@ row comes with the top-level cell.
        added about 32 fF to each boost gate and brought it to 8.5 times. On
        the new core the extracted gate wiring at commit 92ee9e9 is 15.4 fF on
        the worse gate, with 51.4 fF across Cb, which brings it to 15.4 times
-       and the divider to -0.55 dB by hand.
+       and the divider to -0.55 dB in the hand calculation.
    * - R5
      - ``lode-sizer check ctle`` holds fp and fz at two VC settings to the tt
        AC run.

@@ -293,7 +293,7 @@ The schematic column is from `signoff sim signoff/ctle.toml core large --schemat
 | compression_min_gain_db | 0.06 dB, flat pair alone | 0.078 dB | 0.079 dB |
 | compression_db, worst over VSH | not predicted | 0.50 dB at 0.500 V | 0.52 dB at 0.500 V |
 
-The hand value of vsh_mid_v is read from the shunt table in section Output shunt. The bench bisects for the VSH whose DC gain lies halfway in dB between the two ends, 6.83 dB under the maximum by hand, which asks for g_sh = 1.25 mS and falls between the table's rows at 0.2 V and 0.4 V.
+The hand value of vsh_mid_v is read from the shunt table in section Output shunt. The bench bisects for the VSH whose DC gain lies halfway in dB between the two ends, 6.83 dB under the maximum in the hand calculation, which asks for g_sh = 1.25 mS and falls between the table's rows at 0.2 V and 0.4 V.
 
 A simulated figure that differs from the hand calculation by more than 20 % (for a figure in dB, a linear ratio outside 0.8 to 1.2) is a miss. There are two, both the bandwidth at VSH = 0:
 
