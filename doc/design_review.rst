@@ -330,7 +330,7 @@ row comes with the top-level cell.
      - ``.ci/run`` prints nproc and the elapsed time of each step, and CI ends
        within 60 min.
      - Partly. ``.ci/run`` prints nproc and the time of each step. Runs on a
-       clean clone with an empty HOME took 70 s on 8 cores and 81 s on 2
+       clean clone with an empty HOME took 67 s on 8 cores and 81 s on 2
        cores under ``taskset -c 0,1`` (commit 619e515, with the core and large
        benches over VSH and 99 tests). The budget concerns the full set of
        benches and faults, which can only be timed once they exist.
