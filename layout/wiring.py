@@ -107,6 +107,8 @@ def read_netlist(path, cell=None):
                 devices.append(frozenset(nodes[:2]))
         elif kind in "RLD":
             nets.update(word.upper() for word in words[1:3])
+        else:
+            raise WiringError(f"{path}:{number}: cannot read line: {line}")
     if not capacitances:
         raise WiringError(f"{path}: no C elements; is this an extracted netlist?")
     return capacitances, devices, nets

@@ -84,6 +84,7 @@ def test_missing_file_fails(tmp_path):
     ("wiring_no_sfn.spice", "net SFN is not in the netlist"),
     ("wiring_sfn_uncoupled.spice", "net SFN has no capacitance in the netlist"),
     ("wiring_schematic.spice", "no C elements"),
+    ("wiring_unknown_element.spice", "wiring_unknown_element.spice:5: cannot read line"),
 ])
 def test_bad_netlist_fails(case, message):
     result = run(CASES / case)
