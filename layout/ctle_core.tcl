@@ -440,16 +440,21 @@ if {[catch {
             left_dummy [lindex $row 0 3] right_dummy [lindex $row 5 3]]
     }
 
-    # A tail row: diode then mirror output, gates on a bias track above the
-    # pads, drains on a track above the row centre and sources below it.
-    proc tail_row {tag tail diode x0 y} {
+    # Units of a mirror output and its diode, which share a finger size.
+    # Returns the output unit, the diode unit and the finger width.
+    proc tail_units {tail diode} {
         lassign [finger_size $tail] wt lt nft
         lassign [finger_size $diode] wd ld nfd
         if {$wt != $wd || $lt != $ld} {
             error "$tail and $diode differ in finger size"
         }
-        set tunit [nfet $wt $lt $nft topc 1 botc 0]
-        set dunit [nfet $wd $ld $nfd topc 1 botc 0]
+        return [list [nfet $wt $lt $nft topc 1 botc 0] [nfet $wd $ld $nfd topc 1 botc 0] $wt]
+    }
+
+    # A tail row: diode then mirror output, gates on a bias track above the
+    # pads, drains on a track above the row centre and sources below it.
+    proc tail_row {tag tail diode x0 y} {
+        lassign [tail_units $tail $diode] tunit dunit wt
         set row [place_row [list $dunit $tunit] $x0 $y ${tag}_tail]
         return [tail_wiring $row $wt $y]
     }
@@ -569,14 +574,7 @@ if {[catch {
     # One ring holds the pair row and, below it, XMDF, XMTFP, Rdeg and XMTFN.
     # Rdeg stands between the two tail drain tracks: its top head on SFP, its
     # bottom head linked to SFN.
-    same_size XMTFP XMTFN
-    lassign [finger_size XMTFP] wt lt nft
-    lassign [finger_size XMDF] wd ld nfd
-    if {$wt != $wd || $lt != $ld} {
-        error "XMTFP and XMDF differ in finger size"
-    }
-    set tunit [nfet $wt $lt $nft topc 1 botc 0]
-    set dunit [nfet $wd $ld $nfd topc 1 botc 0]
+    lassign [tail_units XMTFP XMDF] tunit dunit wt
     set rdeg [res_array XRDEG 0]
     set rdeg_gap 0.6
     lassign [dict get $rdeg extent] ra rb rc rd
