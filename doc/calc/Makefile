@@ -5,7 +5,7 @@ ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT is not set)
 endif
 
-.PHONY: all
+.PHONY: all sweep
 
 all: $(DECKS:%=$(RUN)/%/ngspice.out)
 
@@ -18,3 +18,11 @@ $(RUN)/%/ngspice.out: %.sp Makefile
 	cd $(@D) && ngspice -b $(abspath $<) > ngspice.out 2> ngspice.err
 	! grep -i error $(@D)/ngspice.err
 	grep '^[a-z][a-z0-9_]* *= ' $@
+
+# SIZING SWEEP
+# Variants of the core's sizes at schematic level over the corners and crossings,
+# one ngspice run per variant and corner, each in its own folder.
+sweep: sweep.py
+	mkdir -p $(RUN)
+	python3 sweep.py --out $(RUN)/sweep > $(RUN)/sweep.txt
+	cat $(RUN)/sweep.txt
