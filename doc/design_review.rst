@@ -387,9 +387,10 @@ until its bench or fix exists.
        smallest of all runs, 8.79 dB on the schematic and 9.13 dB extracted,
        and the extracted bandwidth was 1179 MHz. The large bench prints the
        lowest flat source node over the +/-200 mV points since commit 23e3de0.
-       At this crossing it is 0.225 V extracted at the peak, against about
-       0.27 V at rest from the sizing sweep and the plan's 0.25 V budget
-       (core note, section Flat tail headroom). The case stays open for the
+       At this crossing it is 0.225 V extracted at the peak, against
+       0.273 V at rest on the schematic (``make -C doc/calc sweep`` at commit
+       066fc44) and the plan's 0.25 V budget (core note, section Flat tail
+       headroom). The case stays open for the
        real bias, which is not built, and one run is not a closed crossing.
    * - ``input_compression`` (own spec row)
      - The inputs may carry 400 mV peak-to-peak differential. A linear pair at

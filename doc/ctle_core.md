@@ -22,13 +22,13 @@ This note works the core out from the budgets in lode-sizer architecture (sectio
 
 ## Choice of sizes
 
-The first core compressed 3.9 to 6.9 dB at 400 mV peak-to-peak after extraction (`signoff run signoff/ctle.toml` at commit d04f670). The new core degenerates the flat pair and sets the gain with the output shunt, which leaves every tail current alone. The sizes were chosen with a schematic-level sweep with drawn diffusion areas over tt, ss_hot_lowv, ff_cold_highv and the crossings. That sweep is not kept in the repository, so its figures are given here only as the reasons for each choice.
+The first core compressed 3.9 to 6.9 dB at 400 mV peak-to-peak after extraction (`signoff run signoff/ctle.toml` at commit d04f670). The new core degenerates the flat pair and sets the gain with the output shunt, which leaves every tail current alone. The sizes were chosen with a schematic-level sweep with drawn diffusion areas, doc/calc/sweep.py, over tt, ss_hot_lowv, ff_cold_highv and four crossings (ss at -40 C and 1.62 V with high and with low R and C, ff at 125 C and 1.62 V, ff at -40 C and 1.98 V with high R and C). It holds its own copy of the core's netlist with the schematic's sizes as the starting variant, and steps VSH in 50 mV for the compression. The figures below are from `make -C doc/calc sweep` at commit 066fc44. Its starting variant gives the same bandwidth, gain range and compression at tt as the core bench on the schematic (1563.5 MHz, 13.87 dB, 0.50 dB), and 0.686 dB against the bench's 0.692 dB at ff_cold_highv, where the bench's 25 mV steps land nearer the peak.
 
-- Rdeg is one `res_high_po_1p41` unit of L = 1.83 um, about 700 ohm at tt. At 500 ohm the sweep compressed 0.99 dB at ff_cold_highv at the worst VSH (about 0.68 V), against the schematic target of 0.8 dB. At 700 ohm it compressed 0.70 to 0.76 dB there, for about 1.5 dB less DC gain.
-- The flat pair has four fingers of 3.6 um. Two fingers were as linear, but they left the flat tail node at 0.21 V at ss, -40 C and 1.62 V, under the 0.25 V budget. Four fingers leave 0.27 V there, and 0.22 V at the +/-200 mV peak.
-- Each flat tail carries 11 units (412.5 uA) and the boost or dummy tail 20 units (375 uA per side). Moving current from the boost tail to the flat tails did not lower the worst compression, because near the shunt's threshold the shunt sets it.
+- Rdeg is one `res_high_po_1p41` unit of L = 1.83 um, about 700 ohm at tt. At 500 ohm the worst compression over VSH was 0.91 dB at ff_cold_highv (at VSH 0.69 V) and 1.00 dB at ff, -40 C and 1.98 V with high R, against the schematic target of 0.8 dB. At 700 ohm it is 0.69 dB and 0.74 dB there, for 1.55 dB less DC gain at tt (-2.84 dB against -1.29 dB).
+- The flat pair has four fingers of 3.6 um. Two fingers were more linear (0.52 dB at ff_cold_highv), but they left the flat tail node at 0.21 V at ss, -40 C and 1.62 V, under the 0.25 V budget, and at 0.17 V at the +/-200 mV peak. Four fingers leave 0.27 V there, and 0.22 V at the peak.
+- Each flat tail carries 11 units (412.5 uA) and the boost or dummy tail 20 units (375 uA per side). Moving a unit per side from the boost tail to the flat tails (12 and 18 units) left the worst compression at 0.69 dB and took 0.6 dB off the boost range, because near the shunt's threshold the shunt sets the compression.
 - The boost and dummy pairs shrink to 28.8 um in eight fingers at their new current, which trades a little boost range for bandwidth (S2).
-- The shunt is 24 um at L = 0.15 um. It gave a gain range of about 8.8 dB at ss, -40 C and 1.62 V with high R, the weakest case, against the 8 dB target, where 22 um gave 8.3 dB. Eight fingers of 3 um compressed slightly less than four of 6 um and loaded the outputs a little less.
+- The shunt is 24 um at L = 0.15 um. It gives a gain range of 8.79 dB at ss, -40 C and 1.62 V with high R, the weakest case, against the 8 dB target, where 22 um gives 8.34 dB. Eight fingers of 3 um compress less than four of 6 um (0.69 dB against 0.75 dB at ff_cold_highv) and cost no bandwidth (1322 MHz against 1318 MHz at ss_hot_lowv).
 
 The cross-coupled pair, RL, Cb and Rb are those of the first core.
 
@@ -45,6 +45,7 @@ The Makefile gives every run the kit's own ngspice settings (`ngbehavior=hsa`), 
 | mirror.sp | the tail currents at their tail-node voltages and at the diode's VDS, the flat tail's output conductance and drain capacitance, and the leakage of the off boost tail |
 | passives.sp | one RL unit, Rdeg, Rb and Cb from the kit models |
 | shunt.sp | the shunt's conductance over VSH, and its differential load on each output at VSH = 0 and VSH = VDD |
+| sweep.py | the sizing sweep of section Choice of sizes, run apart by `make -C doc/calc sweep` into build/calc/sweep |
 
 ## Load and tail currents
 
@@ -376,7 +377,7 @@ The large bench sweeps VSH from 0 to VDD in equal steps of at most 25 mV (72 ste
 
 The worst point lies 0.03 V to 0.16 V above the mid-range VSH at every corner and crossing, near the shunt's threshold, where its conductance rises steeply with the voltage across it (S1). The ends of the sweep compress 0.07 dB to 0.31 dB, so a bench that visited only the ends would have read less than half the worst figure. Extraction adds 0.01 dB to 0.03 dB to the worst point.
 
-The worst schematic figure is 0.69 dB at ff_cold_highv, 0.11 dB under the plan's schematic target of 0.8 dB, and the ss crossing at -40 C gives 0.66 dB. The sizing sweep had 0.70 to 0.76 dB at ff_cold_highv for this Rdeg (section Choice of sizes). After extraction the worst is 0.72 dB against the row's 1 dB. At the cold ss crossing the lowest gain is only -10.7 dB on the schematic, so the output swing at VSH = 0 stays large and that end compresses as much as the VSH = VDD end.
+The worst schematic figure is 0.69 dB at ff_cold_highv, 0.11 dB under the plan's schematic target of 0.8 dB, and the ss crossing at -40 C gives 0.66 dB. The sizing sweep, with 50 mV steps, had 0.69 dB at ff_cold_highv and 0.74 dB at ff, -40 C and 1.98 V with high R for this Rdeg (section Choice of sizes). After extraction the worst is 0.72 dB against the row's 1 dB. At the cold ss crossing the lowest gain is only -10.7 dB on the schematic, so the output swing at VSH = 0 stays large and that end compresses as much as the VSH = VDD end.
 
 ### Flat tail headroom
 
@@ -390,7 +391,7 @@ The large bench also prints flat_tail_min_v, the lowest of the two flat source n
 | ss, -40 C, 1.62 V | 0.224 V | 0.225 V |
 | ff, 125 C, 1.62 V | 0.357 V | 0.360 V |
 
-At tt the hand calculation puts the lower source at 0.439 V at the peak (section Degenerated flat pair), 1 % under the bench. At ss, -40 C and 1.62 V the node sits at about 0.27 V at rest (the sizing sweep of section Choice of sizes), which meets the plan's budget of 0.25 V, and falls to 0.225 V at the 200 mV peak. The compression at that crossing, 0.68 dB extracted, includes whatever the tail loses there.
+At tt the hand calculation puts the lower source at 0.439 V at the peak (section Degenerated flat pair), 1 % under the bench. At ss, -40 C and 1.62 V the node sits at 0.273 V at rest on the schematic (the sizing sweep of section Choice of sizes), which meets the plan's budget of 0.25 V, and falls to 0.225 V at the 200 mV peak. The compression at that crossing, 0.68 dB extracted, includes whatever the tail loses there.
 
 ## Corner crossings
 
