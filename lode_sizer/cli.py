@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from lode_sizer import __version__
+from lode_sizer import __version__, gmid
 
 
 def build_parser():
@@ -10,7 +10,8 @@ def build_parser():
         description="gm/ID sizing of analog front-end cells on sky130",
     )
     parser.add_argument("--version", action="version", version=f"%(prog)s {__version__}")
-    parser.add_subparsers(dest="command", metavar="COMMAND")
+    subparsers = parser.add_subparsers(dest="command", metavar="COMMAND")
+    gmid.add_parser(subparsers)
     return parser
 
 

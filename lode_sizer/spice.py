@@ -14,6 +14,9 @@ ERROR = re.compile(
 )
 
 
+SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
+
+
 class SpiceError(RuntimeError):
     pass
 
@@ -35,14 +38,19 @@ def parse_figures(text):
     return figures
 
 
+def write_spiceinit(folder):
+    # An OpenMP build of ngspice runs two threads unless num_threads is set before the
+    # circuit is set up, and OMP_NUM_THREADS is overridden, so the run folder gets its own
+    # .spiceinit. The kit's binned models read wrongly without the hsa compatibility mode.
+    (Path(folder) / ".spiceinit").write_text(SPICEINIT)
+
+
 def run_deck(path, workdir, expected=(), ngspice="ngspice", timeout=1800):
     path = Path(path).resolve()
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
 
-    # An OpenMP build of ngspice runs two threads unless num_threads is set before the
-    # circuit is set up, and OMP_NUM_THREADS is overridden, so the run folder gets its own .spiceinit.
-    (workdir / ".spiceinit").write_text("set num_threads=1\n")
+    write_spiceinit(workdir)
 
     try:
         result = subprocess.run(

@@ -72,7 +72,7 @@ def test_run_deck_returns_figures(tmp_path):
     figures = run_deck(write_deck(tmp_path), tmp_path / "run", expected=["vout_v", "bw_hz"])
     assert figures["vout_v"] == pytest.approx(1.0)
     assert figures["bw_hz"] == pytest.approx(1 / (2 * 3.14159265 * 1e3 * 1e-12), rel=0.02)
-    assert (tmp_path / "run" / ".spiceinit").read_text() == "set num_threads=1\n"
+    assert (tmp_path / "run" / ".spiceinit").read_text().splitlines() == ["set ngbehavior=hsa", "set num_threads=1"]
 
 
 def test_run_deck_raises_on_missing_figure(tmp_path):

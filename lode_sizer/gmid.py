@@ -1,0 +1,544 @@
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+import zipfile
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from lode_sizer import __version__
+from lode_sizer.raw import RawError, read_raw
+from lode_sizer.spice import ERROR, SpiceError, write_spiceinit
+
+TABLE_FORMAT = 1
+
+# GRID
+LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 2.0, 4.0)
+STEP = 0.025
+SUPPLY = 1.8
+VSB_VALUES = (0.0, 0.2, 0.4, 0.6)
+
+# Finger widths drawn by layout/ctle_core.tcl. The kit models are binned in
+# W/nf, so a device is looked up at its own finger width, never between two.
+FINGER_WIDTHS = {
+    "nfet_01v8": (1.2, 3.6, 4.0),
+    "pfet_01v8": (3.0,),
+}
+POLARITY = {"nfet_01v8": 1.0, "pfet_01v8": -1.0}
+
+# Source and drain strip width between two fingers, as the layout draws it.
+# Every finger of the table owns half of each neighbouring strip.
+STRIP = 0.29
+
+CORNERS = ("tt_27", "ss_27", "ff_27", "ss_125", "ff_-40", "ss_-40")
+SECTIONS = ("tt", "ss", "ff", "sf", "fs")
+
+QUANTITIES = ("id_w", "gm_id", "gds_id", "ft", "vth", "vdsat", "cgg_w", "cgd_w", "cdd_w")
+OPERATING_POINT = ("id", "gm", "gds", "vth", "vdsat", "cgg", "cgd", "cdd", "cgso", "cgdo", "capbd")
+UNITS = {
+    "id_w": "A/um",
+    "gm_id": "S/A",
+    "gds_id": "S/A",
+    "ft": "Hz",
+    "vth": "V",
+    "vdsat": "V",
+    "cgg_w": "F/um",
+    "cgd_w": "F/um",
+    "cdd_w": "F/um",
+}
+
+
+class TableError(RuntimeError):
+    pass
+
+
+class GridError(ValueError):
+    pass
+
+
+def voltage_axis():
+    return np.round(np.arange(round(SUPPLY / STEP) + 1) * STEP, 6)
+
+
+def finger_geometry(width):
+    """Drain and source area and perimeter of one finger between shared strips."""
+    area = round(width * STRIP / 2, 6)
+    perimeter = round(width + STRIP, 6)
+    return {"ad": area, "as": area, "pd": perimeter, "ps": perimeter}
+
+
+# CORNERS
+@dataclass(frozen=True)
+class Corner:
+    section: str
+    temperature: int
+
+    @property
+    def name(self):
+        return f"{self.section}_{self.temperature}"
+
+    @property
+    def label(self):
+        return f"{self.section} {self.temperature} C"
+
+
+def parse_corner(text):
+    match = re.fullmatch(r"([a-z]+)_(-?\d+)", text)
+    if not match or match.group(1) not in SECTIONS:
+        raise ValueError(
+            f"corner {text!r} is not SECTION_TEMPERATURE with a section among {', '.join(SECTIONS)} (for example ss_125)"
+        )
+    temperature = int(match.group(2))
+    if not -55 <= temperature <= 150:
+        raise ValueError(f"corner {text!r}: {temperature} C is outside -55 to 150 C")
+    return Corner(match.group(1), temperature)
+
+
+def model_file(pdk_root, pdk):
+    if not pdk_root:
+        raise TableError("PDK_ROOT is not set and no --pdk-root was given")
+    root = Path(pdk_root)
+    if not (root / pdk).is_dir():
+        kits = sorted(path.name for path in root.iterdir() if path.is_dir()) if root.is_dir() else []
+        raise TableError(f"kit {pdk!r} not found under {root} (kits there: {', '.join(kits) or 'none'})")
+    path = root / pdk / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise TableError(f"kit {pdk!r} has no combined model library at {path}")
+    return path
+
+
+# DECK
+def instances(devices=FINGER_WIDTHS, lengths=LENGTHS):
+    """Table instances as (name, device, width, length)."""
+    result = []
+    for device, widths in devices.items():
+        prefix = "xn" if POLARITY[device] > 0 else "xp"
+        for width in widths:
+            for length in lengths:
+                result.append((f"{prefix}{len(result)}", device, width, length))
+    return result
+
+
+def vector(name, device, quantity):
+    return f"@m.{name}.msky130_fd_pr__{device}[{quantity}]"
+
+
+def write_deck(folder, corner, models, devices=FINGER_WIDTHS, lengths=LENGTHS, vsb_values=VSB_VALUES):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    table = instances(devices, lengths)
+
+    lines = [
+        f"* gm/ID table sweep at {corner.label}, written by lode-sizer {__version__}",
+        f'.lib "{models}" {corner.section}',
+        f".temp {corner.temperature}",
+        "",
+        "* nfet terminals are g, d and bn; pfet terminals mirror them below ground",
+        "vgs g 0 0",
+        "vds d 0 0",
+        "vbn bn 0 0",
+        "vbp bp 0 0",
+        "egp gp 0 g 0 -1",
+        "edp dp 0 d 0 -1",
+        "",
+    ]
+    for name, device, width, length in table:
+        nodes = "d g 0 bn" if POLARITY[device] > 0 else "dp gp 0 bp"
+        geometry = " ".join(f"{key}={value}" for key, value in finger_geometry(width).items())
+        lines.append(f"{name} {nodes} sky130_fd_pr__{device} w={width} l={length} nf=1 {geometry}")
+
+    lines.append("")
+    lines.append(".save v(g) v(d)")
+    for name, device, _, _ in table:
+        lines.append(".save " + " ".join(vector(name, device, quantity) for quantity in OPERATING_POINT))
+
+    vmax = f"{SUPPLY:g}"
+    lines += ["", ".control", "set filetype=binary"]
+    for index, vsb in enumerate(vsb_values):
+        lines += [
+            f"alter vbn dc = {-vsb:g}",
+            f"alter vbp dc = {vsb:g}",
+            f"dc vds 0 {vmax} {STEP:g} vgs 0 {vmax} {STEP:g}",
+            f"write vsb_{index}.raw",
+        ]
+    lines += ["echo sweep_done", ".endc", ".end", ""]
+
+    deck = folder / "deck.sp"
+    deck.write_text("\n".join(lines))
+    return deck, table
+
+
+# SWEEP
+def convert(vectors, table, vgs, vds):
+    """Table quantities at one VSB from the vectors of one rawfile."""
+    shape = (len(vgs), len(vds))
+    for node, axis, repeat in (("v(g)", vgs, "outer"), ("v(d)", vds, "inner")):
+        if node not in vectors:
+            raise TableError(f"rawfile lacks {node}")
+        expected = np.repeat(axis, len(vds)) if repeat == "outer" else np.tile(axis, len(vgs))
+        if vectors[node].shape != expected.shape or not np.allclose(vectors[node], expected, atol=1e-6):
+            raise TableError(f"{node} in the rawfile does not follow the {len(vgs)} by {len(vds)} grid")
+
+    result = {}
+    for name, device, width, length in table:
+        values = {}
+        for quantity in OPERATING_POINT:
+            key = vector(name, device, quantity).lower()
+            if key not in vectors:
+                raise TableError(f"rawfile lacks {key}")
+            values[quantity] = vectors[key].reshape(shape)
+
+        # BSIM4 in ngspice reports id, vth and vdsat of a pfet as magnitudes already
+        current = values["id"]
+        cgg = values["cgg"] + values["cgso"] + values["cgdo"]
+        with np.errstate(divide="ignore", invalid="ignore"):
+            # at VDS = 0 the model leaves a current of 1e-50 A or so, whose ratios mean nothing
+            conducting = (current > 0) & (vds > 0)[np.newaxis, :]
+            gm_id = np.where(conducting, values["gm"] / current, np.nan)
+            gds_id = np.where(conducting, values["gds"] / current, np.nan)
+        result[(device, width, length)] = {
+            "id_w": current / width,
+            "gm_id": gm_id,
+            "gds_id": gds_id,
+            "ft": values["gm"] / (2 * np.pi * cgg),
+            "vth": values["vth"],
+            "vdsat": values["vdsat"],
+            "cgg_w": cgg / width,
+            "cgd_w": (values["cgd"] + values["cgdo"]) / width,
+            "cdd_w": (values["cdd"] + values["cgdo"] + values["capbd"]) / width,
+        }
+    return result
+
+
+def ngspice_version(ngspice):
+    result = subprocess.run([ngspice, "-v"], capture_output=True, text=True)
+    for line in result.stdout.splitlines():
+        match = re.search(r"ngspice-\S+", line)
+        if match:
+            return match.group(0)
+    return "unknown"
+
+
+def sweep_corner(corner, models, folder, ngspice, devices=FINGER_WIDTHS, lengths=LENGTHS, vsb_values=VSB_VALUES, report=None):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    deck, table = write_deck(folder, corner, models, devices, lengths, vsb_values)
+    write_spiceinit(folder)
+
+    with open(folder / "ngspice.out", "w") as out, open(folder / "ngspice.err", "w") as err:
+        process = subprocess.Popen([ngspice, "-b", deck.name], cwd=folder, stdout=out, stderr=err)
+        reported = 0
+        while process.poll() is None:
+            time.sleep(0.5)
+            done = sum(1 for index in range(len(vsb_values)) if (folder / f"vsb_{index}.raw").exists())
+            while report and reported < done:
+                report(corner, reported, len(vsb_values))
+                reported += 1
+
+    output = (folder / "ngspice.out").read_text() + "\n" + (folder / "ngspice.err").read_text()
+    errors = [line.strip() for line in output.splitlines() if ERROR.search(line)]
+    if process.returncode != 0 or errors or "sweep_done" not in output:
+        detail = "; ".join(errors[:3]) or f"exit status {process.returncode}"
+        raise SpiceError(f"ngspice failed on the {corner.label} sweep: {detail} (see {folder})")
+
+    vgs = voltage_axis()
+    vds = voltage_axis()
+    columns = []
+    for index in range(len(vsb_values)):
+        raw = folder / f"vsb_{index}.raw"
+        try:
+            columns.append(convert(read_raw(raw), table, vgs, vds))
+        except (RawError, TableError) as error:
+            raise TableError(f"{corner.label}, VSB {vsb_values[index]} V: {error}") from error
+        if report and index >= reported:
+            report(corner, index, len(vsb_values))
+            reported = index + 1
+
+    arrays = {}
+    for device, widths in devices.items():
+        for quantity in QUANTITIES:
+            stack = np.empty((len(widths), len(lengths), len(vgs), len(vds), len(vsb_values)))
+            for w_index, width in enumerate(widths):
+                for l_index, length in enumerate(lengths):
+                    for s_index, column in enumerate(columns):
+                        stack[w_index, l_index, :, :, s_index] = column[(device, width, length)][quantity]
+            arrays[f"{device}.{quantity}"] = stack
+
+    for index in range(len(vsb_values)):
+        (folder / f"vsb_{index}.raw").unlink()
+
+    meta = {
+        "format": TABLE_FORMAT,
+        "generator": f"lode-sizer {__version__}",
+        "corner": corner.section,
+        "temperature": corner.temperature,
+        "model_file": str(models),
+        "ngspice": ngspice_version(ngspice),
+        "devices": {device: list(widths) for device, widths in devices.items()},
+        "finger": f"nf=1, ad=as={STRIP / 2:g}*W, pd=ps=W+{STRIP:g} (um)",
+        "units": UNITS,
+    }
+    return Table(meta, np.array(lengths, dtype=float), vgs, vds, np.array(vsb_values, dtype=float), arrays)
+
+
+def make_tables(corners, out, pdk_root, pdk="sky130A", ngspice="ngspice", jobs=None, log=None):
+    """Sweep every corner and write one table each. Returns the table paths."""
+    log = log or (lambda message: print(message, flush=True))
+    models = model_file(pdk_root, pdk)
+    executable = shutil.which(ngspice)
+    if executable is None:
+        raise TableError(f"ngspice not found ({ngspice!r} is not an executable on PATH)")
+
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    jobs = max(1, min(jobs or os.cpu_count() or 1, len(corners)))
+    log(f"tables: {len(corners)} corners, {len(instances())} instances, {jobs} at a time, models {models}")
+
+    def report(corner, index, count):
+        log(f"tables: {corner.label}, VSB sweep {index + 1} of {count} done")
+
+    def one(corner):
+        start = time.monotonic()
+        table = sweep_corner(corner, models, out / "run" / corner.name, executable, report=report)
+        path = out / f"{corner.name}.npz"
+        table.save(path)
+        log(f"tables: {corner.label} written to {path} in {time.monotonic() - start:.0f} s")
+        return path
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(one, corner) for corner in corners]
+        failures = []
+        paths = []
+        for corner, future in zip(corners, futures):
+            try:
+                paths.append(future.result())
+            except (SpiceError, TableError, OSError) as error:
+                failures.append(f"{corner.label}: {error}")
+    if failures:
+        raise TableError("; ".join(failures))
+    return paths
+
+
+# STORAGE
+class Table:
+    def __init__(self, meta, lengths, vgs, vds, vsb, arrays):
+        self.meta = meta
+        self.lengths = np.asarray(lengths, dtype=float)
+        self.vgs = np.asarray(vgs, dtype=float)
+        self.vds = np.asarray(vds, dtype=float)
+        self.vsb = np.asarray(vsb, dtype=float)
+        self.arrays = arrays
+
+    @property
+    def devices(self):
+        return {device: tuple(widths) for device, widths in self.meta["devices"].items()}
+
+    def values(self, device, quantity):
+        key = f"{device}.{quantity}"
+        if key not in self.arrays:
+            raise TableError(f"table holds no {quantity} of {device}")
+        return self.arrays[key]
+
+    def save(self, path):
+        path = Path(path)
+        handle = tempfile.NamedTemporaryFile(dir=path.parent, prefix=f".{path.stem}.", suffix=".part", delete=False)
+        try:
+            with handle:
+                np.savez_compressed(
+                    handle,
+                    meta=np.array(json.dumps(self.meta, sort_keys=True)),
+                    lengths=self.lengths,
+                    vgs=self.vgs,
+                    vds=self.vds,
+                    vsb=self.vsb,
+                    **self.arrays,
+                )
+                handle.flush()
+                os.fsync(handle.fileno())
+            umask = os.umask(0)
+            os.umask(umask)
+            os.chmod(handle.name, 0o666 & ~umask)
+            os.replace(handle.name, path)
+        except BaseException:
+            Path(handle.name).unlink(missing_ok=True)
+            raise
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise TableError(f"no table at {path}; `lode-sizer tables` makes it")
+        try:
+            with np.load(path, allow_pickle=False) as archive:
+                contents = {key: archive[key] for key in archive.files}
+        except (OSError, ValueError, EOFError, zipfile.BadZipFile, KeyError) as error:
+            raise TableError(f"{path} is not a readable table, garbled or cut short ({error})") from error
+
+        try:
+            meta = json.loads(str(contents.pop("meta")))
+        except (KeyError, json.JSONDecodeError) as error:
+            raise TableError(f"{path} has no readable metadata") from error
+        if not isinstance(meta, dict) or meta.get("format") != TABLE_FORMAT:
+            raise TableError(f"{path} is not a table of format {TABLE_FORMAT}")
+        for key in ("generator", "corner", "temperature", "model_file", "devices"):
+            if key not in meta:
+                raise TableError(f"{path}: metadata lacks {key}")
+
+        axes = {}
+        for key in ("lengths", "vgs", "vds", "vsb"):
+            if key not in contents:
+                raise TableError(f"{path} lacks the {key} axis")
+            axis = contents.pop(key)
+            if axis.ndim != 1 or axis.size < 2 or not np.all(np.diff(axis) > 0):
+                raise TableError(f"{path}: the {key} axis is not a rising list")
+            axes[key] = axis
+
+        for device, widths in meta["devices"].items():
+            shape = (len(widths), axes["lengths"].size, axes["vgs"].size, axes["vds"].size, axes["vsb"].size)
+            for quantity in QUANTITIES:
+                key = f"{device}.{quantity}"
+                if key not in contents:
+                    raise TableError(f"{path} lacks {key}")
+                if contents[key].shape != shape:
+                    raise TableError(f"{path}: {key} has shape {contents[key].shape}, expected {shape}")
+        return cls(meta, axes["lengths"], axes["vgs"], axes["vds"], axes["vsb"], contents)
+
+
+# LOOK-UP
+def bracket(axis, value, name):
+    """Indices and weight of the two grid points around value."""
+    if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
+        raise GridError(f"{name} = {value:g} is outside the table's {axis[0]:g} to {axis[-1]:g}")
+    upper = int(np.searchsorted(axis, value, side="left"))
+    upper = min(max(upper, 1), axis.size - 1)
+    lower = upper - 1
+    weight = (value - axis[lower]) / (axis[upper] - axis[lower])
+    return lower, upper, float(min(max(weight, 0.0), 1.0))
+
+
+class Lookup:
+    """Interpolation in one device's table at one finger width.
+
+    Lengths, VGS, VDS and VSB are interpolated linearly between grid points.
+    At a given gm/ID the VGS is found where gm/ID falls with VGS.
+    """
+
+    def __init__(self, table, device, width=None):
+        if not isinstance(table, Table):
+            table = Table.load(table)
+        if device not in table.devices:
+            raise GridError(f"table holds no {device}; it holds {', '.join(table.devices)}")
+        widths = table.devices[device]
+        if width is None:
+            if len(widths) != 1:
+                raise GridError(f"{device} has finger widths {widths} in the table; name one")
+            width = widths[0]
+        matches = [index for index, drawn in enumerate(widths) if abs(drawn - width) < 1e-9]
+        if not matches:
+            raise GridError(f"{device} finger width {width:g} um is not in the table (it holds {widths})")
+        self.table = table
+        self.device = device
+        self.width = widths[matches[0]]
+        self.index = matches[0]
+
+    def _plane(self, quantity, length_index, vds, vsb):
+        """A quantity against VGS at one length, interpolated in VDS and VSB."""
+        if quantity == "vgs":
+            return self.table.vgs.copy()
+        data = self.table.values(self.device, quantity)[self.index, length_index]
+        d0, d1, dw = bracket(self.table.vds, vds, "VDS")
+        s0, s1, sw = bracket(self.table.vsb, vsb, "VSB")
+        return (
+            (1 - dw) * (1 - sw) * data[:, d0, s0]
+            + dw * (1 - sw) * data[:, d1, s0]
+            + (1 - dw) * sw * data[:, d0, s1]
+            + dw * sw * data[:, d1, s1]
+        )
+
+    def _over_length(self, length, function):
+        l0, l1, weight = bracket(self.table.lengths, length, "L")
+        low = function(l0)
+        if weight == 0.0:
+            return low
+        high = function(l1)
+        if weight == 1.0:
+            return high
+        return (1 - weight) * low + weight * high
+
+    def at_vgs(self, quantity, length, vgs, vds, vsb=0.0):
+        """A quantity at a bias point."""
+        g0, g1, gw = bracket(self.table.vgs, vgs, "VGS")
+
+        def one(length_index):
+            curve = self._plane(quantity, length_index, vds, vsb)
+            return (1 - gw) * curve[g0] + gw * curve[g1]
+
+        value = self._over_length(length, one)
+        if not np.isfinite(value):
+            raise GridError(f"{self.device} has no {quantity} at VGS {vgs:g} V, VDS {vds:g} V (no drain current)")
+        return float(value)
+
+    def at_gm_id(self, quantity, gm_id, length, vds, vsb=0.0):
+        """A quantity (or vgs) at a given gm/ID, on the side where gm/ID falls with VGS."""
+
+        def one(length_index):
+            curve = self._plane("gm_id", length_index, vds, vsb)
+            if not np.any(np.isfinite(curve)):
+                raise GridError(f"{self.device} has no gm/ID at VDS {vds:g} V (no drain current)")
+            # the falling side, walked back from the highest VGS while gm/ID keeps rising
+            start = curve.size - 1
+            while start > 0 and np.isfinite(curve[start - 1]) and curve[start - 1] > curve[start]:
+                start -= 1
+            if start == curve.size - 1:
+                raise GridError(f"{self.device} gm/ID does not fall with VGS at L {self.table.lengths[length_index]:g} um")
+            falling = curve[start:]
+            vgs = self.table.vgs[start:]
+            if not falling[-1] <= gm_id <= falling[0]:
+                raise GridError(
+                    f"gm/ID = {gm_id:g} S/A is outside the {falling[-1]:.2f} to {falling[0]:.2f} S/A that {self.device} "
+                    f"reaches at L {self.table.lengths[length_index]:g} um, VDS {vds:g} V, VSB {vsb:g} V"
+                )
+            vgs_at = float(np.interp(gm_id, falling[::-1], vgs[::-1]))
+            return float(np.interp(vgs_at, self.table.vgs, self._plane(quantity, length_index, vds, vsb)))
+
+        value = self._over_length(length, one)
+        if not np.isfinite(value):
+            raise GridError(f"{self.device} has no {quantity} at gm/ID {gm_id:g} S/A")
+        return float(value)
+
+    def current_density(self, gm_id, length, vds, vsb=0.0):
+        """ID/W in A/um at a given gm/ID, L, VDS and VSB."""
+        return self.at_gm_id("id_w", gm_id, length, vds, vsb)
+
+
+# COMMAND
+def add_parser(subparsers):
+    parser = subparsers.add_parser("tables", help="sweep the kit transistors into gm/ID tables")
+    parser.add_argument("--out", default="build/gmid", help="folder for the tables (default build/gmid)")
+    parser.add_argument(
+        "--corner", action="append", dest="corners", metavar="SECTION_TEMP",
+        help=f"a corner such as ss_125; may repeat (default {' '.join(CORNERS)})",
+    )
+    parser.add_argument("--pdk", default=os.environ.get("PDK", "sky130A"), help="kit name under the PDK root")
+    parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT"), help="folder holding the kit (default $PDK_ROOT)")
+    parser.add_argument("--ngspice", default="ngspice", help="ngspice executable")
+    parser.add_argument("--jobs", type=int, default=None, help="corners run at once (default: cores)")
+    parser.set_defaults(handler=run_command)
+
+
+def run_command(arguments):
+    try:
+        corners = [parse_corner(text) for text in (arguments.corners or CORNERS)]
+        make_tables(corners, arguments.out, arguments.pdk_root, arguments.pdk, arguments.ngspice, arguments.jobs)
+    except (ValueError, TableError, SpiceError) as error:
+        print(f"lode-sizer tables: error: {error}", file=sys.stderr)
+        return 1
+    return 0
