@@ -7,6 +7,7 @@ import sys
 import tempfile
 import time
 import zipfile
+import zlib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -379,7 +380,7 @@ class Table:
         try:
             with np.load(path, allow_pickle=False) as archive:
                 contents = {key: archive[key] for key in archive.files}
-        except (OSError, ValueError, EOFError, zipfile.BadZipFile, KeyError) as error:
+        except (OSError, ValueError, EOFError, KeyError, zipfile.BadZipFile, zlib.error) as error:
             raise TableError(f"{path} is not a readable table, garbled or cut short ({error})") from error
 
         try:
@@ -424,6 +425,15 @@ def bracket(axis, value, name):
     return lower, upper, float(min(max(weight, 0.0), 1.0))
 
 
+def blend(terms, function=None):
+    """Weighted sum that leaves out terms of zero weight, so a grid point never reads its neighbours."""
+    total = 0.0
+    for weight, value in terms:
+        if weight != 0.0:
+            total = total + weight * (function(value) if function else value)
+    return total
+
+
 class Lookup:
     """Interpolation in one device's table at one finger width.
 
@@ -456,22 +466,18 @@ class Lookup:
         data = self.table.values(self.device, quantity)[self.index, length_index]
         d0, d1, dw = bracket(self.table.vds, vds, "VDS")
         s0, s1, sw = bracket(self.table.vsb, vsb, "VSB")
-        return (
-            (1 - dw) * (1 - sw) * data[:, d0, s0]
-            + dw * (1 - sw) * data[:, d1, s0]
-            + (1 - dw) * sw * data[:, d0, s1]
-            + dw * sw * data[:, d1, s1]
+        return blend(
+            [
+                ((1 - dw) * (1 - sw), data[:, d0, s0]),
+                (dw * (1 - sw), data[:, d1, s0]),
+                ((1 - dw) * sw, data[:, d0, s1]),
+                (dw * sw, data[:, d1, s1]),
+            ]
         )
 
     def _over_length(self, length, function):
         l0, l1, weight = bracket(self.table.lengths, length, "L")
-        low = function(l0)
-        if weight == 0.0:
-            return low
-        high = function(l1)
-        if weight == 1.0:
-            return high
-        return (1 - weight) * low + weight * high
+        return blend([(1 - weight, l0), (weight, l1)], function)
 
     def at_vgs(self, quantity, length, vgs, vds, vsb=0.0):
         """A quantity at a bias point."""
@@ -479,7 +485,7 @@ class Lookup:
 
         def one(length_index):
             curve = self._plane(quantity, length_index, vds, vsb)
-            return (1 - gw) * curve[g0] + gw * curve[g1]
+            return blend([(1 - gw, curve[g0]), (gw, curve[g1])])
 
         value = self._over_length(length, one)
         if not np.isfinite(value):
