@@ -300,3 +300,19 @@ def test_failed_sweep_writes_no_table(tmp_path, body, match):
     assert result.returncode == 1
     assert match in result.stderr
     assert (out / "tt_27.npz").read_bytes() == SMALL.read_bytes()
+
+
+# COVERAGE OF THE DRAWN DESIGN
+def test_tables_hold_every_finger_width_of_the_core():
+    netlist = Path(__file__).parents[1] / "build" / "netlist" / "ctle_core.spice"
+    assert netlist.is_file(), f"{netlist} is missing; run make"
+    fingers = set()
+    for line in netlist.read_text().splitlines():
+        fields = dict(item.split("=", 1) for item in line.split() if "=" in item and "'" not in item)
+        device = next((word[len("sky130_fd_pr__"):] for word in line.split() if word.startswith("sky130_fd_pr__") and "fet" in word), None)
+        if device and line.startswith("X"):
+            fingers.add((device, round(float(fields["W"]) / int(fields["nf"]), 6), float(fields["L"])))
+    assert {device for device, _, _ in fingers} == {"nfet_01v8", "pfet_01v8"}
+    for device, width, length in sorted(fingers):
+        assert width in gmid.FINGER_WIDTHS[device], f"{device} finger {width} um is not swept"
+        assert gmid.LENGTHS[0] <= length <= gmid.LENGTHS[-1]
