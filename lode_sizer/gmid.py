@@ -509,8 +509,9 @@ class Lookup:
             vgs = self.table.vgs[start:]
             if not falling[-1] <= gm_id <= falling[0]:
                 raise GridError(
-                    f"gm/ID = {gm_id:g} S/A is outside the {falling[-1]:.2f} to {falling[0]:.2f} S/A that {self.device} "
-                    f"reaches at L {self.table.lengths[length_index]:g} um, VDS {vds:g} V, VSB {vsb:g} V"
+                    f"gm/ID = {gm_id:g} S/A is outside the {falling[-1]:.2f} to {falling[0]:.2f} S/A over which {self.device} "
+                    f"gm/ID falls steadily up to VGS {self.table.vgs[-1]:g} V, at L {self.table.lengths[length_index]:g} um, "
+                    f"VDS {vds:g} V, VSB {vsb:g} V"
                 )
             vgs_at = float(np.interp(gm_id, falling[::-1], vgs[::-1]))
             return float(np.interp(vgs_at, self.table.vgs, self._plane(quantity, length_index, vds, vsb)))

@@ -104,7 +104,7 @@ def test_lookup_refuses_vgs_just_outside_the_grid(nfet, vgs):
 
 @pytest.mark.parametrize("gm_id", [20.001, 9.999])
 def test_lookup_refuses_gm_id_just_outside_the_curve(nfet, gm_id):
-    with pytest.raises(GridError, match="outside the 10.00 to 20.00 S/A"):
+    with pytest.raises(GridError, match="outside the 10.00 to 20.00 S/A over which"):
         nfet.current_density(gm_id, 0.2, 0.5)
 
 

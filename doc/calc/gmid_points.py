@@ -1,0 +1,39 @@
+"""Prints design points read from a gm/ID table as a Markdown table: python3 gmid_points.py TABLE"""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from lode_sizer.gmid import GridError, Lookup, Table  # noqa: E402
+
+DEVICES = (("nfet_01v8", 3.6), ("pfet_01v8", 3.0))
+LENGTHS = (0.15, 0.25, 0.5, 1.0, 4.0)
+GM_ID = (8, 12, 16, 20)
+VDS = 0.9
+
+
+def main(path):
+    table = Table.load(path)
+    print(f"Table {path}: {table.meta['corner']} {table.meta['temperature']} C, VDS {VDS} V, VSB 0 V")
+    print()
+    print("| Device | Finger (um) | L (um) | gm/ID (S/A) | VGS (V) | ID/W (uA/um) | fT (GHz) | gm/gds |")
+    print("|---|---|---|---|---|---|---|---|")
+    for device, width in DEVICES:
+        lookup = Lookup(table, device, width)
+        for length in LENGTHS:
+            for gm_id in GM_ID:
+                try:
+                    vgs = lookup.at_gm_id("vgs", gm_id, length, VDS)
+                    density = lookup.current_density(gm_id, length, VDS)
+                    ft = lookup.at_gm_id("ft", gm_id, length, VDS)
+                    gain = gm_id / lookup.at_gm_id("gds_id", gm_id, length, VDS)
+                except GridError:
+                    print(f"| {device} | {width} | {length} | {gm_id} | not reached | | | |")
+                    continue
+                print(f"| {device} | {width} | {length} | {gm_id} | {vgs:.3f} | {density * 1e6:.2f} | {ft / 1e9:.1f} | {gain:.1f} |")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: gmid_points.py TABLE")
+    main(sys.argv[1])
