@@ -6,10 +6,13 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 BASE_PYTHON := $(or $(PYTHON_EXE),python3)
+CORNERS := tt_27 ss_27 ff_27 ss_125 ff_-40 ss_-40
+TABLES := $(CORNERS:%=build/gmid/%.npz)
+PLOTS := doc/figures/gmid_id_w.png doc/figures/gmid_ft.png doc/figures/gmid_gain.png
 
-.PHONY: all venv netlist layout figures signoff test clean
+.PHONY: all venv netlist layout tables plots figures signoff test clean
 
-all: venv netlist layout
+all: venv netlist layout tables plots
 
 # PYTHON ENVIRONMENT
 venv: $(VENV)/.installed
@@ -41,6 +44,20 @@ build/layout/ctle_core.gds: layout/ctle_core.tcl layout/draw.tcl build/netlist/c
 		> build/layout/ctle_core.log 2>&1 || { tail -20 build/layout/ctle_core.log; exit 1; }
 	grep 'Magic DRC count' build/layout/ctle_core.log
 	test -s $@
+
+# GM/ID TABLES
+# One ngspice run per corner, at most two at once.
+tables: $(TABLES)
+
+$(TABLES) &: lode_sizer/gmid.py lode_sizer/raw.py lode_sizer/spice.py | $(VENV)/.installed
+	$(VENV)/bin/lode-sizer tables --out build/gmid --jobs 2 $(CORNERS:%=--corner %)
+
+# GM/ID PLOTS
+# Committed with this rule as their generator. A redraw from the same table is byte-identical.
+plots: $(PLOTS)
+
+$(PLOTS) &: build/gmid/tt_27.npz lode_sizer/plots.py | $(VENV)/.installed
+	$(VENV)/bin/lode-sizer plots --table build/gmid/tt_27.npz --out doc/figures
 
 # FIGURES
 # Pictures of the layouts for the design notes, committed with this rule as their generator.

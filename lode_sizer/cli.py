@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from lode_sizer import __version__, gmid
+from lode_sizer import __version__, gmid, plots
 
 
 def build_parser():
@@ -12,6 +12,7 @@ def build_parser():
     parser.add_argument("--version", action="version", version=f"%(prog)s {__version__}")
     subparsers = parser.add_subparsers(dest="command", metavar="COMMAND")
     gmid.add_parser(subparsers)
+    plots.add_parser(subparsers)
     return parser
 
 
