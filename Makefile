@@ -46,11 +46,11 @@ build/layout/ctle_core.gds: layout/ctle_core.tcl layout/draw.tcl build/netlist/c
 	test -s $@
 
 # GM/ID TABLES
-# One ngspice run per corner, at most two at once.
+# One ngspice run per corner, as many at once as there are cores.
 tables: $(TABLES)
 
 $(TABLES) &: lode_sizer/gmid.py lode_sizer/raw.py lode_sizer/spice.py | $(VENV)/.installed
-	$(VENV)/bin/lode-sizer tables --out build/gmid --jobs 2 $(CORNERS:%=--corner %)
+	$(VENV)/bin/lode-sizer tables --out build/gmid --pdk $(PDK) $(CORNERS:%=--corner %)
 
 # GM/ID PLOTS
 # Committed with this rule as their generator. A redraw from the same table is byte-identical.
