@@ -196,7 +196,8 @@ def convert(vectors, table, vgs, vds):
                 raise TableError(f"rawfile lacks {key}")
             values[quantity] = vectors[key].reshape(shape)
 
-        # BSIM4 in ngspice reports id, vth and vdsat of a pfet as magnitudes already
+        # BSIM4 in ngspice reports id, vth and vdsat of a pfet as magnitudes already.
+        # Its cgd is dQg/dVd, the negative of the gate-drain capacitance, so it is subtracted.
         current = values["id"]
         cgg = values["cgg"] + values["cgso"] + values["cgdo"]
         with np.errstate(divide="ignore", invalid="ignore"):
@@ -212,7 +213,7 @@ def convert(vectors, table, vgs, vds):
             "vth": values["vth"],
             "vdsat": values["vdsat"],
             "cgg_w": cgg / width,
-            "cgd_w": (values["cgd"] + values["cgdo"]) / width,
+            "cgd_w": (values["cgdo"] - values["cgd"]) / width,
             "cdd_w": (values["cdd"] + values["cgdo"] + values["capbd"]) / width,
         }
     return result

@@ -414,15 +414,10 @@ def test_capacitance_signs_against_hand_estimate(simulations):
 
 # KNOWN MISSES
 CGD_MISS = {
-    "nfet_01v8": (
-        "stored Cgd adds the op value cgd (dQg/dVd) to cgdo instead of subtracting it: 12 of 27 points "
-        "miss, the triode ones with a negative Cgd (W 3.6 L 4 at VGS 1 VDS 0.3 stores -17.36 fF, "
-        "19.15 fF simulated)"
-    ),
     "pfet_01v8": (
-        "stored Cgd adds the op value cgd (dQg/dVd) to cgdo instead of subtracting it: 8 of 9 points "
-        "miss (L 0.75 at VGS 1.5 VDS 0.15 stores -5.81 fF, 6.28 fF simulated), and at L 0.15 in "
-        "saturation 0.433 fF is stored against 0.022 fF simulated, where cgdo - cgd gives 0.010 fF"
+        "at W 3 L 0.15, VGS 1.2, VDS 0.9 the gate-drain capacitance nearly cancels: the table's "
+        "cgdo - cgd gives 0.0104 fF against 0.0223 fF from the AC gate current, a difference of "
+        "0.4 % of that point's Cgg; the other eight pfet points agree within 5.9 %"
     ),
 }
 
@@ -431,7 +426,7 @@ def typical_cases():
     for device in DEVICES:
         for quantity in TOLERANCES:
             marks = []
-            if quantity == "cgd":
+            if quantity == "cgd" and device in CGD_MISS:
                 marks.append(pytest.mark.xfail(raises=AssertionError, strict=True, reason=CGD_MISS[device]))
             yield pytest.param(quantity, device, marks=marks)
 
