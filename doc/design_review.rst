@@ -47,7 +47,9 @@ The verdict is SIGNOFF OPEN, because the top cell, its LEF and the top-level ben
 are listed as pending. Figures of the first core are kept below where they
 explain a finding, each with the run and commit it came from.
 
-We have no gm/ID tables, no sizing tool and no ``lode-sizer check`` yet. The
+The gm/ID tables are made by ``lode-sizer tables`` at six corners (tables
+note, gm/ID tables of the 1.8 V transistors). We have no sizing tool and no
+``lode-sizer check`` yet. The
 bias, reference, controls (the VC converter and the VG converter that is to
 drive VSH) and power-down, the op, pd, wake, cmrr, eye and noise benches, the
 top-level ``ctle``, the TIA, the CACE datasheet, the faults and the guard-ring
@@ -290,7 +292,17 @@ row comes with the top-level cell.
    * - R4
      - A table test holds one point per length to an AC-measured capacitance
        within 10 %.
-     - Not built yet (step 2, gm/ID tables). Cb was set from a hand estimate
+     - Yes, for the tables. ``tests/test_gmid_sim.py`` holds one point per
+       length of both devices at every finger width at tt to a single device
+       in a second deck, with Cgg, Cgd and Cdd from the AC gate and drain
+       currents at 10 MHz. At commit ff3601d the worst Cgg and fT errors are
+       1.7 % (nfet) and 2.5 % (pfet), Cdd 8.9 % (nfet, triode point) and
+       1.6 % (pfet), Cgd 1.3 % (nfet). That test found the sign of the
+       operating-point cgd, which is dQg/dVd, so the table stores
+       Cgd = cgdo - cgd, and not cgd + cgdo as the fix reads. One pfet point
+       stays a listed miss: at L = 0.15 um in saturation Cgd nearly cancels,
+       and the table gives 0.0104 fF against 0.0223 fF from the AC current.
+       The sizing that uses the tables is not built yet (step 3). Cb was set from a hand estimate
        with the Miller term and the overlap parts read from the device's
        operating point (core note, section Boost path). With the smaller boost
        pair Cb is 18.3 times Cin at full boost-tail current without wiring.
@@ -370,12 +382,13 @@ until its bench or fix exists.
    * - ``lode:corners:crossings`` (locked pending row, reason extended)
      - The corner crossings run only the op bench, which cannot see lost gain
        or boost. At ss, -40 C and 1.62 V a tail can leave saturation while the
-       supply current falls as well. The gm/ID tables hold no ss data at
+       supply current falls as well. The gm/ID tables held no ss data at
        -40 C.
      - Yes, for the crossings and the table axes as planned.
      - Every crossing also runs the ac bench over the short-form VC and VG
        settings against the binding limits, and the tables gain ss at -40 C.
-       Not built yet (steps 2 and 10). As the shortest run that serves, the
+       The tables have held ss at -40 C since commit 534d6c3. The crossing
+       benches are not built yet (step 10). As the shortest run that serves, the
        extracted first core was run with ideal bias at ss, -40 C and 1.62 V
        with high R and C (``signoff sim signoff/ctle.toml core --corner
        ss_hot_lowv --at temp=-40`` at commit 0ea4fde). It gave 1052 MHz and
