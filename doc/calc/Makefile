@@ -1,11 +1,12 @@
 RUN ?= ../../build/calc
+PYTHON ?= ../../build/venv/bin/python
 DECKS := nfet_density pair_op mirror passives shunt
 
 ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT is not set)
 endif
 
-.PHONY: all sweep
+.PHONY: all sweep gmid-benchmark
 
 all: $(DECKS:%=$(RUN)/%/ngspice.out)
 
@@ -26,3 +27,12 @@ sweep: sweep.py
 	mkdir -p $(RUN)
 	python3 sweep.py --out $(RUN)/sweep > $(RUN)/sweep.txt
 	cat $(RUN)/sweep.txt
+
+# TABLE BENCHMARK
+# The tt_27 table as the tool sweeps it in one deck, against one ngspice run per length
+# and VSB. Both run in sequence with one thread, so nothing else should run meanwhile.
+gmid-benchmark: gmid_benchmark.py
+	$(MAKE) -C ../.. venv
+	mkdir -p $(RUN)
+	$(PYTHON) gmid_benchmark.py --out $(RUN)/gmid_benchmark > $(RUN)/gmid_benchmark.txt
+	cat $(RUN)/gmid_benchmark.txt
