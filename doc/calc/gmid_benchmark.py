@@ -62,19 +62,27 @@ def per_length(corner, models, folder, ngspice):
 
 
 def largest_difference(first, second):
-    """Largest relative difference over all arrays. NaN must sit in the same places in both."""
+    """Largest difference over all arrays, each relative to the largest magnitude in its array.
+
+    NaN must sit in the same places in both.
+    """
     if set(first) != set(second):
         raise ValueError("the two tables hold different quantities")
-    largest = 0.0
-    for key in first:
+    largest = (0.0, None)
+    for key in sorted(first):
         a, b = first[key], second[key]
         if a.shape != b.shape or not np.array_equal(np.isnan(a), np.isnan(b)):
             raise ValueError(f"{key} differs in shape or in where it has no value")
+
+        # Scale by the whole array, because at zero bias the model leaves residues of
+        # 1e-41 A or so, which differ from run to run and mean nothing relative to themselves.
         finite = np.isfinite(a)
-        scale = np.maximum(np.abs(a[finite]), np.abs(b[finite]))
-        difference = np.abs(a[finite] - b[finite])
-        ratio = np.divide(difference, scale, out=np.zeros_like(difference), where=scale > 0)
-        largest = max(largest, float(ratio.max(initial=0.0)))
+        scale = np.max(np.abs(a[finite]), initial=0.0)
+        if scale == 0.0:
+            raise ValueError(f"{key} holds no value other than zero")
+        difference = float(np.max(np.abs(a[finite] - b[finite]), initial=0.0)) / scale
+        if difference >= largest[0]:
+            largest = (difference, key)
     return largest
 
 
@@ -121,7 +129,8 @@ def main():
 
     print(f"ratio: {split_time / single_time:.2f}")
     print("load average after: " + " ".join(f"{value:.2f}" for value in os.getloadavg()))
-    print(f"largest relative difference between the two tables: {largest_difference(single, split):.1e}")
+    difference, key = largest_difference(single, split)
+    print(f"largest difference between the two tables: {difference:.1e} of the largest {key}")
 
 
 if __name__ == "__main__":
