@@ -152,7 +152,7 @@ OFF_GRID_LENGTHS = (0.3, 3.0)
 BIAS = [(0.9, 0.0), (0.9, 0.2), (0.3125, 0.0), (0.3125, 0.2)]
 
 NOT_MONOTONIC = "the pfet gm/ID curve is not monotonic near 15 S/A at L 0.15 um, so pygmid's pchip fit over the whole curve reads the wrong branch"
-PFET_OFF_GRID = "pygmid interpolates the pfet between L 0.25 and 0.35 um at fixed VGS and lands 10 % above our answer at fixed gm/ID"
+PFET_OFF_GRID = "pygmid interpolates the pfet between L 0.25 and 0.35 um at fixed VGS and lands 10 to 14 % above our answer at fixed gm/ID"
 MISSES = {
     ("pfet_01v8", 0.15, 0.9, 0.0, 15): NOT_MONOTONIC,
     ("pfet_01v8", 0.15, 0.9, 0.2, 15): NOT_MONOTONIC,
