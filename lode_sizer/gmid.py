@@ -477,8 +477,21 @@ class Lookup:
         )
 
     def _over_length(self, length, function):
-        l0, l1, weight = bracket(self.table.lengths, length, "L")
-        return blend([(1 - weight, l0), (weight, l1)], function)
+        # Between two lengths the figures follow powers of L (ID/W about 1/L, fT about
+        # 1/L^2), which straight lines between 2 and 4 um overstate by 12 to 15 %, so
+        # positive figures are interpolated on logarithms of both.
+        l0, l1, _ = bracket(self.table.lengths, length, "L")
+        lengths = self.table.lengths
+        weight = float(np.log(length / lengths[l0]) / np.log(lengths[l1] / lengths[l0]))
+        weight = min(max(weight, 0.0), 1.0)
+        if weight == 0.0:
+            return function(l0)
+        if weight == 1.0:
+            return function(l1)
+        low, high = function(l0), function(l1)
+        if low > 0 and high > 0:
+            return float(np.exp((1 - weight) * np.log(low) + weight * np.log(high)))
+        return (1 - weight) * low + weight * high
 
     def at_vgs(self, quantity, length, vgs, vds, vsb=0.0):
         """A quantity at a bias point."""

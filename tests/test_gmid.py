@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -11,6 +12,7 @@ from lode_sizer.gmid import GridError, Lookup, Table, TableError
 
 CASES = Path(__file__).parent / "cases"
 SMALL = CASES / "gmid_small.npz"
+BETWEEN = math.log(1.5) / math.log(2)
 
 
 def run_tool(*arguments, env=None):
@@ -54,7 +56,8 @@ def test_small_table_matches_its_generator():
     [
         (15, 0.2, 0.5, 0.0, 0.5, 3e-6),  # grid point
         (15, 0.4, 0.5, 0.0, 0.7, 1.8e-6),  # 22 - 10 VGS = 15, ID/W = 1e-6 * 2.4 * 1.5 * 0.5
-        (15, 0.3, 0.5, 0.0, 0.6, 2.4e-6),  # halfway between the two lengths
+        # L = 0.3 lies a fraction ln 1.5 / ln 2 of the way from 0.2 to 0.4 on a log scale
+        (15, 0.3, 0.5, 0.0, 0.5 * 1.4**BETWEEN, 3e-6 * 0.6**BETWEEN),
         (15, 0.2, 0.75, 0.25, 0.55, 2.75625e-6),  # 20.5 - 10 VGS = 15, 1e-6 * 2.1 * 1.75 * 0.75
         (20, 0.2, 0.5, 0.0, 0.0, 1.5e-6),  # top of the gm/ID range
         (10, 0.2, 0.5, 0.0, 1.0, 4.5e-6),  # bottom of the gm/ID range
@@ -67,8 +70,8 @@ def test_lookup_at_gm_id_hand_values(nfet, gm_id, length, vds, vsb, vgs, id_w):
 
 def test_lookup_at_vgs_hand_values(nfet):
     assert nfet.at_vgs("id_w", 0.2, 0.5, 0.5) == pytest.approx(3e-6, rel=1e-12)
-    # L = 0.3 sits halfway between the factors 1 and 0.5
-    assert nfet.at_vgs("id_w", 0.3, 0.25, 0.75, 0.25) == pytest.approx(1e-6 * 1.5 * 1.75 * 0.75 * 0.75, rel=1e-12)
+    # the factor 0.2 / L is a power of L, so the interpolation between lengths is exact
+    assert nfet.at_vgs("id_w", 0.3, 0.25, 0.75, 0.25) == pytest.approx(1e-6 * 1.5 * 1.75 * 0.75 * 0.2 / 0.3, rel=1e-12)
     assert nfet.at_vgs("gm_id", 0.4, 1.0, 1.0, 0.5) == pytest.approx(20 - 10 + 2 + 2 - 1, rel=1e-12)
     assert nfet.at_vgs("vth", 0.25, 0.3, 0.6, 0.5) == pytest.approx(0.45, rel=1e-12)
 

@@ -14,12 +14,13 @@ TABLE = ROOT / "build" / "gmid" / "tt_27.npz"
 WIDTHS = {"nfet_01v8": 3.6, "pfet_01v8": 3.0}
 
 # TOLERANCES
-# At a bias point both tools interpolate linearly in L, VGS, VDS and VSB on the same grid.
+# At a bias point both tools interpolate linearly in VGS, VDS and VSB on the same grid.
 BIAS_POINT = 1e-9
 # At a given gm/ID pygmid fits a pchip curve of ID/W against gm/ID through the grid points,
 # where we interpolate linearly in VGS. Both stay inside the same 25 mV cell of VGS.
 GM_ID_ON_GRID_L = 0.05
-# Between grid lengths pygmid interpolates at a fixed VGS and we interpolate at a fixed gm/ID.
+# Between grid lengths pygmid interpolates at a fixed VGS and we interpolate at a fixed gm/ID
+# on logarithms, so most cases there are listed misses below.
 GM_ID_OFF_GRID_L = 0.10
 
 QUANTITIES = {
@@ -132,9 +133,22 @@ def pygmid_at_bias(lookup, quantity, length, vgs, vds, vsb):
     return scale * lookup.look_up(expression, VGS=vgs, L=length, VDS=vds, VSB=vsb)
 
 
+# Our look-up interpolates between lengths on logarithms of L and of the figure, pygmid's
+# on straight lines in L. A direct sweep at L 3 um (tests/test_gmid_length.py) puts ID/W
+# at a given gm/ID within 2 % on logarithms and 13 to 15 % high on straight lines.
+LOG_LENGTH = "ours interpolates between lengths on logarithms, pygmid on straight lines in L"
+BIAS_MISSES = {POINTS[6]: LOG_LENGTH, POINTS[7]: LOG_LENGTH}
+
+
+def bias_cases():
+    for point in POINTS:
+        marks = [pytest.mark.xfail(strict=True, reason=BIAS_MISSES[point])] if point in BIAS_MISSES else []
+        yield pytest.param(point, marks=marks, id="L{}-vgs{}-vds{}-vsb{}".format(*point))
+
+
 @pytest.mark.parametrize("device", WIDTHS)
 @pytest.mark.parametrize("quantity", QUANTITIES)
-@pytest.mark.parametrize("point", POINTS, ids=lambda point: "L{}-vgs{}-vds{}-vsb{}".format(*point))
+@pytest.mark.parametrize("point", bias_cases())
 def test_bias_point_matches_pygmid(lookups, device, quantity, point):
     ours, theirs = lookups[device]
     expected = ours.at_vgs(quantity, *point)
@@ -163,6 +177,30 @@ MISSES = {
     ("pfet_01v8", 0.3, 0.9, 0.2, 15): PFET_OFF_GRID,
     ("pfet_01v8", 0.3, 0.3125, 0.0, 15): PFET_OFF_GRID,
     ("pfet_01v8", 0.3, 0.3125, 0.2, 15): PFET_OFF_GRID,
+    ("nfet_01v8", 3.0, 0.3125, 0.0, 5): LOG_LENGTH,
+    ("nfet_01v8", 3.0, 0.3125, 0.2, 5): LOG_LENGTH,
+    ("nfet_01v8", 3.0, 0.9, 0.0, 10): LOG_LENGTH,
+    ("nfet_01v8", 3.0, 0.9, 0.0, 5): LOG_LENGTH,
+    ("nfet_01v8", 3.0, 0.9, 0.2, 10): LOG_LENGTH,
+    ("nfet_01v8", 3.0, 0.9, 0.2, 5): LOG_LENGTH,
+    ("pfet_01v8", 0.3, 0.3125, 0.0, 12): LOG_LENGTH,
+    ("pfet_01v8", 0.3, 0.3125, 0.2, 12): LOG_LENGTH,
+    ("pfet_01v8", 3.0, 0.3125, 0.0, 12): LOG_LENGTH,
+    ("pfet_01v8", 3.0, 0.3125, 0.0, 15): LOG_LENGTH,
+    ("pfet_01v8", 3.0, 0.3125, 0.0, 5): LOG_LENGTH,
+    ("pfet_01v8", 3.0, 0.3125, 0.0, 8): LOG_LENGTH,
+    ("pfet_01v8", 3.0, 0.3125, 0.2, 12): LOG_LENGTH,
+    ("pfet_01v8", 3.0, 0.3125, 0.2, 15): LOG_LENGTH,
+    ("pfet_01v8", 3.0, 0.3125, 0.2, 5): LOG_LENGTH,
+    ("pfet_01v8", 3.0, 0.3125, 0.2, 8): LOG_LENGTH,
+    ("pfet_01v8", 3.0, 0.9, 0.0, 12): LOG_LENGTH,
+    ("pfet_01v8", 3.0, 0.9, 0.0, 15): LOG_LENGTH,
+    ("pfet_01v8", 3.0, 0.9, 0.0, 5): LOG_LENGTH,
+    ("pfet_01v8", 3.0, 0.9, 0.0, 8): LOG_LENGTH,
+    ("pfet_01v8", 3.0, 0.9, 0.2, 12): LOG_LENGTH,
+    ("pfet_01v8", 3.0, 0.9, 0.2, 15): LOG_LENGTH,
+    ("pfet_01v8", 3.0, 0.9, 0.2, 5): LOG_LENGTH,
+    ("pfet_01v8", 3.0, 0.9, 0.2, 8): LOG_LENGTH,
 }
 
 
