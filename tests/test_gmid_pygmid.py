@@ -148,7 +148,7 @@ def bias_cases():
 
 @pytest.mark.parametrize("device", WIDTHS)
 @pytest.mark.parametrize("quantity", QUANTITIES)
-@pytest.mark.parametrize("point", bias_cases())
+@pytest.mark.parametrize("point", list(bias_cases()))
 def test_bias_point_matches_pygmid(lookups, device, quantity, point):
     ours, theirs = lookups[device]
     expected = ours.at_vgs(quantity, *point)
