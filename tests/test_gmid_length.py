@@ -121,19 +121,28 @@ def cases(misses=None):
 @pytest.mark.parametrize("device, length", list(cases()))
 def test_current_density_between_lengths(table, direct, device, length):
     lookup = Lookup(table, device, DEVICES[device])
+    densities, voltages = [], []
     for gm_id, figures in direct[(device, length)].items():
-        found = lookup.current_density(gm_id, length, VDS)
-        assert relative(found, figures["id_w"]) <= DENSITY, f"gm/ID {gm_id}: {found:.4e} against {figures['id_w']:.4e} A/um"
-        vgs = lookup.at_gm_id("vgs", gm_id, length, VDS)
-        assert abs(vgs - figures["vgs"]) <= VGS, f"gm/ID {gm_id}: VGS {vgs:.4f} against {figures['vgs']:.4f} V"
+        densities.append((lookup.current_density(gm_id, length, VDS), figures["id_w"], gm_id))
+        voltages.append((lookup.at_gm_id("vgs", gm_id, length, VDS), figures["vgs"], gm_id))
+    print(
+        f"\n{device} L {length}: ID/W worst {100 * max(relative(*pair[:2]) for pair in densities):.1f} %, "
+        f"VGS worst {1000 * max(abs(found - expected) for found, expected, _ in voltages):.1f} mV",
+        end="",
+    )
+    for found, expected, gm_id in densities:
+        assert relative(found, expected) <= DENSITY, f"gm/ID {gm_id}: {found:.4e} against {expected:.4e} A/um"
+    for found, expected, gm_id in voltages:
+        assert abs(found - expected) <= VGS, f"gm/ID {gm_id}: VGS {found:.4f} against {expected:.4f} V"
 
 
 @pytest.mark.parametrize("device, length", list(cases(GAIN_MISSES)))
 def test_intrinsic_gain_between_lengths(table, direct, device, length):
     lookup = Lookup(table, device, DEVICES[device])
-    for gm_id, figures in direct[(device, length)].items():
-        found = gm_id / lookup.at_gm_id("gds_id", gm_id, length, VDS)
-        assert relative(found, figures["gain"]) <= GAIN, f"gm/ID {gm_id}: gm/gds {found:.1f} against {figures['gain']:.1f}"
+    gains = [(gm_id / lookup.at_gm_id("gds_id", gm_id, length, VDS), figures["gain"], gm_id) for gm_id, figures in direct[(device, length)].items()]
+    print(f"\n{device} L {length}: gm/gds worst {100 * max(relative(*pair[:2]) for pair in gains):.1f} %", end="")
+    for found, expected, gm_id in gains:
+        assert relative(found, expected) <= GAIN, f"gm/ID {gm_id}: gm/gds {found:.1f} against {expected:.1f}"
 
 
 # COMPARISON

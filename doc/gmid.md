@@ -1,6 +1,107 @@
-# gm/ID tables
+# gm/ID tables of the 1.8 V transistors
 
-The gm/ID tables describe the kit's 1.8 V transistors, nfet_01v8 and pfet_01v8, one finger at a time. Each finger has the width that the layout draws (1.2, 3.6 and 4.0 um for the nfet, 3.0 um for the pfet) and the source and drain diffusion of an inner finger. `lode-sizer tables` sweeps VGS and VDS from 0 to 1.8 V in 25 mV steps at nine lengths from 0.15 to 4 um and at VSB of 0, 0.2, 0.4 and 0.6 V, and stores one table per corner in build/gmid. Every table holds the current density, gm/ID, gds/ID, fT, the threshold and saturation voltages and the gate and drain capacitances per width. Sizing reads the tables through `Lookup`, either at a bias point or at a given gm/ID.
+The gm/ID tables describe the kit's 1.8 V transistors, nfet_01v8 and pfet_01v8, one finger at a time. Each finger has a width that the layout draws and the source and drain diffusion of an inner finger. `lode-sizer tables` sweeps every finger at every length of the grid in one ngspice deck per corner and stores one table per corner in build/gmid. Sizing reads the tables through `lode_sizer.gmid.Lookup`, either at a bias point or at a given gm/ID. `make` builds the tables and redraws the plots below.
+
+## Sweep
+
+| Axis | Values |
+|---|---|
+| Corner | tt, ss and ff at 27 C, ss at 125 C, ff at -40 C, ss at -40 C |
+| Device and finger width | nfet_01v8 1.2, 3.6 and 4.0 um, pfet_01v8 3.0 um |
+| L | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 2, 4 um |
+| VGS, VDS | 0 to 1.8 V in 25 mV steps |
+| VSB | 0, 0.2, 0.4, 0.6 V |
+
+The finger widths are those of the core's schematic (W/nf), because the kit's models are binned in the width of one finger. A test reads the netlisted core and fails if one of its devices has a finger width or length outside the grid. Every table instance has nf = 1, AD = AS = 0.145 W and PD = PS = W + 0.29 um, the half strips of 0.29 um on either side of an inner finger. An inner finger of the extracted core with W = 4 um reads exactly these values (ad=0.58, pd=4.29).
+
+Each deck loads combined/sky130.lib.spice once and holds all 36 instances side by side. The nfet gates and drains share two sources, and each pfet sees the same voltages mirrored below ground through two controlled sources, with its source at 0 and its body at +VSB. A nested `.dc` over VDS and VGS fills every length at once. The control script steps VSB with `alter` and writes one binary rawfile per step, which the tool reads and deletes. The ss corner at -40 C is in the list because the corner crossings need it.
+
+The corners run in parallel, one ngspice process with one thread and its own folder in build/gmid/run each. The command prints a line as each VSB step and each corner finishes. One corner takes about 27 s, and `lode-sizer tables` made the six tables in 28 s of wall time on 8 cores (2.5 min of CPU time) at commit 534d6c3.
+
+## Stored figures
+
+Each figure is stored against (finger width, L, VGS, VDS, VSB), per um of finger width where it scales with width.
+
+| Name | Unit | Figure | From the BSIM4 operating point |
+|---|---|---|---|
+| id_w | A/um | ID/W | id / W |
+| gm_id | S/A | gm/ID | gm / id |
+| gds_id | S/A | gds/ID | gds / id |
+| ft | Hz | fT | gm / (2 pi Cgg) |
+| vth | V | threshold voltage | vth |
+| vdsat | V | saturation voltage | vdsat |
+| cgg_w | F/um | Cgg / W | (cgg + cgso + cgdo) / W |
+| cgd_w | F/um | Cgd / W | (cgdo - cgd) / W |
+| cdd_w | F/um | Cdd / W | (cdd + cgdo + capbd) / W |
+
+The operating-point capacitances leave out the overlap and junction parts, so the stored totals add them. ngspice reports cgd as dQg/dVd, which is the negative of the gate-drain capacitance, so it is subtracted from the overlap part. The pfet's id, vth and vdsat come out of BSIM4 as magnitudes and are stored as they are. At VDS = 0 the model leaves a current of about 1e-50 A, so gm/ID and gds/ID are NaN there.
+
+A table is a NumPy .npz file named after its corner (tt_27.npz, ss_125.npz, ff_-40.npz). Besides the arrays and the four axes it holds a JSON record of the table format, the generator and its version, the corner, the temperature, the model file, the ngspice version, the finger widths, the finger geometry and the units. A table is written to a temporary file in the same folder and renamed into place, so an interrupted run leaves the previous table or none. A table that is cut short, garbled, of another format or short of an axis or a figure fails to load with an error that names the file.
+
+## Look-up
+
+```python
+from lode_sizer.gmid import Lookup
+
+nfet = Lookup("build/gmid/tt_27.npz", "nfet_01v8", width=3.6)
+density = nfet.current_density(12, 0.15, vds=0.9)       # ID/W in A/um at gm/ID = 12 S/A
+vgs = nfet.at_gm_id("vgs", 12, 0.15, vds=0.9, vsb=0.2)
+ft = nfet.at_vgs("ft", 0.15, vgs=0.8, vds=0.9)
+```
+
+VGS, VDS and VSB are interpolated linearly between grid points. Between two lengths the figures follow powers of L (ID/W about 1/L, fT about 1/L^2), so positive figures are interpolated on the logarithms of L and of the figure. On straight lines ID/W at L = 1.5 and 3 um read 10 to 15 % high. At a given gm/ID the VGS is found on the stretch at the top of the VGS sweep over which gm/ID falls steadily, and the figure is read at that VGS. A finger width must be one of the table's, because the models are binned in it.
+
+A point outside the grid (L, VGS, VDS or VSB) fails with an error that names the axis and its range. A gm/ID outside the falling stretch fails with an error that gives the stretch's range at that L, VDS and VSB.
+
+The pfet's gm/ID does not fall steadily from weak to strong inversion. At tt, VDS = 0.9 V and L = 0.15 um it falls from 24 S/A at VGS = 0 to 13.9 S/A at 0.375 V, rises to 15.1 S/A at 0.6 V and then falls again. The look-up takes only the stretch above that bump, so it refuses a pfet gm/ID above about 15 S/A at L = 0.15 um and about 17 S/A at most other lengths. Only at L = 2 um does the curve fall steadily up to 30 S/A. The plots below show the same stretches.
+
+## Plots
+
+`lode-sizer plots` draws three figures from the tt table at VDS = 0.9 V and VSB = 0, with the nfet at 3.6 um and the pfet at 3.0 um, one curve per length. The rule in the Makefile is their generator, and each names its table and bias on the figure. A redraw from the same table is byte-identical, so `make` leaves them unchanged when the table has not changed.
+
+![gm/ID against ID/W](figures/gmid_id_w.png)
+
+![fT against gm/ID](figures/gmid_ft.png)
+
+![gm/gds against gm/ID](figures/gmid_gain.png)
+
+Design points read from the tt table (`build/venv/bin/python doc/calc/gmid_points.py build/gmid/tt_27.npz` at commit 8f4b811, VDS = 0.9 V, VSB = 0):
+
+| Device | L (um) | gm/ID (S/A) | VGS (V) | ID/W (uA/um) | fT (GHz) | gm/gds |
+|---|---|---|---|---|---|---|
+| nfet_01v8, 3.6 um | 0.15 | 8 | 0.890 | 41.96 | 41.9 | 17.6 |
+| | 0.15 | 12 | 0.798 | 17.20 | 26.7 | 20.3 |
+| | 0.15 | 16 | 0.720 | 5.87 | 12.7 | 22.1 |
+| | 0.5 | 8 | 0.855 | 13.81 | 5.4 | 97.9 |
+| | 0.5 | 12 | 0.764 | 5.71 | 3.4 | 126.0 |
+| pfet_01v8, 3.0 um | 0.15 | 8 | 0.883 | 8.58 | 10.1 | 7.8 |
+| | 0.15 | 12 | 0.758 | 2.55 | 4.8 | 7.9 |
+| | 0.5 | 8 | 1.180 | 3.69 | 1.6 | 91.9 |
+| | 0.5 | 12 | 1.074 | 1.30 | 0.9 | 118.2 |
+
+## Agreement with single devices
+
+tests/test_gmid_sim.py holds one grid point per length of every device and finger width at tt to a single device in a deck of its own, 36 points, with ID from the drain source's current, gm, gds, vth and vdsat from `.op`, and Cgg, Cgd and Cdd from the imaginary part of the gate or drain current at 10 MHz with the gate or the drain driven. At the other five corners it holds ID and gm at one point per device and checks the corner and temperature recorded in the table. The worst errors at tt (`build/venv/bin/python -m pytest -s tests/test_gmid_sim.py` at commit ff3601d):
+
+| Figure | Tolerance | nfet_01v8 | pfet_01v8 |
+|---|---|---|---|
+| ID | 1 % | 0.011 % | 0.0001 % |
+| gm, gds, vth, vdsat | 1 % | below 0.0001 % | below 0.0001 % |
+| Cgg, fT | 10 % | 1.7 % | 2.5 % |
+| Cgd | 10 % | 1.3 % | 53 % at one point, listed miss |
+| Cdd | 10 % | 8.9 % (triode, L = 0.18 um) | 1.6 % |
+
+The ID difference at the nfet is its substrate current from impact ionisation (isub, 0.16 uA of 1.52 mA at that point, W = 4 um, L = 0.15 um, VDS = 1.8 V), which the drain source carries and the model's id leaves out. At the other corners ID and gm agree within 0.013 %. The same test made the Cgd sign above visible. Before the fix the table added cgd to the overlap part, and 12 of 27 nfet and 8 of 9 pfet points missed, some with a negative Cgd.
+
+One pfet point stays a listed miss. At L = 0.15 um, VGS = 1.2 V and VDS = 0.9 V the gate-drain capacitance nearly cancels, and the table gives 0.0104 fF against 0.0223 fF from the AC current. The difference is 0.4 % of that point's Cgg. The other eight pfet points agree within 5.9 %.
+
+The test also plants errors in copies of the tables in memory and checks that each is caught: ID times 2 or 1/2, fT times 2, 1/2, 2 pi or 1/(2 pi), Cgg 30 % low (without the overlap part), the nfet and pfet swapped, and another corner's data under the right corner's name.
+
+Between grid lengths, tests/test_gmid_length.py sweeps single devices at L = 0.2, 0.3, 0.6, 1.5 and 3 um at tt with VDS = 0.9 V and reads VGS, ID/W and gm/gds at gm/ID = 6, 10 and 14 S/A off the simulated curves. The look-up's ID/W agrees within 5 % and its VGS within 20 mV at every length. gm/gds is held within 10 % and misses at three lengths, which stay listed: 16 to 25 % high for the nfet at L = 0.2 um, 7 to 14 % low for the nfet at 0.6 um, and 12 to 16 % low for the pfet at 0.2 um. gds follows the kit's length bins less smoothly than the current does, so an output resistance that matters should be sized at a grid length.
+
+## Second opinion from pygmid
+
+pygmid is not needed by the tool. The test extra installs it, and tests/test_gmid_pygmid.py writes the tt table of the nfet at 3.6 um and the pfet at 3.0 um into the dictionary that pygmid's `Lookup` reads, then compares the two look-ups. At bias points on grid lengths both interpolate linearly on the same grid and agree within 1e-9. At a given gm/ID on grid lengths pygmid fits a pchip curve of ID/W against gm/ID where we interpolate linearly in VGS, and the two agree within 5 %. pygmid fits its curve over the whole stretch right of the gm/ID peak, so at the pfet's bump (L = 0.15 um, 15 S/A) it reads another branch, 20 to 88 % away. Between grid lengths pygmid interpolates on straight lines in L at a fixed VGS. There the two differ by 10 to 14 % in ID/W at a given gm/ID and by up to 42 % at bias points (fT and ID/W at L = 3 um). Those cases stay listed as misses. The direct sweep above puts our ID/W at a given gm/ID within 5 % between lengths, but figures at a fixed VGS between lengths are not held to a direct sweep. The file passes 217 tests and lists 49 misses (`build/venv/bin/python -m pytest -q tests/test_gmid_pygmid.py` at commit 8f4b811). The tolerances were set after the first comparison was seen. The same test shows that the comparison fails for a doubled current and for swapped devices.
 
 ## Benchmark
 
@@ -8,14 +109,14 @@ A corner is swept in a single ngspice deck. All lengths and finger widths sit si
 
 | Sweep | ngspice runs | Wall time |
 |---|---|---|
-| one deck, as `lode-sizer tables` runs it | 1 | 22.6 s |
-| one deck per length and VSB | 36 | 310.2 s |
+| one deck, as `lode-sizer tables` runs it | 1 | 35.1 s |
+| one deck per length and VSB | 36 | 361.6 s |
 
-The per-length sweep took 13.75 times as long. Each of its runs took 8.6 s on average, and a deck holding only the model library and a resistor took 10.6 s in a single run on the same machine, so most of that time goes into reading the combined model library again for every run. The two tables agree to within 2.2e-10 of the largest value of each quantity.
+The per-length sweep took 10.3 times as long. Each of its runs took 10.0 s on average, and a deck holding only the model library and a resistor took 10.6 s in a one-off run on the same machine, so nearly all of that time goes into reading the combined model library again for every run. The two tables agree to within 2.2e-10 of the largest value of each quantity.
 
 Both times cover the same steps. The decks and their .spiceinit files are written, ngspice runs in batch mode with one thread, every rawfile is read and converted into the table's arrays, and the rawfiles are deleted. Neither time includes saving the table. The one-deck time is `gmid.sweep_corner` exactly as the command calls it, so it also includes one `ngspice -v` call for the table's metadata, and it can overstate the run by up to 0.5 s, because the tool polls the running ngspice at that interval. The per-length runs are started one after another and are not polled.
 
-The figures come from a single run of the command below at commit f630f6d, with ngspice-45 on a machine of 8 cores that other work shared. Nothing else of ours ran meanwhile, and only one ngspice process of the benchmark ran at a time. The one-minute load average was 1.59 before the run and 1.00 after it.
+The figures come from a single run of the command below at commit 8f4b811, with ngspice-45 on a machine of 8 cores. Nothing else of ours ran meanwhile, and only one ngspice process of the benchmark ran at a time. The one-minute load average was 0.49 before the run and 1.00 after it. The one-deck time varies more than we expected: an earlier run of the same script at commit f630f6d, on the same machine while other work was running, gave 22.6 s against 310.2 s (13.75 times), and `lode-sizer tables --corner tt_27` alone took 29 s including the save, right after the run above.
 
 ```
 make -C doc/calc gmid-benchmark
