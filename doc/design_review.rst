@@ -47,8 +47,8 @@ The verdict is SIGNOFF OPEN, because the top cell, its LEF and the top-level ben
 are listed as pending. Figures of the first core are kept below where they
 explain a finding, each with the run and commit it came from.
 
-The gm/ID tables are made by ``lode-sizer tables`` at six corners (tables
-note, gm/ID tables of the 1.8 V transistors). We have no sizing tool and no
+The gm/ID tables are made by ``lode-sizer tables`` at six corners (gm/ID
+tables of the 1.8 V transistors). We have no sizing tool and no
 ``lode-sizer check`` yet. The
 bias, reference, controls (the VC converter and the VG converter that is to
 drive VSH) and power-down, the op, pd, wake, cmrr, eye and noise benches, the

@@ -97,7 +97,7 @@ One pfet point stays a listed miss. At L = 0.15 um, VGS = 1.2 V and VDS = 0.9 V 
 
 The test also plants errors in copies of the tables in memory and checks that each is caught: ID times 2 or 1/2, fT times 2, 1/2, 2 pi or 1/(2 pi), Cgg 30 % low (without the overlap part), the nfet and pfet swapped, and another corner's data under the right corner's name.
 
-Between grid lengths, tests/test_gmid_length.py sweeps single devices at L = 0.2, 0.3, 0.6, 1.5 and 3 um at tt with VDS = 0.9 V and reads VGS, ID/W and gm/gds at gm/ID = 6, 10 and 14 S/A off the simulated curves. The look-up's ID/W agrees within 5 % and its VGS within 20 mV at every length. gm/gds is held within 10 % and misses at three lengths, which stay listed: 16 to 25 % high for the nfet at L = 0.2 um, 7 to 14 % low for the nfet at 0.6 um, and 12 to 16 % low for the pfet at 0.2 um. gds follows the kit's length bins less smoothly than the current does, so an output resistance that matters should be sized at a grid length.
+Between grid lengths, tests/test_gmid_length.py sweeps single devices at L = 0.2, 0.3, 0.6, 1.5 and 3 um at tt with VDS = 0.9 V and reads VGS, ID/W and gm/gds at gm/ID = 6, 10 and 14 S/A off the simulated curves. The look-up's ID/W is held within 5 % and its VGS within 20 mV, and at every length they agree within 3.0 % and 16.6 mV (`build/venv/bin/python -m pytest -s tests/test_gmid_length.py` at commit 4ad5dac). gm/gds is held within 10 % and misses at three lengths, which stay listed: 16 to 25 % high for the nfet at L = 0.2 um, 7 to 14 % low for the nfet at 0.6 um, and 12 to 16 % low for the pfet at 0.2 um. gds follows the kit's length bins less smoothly than the current does, so an output resistance that matters should be sized at a grid length.
 
 ## Second opinion from pygmid
 
