@@ -9,6 +9,7 @@ import pytest
 
 from lode_sizer import gmid
 from lode_sizer.gmid import GridError, Lookup, Table, TableError
+from tables import built_table
 
 CASES = Path(__file__).parent / "cases"
 SMALL = CASES / "gmid_small.npz"
@@ -319,3 +320,16 @@ def test_tables_hold_every_finger_width_of_the_core():
     for device, width, length in sorted(fingers):
         assert width in gmid.FINGER_WIDTHS[device], f"{device} finger {width} um is not swept"
         assert gmid.LENGTHS[0] <= length <= gmid.LENGTHS[-1]
+
+
+# TABLES THAT MAKE BUILDS
+def test_missing_built_table_fails_and_names_make(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="run `make`"):
+        built_table("tt_27", tmp_path)
+
+
+@pytest.mark.parametrize("content", [b"not a table", b"PK\x03\x04 cut short"])
+def test_garbled_built_table_fails_and_names_make(tmp_path, content):
+    (tmp_path / "tt_27.npz").write_bytes(content)
+    with pytest.raises(pytest.fail.Exception, match="cannot be read.*run `make`"):
+        built_table("tt_27", tmp_path)

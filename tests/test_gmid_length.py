@@ -1,13 +1,11 @@
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-from lode_sizer.gmid import Lookup, Table, TableError
+from lode_sizer.gmid import Lookup
 from lode_sizer.raw import read_raw
 from lode_sizer.spice import SpiceError, run_deck
+from tables import built_table
 
-TABLE = Path(__file__).resolve().parents[1] / "build" / "gmid" / "tt_27.npz"
 DEVICES = {"nfet_01v8": 3.6, "pfet_01v8": 3.0}
 LENGTHS = (0.2, 0.3, 0.6, 1.5, 3.0)  # none on the table's grid
 GM_ID = (6, 10, 14)
@@ -87,12 +85,7 @@ def relative(found, expected):
 
 @pytest.fixture(scope="module")
 def table():
-    if not TABLE.is_file():
-        pytest.fail(f"no gm/ID table at {TABLE}; run `make` to build it", pytrace=False)
-    try:
-        return Table.load(TABLE)
-    except TableError as error:
-        pytest.fail(f"{error}; run `make` to build it again", pytrace=False)
+    return built_table()
 
 
 @pytest.fixture(scope="module")

@@ -7,10 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lode_sizer.gmid import Lookup, Table, TableError
+from lode_sizer.gmid import Lookup, TableError
+from tables import built_table
 
-ROOT = Path(__file__).resolve().parents[1]
-TABLE = ROOT / "build" / "gmid" / "tt_27.npz"
 WIDTHS = {"nfet_01v8": 3.6, "pfet_01v8": 3.0}
 
 # TOLERANCES
@@ -32,16 +31,6 @@ QUANTITIES = {
 
 
 # TABLE AND CONVERSION
-def load_table(path=TABLE):
-    path = Path(path)
-    if not path.is_file():
-        pytest.fail(f"no gm/ID table at {path}; run `make` to build it", pytrace=False)
-    try:
-        return Table.load(path)
-    except TableError as error:
-        pytest.fail(f"{error}; run `make` to build it again", pytrace=False)
-
-
 def pygmid_data(table, device, width):
     """One finger width of our table as the dictionary that pygmid's Lookup reads from a .pkl file."""
     widths = table.devices[device]
@@ -101,7 +90,7 @@ def relative_difference(ours, theirs):
 
 @pytest.fixture(scope="module")
 def table():
-    return load_table()
+    return built_table()
 
 
 @pytest.fixture(scope="module")
@@ -288,18 +277,6 @@ def test_difference_of_garbled_or_opposite_values_fails(ours, theirs):
 
 def test_difference_of_equal_values_is_zero():
     assert relative_difference(2.5e-6, np.array(2.5e-6)) == 0.0
-
-
-def test_missing_table_fails_and_names_make(tmp_path):
-    with pytest.raises(pytest.fail.Exception, match="run `make`"):
-        load_table(tmp_path / "tt_27.npz")
-
-
-def test_garbled_table_fails(tmp_path):
-    path = tmp_path / "tt_27.npz"
-    path.write_bytes(b"not a table")
-    with pytest.raises(pytest.fail.Exception, match="run `make`"):
-        load_table(path)
 
 
 def test_missing_width_is_refused(table):

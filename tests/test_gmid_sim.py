@@ -9,9 +9,8 @@ import pytest
 
 from lode_sizer.gmid import GridError, Lookup, Table, TableError
 from lode_sizer.spice import run_deck
+from tables import built_table
 
-ROOT = Path(__file__).resolve().parents[1]
-TABLES = ROOT / "build" / "gmid"
 
 CORNERS = ("tt_27", "ss_27", "ff_27", "ss_125", "ff_-40", "ss_-40")
 DEVICES = {"nfet_01v8": (1.2, 3.6, 4.0), "pfet_01v8": (3.0,)}
@@ -79,17 +78,10 @@ def main_points():
         for width_index, width in enumerate(widths):
             for length_index, length in enumerate(LENGTHS):
                 turn = length_index + 2 * width_index
-                points.append(
-                    Point(
-                        f"{device[0]}{len(points)}",
-                        device,
-                        width,
-                        length,
-                        VGS[device][turn % len(VGS[device])],
-                        VDS[turn % len(VDS)],
-                        VSB[(length_index + width_index) % len(VSB)],
-                    )
-                )
+                vgs = VGS[device][turn % len(VGS[device])]
+                vds = VDS[turn % len(VDS)]
+                vsb = VSB[(length_index + width_index) % len(VSB)]
+                points.append(Point(f"{device[0]}{len(points)}", device, width, length, vgs, vds, vsb))
     return points
 
 
@@ -100,34 +92,14 @@ def corner_points(corner):
     for device, widths in DEVICES.items():
         for width in widths:
             step = turn + len(points)
-            points.append(
-                Point(
-                    f"{device[0]}{len(points)}",
-                    device,
-                    width,
-                    length,
-                    CORNER_VGS[device][step % 4],
-                    CORNER_VDS[step % 4],
-                    VSB[step % 4],
-                )
-            )
+            vgs, vds, vsb = CORNER_VGS[device][step % 4], CORNER_VDS[step % 4], VSB[step % 4]
+            points.append(Point(f"{device[0]}{len(points)}", device, width, length, vgs, vds, vsb))
     return points
 
 
 def split_corner(corner):
     section, temperature = corner.rsplit("_", 1)
     return section, int(temperature)
-
-
-# TABLES
-def load_table(path):
-    path = Path(path)
-    if not path.is_file():
-        pytest.fail(f"no gm/ID table at {path}; run `make` to build the tables")
-    try:
-        return Table.load(path)
-    except TableError as error:
-        pytest.fail(f"{path} cannot be read ({error}); run `make` to rebuild the tables")
 
 
 def grid_index(axis, value, name):
@@ -348,7 +320,7 @@ def assert_agreement(deviations, heading):
 # FIXTURES
 @pytest.fixture(scope="module")
 def tables():
-    return {corner: load_table(TABLES / f"{corner}.npz") for corner in CORNERS}
+    return {corner: built_table(corner) for corner in CORNERS}
 
 
 @pytest.fixture(scope="module")
@@ -369,21 +341,9 @@ def simulations(tables, tmp_path_factory):
 # TABLES ARE THERE
 @pytest.mark.parametrize("corner", CORNERS)
 def test_table_is_built(corner):
-    table = load_table(TABLES / f"{corner}.npz")
+    table = built_table(corner)
     assert table.devices == DEVICES
     assert tuple(table.lengths) == LENGTHS
-
-
-def test_missing_table_fails_with_make_hint(tmp_path):
-    with pytest.raises(pytest.fail.Exception, match="run `make`"):
-        load_table(tmp_path / "tt_27.npz")
-
-
-def test_garbled_table_fails(tmp_path):
-    path = tmp_path / "tt_27.npz"
-    path.write_bytes(b"PK\x03\x04 cut short")
-    with pytest.raises(pytest.fail.Exception, match="cannot be read"):
-        load_table(path)
 
 
 # TYPICAL CORNER, EVERY LENGTH
