@@ -301,7 +301,8 @@ def make_tables(corners, out, pdk_root, pdk="sky130A", ngspice="ngspice", jobs=N
 
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    jobs = max(1, min(jobs or os.cpu_count() or 1, len(corners)))
+    # cores this process may use, which taskset or a CI runner can make fewer than the machine has
+    jobs = max(1, min(jobs or len(os.sched_getaffinity(0)), len(corners)))
     log(f"tables: {len(corners)} corners, {len(instances())} instances, {jobs} at a time, models {models}")
 
     def report(corner, index, count):
@@ -558,6 +559,9 @@ def add_parser(subparsers):
 def run_command(arguments):
     try:
         corners = [parse_corner(text) for text in (arguments.corners or CORNERS)]
+        repeated = sorted({corner.name for corner in corners if corners.count(corner) > 1})
+        if repeated:
+            raise ValueError(f"corner {', '.join(repeated)} named more than once")
         make_tables(corners, arguments.out, arguments.pdk_root, arguments.pdk, arguments.ngspice, arguments.jobs)
     except (ValueError, TableError, SpiceError) as error:
         print(f"lode-sizer tables: error: {error}", file=sys.stderr)

@@ -51,7 +51,7 @@ def test_small_table_matches_its_generator():
 
 # LOOK-UP, HAND VALUES
 # nfet at 1 um: gm/ID = 20 - 10 VGS + 10 (L - 0.2) + 4 (VDS - 0.5) - 2 VSB,
-# ID/W = 1e-6 (1 + 2 VGS)(1 + VDS)(1 - VSB)(0.2 / L), so each case below is solved by hand.
+# ID/W = 1e-6 (1 + 2 VGS)(1 + VDS)(1 - VSB)(0.2 / L), so each case below has a closed-form answer.
 @pytest.mark.parametrize(
     "gm_id, length, vds, vsb, vgs, id_w",
     [
@@ -278,6 +278,13 @@ def test_bad_corner_fails_clearly(tmp_path):
     result = run_tool("tables", "--corner", "hot", "--out", str(tmp_path / "gmid"))
     assert result.returncode == 1
     assert "corner 'hot'" in result.stderr
+
+
+def test_repeated_corner_fails_clearly(tmp_path):
+    result = run_tool("tables", "--corner", "tt_27", "--corner", "ss_27", "--corner", "tt_27", "--out", str(tmp_path / "gmid"))
+    assert result.returncode == 1
+    assert "corner tt_27 named more than once" in result.stderr
+    assert not (tmp_path / "gmid").exists()
 
 
 def fake_ngspice(folder, body):
