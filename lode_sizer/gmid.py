@@ -427,6 +427,16 @@ def bracket(axis, value, name):
     return lower, upper, float(min(max(weight, 0.0), 1.0))
 
 
+def falling_side(gm_id):
+    """First VGS index of the run at the top of the sweep over which gm/ID falls, or None."""
+    start = gm_id.size - 1
+    if not np.isfinite(gm_id[start]):
+        return None
+    while start > 0 and np.isfinite(gm_id[start - 1]) and gm_id[start - 1] > gm_id[start]:
+        start -= 1
+    return None if start == gm_id.size - 1 else start
+
+
 def blend(terms, function=None):
     """Weighted sum that leaves out terms of zero weight, so a grid point never reads its neighbours."""
     total = 0.0
@@ -514,11 +524,8 @@ class Lookup:
             curve = self._plane("gm_id", length_index, vds, vsb)
             if not np.any(np.isfinite(curve)):
                 raise GridError(f"{self.device} has no gm/ID at VDS {vds:g} V (no drain current)")
-            # the falling side, walked back from the highest VGS while gm/ID keeps rising
-            start = curve.size - 1
-            while start > 0 and np.isfinite(curve[start - 1]) and curve[start - 1] > curve[start]:
-                start -= 1
-            if start == curve.size - 1:
+            start = falling_side(curve)
+            if start is None:
                 raise GridError(f"{self.device} gm/ID does not fall with VGS at L {self.table.lengths[length_index]:g} um")
             falling = curve[start:]
             vgs = self.table.vgs[start:]

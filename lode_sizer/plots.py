@@ -10,7 +10,7 @@ from matplotlib import style
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
-from lode_sizer.gmid import GridError, Lookup, Table, TableError
+from lode_sizer.gmid import GridError, Lookup, Table, TableError, falling_side
 
 DEVICES = ("nfet_01v8", "pfet_01v8")
 WIDTHS = {"nfet_01v8": 3.6, "pfet_01v8": 3.0}
@@ -32,16 +32,6 @@ class PlotError(RuntimeError):
 
 
 # CURVES
-def falling_side(gm_id):
-    """First VGS index of the run at the top of the sweep where gm/ID falls with VGS."""
-    start = gm_id.size - 1
-    if not np.isfinite(gm_id[start]):
-        return None
-    while start > 0 and np.isfinite(gm_id[start - 1]) and gm_id[start - 1] > gm_id[start]:
-        start -= 1
-    return None if start == gm_id.size - 1 else start
-
-
 def grid_index(axis, value, name):
     matches = np.flatnonzero(np.abs(axis - value) < 1e-9)
     if matches.size == 0:
