@@ -2,8 +2,7 @@ import numpy as np
 import pytest
 
 from lode_sizer.cli import main
-from lode_sizer.gmid import QUANTITIES, Table
-from lode_sizer.gmid import falling_side
+from lode_sizer.gmid import QUANTITIES, Table, falling_side
 from lode_sizer.plots import FILES, ID_W_FLOOR, curves, limits
 
 PNG = b"\x89PNG\r\n\x1a\n"
