@@ -344,7 +344,9 @@ row comes with the top-level cell.
      - Partly. ``.ci/run`` prints nproc and the time of each step. Runs on a
        clean clone with an empty HOME took 67 s on 8 cores and 81 s on 2
        cores under ``taskset -c 0,1`` (commit 619e515, with the core and large
-       benches over VSH and 99 tests). The budget concerns the full set of
+       benches over VSH and 99 tests). With the six gm/ID tables and their
+       tests they took 227 s on 8 cores and 284 s on 2 cores (commit
+       7671767, 493 tests passed and 53 listed misses). The budget concerns the full set of
        benches and faults, which can only be timed once they exist.
    * - R12
      - The tables_swapped fault in sign-off's faults check.

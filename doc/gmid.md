@@ -16,7 +16,7 @@ The finger widths are those of the core's schematic (W/nf), because the kit's mo
 
 Each deck loads combined/sky130.lib.spice once and holds all 36 instances side by side. The nfet gates and drains share two sources, and each pfet sees the same voltages mirrored below ground through two controlled sources, with its source at 0 and its body at +VSB. A nested `.dc` over VDS and VGS fills every length at once. The control script steps VSB with `alter` and writes one binary rawfile per step, which the tool reads and deletes. The ss corner at -40 C is in the list because the corner crossings need it.
 
-The corners run in parallel, one ngspice process with one thread and its own folder in build/gmid/run each. The command prints a line as each VSB step and each corner finishes. One corner takes about 27 s, and `lode-sizer tables` made the six tables in 28 s of wall time on 8 cores (2.5 min of CPU time) at commit 534d6c3.
+The corners run in parallel, one ngspice process with one thread and its own folder in build/gmid/run each. The command prints a line as each VSB step and each corner finishes. One corner takes about 30 s. In CI (`.ci/run` on a clean clone at commit 7671767) the six corners ran at once on 8 cores in 35 to 39 s each, and two at a time under `taskset -c 0,1` in 29 to 34 s each.
 
 ## Stored figures
 
