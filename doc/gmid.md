@@ -12,7 +12,7 @@ The gm/ID tables describe the kit's 1.8 V transistors, nfet_01v8 and pfet_01v8, 
 | VGS, VDS | 0 to 1.8 V in 25 mV steps |
 | VSB | 0, 0.2, 0.4, 0.6 V |
 
-The finger widths are those of the core's schematic (W/nf), because the kit's models are binned in the width of one finger. A test reads the netlisted core and fails if one of its devices has a finger width or length outside the grid. Every table instance has nf = 1, AD = AS = 0.145 W and PD = PS = W + 0.29 um, the half strips of 0.29 um on either side of an inner finger. An inner finger of the extracted core with W = 4 um reads exactly these values (ad=0.58, pd=4.29).
+The finger widths are those of the core's schematic (W/nf), because the kit's models are binned in the width of one finger. A test reads the netlisted core and fails if one of its devices has a finger width or length outside the grid. Every table instance has nf = 1, AD = AS = 0.145 W and PD = PS = W + 0.29 um, the half strips of 0.29 um on either side of an inner finger. An inner finger of the extracted core with W = 4 um reads exactly these values (ad=0.58, pd=4.29, in the netlist that `signoff run signoff/ctle.toml` extracted in CI at commit 7671767).
 
 Each deck loads combined/sky130.lib.spice once and holds all 36 instances side by side. The nfet gates and drains share two sources, and each pfet sees the same voltages mirrored below ground through two controlled sources, with its source at 0 and its body at +VSB. A nested `.dc` over VDS and VGS fills every length at once. The control script steps VSB with `alter` and writes one binary rawfile per step, which the tool reads and deletes. The ss corner at -40 C is in the list because the corner crossings need it.
 
