@@ -91,11 +91,11 @@ tests/test_gmid_sim.py holds one grid point per length of every device and finge
 | Cgd | 10 % | 1.3 % | 53 % at one point, listed miss |
 | Cdd | 10 % | 8.9 % (triode, L = 0.18 um) | 1.6 % |
 
-The ID difference at the nfet is its substrate current from impact ionisation (isub, 0.16 uA of 1.52 mA at that point, W = 4 um, L = 0.15 um, VDS = 1.8 V), which the drain source carries and the model's id leaves out. At the other corners ID and gm agree within 0.013 %. The same test made the Cgd sign above visible. Before the fix the table added cgd to the overlap part, and 12 of 27 nfet and 8 of 9 pfet points missed, some with a negative Cgd.
+The ID difference at the nfet is its substrate current from impact ionisation (isub, 0.16 uA of 1.52 mA at that point, W = 4 um, L = 0.15 um, VDS = 1.8 V), which the drain source carries and the model's id leaves out. At the other corners ID and gm agree within 0.013 %. The same test made the Cgd sign above visible. Before the fix the table added cgd to the overlap part, and on the tables of commit 534d6c3 the same test missed 12 of 27 nfet and 8 of 9 pfet points, some with a negative Cgd.
 
 One pfet point stays a listed miss. At L = 0.15 um, VGS = 1.2 V and VDS = 0.9 V the gate-drain capacitance nearly cancels, and the table gives 0.0104 fF against 0.0223 fF from the AC current. The difference is 0.4 % of that point's Cgg. The other eight pfet points agree within 5.9 %.
 
-The test also plants errors in copies of the tables in memory and checks that each is caught: ID times 2 or 1/2, fT times 2, 1/2, 2 pi or 1/(2 pi), Cgg 30 % low (without the overlap part), the nfet and pfet swapped, and another corner's data under the right corner's name.
+The test also alters copies of the tables in memory and checks that each change is caught: ID times 2 or 1/2, fT times 2, 1/2, 2 pi or 1/(2 pi), Cgg 30 % low (without the overlap part), the nfet and pfet swapped, and another corner's data under the right corner's name.
 
 Between grid lengths, tests/test_gmid_length.py sweeps single devices at L = 0.2, 0.3, 0.6, 1.5 and 3 um at tt with VDS = 0.9 V and reads VGS, ID/W and gm/gds at gm/ID = 6, 10 and 14 S/A off the simulated curves. The look-up's ID/W is held within 5 % and its VGS within 20 mV, and at every length they agree within 3.0 % and 16.6 mV (`build/venv/bin/python -m pytest -s tests/test_gmid_length.py` at commit 4ad5dac). gm/gds is held within 10 % and misses at three lengths, which stay listed: 16 to 25 % high for the nfet at L = 0.2 um, 7 to 14 % low for the nfet at 0.6 um, and 12 to 16 % low for the pfet at 0.2 um. gds follows the kit's length bins less smoothly than the current does, so an output resistance that matters should be sized at a grid length.
 
