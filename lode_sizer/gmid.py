@@ -4,7 +4,6 @@ import re
 import shutil
 import subprocess
 import sys
-import tempfile
 import time
 import zipfile
 import zlib
@@ -15,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from lode_sizer import __version__
+from lode_sizer.files import temporary_beside
 from lode_sizer.raw import RawError, read_raw
 from lode_sizer.spice import ERROR, SpiceError, write_spiceinit
 
@@ -352,7 +352,7 @@ class Table:
 
     def save(self, path):
         path = Path(path)
-        handle = tempfile.NamedTemporaryFile(dir=path.parent, prefix=f".{path.stem}.", suffix=".part", delete=False)
+        handle = temporary_beside(path)
         try:
             with handle:
                 np.savez_compressed(
@@ -366,9 +366,6 @@ class Table:
                 )
                 handle.flush()
                 os.fsync(handle.fileno())
-            umask = os.umask(0)
-            os.umask(umask)
-            os.chmod(handle.name, 0o666 & ~umask)
             os.replace(handle.name, path)
         except BaseException:
             Path(handle.name).unlink(missing_ok=True)
@@ -394,6 +391,12 @@ class Table:
         for key in ("generator", "corner", "temperature", "model_file", "devices"):
             if key not in meta:
                 raise TableError(f"{path}: metadata lacks {key}")
+        devices = meta["devices"]
+        if not isinstance(devices, dict) or not all(
+            isinstance(widths, list) and widths and all(isinstance(width, (int, float)) for width in widths)
+            for widths in devices.values()
+        ):
+            raise TableError(f"{path}: metadata names no devices with lists of finger widths")
 
         axes = {}
         for key in ("lengths", "vgs", "vds", "vsb"):
@@ -449,8 +452,8 @@ def blend(terms, function=None):
 class Lookup:
     """Interpolation in one device's table at one finger width.
 
-    Lengths, VGS, VDS and VSB are interpolated linearly between grid points.
-    At a given gm/ID the VGS is found where gm/ID falls with VGS.
+    VGS, VDS and VSB are interpolated linearly between grid points, lengths
+    on logarithms. At a given gm/ID the VGS is found where gm/ID falls with VGS.
     """
 
     def __init__(self, table, device, width=None):

@@ -1,7 +1,6 @@
 import math
 import os
 import sys
-import tempfile
 from pathlib import Path
 
 import matplotlib
@@ -10,6 +9,7 @@ from matplotlib import style
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
+from lode_sizer.files import temporary_beside
 from lode_sizer.gmid import GridError, Lookup, Table, TableError, falling_side
 
 DEVICES = ("nfet_01v8", "pfet_01v8")
@@ -165,14 +165,11 @@ def draw(kind, panels, bounds, note, lengths):
 
 def stage(figure, path, staged):
     """Write a figure beside its final path and list the pair in staged."""
-    handle = tempfile.NamedTemporaryFile(dir=path.parent, prefix=f".{path.stem}.", suffix=".part", delete=False)
+    handle = temporary_beside(path)
     staged.append((Path(handle.name), path))
     with handle:
         # without the Software entry the PNG holds nothing but the pixels, so a redraw is byte-identical
         figure.savefig(handle, format="png", metadata={"Software": None})
-    umask = os.umask(0)
-    os.umask(umask)
-    os.chmod(handle.name, 0o666 & ~umask)
 
 
 def make_plots(table_path, out, widths=None, vds=VDS, vsb=VSB):

@@ -196,6 +196,8 @@ def rewrite(path, small, drop=None, **replace):
         (None, {"meta": np.array('{"format": 99}')}, "format 1"),
         (None, {"meta": np.array('{"format": 1, "corner": "tt"}')}, "metadata lacks generator"),
         (None, {"meta": np.array("not json")}, "metadata"),
+        (None, {"meta": np.array('{"format": 1, "generator": "g", "corner": "tt", "temperature": 27, "model_file": "m", "devices": ["nfet_01v8"]}')}, "lists of finger widths"),
+        (None, {"meta": np.array('{"format": 1, "generator": "g", "corner": "tt", "temperature": 27, "model_file": "m", "devices": {"nfet_01v8": "3.6"}}')}, "lists of finger widths"),
     ],
 )
 def test_incomplete_table_fails(tmp_path, small, drop, replace, match):
@@ -340,3 +342,9 @@ def test_garbled_built_table_fails_and_names_make(tmp_path, content):
     (tmp_path / "tt_27.npz").write_bytes(content)
     with pytest.raises(pytest.fail.Exception, match="cannot be read.*run `make`"):
         built_table("tt_27", tmp_path)
+
+
+def test_make_builds_the_default_corners():
+    makefile = (Path(__file__).parents[1] / "Makefile").read_text()
+    line = next(line for line in makefile.splitlines() if line.startswith("CORNERS :="))
+    assert tuple(line.split(":=")[1].split()) == gmid.CORNERS
