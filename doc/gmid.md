@@ -49,11 +49,11 @@ vgs = nfet.at_gm_id("vgs", 12, 0.15, vds=0.9, vsb=0.2)
 ft = nfet.at_vgs("ft", 0.15, vgs=0.8, vds=0.9)
 ```
 
-VGS, VDS and VSB are interpolated linearly between grid points. Between two lengths the figures follow powers of L (ID/W about 1/L, fT about 1/L^2), so positive figures are interpolated on the logarithms of L and of the figure. On straight lines ID/W at L = 1.5 and 3 um read 10 to 15 % high. At a given gm/ID the VGS is found on the stretch at the top of the VGS sweep over which gm/ID falls steadily, and the figure is read at that VGS. A finger width must be one of the table's, because the models are binned in it.
+VGS, VDS and VSB are interpolated linearly between grid points. Between two lengths the figures follow powers of L (ID/W about 1/L, fT about 1/L^2), so positive figures are interpolated on the logarithms of L and of the figure. On straight lines ID/W at L = 1.5 and 3 um read 10 to 15 % high, in a one-off run of the deck of tests/test_gmid_length.py against the look-up of commit ff3601d, before the change. At a given gm/ID the VGS is found on the stretch at the top of the VGS sweep over which gm/ID falls steadily, and the figure is read at that VGS. A finger width must be one of the table's, because the models are binned in it.
 
 A point outside the grid (L, VGS, VDS or VSB) fails with an error that names the axis and its range. A gm/ID outside the falling stretch fails with an error that gives the stretch's range at that L, VDS and VSB.
 
-The pfet's gm/ID does not fall steadily from weak to strong inversion. At tt, VDS = 0.9 V and L = 0.15 um it falls from 24 S/A at VGS = 0 to 13.9 S/A at 0.375 V, rises to 15.1 S/A at 0.6 V and then falls again. The look-up takes only the stretch above that bump, so it refuses a pfet gm/ID above about 15 S/A at L = 0.15 um and about 17 S/A at most other lengths. Only at L = 2 um does the curve fall steadily up to 30 S/A. The plots below show the same stretches.
+The pfet's gm/ID does not fall steadily from weak to strong inversion. At tt, VDS = 0.9 V and L = 0.15 um it falls from 24.0 S/A at VGS = 0 to 13.9 S/A at 0.4 V, rises to 15.1 S/A at 0.6 V and then falls again. The look-up takes only the stretch above that bump, so it refuses a pfet gm/ID above 15.1 S/A at L = 0.15 um and above 15.8 to 17.6 S/A at the other lengths. Only at L = 2 um does the curve fall steadily from 30.8 S/A. The nfet's curves fall steadily from VGS = 0 at every length. These figures are the second table that `build/venv/bin/python doc/calc/gmid_points.py build/gmid/tt_27.npz` prints (commit bfa1e8c). The plots below show the same stretches.
 
 ## Plots
 
@@ -93,7 +93,7 @@ tests/test_gmid_sim.py holds one grid point per length of every device and finge
 
 The ID difference at the nfet is its substrate current from impact ionisation (isub, 0.16 uA of 1.52 mA at that point, W = 4 um, L = 0.15 um, VDS = 1.8 V), which the drain source carries and the model's id leaves out. At the other corners ID and gm agree within 0.013 %. The same test made the Cgd sign above visible. Before the fix the table added cgd to the overlap part, and on the tables of commit 534d6c3 the same test missed 12 of 27 nfet and 8 of 9 pfet points, some with a negative Cgd.
 
-One pfet point stays a listed miss. At L = 0.15 um, VGS = 1.2 V and VDS = 0.9 V the gate-drain capacitance nearly cancels, and the table gives 0.0104 fF against 0.0223 fF from the AC current. The difference is 0.4 % of that point's Cgg. The other eight pfet points agree within 5.9 %.
+One pfet point stays a listed miss. At L = 0.15 um, VGS = 1.2 V and VDS = 0.9 V the gate-drain capacitance nearly cancels, and the table gives 0.0104 fF against 0.0223 fF from the AC current. The difference is 0.4 % of that point's Cgg (3.34 fF from the AC current, in a rerun of the same deck at commit b054af8). The other eight pfet points agree within 5.9 %.
 
 The test also alters copies of the tables in memory and checks that each change is caught: ID times 2 or 1/2, fT times 2, 1/2, 2 pi or 1/(2 pi), Cgg 30 % low (without the overlap part), the nfet and pfet swapped, and another corner's data under the right corner's name.
 
@@ -101,7 +101,7 @@ Between grid lengths, tests/test_gmid_length.py sweeps single devices at L = 0.2
 
 ## Second opinion from pygmid
 
-pygmid is not needed by the tool. The test extra installs it, and tests/test_gmid_pygmid.py writes the tt table of the nfet at 3.6 um and the pfet at 3.0 um into the dictionary that pygmid's `Lookup` reads, then compares the two look-ups. At bias points on grid lengths both interpolate linearly on the same grid and agree within 1e-9. At a given gm/ID on grid lengths pygmid fits a pchip curve of ID/W against gm/ID where we interpolate linearly in VGS, and the two agree within 5 %. pygmid fits its curve over the whole stretch right of the gm/ID peak, so at the pfet's bump (L = 0.15 um, 15 S/A) it reads another branch, 20 to 88 % away. Between grid lengths pygmid interpolates on straight lines in L at a fixed VGS. There the two differ by 10 to 14 % in ID/W at a given gm/ID and by up to 42 % at bias points (fT and ID/W at L = 3 um). Those cases stay listed as misses. The direct sweep above puts our ID/W at a given gm/ID within 5 % between lengths, but figures at a fixed VGS between lengths are not held to a direct sweep. The file passes 217 tests and lists 49 misses (`build/venv/bin/python -m pytest -q tests/test_gmid_pygmid.py` at commit 8f4b811). The tolerances were set after the first comparison was seen. The same test shows that the comparison fails for a doubled current and for swapped devices.
+pygmid is not needed by the tool. The test extra installs it, and tests/test_gmid_pygmid.py writes the tt table of the nfet at 3.6 um and the pfet at 3.0 um into the dictionary that pygmid's `Lookup` reads, then compares the two look-ups. At bias points on grid lengths both interpolate linearly on the same grid and agree within 1e-9. At a given gm/ID on grid lengths pygmid fits a pchip curve of ID/W against gm/ID where we interpolate linearly in VGS, and the two agree within 5 %. pygmid fits its curve over the whole stretch right of the gm/ID peak, so at the pfet's bump (L = 0.15 um, 15 S/A) it reads another branch, 20 to 88 % away. Between grid lengths pygmid interpolates on straight lines in L at a fixed VGS. There the two differ by 10 to 14 % in ID/W at a given gm/ID and by up to 42 % at bias points (fT and ID/W at L = 3 um), as a run of the same file with `--runxfail` at commit 8f4b811 printed. Those cases stay listed as misses. The direct sweep above puts our ID/W at a given gm/ID within 5 % between lengths, but figures at a fixed VGS between lengths are not held to a direct sweep. The file passes 217 tests and lists 49 misses (`build/venv/bin/python -m pytest -q tests/test_gmid_pygmid.py` at commit 8f4b811). The tolerances were set after the first comparison was seen. The same test shows that the comparison fails for a doubled current and for swapped devices.
 
 ## Benchmark
 
