@@ -101,7 +101,7 @@ Between grid lengths, tests/test_gmid_length.py sweeps single devices at L = 0.2
 
 ## Second opinion from pygmid
 
-pygmid is not needed by the tool. The test extra installs it, and tests/test_gmid_pygmid.py writes the tt table of the nfet at 3.6 um and the pfet at 3.0 um into the dictionary that pygmid's `Lookup` reads, then compares the two look-ups. At bias points on grid lengths both interpolate linearly on the same grid and agree within 1e-9. At a given gm/ID on grid lengths pygmid fits a pchip curve of ID/W against gm/ID where we interpolate linearly in VGS, and the two agree within 5 %. pygmid fits its curve over the whole stretch right of the gm/ID peak, so at the pfet's bump (L = 0.15 um, 15 S/A) it reads another branch, 20 to 88 % away. Between grid lengths pygmid interpolates on straight lines in L at a fixed VGS. There the two differ by 10 to 14 % in ID/W at a given gm/ID and by up to 42 % at bias points (fT and ID/W at L = 3 um), as a run of the same file with `--runxfail` at commit 8f4b811 printed. Those cases stay listed as misses. The direct sweep above puts our ID/W at a given gm/ID within 5 % between lengths, but figures at a fixed VGS between lengths are not held to a direct sweep. The file passes 217 tests and lists 49 misses (`build/venv/bin/python -m pytest -q tests/test_gmid_pygmid.py` at commit 8f4b811). The tolerances were set after the first comparison was seen. The same test shows that the comparison fails for a doubled current and for swapped devices.
+pygmid is not needed by the tool. The test extra installs it, and tests/test_gmid_pygmid.py writes the tt table of the nfet at 3.6 um and the pfet at 3.0 um into the dictionary that pygmid's `Lookup` reads, then compares the two look-ups. At bias points on grid lengths both interpolate linearly on the same grid and agree within 1e-9. At a given gm/ID on grid lengths pygmid fits a pchip curve of ID/W against gm/ID where we interpolate linearly in VGS, and the two agree within 5 %. pygmid fits its curve over the whole stretch right of the gm/ID peak, so at the pfet's bump (L = 0.15 um, 15 S/A) it reads another branch, 20 to 88 % away. Between grid lengths pygmid interpolates on straight lines in L at a fixed VGS. There the two differ by 10 to 14 % in ID/W at a given gm/ID and by up to 42 % at bias points (fT and ID/W at L = 3 um), as a run of the same file with `--runxfail` at commit 3ba2dac printed. Those cases stay listed as misses. The direct sweep above puts our ID/W at a given gm/ID within 5 % between lengths, but figures at a fixed VGS between lengths are not held to a direct sweep. The file passes 217 tests and lists 49 misses (`build/venv/bin/python -m pytest -q tests/test_gmid_pygmid.py` at commit 8f4b811). The tolerances were set after the first comparison was seen. The same test shows that the comparison fails for a doubled current and for swapped devices.
 
 ## Benchmark
 
