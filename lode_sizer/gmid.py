@@ -473,6 +473,7 @@ class Lookup:
         self.device = device
         self.width = widths[matches[0]]
         self.index = matches[0]
+        self.count = 0  # queries answered, for the sizing benchmark
 
     def _plane(self, quantity, length_index, vds, vsb):
         """A quantity against VGS at one length, interpolated in VDS and VSB."""
@@ -509,19 +510,48 @@ class Lookup:
 
     def at_vgs(self, quantity, length, vgs, vds, vsb=0.0):
         """A quantity at a bias point."""
+        self.count += 1
         g0, g1, gw = bracket(self.table.vgs, vgs, "VGS")
+        d0, d1, dw = bracket(self.table.vds, vds, "VDS")
+        s0, s1, sw = bracket(self.table.vsb, vsb, "VSB")
+        corners = [
+            (gate, drain, bulk, gate_weight * drain_weight * bulk_weight)
+            for gate, gate_weight in ((g0, 1 - gw), (g1, gw))
+            for drain, drain_weight in ((d0, 1 - dw), (d1, dw))
+            for bulk, bulk_weight in ((s0, 1 - sw), (s1, sw))
+        ]
 
         def one(length_index):
-            curve = self._plane(quantity, length_index, vds, vsb)
-            return blend([(1 - gw, curve[g0]), (gw, curve[g1])])
+            if quantity == "vgs":
+                return float(vgs)
+            data = self.table.values(self.device, quantity)[self.index, length_index]
+            return blend([(weight, data[gate, drain, bulk]) for gate, drain, bulk, weight in corners])
 
         value = self._over_length(length, one)
         if not np.isfinite(value):
             raise GridError(f"{self.device} has no {quantity} at VGS {vgs:g} V, VDS {vds:g} V (no drain current)")
         return float(value)
 
+    def curve(self, quantity, length, vds, vsb=0.0):
+        """A quantity over the table's whole VGS axis at one L, VDS and VSB."""
+        self.count += 1
+        l0, l1, _ = bracket(self.table.lengths, length, "L")
+        lengths = self.table.lengths
+        weight = float(np.log(length / lengths[l0]) / np.log(lengths[l1] / lengths[l0]))
+        weight = min(max(weight, 0.0), 1.0)
+        low = self._plane(quantity, l0, vds, vsb)
+        if weight == 0.0:
+            return low
+        high = self._plane(quantity, l1, vds, vsb)
+        if weight == 1.0:
+            return high
+        with np.errstate(divide="ignore", invalid="ignore"):
+            logs = np.exp((1 - weight) * np.log(low) + weight * np.log(high))
+        return np.where((low > 0) & (high > 0), logs, (1 - weight) * low + weight * high)
+
     def at_gm_id(self, quantity, gm_id, length, vds, vsb=0.0):
         """A quantity (or vgs) at a given gm/ID, on the side where gm/ID falls with VGS."""
+        self.count += 1
 
         def one(length_index):
             curve = self._plane("gm_id", length_index, vds, vsb)

@@ -1,0 +1,930 @@
+import math
+import time
+import tomllib
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from .gmid import GridError, Lookup, Table, TableError, bracket
+from .passives import PassiveError, Passives
+
+TWO_PI = 2 * math.pi
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+# CORNERS
+# name: table, supply, R and C corner, temperature
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    table: str
+    vdd: float
+    rescap: str
+    temperature: int
+
+
+CORNERS = {
+    corner.name: corner
+    for corner in (
+        Corner("tt", "tt_27", 1.8, "typical", 27),
+        Corner("ss_hot_lowv", "ss_125", 1.62, "high", 125),
+        Corner("ff_cold_highv", "ff_-40", 1.98, "low", -40),
+        Corner("ss_cold_lowv", "ss_-40", 1.62, "high", -40),
+        Corner("ff_cold_highv_high_r", "ff_-40", 1.98, "high", -40),
+    )
+}
+COMPRESSION_CORNERS = ("tt", "ss_hot_lowv", "ff_cold_highv", "ss_cold_lowv", "ff_cold_highv_high_r")
+WEAKEST_SHUNT = "ss_cold_lowv"
+HEADROOM_CORNER = "ss_cold_lowv"
+VSH_STEP = 0.025
+COMPRESSION_INPUT = 0.2  # peak of each polarity, V differential
+SMALL_INPUT = 0.002
+BOOST_FREQUENCY = 625e6
+
+
+# DESIGN FILE
+ROLE_KEYS = ("device", "instances", "finger", "length")
+
+
+@dataclass
+class Role:
+    name: str
+    device: str
+    instances: list
+    finger: float
+    length: float
+    nf_min: int = 1
+    nf_max: int = 1
+    nf_step: int = 1
+
+
+@dataclass
+class Design:
+    path: Path
+    cell: str
+    schematic: str
+    supply: dict
+    shares: dict
+    targets: dict
+    wiring: dict
+    roles: dict
+    passives: dict
+
+    @property
+    def vdd(self):
+        return self.supply["vdd"]
+
+    @property
+    def drop(self):
+        return self.supply["load_drop"]
+
+
+def need(table, key, where, kind=float):
+    if key not in table:
+        raise SizingError(f"{where} lacks {key}")
+    value = table[key]
+    if kind is float:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SizingError(f"{where}.{key} = {value!r} is not a number")
+        return float(value)
+    if not isinstance(value, kind):
+        raise SizingError(f"{where}.{key} = {value!r} is not a {kind.__name__}")
+    return value
+
+
+def load_design(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SizingError(f"{path}: no such design file") from None
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{path}: not a readable TOML design file ({error})") from None
+
+    sections = {}
+    for section in ("supply", "shares", "targets", "wiring", "roles", "passives"):
+        if not isinstance(data.get(section), dict):
+            raise SizingError(f"{path}: no [{section}] section")
+        sections[section] = data[section]
+
+    supply = {key: need(sections["supply"], key, "supply") for key in (
+        "vdd", "load_drop", "unit_current", "load_capacitance", "source_resistance", "source_resistance_width")}
+    shares = {key: need(sections["shares"], key, "shares") for key in ("flat", "boost", "cross")}
+    targets = {key: need(sections["targets"], key, "targets") for key in (
+        "boost_ratio", "gm3_rl", "gm3_rl_max", "fp", "fp_min", "fp_max", "cb_over_cin", "cb_over_cin_min",
+        "tail_headroom", "compression_db", "gain_range_db", "bandwidth", "output_pole_tt",
+        "output_pole_ss_hot_lowv", "rl_min", "rl_max")}
+    wiring = {key: need(sections["wiring"], key, "wiring") for key in ("output", "input", "gate", "source", "across_cb")}
+    roles = {}
+    for name in ("flat", "boost", "cross", "tail", "shunt"):
+        entry = sections["roles"].get(name)
+        if not isinstance(entry, dict):
+            raise SizingError(f"{path}: no [roles.{name}] section")
+        where = f"roles.{name}"
+        role = Role(
+            name=name,
+            device=need(entry, "device", where, str),
+            instances=need(entry, "instances", where, list),
+            finger=need(entry, "finger", where),
+            length=need(entry, "length", where),
+        )
+        if name != "tail":
+            role.nf_min = int(need(entry, "nf_min", where))
+            role.nf_max = int(need(entry, "nf_max", where))
+            role.nf_step = int(need(entry, "nf_step", where))
+            if not 1 <= role.nf_min <= role.nf_max or role.nf_step < 1:
+                raise SizingError(f"{where}: nf_min, nf_max and nf_step do not make a range")
+        roles[name] = role
+    passive_keys = sections["passives"]
+    passives = {
+        "load": need(passive_keys, "load", "passives", list),
+        "degeneration": need(passive_keys, "degeneration", "passives", str),
+        "gate_bias": need(passive_keys, "gate_bias", "passives", list),
+        "coupling": need(passive_keys, "coupling", "passives", list),
+        "resistor_length_min": need(passive_keys, "resistor_length_min", "passives"),
+        "capacitor_side_step": need(passive_keys, "capacitor_side_step", "passives"),
+    }
+    design = Design(path, need(data, "cell", "design", str), need(data, "schematic", "design", str),
+                    supply, shares, targets, wiring, roles, passives)
+    check_drop(design)
+    return design
+
+
+def check_drop(design):
+    total = sum(design.shares.values())
+    if total > design.drop + 1e-12:
+        parts = ", ".join(f"{name} {value:.3f} V" for name, value in design.shares.items())
+        raise SizingError(
+            f"the drop shares ({parts}) add to {total:.3f} V, over the {design.drop:.2f} V load drop; "
+            "the input pair and tail would lose their headroom")
+    if min(design.shares.values()) <= 0:
+        raise SizingError("every share of the load drop must be positive")
+
+
+# SIZES
+@dataclass
+class Sizes:
+    units: int            # bias units per side through each load
+    flat_units: int       # per flat tail
+    boost_units: int      # boost tail, shared by both sides; the dummy tail matches it
+    cross_units: int
+    flat_nf: int
+    boost_width: float    # continuous until rounded
+    cross_width: float
+    shunt_width: float
+    rl_length: float      # each of the two units per side
+    rdeg_length: float
+    rb_length: float
+    cb_side: float
+    rounded: bool = False
+
+    def copy(self, **changes):
+        return replace(self, **changes)
+
+
+# DEVICE MODELS
+class Core:
+    """The core's operating point and small-signal figures from the tables."""
+
+    def __init__(self, design, tables, passives):
+        self.design = design
+        self.tables = tables
+        self.passives = passives
+        self.lookups = {}
+
+    def lookup(self, corner, role):
+        key = (corner.table, role)
+        if key not in self.lookups:
+            spec = self.design.roles[role]
+            if corner.table not in self.tables:
+                raise SizingError(f"no gm/ID table for {corner.table}, needed at {corner.name}")
+            try:
+                self.lookups[key] = Lookup(self.tables[corner.table], spec.device, spec.finger)
+            except GridError as error:
+                raise SizingError(f"{role} devices at {corner.name}: {error}") from None
+        return self.lookups[key]
+
+    @property
+    def count(self):
+        return sum(lookup.count for lookup in self.lookups.values())
+
+    # current of one device in A; a negative VGS or VDS reads as off
+    def current(self, corner, role, width, vgs, vds, vsb):
+        if vgs <= 0 or vds <= 0:
+            return 0.0
+        spec = self.design.roles[role]
+        lookup = self.lookup(corner, role)
+        vgs, vds, vsb = min(vgs, 1.8), min(vds, 1.8), min(max(vsb, 0.0), 0.6)
+        return width * lookup.at_vgs("id_w", spec.length, vgs, vds, vsb)
+
+    def quantity(self, corner, role, quantity, vgs, vds, vsb):
+        spec = self.design.roles[role]
+        vgs, vds, vsb = min(max(vgs, 0.0), 1.8), min(max(vds, 0.0), 1.8), min(max(vsb, 0.0), 0.6)
+        return self.lookup(corner, role).at_vgs(quantity, spec.length, vgs, vds, vsb)
+
+    def vgs_for(self, corner, role, width, current, vds, vsb):
+        """VGS at which a device of this width carries current."""
+        spec = self.design.roles[role]
+        vds, vsb = min(max(vds, 0.0), 1.8), min(max(vsb, 0.0), 0.6)
+        curve = width * self.lookup(corner, role).curve("id_w", spec.length, vds, vsb)
+        vgs = self.tables[corner.table].vgs
+        valid = np.isfinite(curve)
+        curve, vgs = curve[valid], vgs[valid]
+        if current >= curve[-1]:
+            raise SizingError(
+                f"{role} device of {width:.2f} um cannot carry {current * 1e6:.1f} uA at {corner.name} "
+                f"(VDS {vds:.3f} V)")
+        # ID rises with VGS; np.interp wants a rising abscissa
+        return float(np.interp(current, np.maximum.accumulate(curve), vgs))
+
+    # resistors and capacitors
+    def resistance(self, corner, length):
+        return self.passives.resistance(length, corner.rescap, corner.temperature)
+
+    def capacitance(self, corner, side):
+        return self.passives.capacitance(side, corner.rescap, corner.temperature)
+
+    # BIAS
+    def diode_vgs(self, corner, current):
+        tail = self.design.roles["tail"]
+        vgs = 0.8
+        for _ in range(8):
+            vgs = self.vgs_for(corner, "tail", tail.finger, current, vgs, 0.0)
+        return vgs
+
+    def tail_current(self, corner, units, diode_vgs, vds):
+        tail = self.design.roles["tail"]
+        return self.current(corner, "tail", units * tail.finger, diode_vgs, vds, 0.0)
+
+    def source_node(self, corner, device_current, tail_current, high):
+        """The tail node voltage v in [0, high] where device_current(v) equals tail_current(v)."""
+        low = 0.0
+        if device_current(low) <= tail_current(low):
+            raise SizingError(f"at {corner.name} a pair cannot carry its tail current even with its source at ground")
+        for _ in range(48):
+            middle = 0.5 * (low + high)
+            if device_current(middle) > tail_current(middle):
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+    def bias(self, sizes, corner, boost_fraction=0.0):
+        """DC operating point with both inputs at the common mode."""
+        design = self.design
+        vdd = corner.vdd
+        vcm = vdd - design.drop
+        unit = design.supply["unit_current"]
+        rl = self.resistance(corner, sizes.rl_length) / 2
+        flat_w = sizes.flat_nf * design.roles["flat"].finger
+        diode = self.diode_vgs(corner, unit)
+        boost_diode = self.diode_vgs(corner, unit * boost_fraction) if boost_fraction > 0 else None
+        dummy_diode = self.diode_vgs(corner, unit * (1 - boost_fraction)) if boost_fraction < 1 else None
+
+        vout = vcm
+        for _ in range(40):
+            flat_source = self.source_node(
+                corner,
+                lambda v: self.current(corner, "flat", flat_w, vcm - v, vout - v, v),
+                lambda v: self.tail_current(corner, sizes.flat_units, diode, v),
+                vcm)
+            flat_current = self.tail_current(corner, sizes.flat_units, diode, flat_source)
+
+            pairs = {}
+            for name, diode_vgs in (("boost", boost_diode), ("dummy", dummy_diode)):
+                if diode_vgs is None:
+                    pairs[name] = None
+                    continue
+                node = self.source_node(
+                    corner,
+                    lambda v: 2 * self.current(corner, "boost", sizes.boost_width, vcm - v, vout - v, v),
+                    lambda v, d=diode_vgs: self.tail_current(corner, sizes.boost_units, d, v),
+                    vcm)
+                pairs[name] = (node, self.tail_current(corner, sizes.boost_units, diode_vgs, node))
+            cross_source = self.source_node(
+                corner,
+                lambda v: 2 * self.current(corner, "cross", sizes.cross_width, vout - v, vout - v, v),
+                lambda v: self.tail_current(corner, sizes.cross_units, diode, v),
+                vout)
+            cross_current = self.tail_current(corner, sizes.cross_units, diode, cross_source)
+
+            side = flat_current + cross_current / 2 + sum(pair[1] / 2 for pair in pairs.values() if pair)
+            new_vout = vdd - rl * side
+            if abs(new_vout - vout) < 1e-7:
+                vout = new_vout
+                break
+            vout = new_vout
+        else:
+            raise SizingError(f"the output common mode did not settle at {corner.name}")
+
+        devices = {
+            "flat": self.small_signal(corner, "flat", flat_w, flat_current, vcm - flat_source, vout - flat_source, flat_source),
+            "cross": self.small_signal(corner, "cross", sizes.cross_width, cross_current / 2,
+                                       vout - cross_source, vout - cross_source, cross_source),
+        }
+        for name in ("boost", "dummy"):
+            if pairs[name]:
+                node, current = pairs[name]
+                devices[name] = self.small_signal(corner, "boost", sizes.boost_width, current / 2, vcm - node, vout - node, node)
+        tail_w = design.roles["tail"].finger
+        devices["flat_tail"] = self.small_signal(corner, "tail", sizes.flat_units * tail_w, flat_current, diode, flat_source, 0.0)
+        devices["cross_tail"] = self.small_signal(corner, "tail", sizes.cross_units * tail_w, cross_current, diode, cross_source, 0.0)
+        for name, diode_vgs in (("boost", boost_diode), ("dummy", dummy_diode)):
+            if pairs[name]:
+                node, current = pairs[name]
+                devices[f"{name}_tail"] = self.small_signal(corner, "tail", sizes.boost_units * tail_w, current, diode_vgs, node, 0.0)
+        devices["diode"] = self.small_signal(corner, "tail", tail_w, unit, diode, diode, 0.0)
+        return {
+            "vdd": vdd, "vcm": vcm, "vout": vout, "rl": rl, "devices": devices,
+            "flat_source": flat_source, "cross_source": cross_source,
+            "boost_source": pairs["boost"][0] if pairs["boost"] else None,
+            "dummy_source": pairs["dummy"][0] if pairs["dummy"] else None,
+            "flat_diode": diode, "boost_fraction": boost_fraction,
+        }
+
+    def small_signal(self, corner, role, width, current, vgs, vds, vsb):
+        get = lambda quantity: self.quantity(corner, role, quantity, vgs, vds, vsb)  # noqa: E731
+        gm = get("gm_id") * current
+        # body transconductance from the VSB grid points around the bias, at fixed VGS and VDS
+        table = self.tables[corner.table]
+        vsb_axis = table.vsb
+        upper = int(min(max(np.searchsorted(vsb_axis, min(max(vsb, 0.0), 0.6)), 1), vsb_axis.size - 1))
+        low_vsb, high_vsb = vsb_axis[upper - 1], vsb_axis[upper]
+        spec = self.design.roles[role]
+        lookup = self.lookup(corner, role)
+        vgs_c, vds_c = min(max(vgs, 0.0), 1.8), min(max(vds, 0.0), 1.8)
+        gmb = width * (lookup.at_vgs("id_w", spec.length, vgs_c, vds_c, low_vsb)
+                       - lookup.at_vgs("id_w", spec.length, vgs_c, vds_c, high_vsb)) / (high_vsb - low_vsb)
+        rs = self.design.supply["source_resistance_width"] / width
+        return {
+            "width": width, "id": current, "gm": gm, "gm_id": gm / current, "gds": get("gds_id") * current,
+            "gmb": max(gmb, 0.0), "vgs": vgs, "vds": vds, "vsb": vsb, "rs": rs,
+            "cgg": get("cgg_w") * width, "cgd": get("cgd_w") * width, "cdd": get("cdd_w") * width,
+        }
+
+    # SHUNT
+    def shunt(self, corner, width, vout, vsh):
+        """Triode conductance at zero VDS and the capacitance the shunt puts on each side."""
+        vdd = corner.vdd
+        overdrive_gate = vout - vsh
+        vsb = vdd - vout
+        spec = self.design.roles["shunt"]
+        lookup = self.lookup(corner, "shunt")
+        step = self.tables[corner.table].vds[1]
+        if overdrive_gate <= 0:
+            conductance = 0.0
+        else:
+            vgs = min(overdrive_gate, 1.8)
+            # ID/VDS falls linearly with VDS in triode, so two steps extrapolate it to VDS = 0
+            first = lookup.at_vgs("id_w", spec.length, vgs, step, vsb) / step
+            second = lookup.at_vgs("id_w", spec.length, vgs, 2 * step, vsb) / (2 * step)
+            conductance = max(2 * first - second, 0.0) * width
+        capacitance = lookup.at_vgs("cdd_w", spec.length, min(max(overdrive_gate, 0.0), 1.8), 0.0, vsb) * width
+        return conductance, capacitance
+
+    def shunt_current(self, corner, width, high, low, vsh):
+        """Current from the higher output to the lower through the shunt."""
+        vgs = min(high - vsh, 1.8)
+        vds = min(high - low, 1.8)
+        if vgs <= 0 or vds <= 0:
+            return 0.0
+        spec = self.design.roles["shunt"]
+        lookup = self.lookup(corner, "shunt")
+        table = self.tables[corner.table]
+        vsb = min(max(corner.vdd - high, 0.0), 0.6)
+        step = table.vds[1]
+
+        # Near its threshold the shunt's current is exponential in VGS and bends within a few
+        # tens of mV of VDS, where straight lines between grid points overstate it and flatten
+        # its slope at zero VDS. So VGS is blended on logarithms, and below two VDS steps the
+        # current is the parabola through zero and the first two steps.
+        def at_gate(gate):
+            if vds >= 2 * step:
+                return lookup.at_vgs("id_w", spec.length, gate, vds, vsb)
+            first = lookup.at_vgs("id_w", spec.length, gate, step, vsb)
+            second = lookup.at_vgs("id_w", spec.length, gate, 2 * step, vsb)
+            linear = (4 * first - second) / (2 * step)
+            square = (second - 2 * first) / (2 * step * step)
+            return linear * vds + square * vds * vds
+
+        g0, g1, weight = bracket(table.vgs, vgs, "VGS")
+        low_current, high_current = at_gate(table.vgs[g0]), at_gate(table.vgs[g1])
+        if weight == 0.0:
+            current = low_current
+        elif low_current > 0 and high_current > 0:
+            current = math.exp((1 - weight) * math.log(low_current) + weight * math.log(high_current))
+        else:
+            current = (1 - weight) * low_current + weight * high_current
+        return width * max(current, 0.0)
+
+    # SMALL-SIGNAL FIGURES
+    def response(self, sizes, corner, boost_fraction=0.0, vsh=None, wiring=False, point=None):
+        """Small-signal quantities of the differential half circuit."""
+        design = self.design
+        point = point or self.bias(sizes, corner, boost_fraction)
+        vsh = corner.vdd if vsh is None else vsh
+        devices = point["devices"]
+        rl = point["rl"]
+        rdeg = self.resistance(corner, sizes.rdeg_length)
+        rb = self.resistance(corner, sizes.rb_length)
+        cb = self.capacitance(corner, sizes.cb_side)
+        wires = design.wiring if wiring else dict.fromkeys(design.wiring, 0.0)
+
+        flat = devices["flat"]
+        tail_gds = devices["flat_tail"]["gds"]
+        source_impedance = 1 / (2 / rdeg + tail_gds) + flat["rs"]
+        degeneration = 1 + (flat["gm"] + flat["gmb"] + flat["gds"]) * source_impedance
+        gm_flat = flat["gm"] / degeneration
+        gds_flat = flat["gds"] / degeneration
+        follow = flat["gm"] * source_impedance / degeneration
+
+        def terminal(device):
+            return device["gm"] / (1 + device["gm"] * device["rs"])
+
+        on = devices.get("boost")
+        gm_boost = terminal(on) if on else 0.0
+        cross = devices["cross"]
+        gm_cross = terminal(cross)
+        g_shunt, c_shunt = self.shunt(corner, sizes.shunt_width, point["vout"], vsh)
+        conducting = [devices[name] for name in ("boost", "dummy") if name in devices]
+        g_out = 1 / rl + gds_flat + sum(device["gds"] for device in conducting) + cross["gds"] - gm_cross + 2 * g_shunt
+        reference = conducting[0]
+        c_out = (design.supply["load_capacitance"] + flat["cdd"] + 2 * reference["cdd"]
+                 + cross["cdd"] + cross["cgg"] + 2 * cross["cgd"] + c_shunt + wires["output"])
+        if g_out <= 0:
+            raise SizingError(f"the cross-coupled pair latches at {corner.name}: output conductance {g_out * 1e3:.3f} mS")
+
+        # boost gate node, Miller-loaded by the gain from the gate to the drain
+        miller = (gm_flat + gm_boost) / g_out
+        c_in = reference["cgg"] + (1 + miller) * reference["cgd"] + wires["gate"]
+        cb_total = cb + wires["across_cb"]
+        divider = cb_total / (cb_total + c_in)
+        fp = 1 / (TWO_PI * rb * (cb_total + c_in))
+        ratio = gm_boost * divider / gm_flat
+        fz = fp / (1 + ratio)
+        f_out = g_out / (TWO_PI * c_out)
+
+        # input node
+        c_flat_bootstrapped = (flat["cgg"] - flat["cgd"]) * (1 - follow)
+        rs = design.supply["source_resistance"]
+
+        def gain(frequency):
+            s = 1j * TWO_PI * frequency
+            drain_gain = abs(gm_flat / g_out) / abs(1 + 1j * frequency / f_out)
+            c_flat = c_flat_bootstrapped + (1 + drain_gain) * flat["cgd"] + wires["input"]
+            y_in = s * c_flat + 1 / (1 / (s * cb_total) + rb / (1 + s * rb * c_in)) if frequency > 0 else 0
+            source = 1 / (1 + rs * y_in)
+            high_pass = (1j * frequency / fp) / (1 + 1j * frequency / fp)
+            return (gm_flat / g_out) * source * (1 + ratio * high_pass) / (1 + 1j * frequency / f_out)
+
+        return {
+            "point": point, "gain": gain, "dc_gain": gm_flat / g_out, "g_out": g_out, "c_out": c_out,
+            "f_out": f_out, "gm_flat": gm_flat, "gm_boost": gm_boost, "gm_cross": gm_cross,
+            "degeneration": degeneration, "c_in": c_in, "cb": cb, "divider": divider, "fp": fp, "fz": fz,
+            "ratio": ratio, "g_shunt": g_shunt, "c_shunt": c_shunt, "rl": rl, "rdeg": rdeg, "rb": rb,
+            "gm3_rl": gm_cross * rl,
+        }
+
+    def bandwidth(self, response):
+        gain = response["gain"]
+        reference = abs(gain(0.0))
+        target = reference / math.sqrt(2)
+        frequencies = np.geomspace(1e6, 1e11, 201)
+        values = [abs(gain(frequency)) for frequency in frequencies]
+        for index in range(1, len(frequencies)):
+            if values[index] < target:
+                low, high = frequencies[index - 1], frequencies[index]
+                for _ in range(50):
+                    middle = math.sqrt(low * high)
+                    if abs(gain(middle)) > target:
+                        low = middle
+                    else:
+                        high = middle
+                return math.sqrt(low * high)
+        raise SizingError("the predicted gain does not fall 3 dB below 100 GHz")
+
+    # LARGE SIGNAL
+    def transfer(self, sizes, corner, vid, vsh, start, point):
+        """Output voltages at a DC differential input, by Newton's method on the node equations."""
+        design = self.design
+        vdd = corner.vdd
+        vcm = point["vcm"]
+        rl = point["rl"]
+        rdeg = self.resistance(corner, sizes.rdeg_length)
+        diode = point["flat_diode"]
+        dummy_diode = self.diode_vgs(corner, design.supply["unit_current"])
+        flat_w = sizes.flat_nf * design.roles["flat"].finger
+        # an extra series resistance of rs on each source adds 2 rs to Rdeg at DC
+        rdeg_total = rdeg + 2 * design.supply["source_resistance_width"] / flat_w
+
+        def residual(x):
+            vop, von, sfp, sfn, td, tx = x
+            i1p = self.current(corner, "flat", flat_w, vcm + vid / 2 - sfp, von - sfp, sfp)
+            i1n = self.current(corner, "flat", flat_w, vcm - vid / 2 - sfn, vop - sfn, sfn)
+            through = (sfp - sfn) / rdeg_total
+            i4p = self.current(corner, "boost", sizes.boost_width, vcm - td, von - td, td)
+            i4n = self.current(corner, "boost", sizes.boost_width, vcm - td, vop - td, td)
+            i3p = self.current(corner, "cross", sizes.cross_width, vop - tx, von - tx, tx)
+            i3n = self.current(corner, "cross", sizes.cross_width, von - tx, vop - tx, tx)
+            if vop >= von:
+                shunt = self.shunt_current(corner, sizes.shunt_width, vop, von, vsh)
+            else:
+                shunt = -self.shunt_current(corner, sizes.shunt_width, von, vop, vsh)
+            return np.array([
+                (vdd - vop) / rl - i1n - i4n - i3n - shunt,
+                (vdd - von) / rl - i1p - i4p - i3p + shunt,
+                i1p - self.tail_current(corner, sizes.flat_units, diode, sfp) - through,
+                i1n - self.tail_current(corner, sizes.flat_units, diode, sfn) + through,
+                i4p + i4n - self.tail_current(corner, sizes.boost_units, dummy_diode, td),
+                i3p + i3n - self.tail_current(corner, sizes.cross_units, diode, tx),
+            ])
+
+        x = np.array(start, dtype=float)
+        step = 1e-5
+        for _ in range(60):
+            f = residual(x)
+            if np.max(np.abs(f)) < 1e-11:
+                return x
+            jacobian = np.empty((6, 6))
+            for column in range(6):
+                shifted = x.copy()
+                shifted[column] += step
+                jacobian[:, column] = (residual(shifted) - f) / step
+            try:
+                delta = np.linalg.solve(jacobian, -f)
+            except np.linalg.LinAlgError:
+                raise SizingError(f"the large-signal solve is singular at {corner.name}, VSH {vsh:.3f} V") from None
+            largest = np.max(np.abs(delta))
+            if largest > 0.05:
+                delta *= 0.05 / largest
+            x = x + delta
+            if largest < 1e-10:
+                return x
+        raise SizingError(f"the large-signal solve did not converge at {corner.name}, VSH {vsh:.3f} V, input {vid * 1e3:.0f} mV")
+
+    def compression(self, sizes, corner, step=VSH_STEP, coarse=None):
+        """Worst DC gain compression at the largest input over VSH from 0 to VDD.
+
+        With coarse, VSH is first scanned in coarse steps and then in steps of step
+        around the worst coarse point only, which the solver uses between its final runs.
+        """
+        point = self.bias(sizes, corner, 0.0)
+        rest_start = [point["vout"], point["vout"], point["flat_source"], point["flat_source"],
+                      point["dummy_source"], point["cross_source"]]
+        results = {}
+
+        def at(vsh, start):
+            rest = self.transfer(sizes, corner, 0.0, vsh, start, point)
+            small = self.transfer(sizes, corner, SMALL_INPUT, vsh, rest, point)
+            large = self.transfer(sizes, corner, COMPRESSION_INPUT, vsh, small, point)
+            small_gain = (small[0] - small[1]) / SMALL_INPUT
+            large_gain = (large[0] - large[1]) / COMPRESSION_INPUT
+            if small_gain <= 0 or large_gain <= 0:
+                raise SizingError(f"no positive gain at {corner.name}, VSH {vsh:.3f} V")
+            results[round(vsh, 9)] = (20 * math.log10(small_gain / large_gain), small_gain, min(large[2], large[3]))
+            return rest
+
+        def scan(values):
+            start = rest_start
+            for vsh in values:
+                start = at(vsh, start)
+
+        def grid(spacing, low=0.0, high=None):
+            high = corner.vdd if high is None else high
+            count = int(math.ceil((high - low) / spacing - 1e-9))
+            return [low + (high - low) * index / count for index in range(count + 1)] if count else [low]
+
+        if coarse:
+            scan(grid(coarse))
+            worst = max(results, key=lambda vsh: results[vsh][0])
+            scan(value for value in grid(step) if abs(value - worst) < coarse and round(value, 9) not in results)
+        else:
+            scan(grid(step))
+        worst = max(results, key=lambda vsh: results[vsh][0])
+        value, small_gain, tail = results[worst]
+        return {"compression_db": value, "vsh": worst, "small_gain": small_gain, "flat_tail_min": tail}
+
+# SOLVER
+class Rejected(Exception):
+    pass
+
+
+def decibels(ratio):
+    return 20 * math.log10(ratio)
+
+
+def even_nf(width, role, rounding=round):
+    steps = rounding(width / (role.finger * role.nf_step))
+    return int(min(max(steps * role.nf_step, role.nf_min), role.nf_max))
+
+
+class Solver:
+    def __init__(self, core, log=None):
+        self.core = core
+        self.design = core.design
+        self.log = log or (lambda message: print(message, flush=True))
+        self.passives = core.passives
+
+    def corner(self, name):
+        return CORNERS[name]
+
+    # width for a terminal gm at a device's bias
+    def width_for(self, role, corner, gm_terminal, device):
+        spec = self.design.roles[role]
+        width = device["width"]
+        current = device["id"]
+        for _ in range(20):
+            rs = self.design.supply["source_resistance_width"] / width
+            if gm_terminal * rs >= 1:
+                raise Rejected(f"{role}: a terminal gm of {gm_terminal * 1e3:.2f} mS is out of reach of the source resistance")
+            gm_id = gm_terminal / (1 - gm_terminal * rs) / current
+            try:
+                density = self.core.lookup(corner, role).current_density(
+                    gm_id, spec.length, min(max(device["vds"], 0.0), 1.8), min(max(device["vsb"], 0.0), 0.6))
+            except GridError as error:
+                raise Rejected(f"{role}: {error}") from None
+            new = current / density
+            if abs(new - width) < 1e-4 * width:
+                return new
+            width = new
+        return width
+
+    def candidates(self):
+        design = self.design
+        unit = design.supply["unit_current"]
+        low = math.ceil(design.drop / (design.targets["rl_max"] * unit) - 1e-9)
+        high = math.floor(design.drop / (design.targets["rl_min"] * unit) + 1e-9)
+        if low > high:
+            raise SizingError("no whole number of bias units puts RL inside rl_min to rl_max")
+        return range(low, high + 1)
+
+    def split(self, units):
+        design = self.design
+        shares = design.shares
+        cross = max(1, round(2 * units * shares["cross"] / design.drop))
+        flat = round(units * shares["flat"] / design.drop)
+        boost = 2 * (units - flat) - cross
+        if flat < 1 or boost < 1:
+            raise Rejected(f"{units} units per side leave no current for a pair")
+        return flat, boost, cross
+
+    def start(self, units):
+        design = self.design
+        unit = design.supply["unit_current"]
+        tt = self.corner("tt")
+        rl = design.drop / (units * unit)
+        rl_length = math.floor(self.passives.resistor_length(2 * rl, tt.rescap, tt.temperature) * 100 + 1e-6) / 100
+        if rl_length < design.passives["resistor_length_min"]:
+            raise Rejected(f"RL {rl:.1f} ohm needs a unit shorter than the shortest allowed")
+        flat, boost, cross = self.split(units)
+        roles = design.roles
+        return Sizes(units=units, flat_units=flat, boost_units=boost, cross_units=cross,
+                     flat_nf=roles["flat"].nf_min, boost_width=roles["boost"].finger * 8,
+                     cross_width=roles["cross"].finger * 2, shunt_width=roles["shunt"].finger * 8,
+                     rl_length=rl_length, rdeg_length=1.5, rb_length=1.5, cb_side=24.0)
+
+    def drop_shares(self, sizes, corner_name="tt"):
+        corner = self.corner(corner_name)
+        unit = self.design.supply["unit_current"]
+        rl = self.core.resistance(corner, sizes.rl_length) / 2
+        shares = {
+            "flat": rl * sizes.flat_units * unit,
+            "boost": rl * sizes.boost_units * unit / 2,
+            "cross": rl * sizes.cross_units * unit / 2,
+        }
+        total = sum(shares.values())
+        if total > self.design.drop + 1e-9:
+            raise Rejected(f"the drop shares add to {total:.4f} V, over the {self.design.drop:.2f} V load drop")
+        return shares
+
+    def pick_flat(self, sizes):
+        """Fewest flat fingers that leave the tail its headroom at the headroom corner."""
+        role = self.design.roles["flat"]
+        corner = self.corner(HEADROOM_CORNER)
+        for nf in range(role.nf_min, role.nf_max + 1, role.nf_step):
+            trial = sizes.copy(flat_nf=nf)
+            try:
+                node = self.core.bias(trial, corner, 0.0)["flat_source"]
+            except SizingError:
+                continue
+            if node >= self.design.targets["tail_headroom"]:
+                return nf, node
+        raise Rejected(f"no flat pair up to nf {role.nf_max} leaves {self.design.targets['tail_headroom']} V "
+                       f"at the flat tail at {corner.name}")
+
+    def worst_compression(self, sizes, names, coarse=None):
+        results = {name: self.core.compression(sizes, self.corner(name), VSH_STEP, coarse) for name in names}
+        worst = max(results, key=lambda name: results[name]["compression_db"])
+        return worst, results
+
+    def fit_rdeg(self, sizes, corner_name, coarse=None):
+        """Shortest Rdeg, to about 1 %, whose compression at one corner meets the target."""
+        target = self.design.targets["compression_db"]
+        corner = self.corner(corner_name)
+
+        def excess(length):
+            trial = sizes.copy(rdeg_length=length)
+            return self.core.compression(trial, corner, VSH_STEP, coarse)["compression_db"] - target
+
+        # secant steps from the present length, each held within a factor of two
+        first = sizes.rdeg_length
+        first_excess = excess(first)
+        second = first * (1.15 if first_excess > 0 else 0.87)
+        second_excess = excess(second)
+        for _ in range(12):
+            if abs(second_excess) < 0.005 or second_excess == first_excess:
+                break
+            guess = second - second_excess * (second - first) / (second_excess - first_excess)
+            guess = min(max(guess, second / 2, 0.3), second * 2, 8.0)
+            first, first_excess = second, second_excess
+            second, second_excess = guess, excess(guess)
+        for _ in range(40):
+            if second_excess <= 0:
+                return second
+            second *= 1.01
+            second_excess = excess(second)
+        raise Rejected(f"no Rdeg up to {second:.2f} um holds the compression at {corner_name}")
+
+    def iterate(self, sizes, coarse=4 * VSH_STEP):
+        """Fixed point of the widths, Cb, Rb and Rdeg, to within 1 %."""
+        design, core = self.design, self.core
+        targets, wiring = design.targets, design.wiring
+        tt = self.corner("tt")
+        weakest = self.corner(WEAKEST_SHUNT)
+        worst_corner = None
+        for iteration in range(1, 21):
+            old = sizes.copy()
+
+            full = core.response(sizes, tt, 1.0, tt.vdd, wiring=True)
+            boost_device = full["point"]["devices"]["boost"]
+            needed = targets["boost_ratio"] * full["gm_flat"] / full["divider"]
+            sizes.boost_width = self.width_for("boost", tt, needed, boost_device)
+
+            cross_device = full["point"]["devices"]["cross"]
+            sizes.cross_width = self.width_for("cross", tt, targets["gm3_rl"] / full["rl"], cross_device)
+
+            # shunt: per um at the weakest corner
+            weak = core.response(sizes, weakest, 0.0, weakest.vdd)
+            per_um, _ = core.shunt(weakest, 1.0, weak["point"]["vout"], 0.0)
+            ratio = 10 ** (targets["gain_range_db"] / 20)
+            sizes.shunt_width = weak["g_out"] * (ratio - 1) / (2 * per_um)
+
+            full = core.response(sizes, tt, 1.0, tt.vdd, wiring=True)
+            cb = targets["cb_over_cin"] * full["c_in"]
+            sizes.cb_side = self.passives.capacitor_side(cb, tt.rescap, tt.temperature)
+            rb = 1 / (2 * math.pi * targets["fp"] * (cb + wiring["across_cb"] + full["c_in"]))
+            sizes.rb_length = self.passives.resistor_length(rb, tt.rescap, tt.temperature)
+            if sizes.rb_length < design.passives["resistor_length_min"]:
+                raise Rejected(f"Rb of {rb:.0f} ohm needs a unit shorter than the shortest allowed")
+
+            if worst_corner is None:
+                worst_corner, _ = self.worst_compression(sizes, COMPRESSION_CORNERS, coarse)
+            sizes.rdeg_length = self.fit_rdeg(sizes, worst_corner, coarse)
+
+            moves = {
+                name: abs(getattr(sizes, name) - getattr(old, name)) / getattr(old, name)
+                for name in ("boost_width", "cross_width", "shunt_width", "cb_side", "rb_length", "rdeg_length")
+            }
+            self.log(f"size: {sizes.units} units, iteration {iteration}, largest move "
+                     f"{max(moves.values()) * 100:.2f} % ({max(moves, key=moves.get)})")
+            if max(moves.values()) < 0.01:
+                return sizes, iteration
+        raise Rejected("the widths did not settle within 20 iterations")
+
+    def round(self, sizes):
+        roles = self.design.roles
+        step = self.design.passives["capacitor_side_step"]
+        return sizes.copy(
+            boost_width=even_nf(sizes.boost_width, roles["boost"]) * roles["boost"].finger,
+            cross_width=even_nf(sizes.cross_width, roles["cross"]) * roles["cross"].finger,
+            shunt_width=even_nf(sizes.shunt_width, roles["shunt"], math.ceil) * roles["shunt"].finger,
+            cb_side=math.ceil(sizes.cb_side / step - 1e-9) * step,
+            rb_length=round(sizes.rb_length, 2),
+            rdeg_length=math.ceil(sizes.rdeg_length * 100 - 1e-6) / 100,
+            rounded=True,
+        )
+
+    def size_candidate(self, units):
+        sizes = self.start(units)
+        self.drop_shares(sizes)
+        sizes.flat_nf, _ = self.pick_flat(sizes)
+        sizes, iterations = self.iterate(sizes)
+        final = self.round(sizes)
+
+        # the rounded core at the final step, mended once if another corner is now worst
+        worst, results = self.worst_compression(final, COMPRESSION_CORNERS)
+        if results[worst]["compression_db"] > self.design.targets["compression_db"]:
+            length = self.fit_rdeg(final, worst)
+            final = final.copy(rdeg_length=math.ceil(length * 100 - 1e-6) / 100)
+            worst, results = self.worst_compression(final, COMPRESSION_CORNERS)
+        return final, iterations, results
+
+    # PREDICTIONS
+    def predict(self, sizes, compression):
+        core, design = self.core, self.design
+        tt = self.corner("tt")
+        hot = self.corner("ss_hot_lowv")
+        figures = {}
+
+        responses = {}
+        for corner in (tt, hot):
+            for wiring in (False, True):
+                for fraction in (0.0, 0.5, 1.0):
+                    responses[corner.name, wiring, fraction] = core.response(sizes, corner, fraction, corner.vdd, wiring)
+
+        base = responses["tt", False, 0.0]
+        low_gain = core.response(sizes, tt, 0.0, 0.0)
+        figures["dc_gain_max_db"] = decibels(base["dc_gain"])
+        figures["dc_gain_min_db"] = decibels(low_gain["dc_gain"])
+        figures["gain_range_db"] = figures["dc_gain_max_db"] - figures["dc_gain_min_db"]
+        figures["fp_hz"] = responses["tt", False, 1.0]["fp"]
+        figures["fp_wired_hz"] = responses["tt", True, 1.0]["fp"]
+        figures["fz_half_hz"] = responses["tt", False, 0.5]["fz"]
+        figures["fz_full_hz"] = responses["tt", False, 1.0]["fz"]
+        figures["ratio_full"] = responses["tt", False, 1.0]["ratio"]
+        figures["cb_over_cin_wired"] = responses["tt", True, 1.0]["cb"] / responses["tt", True, 1.0]["c_in"]
+        figures["gm3_rl"] = base["gm3_rl"]
+        figures["output_resistance_ohm"] = 1 / base["g_out"]
+        for corner in (tt, hot):
+            for wiring, suffix in ((False, ""), (True, "_wired")):
+                zero = responses[corner.name, wiring, 0.0]
+                full = responses[corner.name, wiring, 1.0]
+                figures[f"output_pole_{corner.name}{suffix}_hz"] = zero["f_out"]
+                figures[f"bandwidth_{corner.name}{suffix}_hz"] = core.bandwidth(zero)
+                boost_zero = decibels(abs(zero["gain"](BOOST_FREQUENCY)) / zero["dc_gain"])
+                boost_full = decibels(abs(full["gain"](BOOST_FREQUENCY)) / full["dc_gain"])
+                figures[f"boost_zero_{corner.name}{suffix}_db"] = boost_zero
+                figures[f"boost_full_{corner.name}{suffix}_db"] = boost_full
+                figures[f"boost_range_{corner.name}{suffix}_db"] = boost_full - boost_zero
+
+        for name in (WEAKEST_SHUNT, "ss_hot_lowv", "ff_cold_highv"):
+            corner = self.corner(name)
+            high = core.response(sizes, corner, 0.0, corner.vdd)
+            low = core.response(sizes, corner, 0.0, 0.0)
+            figures[f"gain_range_{name}_db"] = decibels(high["dc_gain"] / low["dc_gain"])
+        for name, result in compression.items():
+            figures[f"compression_{name}_db"] = result["compression_db"]
+            figures[f"compression_{name}_vsh_v"] = result["vsh"]
+        worst = max(compression, key=lambda name: compression[name]["compression_db"])
+        figures["compression_db"] = compression[worst]["compression_db"]
+        figures["compression_corner"] = worst
+        figures["compression_tt_flat_tail_v"] = compression["tt"]["flat_tail_min"]
+        headroom = core.bias(sizes, self.corner(HEADROOM_CORNER), 0.0)
+        figures["tail_headroom_v"] = headroom["flat_source"]
+        figures["vout_v"] = base["point"]["vout"]
+        devices = base["point"]["devices"]
+        figures["supply_current_a"] = 2 * devices["flat"]["id"] + devices["dummy_tail"]["id"] + devices["cross_tail"]["id"]
+        figures["drop_shares_v"] = self.drop_shares(sizes)
+        figures["drop_v"] = sum(figures["drop_shares_v"].values())
+        return figures, responses
+
+    def check_targets(self, figures):
+        """Targets the rounded core misses, as readable lines."""
+        targets = self.design.targets
+        misses = []
+
+        def at_least(name, value, limit, unit, scale=1.0):
+            if value < limit - 1e-12:
+                misses.append(f"{name} {value / scale:.3g} {unit} is under the target {limit / scale:.3g} {unit}")
+
+        def at_most(name, value, limit, unit, scale=1.0):
+            if value > limit + 1e-12:
+                misses.append(f"{name} {value / scale:.3g} {unit} is over the target {limit / scale:.3g} {unit}")
+
+        at_least("bandwidth at ss_hot_lowv", figures["bandwidth_ss_hot_lowv_hz"], targets["bandwidth"], "GHz", 1e9)
+        at_least("output pole at tt with wiring", figures["output_pole_tt_wired_hz"], targets["output_pole_tt"], "GHz", 1e9)
+        at_least("output pole at ss_hot_lowv with wiring", figures["output_pole_ss_hot_lowv_wired_hz"],
+                 targets["output_pole_ss_hot_lowv"], "GHz", 1e9)
+        at_least("fp with wiring", figures["fp_wired_hz"], targets["fp_min"], "MHz", 1e6)
+        at_most("fp with wiring", figures["fp_wired_hz"], targets["fp_max"], "MHz", 1e6)
+        at_least("Cb over Cin with wiring", figures["cb_over_cin_wired"], targets["cb_over_cin_min"], "")
+        at_most("gm3 RL", figures["gm3_rl"], targets["gm3_rl_max"], "")
+        at_least("flat tail node at the headroom corner", figures["tail_headroom_v"], targets["tail_headroom"], "V")
+        at_most("worst compression", figures["compression_db"], targets["compression_db"], "dB")
+        at_least("gain range at the weakest corner", figures[f"gain_range_{WEAKEST_SHUNT}_db"], targets["gain_range_db"], "dB")
+        at_most("load drop", figures["drop_v"], self.design.drop, "V")
+        return misses
+
+    def solve(self):
+        rejected = []
+        for units in self.candidates():
+            rl = self.design.drop / (units * self.design.supply["unit_current"])
+            self.log(f"size: trying {units} bias units per side, RL about {rl:.0f} ohm")
+            try:
+                sizes, iterations, compression = self.size_candidate(units)
+                figures, _ = self.predict(sizes, compression)
+            except Rejected as reason:
+                self.log(f"size: {units} units rejected: {reason}")
+                rejected.append(f"{units} units: {reason}")
+                continue
+            misses = self.check_targets(figures)
+            if misses:
+                self.log(f"size: {units} units rejected: {'; '.join(misses)}")
+                rejected.append(f"{units} units: {'; '.join(misses)}")
+                continue
+            return sizes, figures, iterations
+        raise SizingError("no sizing meets the targets:\n  " + "\n  ".join(rejected))
