@@ -1,0 +1,16 @@
+v {xschem version=3.4.7 file_version=1.2
+The y coordinate of M1 is not a number
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 y0 0 0 {name=M1
+W=2
+L=0.15
+nf=2
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 0 -60 0 0 {name=l1 lab=D}
