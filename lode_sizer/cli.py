@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from lode_sizer import __version__, gmid, plots
+from lode_sizer import __version__, ctle, gmid, plots
 
 
 def build_parser():
@@ -13,6 +13,7 @@ def build_parser():
     subparsers = parser.add_subparsers(dest="command", metavar="COMMAND")
     gmid.add_parser(subparsers)
     plots.add_parser(subparsers)
+    ctle.add_parsers(subparsers)
     return parser
 
 

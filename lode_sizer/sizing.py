@@ -770,8 +770,14 @@ class Solver:
             # shunt: per um at the weakest corner
             weak = core.response(sizes, weakest, 0.0, weakest.vdd)
             per_um, _ = core.shunt(weakest, 1.0, weak["point"]["vout"], 0.0)
-            ratio = 10 ** (targets["gain_range_db"] / 20)
-            sizes.shunt_width = weak["g_out"] * (ratio - 1) / (2 * per_um)
+            needed = weak["g_out"] * (10 ** (targets["gain_range_db"] / 20) - 1) / 2
+            shunt = design.roles["shunt"]
+            if needed <= 0:
+                sizes.shunt_width = shunt.nf_min * shunt.finger
+            elif per_um <= 0:
+                raise Rejected(f"the shunt does not conduct at VSH = 0 at {weakest.name}")
+            else:
+                sizes.shunt_width = needed / per_um
 
             full = core.response(sizes, tt, 1.0, tt.vdd, wiring=True)
             cb = targets["cb_over_cin"] * full["c_in"]

@@ -1,0 +1,464 @@
+import json
+import math
+import os
+import time
+from pathlib import Path
+
+from . import __version__
+from .files import temporary_beside
+from .gmid import Table, TableError
+from .passives import PassiveError, Passives
+from .sizing import CORNERS, Core, SizingError, Solver, load_design
+from .spice import SpiceError
+from .xschem import SchematicError, write_sizes
+
+RECORD_FORMAT = 1
+AGREEMENT = 0.15  # gm and ID of every device
+AGREEMENT_HEADING = "## Agreement with ngspice at tt"
+
+# Figures held to the tt simulation: (record key, simulated key, kind, tolerance).
+# A figure in dB is held in dB, a frequency as a ratio.
+FIGURE_CHECKS = (
+    ("dc_gain_max_db", "dc_gain_max_db", "db", 1.0),
+    ("dc_gain_min_db", "dc_gain_min_db", "db", 1.0),
+    ("gain_range_db", "gain_range_db", "db", 1.0),
+    ("fp_hz", "fp_full_hz", "ratio", 0.2),
+    ("fz_half_hz", "fz_half_hz", "ratio", 0.2),
+    ("fz_full_hz", "fz_full_hz", "ratio", 0.2),
+    ("output_pole_tt_hz", "output_pole_hz", "ratio", 0.2),
+    ("bandwidth_tt_hz", "bw_zero_max_hz", "ratio", 0.2),
+    ("compression_tt_db", "compression_db", "ratio", 0.4),
+)
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+# RECORD
+def instances(design, sizes):
+    """W, L and nf of every sized instance, as the schematic holds them."""
+    roles = design.roles
+    flat, boost, cross, tail, shunt = (roles[name] for name in ("flat", "boost", "cross", "tail", "shunt"))
+
+    def fet(role, nf):
+        return {"model": role.device, "W": round(nf * role.finger, 4), "L": role.length, "nf": int(nf)}
+
+    boost_nf = round(sizes.boost_width / boost.finger)
+    cross_nf = round(sizes.cross_width / cross.finger)
+    shunt_nf = round(sizes.shunt_width / shunt.finger)
+    result = {}
+    for name in flat.instances:
+        result[name] = fet(flat, sizes.flat_nf)
+    for name in boost.instances:
+        result[name] = fet(boost, boost_nf)
+    for name in cross.instances:
+        result[name] = fet(cross, cross_nf)
+    tails = {"MTFP": sizes.flat_units, "MTFN": sizes.flat_units, "MTB": sizes.boost_units,
+             "MTD": sizes.boost_units, "MTX": sizes.cross_units}
+    for name in tail.instances:
+        result[name] = fet(tail, tails.get(name, 1))
+    for name in shunt.instances:
+        result[name] = fet(shunt, shunt_nf)
+    passives = design.passives
+    for name in passives["load"]:
+        result[name] = {"model": "res_high_po_1p41", "L": round(sizes.rl_length, 2)}
+    result[passives["degeneration"]] = {"model": "res_high_po_1p41", "L": round(sizes.rdeg_length, 2)}
+    for name in passives["gate_bias"]:
+        result[name] = {"model": "res_high_po_1p41", "L": round(float(sizes.rb_length), 2)}
+    for name in passives["coupling"]:
+        result[name] = {"model": "cap_mim_m3_1", "W": sizes.cb_side, "L": sizes.cb_side}
+    return result
+
+
+# role and setting of each instance's prediction: the state in which it conducts
+PREDICTED = {
+    "M1P": ("flat", "zero"), "M1N": ("flat", "zero"),
+    "M2P": ("boost", "full"), "M2N": ("boost", "full"),
+    "M4P": ("dummy", "zero"), "M4N": ("dummy", "zero"),
+    "M3P": ("cross", "zero"), "M3N": ("cross", "zero"),
+    "MTFP": ("flat_tail", "zero"), "MTFN": ("flat_tail", "zero"),
+    "MTB": ("boost_tail", "full"), "MTD": ("dummy_tail", "zero"), "MTX": ("cross_tail", "zero"),
+    "MDF": ("diode", "zero"), "MDX": ("diode", "zero"), "MDD": ("diode", "zero"), "MDB": ("diode", "full"),
+}
+
+
+def rounded(value, digits=6):
+    if isinstance(value, dict):
+        return {key: rounded(item, digits) for key, item in value.items()}
+    if isinstance(value, float) or hasattr(value, "dtype"):
+        value = float(value)
+        return float(f"{value:.{digits}g}")
+    return value
+
+
+def device_predictions(solver, sizes):
+    core = solver.core
+    tt = CORNERS["tt"]
+    points = {"zero": core.bias(sizes, tt, 0.0), "full": core.bias(sizes, tt, 1.0)}
+    result = {}
+    for name, (role, setting) in PREDICTED.items():
+        device = points[setting]["devices"][role]
+        result[name] = {"role": role, "setting": setting} | {
+            key: rounded(device[key]) for key in ("id", "gm", "gm_id", "gds", "vgs", "vds", "vsb")}
+    conductance, _ = core.shunt(tt, sizes.shunt_width, points["zero"]["vout"], 0.0)
+    result["MSH"] = {"role": "shunt", "setting": "zero, VSH = 0", "id": 0.0, "gds": rounded(conductance),
+                     "vgs": rounded(points["zero"]["vout"]), "vds": 0.0,
+                     "vsb": rounded(tt.vdd - points["zero"]["vout"])}
+    return result
+
+
+def build_record(design, solver, sizes, figures, iterations, tables, elapsed, lookups):
+    core = solver.core
+    tt = CORNERS["tt"]
+    record = {
+        "format": RECORD_FORMAT,
+        "cell": design.cell,
+        "generator": f"lode-sizer {__version__} size ctle",
+        "design": str(design.path),
+        "tables": {name: {"corner": table.meta["corner"], "ngspice": table.meta["ngspice"]}
+                   for name, table in sorted(tables.items())},
+        "instances": instances(design, sizes),
+        "choices": rounded({
+            "bias_units_per_side": sizes.units,
+            "flat_tail_units": sizes.flat_units,
+            "boost_tail_units": sizes.boost_units,
+            "cross_tail_units": sizes.cross_units,
+            "rl_ohm": core.resistance(tt, sizes.rl_length) / 2,
+            "rdeg_ohm": core.resistance(tt, sizes.rdeg_length),
+            "rb_ohm": core.resistance(tt, sizes.rb_length),
+            "cb_farad": core.capacitance(tt, sizes.cb_side),
+            "iterations": iterations,
+        }),
+        "devices": device_predictions(solver, sizes),
+        "figures": rounded(figures),
+        "targets": design.targets,
+        "run": {"seconds": round(elapsed, 1), "lookups": lookups},
+    }
+    return record
+
+
+def write_text(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle = temporary_beside(path)
+    try:
+        with handle:
+            handle.write(text.encode())
+        os.replace(handle.name, path)
+    except BaseException:
+        Path(handle.name).unlink(missing_ok=True)
+        raise
+
+
+def load_record(path):
+    path = Path(path)
+    try:
+        record = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise CheckError(f"{path}: no sizing record; `lode-sizer size ctle` writes it") from None
+    except (OSError, ValueError) as error:
+        raise CheckError(f"{path}: not a readable sizing record ({error})") from None
+    if not isinstance(record, dict) or record.get("format") != RECORD_FORMAT:
+        raise CheckError(f"{path}: not a sizing record of format {RECORD_FORMAT}")
+    for key in ("instances", "devices", "figures"):
+        if not isinstance(record.get(key), dict):
+            raise CheckError(f"{path}: the record has no {key}")
+    return record
+
+
+# REPORT
+def si(value, unit):
+    prefixes = ((1e9, "G"), (1e6, "M"), (1e3, "k"), (1, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"), (1e-12, "p"), (1e-15, "f"))
+    if value == 0:
+        return f"0 {unit}"
+    for scale, prefix in prefixes:
+        if abs(value) >= scale * 0.9995:
+            return f"{value / scale:.4g} {prefix}{unit}"
+    return f"{value:.3g} {unit}"
+
+
+def report(record, command):
+    figures = record["figures"]
+    choices = record["choices"]
+    lines = [
+        "# Sizing of the equalizer core",
+        "",
+        f"Written by `{command}` ({record['generator']}) from {record['design']} and the gm/ID tables "
+        f"{', '.join(sorted(record['tables']))}. Every figure below is a prediction of the tool. "
+        "The devices are predicted at tt with ideal bias currents, as the core bench drives them.",
+        "",
+        "## Sizes",
+        "",
+        "| Instance | Model | W (um) | L (um) | nf |",
+        "|---|---|---|---|---|",
+    ]
+    for name, entry in record["instances"].items():
+        lines.append(f"| {name} | {entry['model']} | {entry.get('W', '')} | {entry['L']} | {entry.get('nf', '')} |")
+    lines += [
+        "",
+        f"RL is {choices['rl_ohm']:.1f} ohm per side, Rdeg {choices['rdeg_ohm']:.1f} ohm, Rb {choices['rb_ohm']:.1f} ohm "
+        f"and Cb {choices['cb_farad'] * 1e15:.1f} fF at tt. Each side carries {choices['bias_units_per_side']} bias units "
+        f"({choices['flat_tail_units']} in each flat tail, {choices['boost_tail_units']} in the boost or dummy tail and "
+        f"{choices['cross_tail_units']} in the cross-coupled tail). The widths settled to 1 % in {choices['iterations']} iterations.",
+        "",
+        "## Predicted operating points at tt",
+        "",
+        "| Instance | Role | Setting | ID | gm | gm/ID | VGS | VDS | VSB |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for name, device in record["devices"].items():
+        if device["role"] == "shunt":
+            lines.append(f"| {name} | shunt | {device['setting']} | 0 | conductance {si(device['gds'], 'S')} | | "
+                         f"{device['vgs']:.3f} V | 0 | {device['vsb']:.3f} V |")
+            continue
+        lines.append(f"| {name} | {device['role']} | {device['setting']} | {si(device['id'], 'A')} | {si(device['gm'], 'S')} | "
+                     f"{device['gm_id']:.2f} | {device['vgs']:.3f} V | {device['vds']:.3f} V | {device['vsb']:.3f} V |")
+    shares = figures["drop_shares_v"]
+    lines += [
+        "",
+        "## Predicted figures",
+        "",
+        "| Figure | tt | ss_hot_lowv |",
+        "|---|---|---|",
+        f"| DC gain, VSH = VDD and VSH = 0 | {figures['dc_gain_max_db']:.2f} dB, {figures['dc_gain_min_db']:.2f} dB | |",
+        f"| output pole, without and with the last layout's wiring | {si(figures['output_pole_tt_hz'], 'Hz')}, "
+        f"{si(figures['output_pole_tt_wired_hz'], 'Hz')} | {si(figures['output_pole_ss_hot_lowv_hz'], 'Hz')}, "
+        f"{si(figures['output_pole_ss_hot_lowv_wired_hz'], 'Hz')} |",
+        f"| bandwidth at zero boost, without and with wiring | {si(figures['bandwidth_tt_hz'], 'Hz')}, "
+        f"{si(figures['bandwidth_tt_wired_hz'], 'Hz')} | {si(figures['bandwidth_ss_hot_lowv_hz'], 'Hz')}, "
+        f"{si(figures['bandwidth_ss_hot_lowv_wired_hz'], 'Hz')} |",
+        f"| boost at 625 MHz, zero and full boost-tail current | {figures['boost_zero_tt_db']:.2f} dB, "
+        f"{figures['boost_full_tt_db']:.2f} dB | {figures['boost_zero_ss_hot_lowv_db']:.2f} dB, {figures['boost_full_ss_hot_lowv_db']:.2f} dB |",
+        f"| boost range, with wiring | {figures['boost_range_tt_wired_db']:.2f} dB | {figures['boost_range_ss_hot_lowv_wired_db']:.2f} dB |",
+        f"| fp, without and with wiring | {si(figures['fp_hz'], 'Hz')}, {si(figures['fp_wired_hz'], 'Hz')} | |",
+        f"| fz at half and full boost-tail current | {si(figures['fz_half_hz'], 'Hz')}, {si(figures['fz_full_hz'], 'Hz')} | |",
+        f"| gain range | {figures['gain_range_db']:.2f} dB | {figures['gain_range_ss_hot_lowv_db']:.2f} dB |",
+        "",
+        f"- The boost ratio r at full boost-tail current is {figures['ratio_full']:.2f}, Cb is {figures['cb_over_cin_wired']:.1f} "
+        f"times the boost gate node with its wiring, and gm3 RL is {figures['gm3_rl']:.3f}.",
+        f"- The load drop of {figures['drop_v']:.4f} V is shared as {shares['flat']:.4f} V flat, {shares['boost']:.4f} V boost or "
+        f"dummy and {shares['cross']:.4f} V cross-coupled. The output common mode is {figures['vout_v']:.3f} V and the "
+        f"core draws {si(figures['supply_current_a'], 'A')} at tt.",
+        f"- The flat tail node sits at {figures['tail_headroom_v']:.3f} V at rest at ss, -40 C and 1.62 V.",
+        f"- The gain range at ss, -40 C, 1.62 V with high R is {figures['gain_range_ss_cold_lowv_db']:.2f} dB, "
+        f"and {figures['gain_range_ff_cold_highv_db']:.2f} dB at ff_cold_highv.",
+        "",
+        "The compression at 400 mV peak-to-peak, worst over VSH in 25 mV steps, is solved on the tables' ID(VGS) curves:",
+        "",
+        "| Corner | Compression | At VSH |",
+        "|---|---|---|",
+    ]
+    for name in ("tt", "ss_hot_lowv", "ff_cold_highv", "ss_cold_lowv", "ff_cold_highv_high_r"):
+        lines.append(f"| {name} | {figures[f'compression_{name}_db']:.3f} dB | {figures[f'compression_{name}_vsh_v']:.3f} V |")
+    run = record["run"]
+    lines += [
+        "",
+        "ss_cold_lowv is ss at -40 C and 1.62 V with high R and C, and ff_cold_highv_high_r is ff at -40 C and 1.98 V with high R and C.",
+        "",
+        "## Benchmark",
+        "",
+        f"`{command}` took {run['seconds']} s and made {run['lookups']} table look-ups on the run that wrote this file.",
+        "",
+        AGREEMENT_HEADING,
+        "",
+        "Not checked yet. `lode-sizer check ctle` writes this section.",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+# SIZE COMMAND
+def load_tables(folder):
+    tables = {}
+    for corner in CORNERS.values():
+        if corner.table not in tables:
+            tables[corner.table] = Table.load(Path(folder) / f"{corner.table}.npz")
+    return tables
+
+
+def size(design_path, tables_folder, passives_path, record_path, report_path, schematic=None, log=print):
+    started = time.perf_counter()
+    design = load_design(design_path)
+    tables = load_tables(tables_folder)
+    core = Core(design, tables, Passives(passives_path))
+    solver = Solver(core, log)
+    sizes, figures, iterations = solver.solve()
+    elapsed = time.perf_counter() - started
+    record = build_record(design, solver, sizes, figures, iterations, tables, elapsed, core.count)
+    command = "lode-sizer size ctle"
+
+    # the schematic first, so that a failure there leaves the old record in place
+    schematic = Path(schematic or design.schematic)
+    changes = write_sizes(schematic, {name: {key: entry[key] for key in ("W", "L", "nf") if key in entry}
+                                      for name, entry in record["instances"].items()})
+    write_text(record_path, json.dumps(record, indent=2) + "\n")
+    write_text(report_path, report(record, command))
+    log(f"size: {len(changes)} attribute(s) changed in {schematic}; wrote {record_path} and {report_path}")
+    log(f"size: {elapsed:.1f} s, {core.count} table look-ups")
+    return record
+
+
+# CHECK
+def relative_error(predicted, simulated):
+    if simulated == 0:
+        return math.inf if predicted != 0 else 0.0
+    return (predicted - simulated) / abs(simulated)
+
+
+def compare_devices(record, simulated):
+    """Rows of (instance, quantity, predicted, simulated, error) for gm and ID, or the shunt's conductance."""
+    rows = []
+    for name, device in record["devices"].items():
+        if device["role"] == "shunt":
+            rows.append((name, "gds", device["gds"], simulated["op"]["shunt_on"],
+                         relative_error(device["gds"], simulated["op"]["shunt_on"])))
+            continue
+        setting = "full" if device["setting"] == "full" else "zero"
+        if name not in simulated["op"][setting]:
+            raise CheckError(f"the simulation holds no {name}")
+        measured = simulated["op"][setting][name]
+        for quantity in ("id", "gm"):
+            rows.append((name, quantity, device[quantity], measured[quantity],
+                         relative_error(device[quantity], measured[quantity])))
+    return rows
+
+
+def worst_row(rows):
+    """The row with the largest error magnitude; the first such on a tie."""
+    if not rows:
+        raise CheckError("nothing to compare")
+    return max(rows, key=lambda row: abs(row[4]))
+
+
+def compare_figures(record, simulated):
+    rows = []
+    figures = record["figures"]
+    measured = simulated["ac"] | simulated["large"]
+    for key, sim_key, kind, tolerance in FIGURE_CHECKS:
+        if key not in figures:
+            raise CheckError(f"the record has no predicted {key}")
+        if sim_key not in measured:
+            raise CheckError(f"the simulation gave no {sim_key}")
+        predicted, value = figures[key], measured[sim_key]
+        error = predicted - value if kind == "db" else relative_error(predicted, value)
+        rows.append((key, kind, predicted, value, error, tolerance))
+    return rows
+
+
+def agreement_section(device_rows, figure_rows, misses, command, netlist):
+    lines = [
+        AGREEMENT_HEADING,
+        "",
+        f"From `{command}`, which simulates {netlist} with ngspice at tt. gm and ID must agree within "
+        f"{AGREEMENT * 100:.0f} %. The shunt carries no current, so its conductance at VSH = 0 stands for its gm.",
+        "",
+        "| Instance | Quantity | Predicted | Simulated | Error |",
+        "|---|---|---|---|---|",
+    ]
+    for name, quantity, predicted, simulated, error in device_rows:
+        unit = "A" if quantity == "id" else "S"
+        lines.append(f"| {name} | {quantity} | {si(predicted, unit)} | {si(simulated, unit)} | {error * 100:+.1f} % |")
+    lines += ["", "| Figure | Predicted | Simulated | Error | Bound |", "|---|---|---|---|---|"]
+    for key, kind, predicted, simulated, error, tolerance in figure_rows:
+        if kind == "db":
+            lines.append(f"| {key} | {predicted:.3f} | {simulated:.3f} | {error:+.2f} dB | {tolerance:g} dB |")
+        else:
+            lines.append(f"| {key} | {predicted:.4g} | {simulated:.4g} | {error * 100:+.1f} % | {tolerance * 100:.0f} % |")
+    lines += ["", "Misses: " + ("; ".join(misses) if misses else "none") + ".", ""]
+    return "\n".join(lines)
+
+
+def check(record_path, report_path, netlist, folder, pdk_root=None, simulate=None, log=print):
+    from .coresim import simulate_core
+
+    record = load_record(record_path)
+    simulate = simulate or simulate_core
+    simulated = simulate(netlist, folder, pdk_root=pdk_root)
+    device_rows = compare_devices(record, simulated)
+    figure_rows = compare_figures(record, simulated)
+
+    misses = []
+    for name, quantity, predicted, value, error in device_rows:
+        flag = "" if abs(error) <= AGREEMENT else "  MISS"
+        log(f"check: {name:5s} {quantity:3s} predicted {predicted:.4g} simulated {value:.4g} error {error * 100:+6.1f} %{flag}")
+        if flag:
+            misses.append(f"{name} {quantity} {error * 100:+.1f} %")
+    for key, kind, predicted, value, error, tolerance in figure_rows:
+        bad = abs(error) > tolerance
+        shown = f"{error:+.2f} dB" if kind == "db" else f"{error * 100:+.1f} %"
+        log(f"check: {key:18s} predicted {predicted:.4g} simulated {value:.4g} error {shown}{'  MISS' if bad else ''}")
+        if bad:
+            misses.append(f"{key} {shown}")
+    worst = worst_row(device_rows)
+    log(f"check: worst device error {worst[0]} {worst[1]} {worst[4] * 100:+.1f} %")
+
+    section = agreement_section(device_rows, figure_rows, misses, "lode-sizer check ctle", netlist)
+    report_path = Path(report_path)
+    if report_path.is_file():
+        text = report_path.read_text()
+        head = text.split(AGREEMENT_HEADING)[0]
+        write_text(report_path, head + section)
+    return misses
+
+
+# COMMANDS
+def add_parsers(subparsers):
+    parser = subparsers.add_parser("size", help="size a cell from its design targets and the gm/ID tables")
+    parser.add_argument("cell", choices=["ctle"], help="the cell to size")
+    parser.add_argument("--design", default="designs/ctle.toml")
+    parser.add_argument("--tables", default="build/gmid", help="folder of the gm/ID tables")
+    parser.add_argument("--passives", default="build/gmid/passives.json")
+    parser.add_argument("--record", default="sizing/ctle.json")
+    parser.add_argument("--report", default="sizing/ctle.md")
+    parser.add_argument("--schematic", help="schematic to rewrite (default: the design file's)")
+    parser.set_defaults(handler=run_size)
+
+    parser = subparsers.add_parser("check", help="hold a sizing's predictions to ngspice at tt")
+    parser.add_argument("cell", choices=["ctle"])
+    parser.add_argument("--record", default="sizing/ctle.json")
+    parser.add_argument("--report", default="sizing/ctle.md")
+    parser.add_argument("--netlist", default="build/netlist/ctle_core.spice")
+    parser.add_argument("--folder", default="build/check/ctle", help="run folder")
+    parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT"))
+    parser.set_defaults(handler=run_check)
+
+    parser = subparsers.add_parser("passives", help="characterise the kit's resistor and MIM capacitor")
+    parser.add_argument("--out", default="build/gmid/passives.json")
+    parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT"))
+    parser.add_argument("--pdk", default="sky130A")
+    parser.set_defaults(handler=run_passives)
+
+
+def run_size(arguments):
+    try:
+        size(arguments.design, arguments.tables, arguments.passives, arguments.record, arguments.report,
+             arguments.schematic)
+    except (SizingError, TableError, PassiveError, SchematicError) as error:
+        print(f"lode-sizer size: {error}", flush=True)
+        return 1
+    return 0
+
+
+def run_check(arguments):
+    try:
+        misses = check(arguments.record, arguments.report, arguments.netlist, arguments.folder, arguments.pdk_root)
+    except (CheckError, SpiceError) as error:
+        print(f"lode-sizer check ctle: cannot check: {error}", flush=True)
+        return 1
+    if misses:
+        print(f"lode-sizer check ctle: FAIL, {len(misses)} miss(es): {'; '.join(misses)}", flush=True)
+        return 1
+    print("lode-sizer check ctle: pass", flush=True)
+    return 0
+
+
+def run_passives(arguments):
+    from .passives import characterise
+
+    try:
+        characterise(arguments.out, arguments.pdk_root, arguments.pdk)
+    except PassiveError as error:
+        print(f"lode-sizer passives: {error}", flush=True)
+        return 1
+    return 0
