@@ -5,14 +5,17 @@ PDK ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
+# Run as a module from the root, so that a copy of the project runs its own package
+# and not the one the editable install points at.
+LODE := $(PYTHON) -m lode_sizer
 BASE_PYTHON := $(or $(PYTHON_EXE),python3)
 CORNERS := tt_27 ss_27 ff_27 ss_125 ff_-40 ss_-40
 TABLES := $(CORNERS:%=build/gmid/%.npz)
 PLOTS := doc/figures/gmid_id_w.png doc/figures/gmid_ft.png doc/figures/gmid_gain.png
 
-.PHONY: all venv netlist layout tables plots figures signoff test clean
+.PHONY: all venv netlist layout tables passives size check plots figures signoff test clean
 
-all: venv netlist layout tables plots
+all: venv tables passives size netlist layout plots
 
 # PYTHON ENVIRONMENT
 venv: $(VENV)/.installed
@@ -50,14 +53,36 @@ build/layout/ctle_core.gds: layout/ctle_core.tcl layout/draw.tcl build/netlist/c
 tables: $(TABLES)
 
 $(TABLES) &: lode_sizer/gmid.py lode_sizer/raw.py lode_sizer/spice.py | $(VENV)/.installed
-	$(VENV)/bin/lode-sizer tables --out build/gmid --pdk $(PDK) $(CORNERS:%=--corner %)
+	$(LODE) tables --out build/gmid --pdk $(PDK) $(CORNERS:%=--corner %)
+
+# RESISTOR AND CAPACITOR
+passives: build/gmid/passives.json
+
+build/gmid/passives.json: lode_sizer/passives.py | $(VENV)/.installed
+	$(LODE) passives --out $@ --pdk $(PDK)
+
+# SIZING
+# The committed record, report and schematic sizes are remade when the design or the tool
+# changes. The tables are order-only, because a fresh sweep of the same models gives the
+# same sizing, and the report's run time would otherwise change the tree on every build.
+SIZING_TOOL := lode_sizer/sizing.py lode_sizer/ctle.py lode_sizer/gmid.py lode_sizer/passives.py lode_sizer/xschem.py
+size: sizing/ctle.json
+
+sizing/ctle.json sizing/ctle.md xschem/ctle_core.sch &: designs/ctle.toml $(SIZING_TOOL) | $(TABLES) build/gmid/passives.json
+	$(LODE) size ctle --design designs/ctle.toml --tables build/gmid --passives build/gmid/passives.json
+
+# SIZING CHECK
+# ngspice .op, AC and large-signal runs of the netlisted schematic at tt against the record.
+# It rewrites the agreement section of sizing/ctle.md.
+check: build/netlist/ctle_core.spice sizing/ctle.json
+	$(LODE) check ctle --netlist build/netlist/ctle_core.spice --folder build/check/ctle
 
 # GM/ID PLOTS
 # Committed with this rule as their generator. A redraw from the same table is byte-identical.
 plots: $(PLOTS)
 
 $(PLOTS) &: build/gmid/tt_27.npz lode_sizer/plots.py | $(VENV)/.installed
-	$(VENV)/bin/lode-sizer plots --table build/gmid/tt_27.npz --out doc/figures
+	$(LODE) plots --table build/gmid/tt_27.npz --out doc/figures
 
 # FIGURES
 # Pictures of the layouts for the design notes, committed with this rule as their generator.
@@ -71,6 +96,7 @@ signoff: all
 	signoff run signoff/ctle.toml
 
 test: all
+	$(MAKE) check
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/ctle.toml
 
