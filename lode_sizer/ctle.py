@@ -2,13 +2,14 @@ import json
 import math
 import os
 import time
+from dataclasses import asdict
 from pathlib import Path
 
 from . import __version__
 from .files import temporary_beside
 from .gmid import Table, TableError
 from .passives import PassiveError, Passives
-from .sizing import CORNERS, Core, SizingError, Solver, load_design
+from .sizing import CORNERS, Core, Sizes, SizingError, Solver, decibels, load_design
 from .spice import SpiceError
 from .xschem import SchematicError, write_sizes
 
@@ -119,6 +120,8 @@ def build_record(design, solver, sizes, figures, iterations, tables, elapsed, lo
         "tables": {name: {"corner": table.meta["corner"], "ngspice": table.meta["ngspice"]}
                    for name, table in sorted(tables.items())},
         "instances": instances(design, sizes),
+        "sizes": {key: (float(value) if isinstance(value, float) or hasattr(value, "dtype") else value)
+                  for key, value in asdict(sizes).items()},
         "choices": rounded({
             "bias_units_per_side": sizes.units,
             "flat_tail_units": sizes.flat_units,
@@ -369,16 +372,67 @@ def agreement_section(device_rows, figure_rows, misses, command, netlist):
     return "\n".join(lines)
 
 
-def check(record_path, report_path, netlist, folder, pdk_root=None, simulate=None, log=print):
+def repredict(record, design_path, tables_folder, passives_path):
+    """The record's device and tt figures predicted again from the tables for the recorded sizes."""
+    try:
+        sizes = Sizes(**record["sizes"])
+    except (KeyError, TypeError) as error:
+        raise CheckError(f"the record's sizes are incomplete ({error})") from None
+    design = load_design(design_path)
+    core = Core(design, load_tables(tables_folder), Passives(passives_path))
+    solver = Solver(core, log=lambda message: None)
+    devices = device_predictions(solver, sizes)
+    tt = CORNERS["tt"]
+    zero, half, full = (core.response(sizes, tt, fraction, tt.vdd) for fraction in (0.0, 0.5, 1.0))
+    low = core.response(sizes, tt, 0.0, 0.0)
+    figures = {
+        "dc_gain_max_db": decibels(zero["dc_gain"]),
+        "dc_gain_min_db": decibels(low["dc_gain"]),
+        "fp_hz": full["fp"],
+        "fz_half_hz": half["fz"],
+        "fz_full_hz": full["fz"],
+        "output_pole_tt_hz": zero["f_out"],
+        "bandwidth_tt_hz": core.bandwidth(zero),
+        "compression_tt_db": core.compression(sizes, tt)["compression_db"],
+    }
+    figures["gain_range_db"] = figures["dc_gain_max_db"] - figures["dc_gain_min_db"]
+    return {"devices": devices, "figures": figures}
+
+
+def stale(record, fresh):
+    """Recorded predictions that the tables no longer give, to 0.1 %."""
+    found = []
+    for name, device in fresh["devices"].items():
+        recorded = record["devices"].get(name, {})
+        for quantity in ("id", "gm", "gds"):
+            if quantity in device and quantity in recorded:
+                if abs(relative_error(recorded[quantity], device[quantity])) > 1e-3:
+                    found.append(f"{name} {quantity}")
+    for key, value in fresh["figures"].items():
+        if key in record["figures"] and abs(relative_error(record["figures"][key], value)) > 1e-3:
+            found.append(key)
+    return found
+
+
+def check(record_path, report_path, netlist, folder, design_path, tables_folder, passives_path,
+          pdk_root=None, simulate=None, log=print):
     from .coresim import simulate_core
 
     record = load_record(record_path)
+    try:
+        fresh = repredict(record, design_path, tables_folder, passives_path)
+    except (SizingError, TableError, PassiveError) as error:
+        raise CheckError(f"the tables give no prediction for the recorded sizes ({error})") from None
+    changed = stale(record, fresh)
     simulate = simulate or simulate_core
     simulated = simulate(netlist, folder, pdk_root=pdk_root)
-    device_rows = compare_devices(record, simulated)
-    figure_rows = compare_figures(record, simulated)
+    device_rows = compare_devices(fresh, simulated)
+    figure_rows = compare_figures(fresh, simulated)
 
     misses = []
+    if changed:
+        log(f"check: the record differs from the tables' predictions in {', '.join(changed)}  MISS")
+        misses.append(f"record differs from the tables in {len(changed)} figure(s)")
     for name, quantity, predicted, value, error in device_rows:
         flag = "" if abs(error) <= AGREEMENT else "  MISS"
         log(f"check: {name:5s} {quantity:3s} predicted {predicted:.4g} simulated {value:.4g} error {error * 100:+6.1f} %{flag}")
@@ -420,6 +474,9 @@ def add_parsers(subparsers):
     parser.add_argument("--report", default="sizing/ctle.md")
     parser.add_argument("--netlist", default="build/netlist/ctle_core.spice")
     parser.add_argument("--folder", default="build/check/ctle", help="run folder")
+    parser.add_argument("--design", default="designs/ctle.toml")
+    parser.add_argument("--tables", default="build/gmid", help="folder of the gm/ID tables")
+    parser.add_argument("--passives", default="build/gmid/passives.json")
     parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT"))
     parser.set_defaults(handler=run_check)
 
@@ -442,12 +499,13 @@ def run_size(arguments):
 
 def run_check(arguments):
     try:
-        misses = check(arguments.record, arguments.report, arguments.netlist, arguments.folder, arguments.pdk_root)
+        misses = check(arguments.record, arguments.report, arguments.netlist, arguments.folder, arguments.design,
+                       arguments.tables, arguments.passives, arguments.pdk_root)
     except (CheckError, SpiceError) as error:
-        print(f"lode-sizer check ctle: cannot check: {error}", flush=True)
+        print(f"lode-sizer check ctle: FAIL, cannot check: {error}", flush=True)
         return 1
     if misses:
-        print(f"lode-sizer check ctle: FAIL, {len(misses)} miss(es): {'; '.join(misses)}", flush=True)
+        print(f"lode-sizer check ctle: FAIL, predictions and ngspice disagree: {'; '.join(misses)}", flush=True)
         return 1
     print("lode-sizer check ctle: pass", flush=True)
     return 0
