@@ -1,0 +1,63 @@
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from lode_sizer import ctle
+from lode_sizer.sizing import SizingError, load_design
+from lode_sizer.xschem import read_instances
+
+ROOT = Path(__file__).resolve().parents[1]
+RECORD = json.loads((ROOT / "sizing" / "ctle.json").read_text())
+
+
+def number(text):
+    return float(text.strip("\"'"))
+
+
+def test_schematic_holds_the_recorded_sizes():
+    schematic = read_instances(ROOT / "xschem" / "ctle_core.sch")
+    for name, entry in RECORD["instances"].items():
+        for key in ("W", "L", "nf"):
+            if key in entry:
+                assert number(schematic[name][key]) == pytest.approx(entry[key], abs=1e-9), (name, key)
+
+
+def test_every_device_of_the_schematic_is_sized():
+    schematic = read_instances(ROOT / "xschem" / "ctle_core.sch")
+    drawn = {name for name, attributes in schematic.items() if attributes.get("model", "").startswith(("nfet", "pfet", "res", "cap"))}
+    assert drawn == set(RECORD["instances"])
+
+
+def test_a_fresh_sizing_gives_the_committed_one(tmp_path):
+    schematic = tmp_path / "ctle_core.sch"
+    shutil.copy(ROOT / "xschem" / "ctle_core.sch", schematic)
+    fresh = ctle.size(ROOT / "designs" / "ctle.toml", ROOT / "build" / "gmid", ROOT / "build" / "gmid" / "passives.json",
+                      tmp_path / "ctle.json", tmp_path / "ctle.md", schematic, log=lambda line: None)
+    assert fresh["instances"] == RECORD["instances"]
+    assert fresh["devices"] == RECORD["devices"]
+    assert schematic.read_bytes() == (ROOT / "xschem" / "ctle_core.sch").read_bytes()
+
+
+def test_drop_just_over_the_budget_is_rejected(tmp_path):
+    text = (ROOT / "designs" / "ctle.toml").read_text().replace("cross = 0.02", "cross = 0.021")
+    path = tmp_path / "ctle.toml"
+    path.write_text(text)
+    with pytest.raises(SizingError, match="0.401 V, over the 0.40 V load drop"):
+        load_design(path)
+
+
+def test_missing_design_key_fails(tmp_path):
+    text = (ROOT / "designs" / "ctle.toml").read_text().replace("boost_ratio = 3.0", "")
+    path = tmp_path / "ctle.toml"
+    path.write_text(text)
+    with pytest.raises(SizingError, match="boost_ratio"):
+        load_design(path)
+
+
+def test_garbled_design_fails(tmp_path):
+    path = tmp_path / "ctle.toml"
+    path.write_text("[supply\nvdd = ")
+    with pytest.raises(SizingError, match="not a readable TOML"):
+        load_design(path)
