@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import re
 import shutil
@@ -474,6 +475,7 @@ class Lookup:
         self.width = widths[matches[0]]
         self.index = matches[0]
         self.count = 0  # queries answered, for the sizing benchmark
+        self._cache = {}
 
     def _plane(self, quantity, length_index, vds, vsb):
         """A quantity against VGS at one length, interpolated in VDS and VSB."""
@@ -531,6 +533,57 @@ class Lookup:
         if not np.isfinite(value):
             raise GridError(f"{self.device} has no {quantity} at VGS {vgs:g} V, VDS {vds:g} V (no drain current)")
         return float(value)
+
+    def _planes(self, length_index):
+        if length_index not in self._cache:
+            self._cache[length_index] = (
+                self.table.values(self.device, "id_w")[self.index, length_index],
+                self.table.values(self.device, "gm_id")[self.index, length_index],
+            )
+        return self._cache[length_index]
+
+    def current(self, length, vgs, vds, vsb=0.0):
+        """ID/W at a bias point, smooth in VGS.
+
+        Between two VGS points the current is the cubic that matches ID and gm at both,
+        so that its slope, and a gain taken from it over a few mV, does not jump from one
+        25 mV step to the next as a straight line's does. VDS and VSB stay linear.
+        """
+        self.count += 1
+        g0, g1, gw = bracket(self.table.vgs, vgs, "VGS")
+        d0, d1, dw = bracket(self.table.vds, vds, "VDS")
+        s0, s1, sw = bracket(self.table.vsb, vsb, "VSB")
+        step = self.table.vgs[g1] - self.table.vgs[g0]
+
+        weights = [((d0, s0), (1 - dw) * (1 - sw)), ((d0, s1), (1 - dw) * sw),
+                   ((d1, s0), dw * (1 - sw)), ((d1, s1), dw * sw)]
+        weights = [(corner, weight) for corner, weight in weights if weight != 0.0]
+
+        def one(length_index):
+            id_w, gm_id = self._planes(length_index)
+            ends = []
+            for gate in (g0, g1):
+                current = slope = 0.0
+                for (drain_index, bulk_index), weight in weights:
+                    value = id_w[gate, drain_index, bulk_index]
+                    current += weight * value
+                    slope += weight * value * gm_id[gate, drain_index, bulk_index]
+                ends.append((current, slope))
+            (i0, m0), (i1, m1) = ends
+            if not (math.isfinite(m0) and math.isfinite(m1)):
+                return None
+            t = gw
+            return ((2 * t**3 - 3 * t**2 + 1) * i0 + (t**3 - 2 * t**2 + t) * step * m0
+                    + (-2 * t**3 + 3 * t**2) * i1 + (t**3 - t**2) * step * m1)
+
+        l0, l1, _ = bracket(self.table.lengths, length, "L")
+        if abs(self.table.lengths[l0] - length) < 1e-12 or abs(self.table.lengths[l1] - length) < 1e-12:
+            index = l0 if abs(self.table.lengths[l0] - length) < 1e-12 else l1
+            value = one(index)
+            if value is not None:
+                return max(value, 0.0)
+        self.count -= 1
+        return self.at_vgs("id_w", length, vgs, vds, vsb)
 
     def curve(self, quantity, length, vds, vsb=0.0):
         """A quantity over the table's whole VGS axis at one L, VDS and VSB."""

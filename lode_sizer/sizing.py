@@ -219,7 +219,7 @@ class Core:
         spec = self.design.roles[role]
         lookup = self.lookup(corner, role)
         vgs, vds, vsb = min(vgs, 1.8), min(vds, 1.8), min(max(vsb, 0.0), 0.6)
-        return width * lookup.at_vgs("id_w", spec.length, vgs, vds, vsb)
+        return width * lookup.current(spec.length, vgs, vds, vsb)
 
     def quantity(self, corner, role, quantity, vgs, vds, vsb):
         spec = self.design.roles[role]

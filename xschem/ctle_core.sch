@@ -159,9 +159,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2P
-W=21.6
+W=28.8
 L=0.15
-nf=6
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -173,9 +173,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 1 {name=M2N
-W=21.6
+W=28.8
 L=0.15
-nf=6
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -188,30 +188,30 @@ spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -30 2 0 {name=CBP
 model=cap_mim_m3_1
-W=21.5
-L=21.5
+W=24.5
+L=24.5
 MF=1
 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -30 2 1 {name=CBN
 model=cap_mim_m3_1
-W=21.5
-L=21.5
+W=24.5
+L=24.5
 MF=1
 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_1p41.sym} 500 30 2 0 {name=RBP
-L=2.14
+L=1.36
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1000 30 2 1 {name=RBN
-L=2.14
+L=1.36
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=M4P
-W=21.6
+W=28.8
 L=0.15
-nf=6
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -223,9 +223,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1560 0 0 1 {name=M4N
-W=21.6
+W=28.8
 L=0.15
-nf=6
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -444,7 +444,7 @@ C {lab_pin.sym} 1910 80 0 1 {name=l43 lab=TX}
 C {lab_pin.sym} 1730 100 0 0 {name=l44 lab=IBX}
 C {lab_pin.sym} 1730 230 0 0 {name=l45 lab=VSS}
 C {sky130_fd_pr/res_high_po_1p41.sym} 150 80 1 0 {name=RDEG
-L=2.42
+L=1.89
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}

@@ -8,10 +8,10 @@ Written by `lode-sizer size ctle` (lode-sizer 0.1.0 size ctle) from designs/ctle
 |---|---|---|---|---|
 | M1P | nfet_01v8 | 14.4 | 0.15 | 4 |
 | M1N | nfet_01v8 | 14.4 | 0.15 | 4 |
-| M2P | nfet_01v8 | 21.6 | 0.15 | 6 |
-| M2N | nfet_01v8 | 21.6 | 0.15 | 6 |
-| M4P | nfet_01v8 | 21.6 | 0.15 | 6 |
-| M4N | nfet_01v8 | 21.6 | 0.15 | 6 |
+| M2P | nfet_01v8 | 28.8 | 0.15 | 8 |
+| M2N | nfet_01v8 | 28.8 | 0.15 | 8 |
+| M4P | nfet_01v8 | 28.8 | 0.15 | 8 |
+| M4N | nfet_01v8 | 28.8 | 0.15 | 8 |
 | M3P | nfet_01v8 | 2.4 | 0.25 | 2 |
 | M3N | nfet_01v8 | 2.4 | 0.25 | 2 |
 | MTFP | nfet_01v8 | 44.0 | 0.5 | 11 |
@@ -28,70 +28,70 @@ Written by `lode-sizer size ctle` (lode-sizer 0.1.0 size ctle) from designs/ctle
 | RLP2 | res_high_po_1p41 |  | 3.0 |  |
 | RLN1 | res_high_po_1p41 |  | 3.0 |  |
 | RLN2 | res_high_po_1p41 |  | 3.0 |  |
-| RDEG | res_high_po_1p41 |  | 2.42 |  |
-| RBP | res_high_po_1p41 |  | 2.14 |  |
-| RBN | res_high_po_1p41 |  | 2.14 |  |
-| CBP | cap_mim_m3_1 | 21.5 | 21.5 |  |
-| CBN | cap_mim_m3_1 | 21.5 | 21.5 |  |
+| RDEG | res_high_po_1p41 |  | 1.89 |  |
+| RBP | res_high_po_1p41 |  | 1.36 |  |
+| RBN | res_high_po_1p41 |  | 1.36 |  |
+| CBP | cap_mim_m3_1 | 24.5 | 24.5 |  |
+| CBN | cap_mim_m3_1 | 24.5 | 24.5 |  |
 
-RL is 484.4 ohm per side, Rdeg 835.2 ohm, Rb 770.7 ohm and Cb 937.4 fF at tt. Each side carries 22 bias units (11 in each flat tail, 20 in the boost or dummy tail and 2 in the cross-coupled tail). The widths settled to 1 % in 4 iterations.
+RL is 484.4 ohm per side, Rdeg 713.2 ohm, Rb 591.1 ohm and Cb 1215.2 fF at tt. Each side carries 22 bias units (11 in each flat tail, 20 in the boost or dummy tail and 2 in the cross-coupled tail). The widths settled to 1 % in 4 iterations.
 
 ## Predicted operating points at tt
 
 | Instance | Role | Setting | ID | gm | gm/ID | VGS | VDS | VSB |
 |---|---|---|---|---|---|---|---|---|
-| M1P | flat | zero | 397.8 uA | 3.991 mS | 10.03 | 0.906 V | 0.920 V | 0.494 V |
-| M1N | flat | zero | 397.8 uA | 3.991 mS | 10.03 | 0.906 V | 0.920 V | 0.494 V |
-| M2P | boost | full | 363.6 uA | 4.474 mS | 12.30 | 0.867 V | 0.881 V | 0.533 V |
-| M2N | boost | full | 363.6 uA | 4.474 mS | 12.30 | 0.867 V | 0.881 V | 0.533 V |
-| M4P | dummy | zero | 363.6 uA | 4.474 mS | 12.30 | 0.867 V | 0.881 V | 0.533 V |
-| M4N | dummy | zero | 363.6 uA | 4.474 mS | 12.30 | 0.867 V | 0.881 V | 0.533 V |
-| M3P | cross | zero | 36.03 uA | 371.9 uS | 10.32 | 0.943 V | 0.943 V | 0.471 V |
-| M3N | cross | zero | 36.03 uA | 371.9 uS | 10.32 | 0.943 V | 0.943 V | 0.471 V |
-| MTFP | flat_tail | zero | 397.8 uA | 3.869 mS | 9.73 | 0.809 V | 0.494 V | 0.000 V |
-| MTFN | flat_tail | zero | 397.8 uA | 3.869 mS | 9.73 | 0.809 V | 0.494 V | 0.000 V |
-| MTB | boost_tail | full | 727.3 uA | 7.075 mS | 9.73 | 0.809 V | 0.533 V | 0.000 V |
-| MTD | dummy_tail | zero | 727.3 uA | 7.075 mS | 9.73 | 0.809 V | 0.533 V | 0.000 V |
-| MTX | cross_tail | zero | 72.06 uA | 700.9 uS | 9.73 | 0.809 V | 0.471 V | 0.000 V |
+| M1P | flat | zero | 396.4 uA | 3.979 mS | 10.04 | 0.906 V | 0.921 V | 0.494 V |
+| M1N | flat | zero | 396.4 uA | 3.979 mS | 10.04 | 0.906 V | 0.921 V | 0.494 V |
+| M2P | boost | full | 363.3 uA | 4.908 mS | 13.51 | 0.848 V | 0.863 V | 0.552 V |
+| M2N | boost | full | 363.3 uA | 4.908 mS | 13.51 | 0.848 V | 0.863 V | 0.552 V |
+| M4P | dummy | zero | 363.3 uA | 4.908 mS | 13.51 | 0.848 V | 0.863 V | 0.552 V |
+| M4N | dummy | zero | 363.3 uA | 4.908 mS | 13.51 | 0.848 V | 0.863 V | 0.552 V |
+| M3P | cross | zero | 35.91 uA | 370.6 uS | 10.32 | 0.943 V | 0.943 V | 0.471 V |
+| M3N | cross | zero | 35.91 uA | 370.6 uS | 10.32 | 0.943 V | 0.943 V | 0.471 V |
+| MTFP | flat_tail | zero | 396.4 uA | 3.856 mS | 9.73 | 0.809 V | 0.494 V | 0.000 V |
+| MTFN | flat_tail | zero | 396.4 uA | 3.856 mS | 9.73 | 0.809 V | 0.494 V | 0.000 V |
+| MTB | boost_tail | full | 726.6 uA | 7.069 mS | 9.73 | 0.809 V | 0.552 V | 0.000 V |
+| MTD | dummy_tail | zero | 726.6 uA | 7.069 mS | 9.73 | 0.809 V | 0.552 V | 0.000 V |
+| MTX | cross_tail | zero | 71.82 uA | 698.6 uS | 9.73 | 0.809 V | 0.471 V | 0.000 V |
 | MDF | diode | zero | 37.5 uA | 364 uS | 9.71 | 0.809 V | 0.809 V | 0.000 V |
 | MDX | diode | zero | 37.5 uA | 364 uS | 9.71 | 0.809 V | 0.809 V | 0.000 V |
 | MDD | diode | zero | 37.5 uA | 364 uS | 9.71 | 0.809 V | 0.809 V | 0.000 V |
 | MDB | diode | full | 37.5 uA | 364 uS | 9.71 | 0.809 V | 0.809 V | 0.000 V |
-| MSH | shunt | zero, VSH = 0 | 0 | conductance 4.46 mS | | 1.414 V | 0 | 0.386 V |
+| MSH | shunt | zero, VSH = 0 | 0 | conductance 4.467 mS | | 1.415 V | 0 | 0.385 V |
 
 ## Predicted figures
 
 | Figure | tt | ss_hot_lowv |
 |---|---|---|
-| DC gain, VSH = VDD and VSH = 0 | -3.56 dB, -18.16 dB | |
-| output pole, without and with the last layout's wiring | 2.264 GHz, 1.923 GHz | 1.777 GHz, 1.517 GHz |
-| bandwidth at zero boost, without and with wiring | 1.743 GHz, 1.486 GHz | 1.427 GHz, 1.222 GHz |
-| boost at 625 MHz, zero and full boost-tail current | -1.22 dB, 10.50 dB | -1.31 dB, 10.44 dB |
-| boost range, with wiring | 11.69 dB | 11.70 dB |
-| fp, without and with wiring | 210 MHz, 196.6 MHz | |
-| fz at half and full boost-tail current | 72.28 MHz, 51.9 MHz | |
-| gain range | 14.59 dB | 12.84 dB |
+| DC gain, VSH = VDD and VSH = 0 | -2.86 dB, -17.36 dB | |
+| output pole, without and with the last layout's wiring | 2.191 GHz, 1.873 GHz | 1.712 GHz, 1.472 GHz |
+| bandwidth at zero boost, without and with wiring | 1.542 GHz, 1.325 GHz | 1.275 GHz, 1.101 GHz |
+| boost at 625 MHz, zero and full boost-tail current | -1.50 dB, 10.23 dB | -1.58 dB, 10.18 dB |
+| boost range, with wiring | 11.71 dB | 11.72 dB |
+| fp, without and with wiring | 210.7 MHz, 200.3 MHz | |
+| fz at half and full boost-tail current | 73.83 MHz, 52.06 MHz | |
+| gain range | 14.50 dB | 12.74 dB |
 
-- The boost ratio r at full boost-tail current is 3.05, Cb is 15.3 times the boost gate node with its wiring, and gm3 RL is 0.176.
-- The load drop of 0.3996 V is shared as 0.1998 V flat, 0.1817 V boost or dummy and 0.0182 V cross-coupled. The output common mode is 1.414 V and the core draws 1.595 mA at tt.
+- The boost ratio r at full boost-tail current is 3.05, Cb is 15.6 times the boost gate node with its wiring, and gm3 RL is 0.175.
+- The load drop of 0.3996 V is shared as 0.1998 V flat, 0.1817 V boost or dummy and 0.0182 V cross-coupled. The output common mode is 1.415 V and the core draws 1.591 mA at tt.
 - The flat tail node sits at 0.275 V at rest at ss, -40 C and 1.62 V.
-- The gain range at ss, -40 C, 1.62 V with high R is 9.08 dB, and 16.09 dB at ff_cold_highv.
+- The gain range at ss, -40 C, 1.62 V with high R is 8.98 dB, and 16.02 dB at ff_cold_highv.
 
 The compression at 400 mV peak-to-peak, worst over VSH in 25 mV steps, is solved on the tables' ID(VGS) curves:
 
 | Corner | Compression | At VSH |
 |---|---|---|
-| tt | 0.573 dB | 0.500 V |
-| ss_hot_lowv | 0.492 dB | 0.374 V |
-| ff_cold_highv | 0.784 dB | 0.668 V |
-| ss_cold_lowv | 0.510 dB | 0.174 V |
-| ff_cold_highv_high_r | 0.701 dB | 0.569 V |
+| tt | 0.487 dB | 0.500 V |
+| ss_hot_lowv | 0.428 dB | 0.374 V |
+| ff_cold_highv | 0.741 dB | 0.693 V |
+| ss_cold_lowv | 0.715 dB | 0.150 V |
+| ff_cold_highv_high_r | 0.748 dB | 0.569 V |
 
 ss_cold_lowv is ss at -40 C and 1.62 V with high R and C, and ff_cold_highv_high_r is ff at -40 C and 1.98 V with high R and C.
 
 ## Benchmark
 
-`lode-sizer size ctle` took 53.8 s and made 561689 table look-ups on the run that wrote this file.
+`lode-sizer size ctle` took 83.1 s and made 979572 table look-ups on the run that wrote this file.
 
 ## Agreement with ngspice at tt
 
@@ -99,32 +99,32 @@ From `lode-sizer check ctle`, which simulates build/netlist/ctle_core.spice with
 
 | Instance | Quantity | Predicted | Simulated | Error |
 |---|---|---|---|---|
-| M1P | id | 397.8 uA | 397.6 uA | +0.0 % |
-| M1P | gm | 3.991 mS | 3.969 mS | +0.6 % |
-| M1N | id | 397.8 uA | 397.6 uA | +0.0 % |
-| M1N | gm | 3.991 mS | 3.969 mS | +0.6 % |
-| M2P | id | 363.6 uA | 363.5 uA | +0.0 % |
-| M2P | gm | 4.474 mS | 4.448 mS | +0.6 % |
-| M2N | id | 363.6 uA | 363.5 uA | +0.0 % |
-| M2N | gm | 4.474 mS | 4.448 mS | +0.6 % |
-| M4P | id | 363.6 uA | 363.5 uA | +0.0 % |
-| M4P | gm | 4.474 mS | 4.448 mS | +0.6 % |
-| M4N | id | 363.6 uA | 363.5 uA | +0.0 % |
-| M4N | gm | 4.474 mS | 4.448 mS | +0.6 % |
-| M3P | id | 36.03 uA | 36.02 uA | +0.0 % |
-| M3P | gm | 371.9 uS | 368.5 uS | +0.9 % |
-| M3N | id | 36.03 uA | 36.02 uA | +0.0 % |
-| M3N | gm | 371.9 uS | 368.5 uS | +0.9 % |
-| MTFP | id | 397.8 uA | 397.6 uA | +0.0 % |
-| MTFP | gm | 3.869 mS | 3.854 mS | +0.4 % |
-| MTFN | id | 397.8 uA | 397.6 uA | +0.0 % |
-| MTFN | gm | 3.869 mS | 3.854 mS | +0.4 % |
-| MTB | id | 727.3 uA | 727.1 uA | +0.0 % |
-| MTB | gm | 7.075 mS | 7.048 mS | +0.4 % |
-| MTD | id | 727.3 uA | 727.1 uA | +0.0 % |
-| MTD | gm | 7.075 mS | 7.048 mS | +0.4 % |
-| MTX | id | 72.06 uA | 72.05 uA | +0.0 % |
-| MTX | gm | 700.9 uS | 698.1 uS | +0.4 % |
+| M1P | id | 396.4 uA | 397.6 uA | -0.3 % |
+| M1P | gm | 3.979 mS | 3.968 mS | +0.3 % |
+| M1N | id | 396.4 uA | 397.6 uA | -0.3 % |
+| M1N | gm | 3.979 mS | 3.968 mS | +0.3 % |
+| M2P | id | 363.3 uA | 364.5 uA | -0.3 % |
+| M2P | gm | 4.908 mS | 4.907 mS | +0.0 % |
+| M2N | id | 363.3 uA | 364.5 uA | -0.3 % |
+| M2N | gm | 4.908 mS | 4.907 mS | +0.0 % |
+| M4P | id | 363.3 uA | 364.5 uA | -0.3 % |
+| M4P | gm | 4.908 mS | 4.907 mS | +0.0 % |
+| M4N | id | 363.3 uA | 364.5 uA | -0.3 % |
+| M4N | gm | 4.908 mS | 4.907 mS | +0.0 % |
+| M3P | id | 35.91 uA | 36.02 uA | -0.3 % |
+| M3P | gm | 370.6 uS | 368.5 uS | +0.6 % |
+| M3N | id | 35.91 uA | 36.02 uA | -0.3 % |
+| M3N | gm | 370.6 uS | 368.5 uS | +0.6 % |
+| MTFP | id | 396.4 uA | 397.6 uA | -0.3 % |
+| MTFP | gm | 3.856 mS | 3.854 mS | +0.1 % |
+| MTFN | id | 396.4 uA | 397.6 uA | -0.3 % |
+| MTFN | gm | 3.856 mS | 3.854 mS | +0.1 % |
+| MTB | id | 726.6 uA | 729 uA | -0.3 % |
+| MTB | gm | 7.069 mS | 7.067 mS | +0.0 % |
+| MTD | id | 726.6 uA | 729 uA | -0.3 % |
+| MTD | gm | 7.069 mS | 7.067 mS | +0.0 % |
+| MTX | id | 71.82 uA | 72.04 uA | -0.3 % |
+| MTX | gm | 698.6 uS | 698.1 uS | +0.1 % |
 | MDF | id | 37.5 uA | 37.5 uA | +0.0 % |
 | MDF | gm | 364 uS | 362.7 uS | +0.4 % |
 | MDX | id | 37.5 uA | 37.5 uA | +0.0 % |
@@ -133,18 +133,18 @@ From `lode-sizer check ctle`, which simulates build/netlist/ctle_core.spice with
 | MDD | gm | 364 uS | 362.7 uS | +0.4 % |
 | MDB | id | 37.5 uA | 37.5 uA | +0.0 % |
 | MDB | gm | 364 uS | 362.7 uS | +0.4 % |
-| MSH | gds | 4.46 mS | 4.869 mS | -8.4 % |
+| MSH | gds | 4.467 mS | 4.864 mS | -8.2 % |
 
 | Figure | Predicted | Simulated | Error | Bound |
 |---|---|---|---|---|
-| dc_gain_max_db | -3.565 | -3.563 | -0.00 dB | 1 dB |
-| dc_gain_min_db | -18.157 | -17.574 | -0.58 dB | 1 dB |
-| gain_range_db | 14.592 | 14.011 | +0.58 dB | 1 dB |
-| fp_hz | 2.1e+08 | 2.097e+08 | +0.1 % | 20 % |
-| fz_half_hz | 7.228e+07 | 7.252e+07 | -0.3 % | 20 % |
-| fz_full_hz | 5.19e+07 | 5.202e+07 | -0.2 % | 20 % |
-| output_pole_tt_hz | 2.264e+09 | 2.186e+09 | +3.6 % | 20 % |
-| bandwidth_tt_hz | 1.743e+09 | 1.719e+09 | +1.4 % | 20 % |
-| compression_tt_db | 0.5734 | 0.4492 | +27.7 % | 40 % |
+| dc_gain_max_db | -2.863 | -2.856 | -0.01 dB | 1 dB |
+| dc_gain_min_db | -17.364 | -16.756 | -0.61 dB | 1 dB |
+| gain_range_db | 14.501 | 13.900 | +0.60 dB | 1 dB |
+| fp_hz | 2.107e+08 | 2.115e+08 | -0.4 % | 20 % |
+| fz_half_hz | 7.383e+07 | 7.422e+07 | -0.5 % | 20 % |
+| fz_full_hz | 5.206e+07 | 5.219e+07 | -0.3 % | 20 % |
+| output_pole_tt_hz | 2.191e+09 | 2.117e+09 | +3.5 % | 20 % |
+| bandwidth_tt_hz | 1.542e+09 | 1.516e+09 | +1.7 % | 20 % |
+| compression_tt_db | 0.4873 | 0.5012 | -2.8 % | 40 % |
 
 Misses: none.
