@@ -28,7 +28,7 @@ FIGURE_CHECKS = (
     ("fz_full_hz", "fz_full_hz", "ratio", 0.2),
     ("output_pole_tt_hz", "output_pole_hz", "ratio", 0.2),
     ("bandwidth_tt_hz", "bw_zero_max_hz", "ratio", 0.2),
-    ("compression_tt_db", "compression_db", "ratio", 0.4),
+    ("compression_tt_db", "compression_db", "ratio", 0.25),
 )
 
 

@@ -1,3 +1,4 @@
+import bisect
 import json
 import math
 import os
@@ -422,12 +423,13 @@ class Table:
 # LOOK-UP
 def bracket(axis, value, name):
     """Indices and weight of the two grid points around value."""
-    if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
-        raise GridError(f"{name} = {value:g} is outside the table's {axis[0]:g} to {axis[-1]:g}")
-    upper = int(np.searchsorted(axis, value, side="left"))
-    upper = min(max(upper, 1), axis.size - 1)
+    points = axis.tolist() if isinstance(axis, np.ndarray) else axis
+    if not points[0] - 1e-9 <= value <= points[-1] + 1e-9:
+        raise GridError(f"{name} = {value:g} is outside the table's {points[0]:g} to {points[-1]:g}")
+    upper = bisect.bisect_left(points, value)
+    upper = min(max(upper, 1), len(points) - 1)
     lower = upper - 1
-    weight = (value - axis[lower]) / (axis[upper] - axis[lower])
+    weight = (value - points[lower]) / (points[upper] - points[lower])
     return lower, upper, float(min(max(weight, 0.0), 1.0))
 
 
@@ -476,14 +478,15 @@ class Lookup:
         self.index = matches[0]
         self.count = 0  # queries answered, for the sizing benchmark
         self._cache = {}
+        self._axes = {name: getattr(table, name).tolist() for name in ("lengths", "vgs", "vds", "vsb")}
 
     def _plane(self, quantity, length_index, vds, vsb):
         """A quantity against VGS at one length, interpolated in VDS and VSB."""
         if quantity == "vgs":
             return self.table.vgs.copy()
         data = self.table.values(self.device, quantity)[self.index, length_index]
-        d0, d1, dw = bracket(self.table.vds, vds, "VDS")
-        s0, s1, sw = bracket(self.table.vsb, vsb, "VSB")
+        d0, d1, dw = bracket(self._axes["vds"], vds, "VDS")
+        s0, s1, sw = bracket(self._axes["vsb"], vsb, "VSB")
         return blend(
             [
                 ((1 - dw) * (1 - sw), data[:, d0, s0]),
@@ -497,7 +500,7 @@ class Lookup:
         # Between two lengths the figures follow powers of L (ID/W about 1/L, fT about
         # 1/L^2), which straight lines between 2 and 4 um overstate by 12 to 15 %, so
         # positive figures are interpolated on logarithms of both.
-        l0, l1, _ = bracket(self.table.lengths, length, "L")
+        l0, l1, _ = bracket(self._axes["lengths"], length, "L")
         lengths = self.table.lengths
         weight = float(np.log(length / lengths[l0]) / np.log(lengths[l1] / lengths[l0]))
         weight = min(max(weight, 0.0), 1.0)
@@ -513,9 +516,9 @@ class Lookup:
     def at_vgs(self, quantity, length, vgs, vds, vsb=0.0):
         """A quantity at a bias point."""
         self.count += 1
-        g0, g1, gw = bracket(self.table.vgs, vgs, "VGS")
-        d0, d1, dw = bracket(self.table.vds, vds, "VDS")
-        s0, s1, sw = bracket(self.table.vsb, vsb, "VSB")
+        g0, g1, gw = bracket(self._axes["vgs"], vgs, "VGS")
+        d0, d1, dw = bracket(self._axes["vds"], vds, "VDS")
+        s0, s1, sw = bracket(self._axes["vsb"], vsb, "VSB")
         corners = [
             (gate, drain, bulk, gate_weight * drain_weight * bulk_weight)
             for gate, gate_weight in ((g0, 1 - gw), (g1, gw))
@@ -550,10 +553,10 @@ class Lookup:
         25 mV step to the next as a straight line's does. VDS and VSB stay linear.
         """
         self.count += 1
-        g0, g1, gw = bracket(self.table.vgs, vgs, "VGS")
-        d0, d1, dw = bracket(self.table.vds, vds, "VDS")
-        s0, s1, sw = bracket(self.table.vsb, vsb, "VSB")
-        step = self.table.vgs[g1] - self.table.vgs[g0]
+        g0, g1, gw = bracket(self._axes["vgs"], vgs, "VGS")
+        d0, d1, dw = bracket(self._axes["vds"], vds, "VDS")
+        s0, s1, sw = bracket(self._axes["vsb"], vsb, "VSB")
+        step = self._axes["vgs"][g1] - self._axes["vgs"][g0]
 
         weights = [((d0, s0), (1 - dw) * (1 - sw)), ((d0, s1), (1 - dw) * sw),
                    ((d1, s0), dw * (1 - sw)), ((d1, s1), dw * sw)]
@@ -576,7 +579,7 @@ class Lookup:
             return ((2 * t**3 - 3 * t**2 + 1) * i0 + (t**3 - 2 * t**2 + t) * step * m0
                     + (-2 * t**3 + 3 * t**2) * i1 + (t**3 - t**2) * step * m1)
 
-        l0, l1, _ = bracket(self.table.lengths, length, "L")
+        l0, l1, _ = bracket(self._axes["lengths"], length, "L")
         if abs(self.table.lengths[l0] - length) < 1e-12 or abs(self.table.lengths[l1] - length) < 1e-12:
             index = l0 if abs(self.table.lengths[l0] - length) < 1e-12 else l1
             value = one(index)
@@ -588,7 +591,7 @@ class Lookup:
     def curve(self, quantity, length, vds, vsb=0.0):
         """A quantity over the table's whole VGS axis at one L, VDS and VSB."""
         self.count += 1
-        l0, l1, _ = bracket(self.table.lengths, length, "L")
+        l0, l1, _ = bracket(self._axes["lengths"], length, "L")
         lengths = self.table.lengths
         weight = float(np.log(length / lengths[l0]) / np.log(lengths[l1] / lengths[l0]))
         weight = min(max(weight, 0.0), 1.0)

@@ -195,6 +195,7 @@ class Core:
         self.tables = tables
         self.passives = passives
         self.lookups = {}
+        self.diodes = {}
 
     def lookup(self, corner, role):
         key = (corner.table, role)
@@ -238,8 +239,22 @@ class Core:
             raise SizingError(
                 f"{role} device of {width:.2f} um cannot carry {current * 1e6:.1f} uA at {corner.name} "
                 f"(VDS {vds:.3f} V)")
-        # ID rises with VGS; np.interp wants a rising abscissa
-        return float(np.interp(current, np.maximum.accumulate(curve), vgs))
+        # the straight-line inverse brackets the answer, which is then found on the same
+        # smooth current that the rest of the model reads
+        start = float(np.interp(current, np.maximum.accumulate(curve), vgs))
+        step = self.tables[corner.table].vgs[1]
+        low, high = max(start - step, 1e-6), min(start + step, 1.8)
+        lookup = self.lookup(corner, role)
+        flow = lambda gate: width * lookup.current(spec.length, gate, vds, vsb) - current  # noqa: E731
+        if flow(low) > 0 or flow(high) < 0:
+            return start
+        for _ in range(40):
+            middle = 0.5 * (low + high)
+            if flow(middle) < 0:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
 
     # resistors and capacitors
     def resistance(self, corner, length):
@@ -250,11 +265,14 @@ class Core:
 
     # BIAS
     def diode_vgs(self, corner, current):
-        tail = self.design.roles["tail"]
-        vgs = 0.8
-        for _ in range(8):
-            vgs = self.vgs_for(corner, "tail", tail.finger, current, vgs, 0.0)
-        return vgs
+        key = (corner.name, current)
+        if key not in self.diodes:
+            tail = self.design.roles["tail"]
+            vgs = 0.8
+            for _ in range(8):
+                vgs = self.vgs_for(corner, "tail", tail.finger, current, vgs, 0.0)
+            self.diodes[key] = vgs
+        return self.diodes[key]
 
     def tail_current(self, corner, units, diode_vgs, vds):
         tail = self.design.roles["tail"]
@@ -543,17 +561,23 @@ class Core:
                 i3p + i3n - self.tail_current(corner, sizes.cross_units, diode, tx),
             ])
 
+        # Newton's method, keeping a Jacobian while the residual keeps falling fast
         x = np.array(start, dtype=float)
         step = 1e-5
+        jacobian = None
+        previous = math.inf
         for _ in range(60):
             f = residual(x)
-            if np.max(np.abs(f)) < 1e-11:
+            size = np.max(np.abs(f))
+            if size < 1e-11:
                 return x
-            jacobian = np.empty((6, 6))
-            for column in range(6):
-                shifted = x.copy()
-                shifted[column] += step
-                jacobian[:, column] = (residual(shifted) - f) / step
+            if jacobian is None or size > 0.25 * previous:
+                jacobian = np.empty((6, 6))
+                for column in range(6):
+                    shifted = x.copy()
+                    shifted[column] += step
+                    jacobian[:, column] = (residual(shifted) - f) / step
+            previous = size
             try:
                 delta = np.linalg.solve(jacobian, -f)
             except np.linalg.LinAlgError:

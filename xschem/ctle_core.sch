@@ -188,23 +188,23 @@ spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -30 2 0 {name=CBP
 model=cap_mim_m3_1
-W=24.5
-L=24.5
+W=25
+L=25
 MF=1
 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -30 2 1 {name=CBN
 model=cap_mim_m3_1
-W=24.5
-L=24.5
+W=25
+L=25
 MF=1
 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_1p41.sym} 500 30 2 0 {name=RBP
-L=1.36
+L=1.34
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1000 30 2 1 {name=RBN
-L=1.36
+L=1.34
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}

@@ -29,69 +29,69 @@ Written by `lode-sizer size ctle` (lode-sizer 0.1.0 size ctle) from designs/ctle
 | RLN1 | res_high_po_1p41 |  | 3.0 |  |
 | RLN2 | res_high_po_1p41 |  | 3.0 |  |
 | RDEG | res_high_po_1p41 |  | 1.89 |  |
-| RBP | res_high_po_1p41 |  | 1.36 |  |
-| RBN | res_high_po_1p41 |  | 1.36 |  |
-| CBP | cap_mim_m3_1 | 24.5 | 24.5 |  |
-| CBN | cap_mim_m3_1 | 24.5 | 24.5 |  |
+| RBP | res_high_po_1p41 |  | 1.34 |  |
+| RBN | res_high_po_1p41 |  | 1.34 |  |
+| CBP | cap_mim_m3_1 | 25.0 | 25.0 |  |
+| CBN | cap_mim_m3_1 | 25.0 | 25.0 |  |
 
-RL is 484.4 ohm per side, Rdeg 713.2 ohm, Rb 591.1 ohm and Cb 1215.2 fF at tt. Each side carries 22 bias units (11 in each flat tail, 20 in the boost or dummy tail and 2 in the cross-coupled tail). The widths settled to 1 % in 4 iterations.
+RL is 484.4 ohm per side, Rdeg 713.2 ohm, Rb 586.5 ohm and Cb 1265.0 fF at tt. Each side carries 22 bias units (11 in each flat tail, 20 in the boost or dummy tail and 2 in the cross-coupled tail). The widths settled to 1 % in 4 iterations.
 
 ## Predicted operating points at tt
 
 | Instance | Role | Setting | ID | gm | gm/ID | VGS | VDS | VSB |
 |---|---|---|---|---|---|---|---|---|
-| M1P | flat | zero | 396.4 uA | 3.979 mS | 10.04 | 0.906 V | 0.921 V | 0.494 V |
-| M1N | flat | zero | 396.4 uA | 3.979 mS | 10.04 | 0.906 V | 0.921 V | 0.494 V |
-| M2P | boost | full | 363.3 uA | 4.908 mS | 13.51 | 0.848 V | 0.863 V | 0.552 V |
-| M2N | boost | full | 363.3 uA | 4.908 mS | 13.51 | 0.848 V | 0.863 V | 0.552 V |
-| M4P | dummy | zero | 363.3 uA | 4.908 mS | 13.51 | 0.848 V | 0.863 V | 0.552 V |
-| M4N | dummy | zero | 363.3 uA | 4.908 mS | 13.51 | 0.848 V | 0.863 V | 0.552 V |
-| M3P | cross | zero | 35.91 uA | 370.6 uS | 10.32 | 0.943 V | 0.943 V | 0.471 V |
-| M3N | cross | zero | 35.91 uA | 370.6 uS | 10.32 | 0.943 V | 0.943 V | 0.471 V |
-| MTFP | flat_tail | zero | 396.4 uA | 3.856 mS | 9.73 | 0.809 V | 0.494 V | 0.000 V |
-| MTFN | flat_tail | zero | 396.4 uA | 3.856 mS | 9.73 | 0.809 V | 0.494 V | 0.000 V |
-| MTB | boost_tail | full | 726.6 uA | 7.069 mS | 9.73 | 0.809 V | 0.552 V | 0.000 V |
-| MTD | dummy_tail | zero | 726.6 uA | 7.069 mS | 9.73 | 0.809 V | 0.552 V | 0.000 V |
-| MTX | cross_tail | zero | 71.82 uA | 698.6 uS | 9.73 | 0.809 V | 0.471 V | 0.000 V |
-| MDF | diode | zero | 37.5 uA | 364 uS | 9.71 | 0.809 V | 0.809 V | 0.000 V |
-| MDX | diode | zero | 37.5 uA | 364 uS | 9.71 | 0.809 V | 0.809 V | 0.000 V |
-| MDD | diode | zero | 37.5 uA | 364 uS | 9.71 | 0.809 V | 0.809 V | 0.000 V |
-| MDB | diode | full | 37.5 uA | 364 uS | 9.71 | 0.809 V | 0.809 V | 0.000 V |
-| MSH | shunt | zero, VSH = 0 | 0 | conductance 4.467 mS | | 1.415 V | 0 | 0.385 V |
+| M1P | flat | zero | 397.7 uA | 3.986 mS | 10.02 | 0.907 V | 0.920 V | 0.493 V |
+| M1N | flat | zero | 397.7 uA | 3.986 mS | 10.02 | 0.907 V | 0.920 V | 0.493 V |
+| M2P | boost | full | 364.5 uA | 4.919 mS | 13.49 | 0.848 V | 0.862 V | 0.552 V |
+| M2N | boost | full | 364.5 uA | 4.919 mS | 13.49 | 0.848 V | 0.862 V | 0.552 V |
+| M4P | dummy | zero | 364.5 uA | 4.919 mS | 13.49 | 0.848 V | 0.862 V | 0.552 V |
+| M4N | dummy | zero | 364.5 uA | 4.919 mS | 13.49 | 0.848 V | 0.862 V | 0.552 V |
+| M3P | cross | zero | 36.03 uA | 371.2 uS | 10.30 | 0.943 V | 0.943 V | 0.470 V |
+| M3N | cross | zero | 36.03 uA | 371.2 uS | 10.30 | 0.943 V | 0.943 V | 0.470 V |
+| MTFP | flat_tail | zero | 397.7 uA | 3.863 mS | 9.71 | 0.809 V | 0.493 V | 0.000 V |
+| MTFN | flat_tail | zero | 397.7 uA | 3.863 mS | 9.71 | 0.809 V | 0.493 V | 0.000 V |
+| MTB | boost_tail | full | 729.1 uA | 7.082 mS | 9.71 | 0.809 V | 0.552 V | 0.000 V |
+| MTD | dummy_tail | zero | 729.1 uA | 7.082 mS | 9.71 | 0.809 V | 0.552 V | 0.000 V |
+| MTX | cross_tail | zero | 72.05 uA | 699.7 uS | 9.71 | 0.809 V | 0.470 V | 0.000 V |
+| MDF | diode | zero | 37.5 uA | 363.4 uS | 9.69 | 0.809 V | 0.809 V | 0.000 V |
+| MDX | diode | zero | 37.5 uA | 363.4 uS | 9.69 | 0.809 V | 0.809 V | 0.000 V |
+| MDD | diode | zero | 37.5 uA | 363.4 uS | 9.69 | 0.809 V | 0.809 V | 0.000 V |
+| MDB | diode | full | 37.5 uA | 363.4 uS | 9.69 | 0.809 V | 0.809 V | 0.000 V |
+| MSH | shunt | zero, VSH = 0 | 0 | conductance 4.456 mS | | 1.413 V | 0 | 0.387 V |
 
 ## Predicted figures
 
 | Figure | tt | ss_hot_lowv |
 |---|---|---|
-| DC gain, VSH = VDD and VSH = 0 | -2.86 dB, -17.36 dB | |
-| output pole, without and with the last layout's wiring | 2.191 GHz, 1.873 GHz | 1.712 GHz, 1.472 GHz |
-| bandwidth at zero boost, without and with wiring | 1.542 GHz, 1.325 GHz | 1.275 GHz, 1.101 GHz |
-| boost at 625 MHz, zero and full boost-tail current | -1.50 dB, 10.23 dB | -1.58 dB, 10.18 dB |
-| boost range, with wiring | 11.71 dB | 11.72 dB |
-| fp, without and with wiring | 210.7 MHz, 200.3 MHz | |
-| fz at half and full boost-tail current | 73.83 MHz, 52.06 MHz | |
-| gain range | 14.50 dB | 12.74 dB |
+| DC gain, VSH = VDD and VSH = 0 | -2.86 dB, -17.34 dB | |
+| output pole, without and with the last layout's wiring | 2.191 GHz, 1.874 GHz | 1.712 GHz, 1.472 GHz |
+| bandwidth at zero boost, without and with wiring | 1.535 GHz, 1.319 GHz | 1.271 GHz, 1.097 GHz |
+| boost at 625 MHz, zero and full boost-tail current | -1.52 dB, 10.26 dB | -1.60 dB, 10.19 dB |
+| boost range, with wiring | 11.75 dB | 11.75 dB |
+| fp, without and with wiring | 204.4 MHz, 194.6 MHz | |
+| fz at half and full boost-tail current | 71.44 MHz, 50.37 MHz | |
+| gain range | 14.48 dB | 12.73 dB |
 
-- The boost ratio r at full boost-tail current is 3.05, Cb is 15.6 times the boost gate node with its wiring, and gm3 RL is 0.175.
-- The load drop of 0.3996 V is shared as 0.1998 V flat, 0.1817 V boost or dummy and 0.0182 V cross-coupled. The output common mode is 1.415 V and the core draws 1.591 mA at tt.
+- The boost ratio r at full boost-tail current is 3.06, Cb is 16.2 times the boost gate node with its wiring, and gm3 RL is 0.175.
+- The load drop of 0.3996 V is shared as 0.1998 V flat, 0.1817 V boost or dummy and 0.0182 V cross-coupled. The output common mode is 1.413 V and the core draws 1.597 mA at tt.
 - The flat tail node sits at 0.275 V at rest at ss, -40 C and 1.62 V.
-- The gain range at ss, -40 C, 1.62 V with high R is 8.98 dB, and 16.02 dB at ff_cold_highv.
+- The gain range at ss, -40 C, 1.62 V with high R is 8.96 dB, and 16.00 dB at ff_cold_highv.
 
 The compression at 400 mV peak-to-peak, worst over VSH in 25 mV steps, is solved on the tables' ID(VGS) curves:
 
 | Corner | Compression | At VSH |
 |---|---|---|
-| tt | 0.487 dB | 0.500 V |
-| ss_hot_lowv | 0.428 dB | 0.374 V |
-| ff_cold_highv | 0.741 dB | 0.693 V |
-| ss_cold_lowv | 0.715 dB | 0.150 V |
-| ff_cold_highv_high_r | 0.748 dB | 0.569 V |
+| tt | 0.485 dB | 0.500 V |
+| ss_hot_lowv | 0.425 dB | 0.349 V |
+| ff_cold_highv | 0.733 dB | 0.668 V |
+| ss_cold_lowv | 0.719 dB | 0.150 V |
+| ff_cold_highv_high_r | 0.745 dB | 0.569 V |
 
 ss_cold_lowv is ss at -40 C and 1.62 V with high R and C, and ff_cold_highv_high_r is ff at -40 C and 1.98 V with high R and C.
 
 ## Benchmark
 
-`lode-sizer size ctle` took 83.1 s and made 979572 table look-ups on the run that wrote this file.
+`lode-sizer size ctle` took 31.8 s and made 655067 table look-ups on the run that wrote this file.
 
 ## Agreement with ngspice at tt
 
@@ -99,52 +99,52 @@ From `lode-sizer check ctle`, which simulates build/netlist/ctle_core.spice with
 
 | Instance | Quantity | Predicted | Simulated | Error |
 |---|---|---|---|---|
-| M1P | id | 396.4 uA | 397.6 uA | -0.3 % |
-| M1P | gm | 3.979 mS | 3.968 mS | +0.3 % |
-| M1N | id | 396.4 uA | 397.6 uA | -0.3 % |
-| M1N | gm | 3.979 mS | 3.968 mS | +0.3 % |
-| M2P | id | 363.3 uA | 364.5 uA | -0.3 % |
-| M2P | gm | 4.908 mS | 4.907 mS | +0.0 % |
-| M2N | id | 363.3 uA | 364.5 uA | -0.3 % |
-| M2N | gm | 4.908 mS | 4.907 mS | +0.0 % |
-| M4P | id | 363.3 uA | 364.5 uA | -0.3 % |
-| M4P | gm | 4.908 mS | 4.907 mS | +0.0 % |
-| M4N | id | 363.3 uA | 364.5 uA | -0.3 % |
-| M4N | gm | 4.908 mS | 4.907 mS | +0.0 % |
-| M3P | id | 35.91 uA | 36.02 uA | -0.3 % |
-| M3P | gm | 370.6 uS | 368.5 uS | +0.6 % |
-| M3N | id | 35.91 uA | 36.02 uA | -0.3 % |
-| M3N | gm | 370.6 uS | 368.5 uS | +0.6 % |
-| MTFP | id | 396.4 uA | 397.6 uA | -0.3 % |
-| MTFP | gm | 3.856 mS | 3.854 mS | +0.1 % |
-| MTFN | id | 396.4 uA | 397.6 uA | -0.3 % |
-| MTFN | gm | 3.856 mS | 3.854 mS | +0.1 % |
-| MTB | id | 726.6 uA | 729 uA | -0.3 % |
-| MTB | gm | 7.069 mS | 7.067 mS | +0.0 % |
-| MTD | id | 726.6 uA | 729 uA | -0.3 % |
-| MTD | gm | 7.069 mS | 7.067 mS | +0.0 % |
-| MTX | id | 71.82 uA | 72.04 uA | -0.3 % |
-| MTX | gm | 698.6 uS | 698.1 uS | +0.1 % |
+| M1P | id | 397.7 uA | 397.6 uA | +0.0 % |
+| M1P | gm | 3.986 mS | 3.968 mS | +0.4 % |
+| M1N | id | 397.7 uA | 397.6 uA | +0.0 % |
+| M1N | gm | 3.986 mS | 3.968 mS | +0.4 % |
+| M2P | id | 364.5 uA | 364.5 uA | +0.0 % |
+| M2P | gm | 4.919 mS | 4.907 mS | +0.2 % |
+| M2N | id | 364.5 uA | 364.5 uA | +0.0 % |
+| M2N | gm | 4.919 mS | 4.907 mS | +0.2 % |
+| M4P | id | 364.5 uA | 364.5 uA | +0.0 % |
+| M4P | gm | 4.919 mS | 4.907 mS | +0.2 % |
+| M4N | id | 364.5 uA | 364.5 uA | +0.0 % |
+| M4N | gm | 4.919 mS | 4.907 mS | +0.2 % |
+| M3P | id | 36.03 uA | 36.02 uA | +0.0 % |
+| M3P | gm | 371.2 uS | 368.5 uS | +0.7 % |
+| M3N | id | 36.03 uA | 36.02 uA | +0.0 % |
+| M3N | gm | 371.2 uS | 368.5 uS | +0.7 % |
+| MTFP | id | 397.7 uA | 397.6 uA | +0.0 % |
+| MTFP | gm | 3.863 mS | 3.854 mS | +0.2 % |
+| MTFN | id | 397.7 uA | 397.6 uA | +0.0 % |
+| MTFN | gm | 3.863 mS | 3.854 mS | +0.2 % |
+| MTB | id | 729.1 uA | 729 uA | +0.0 % |
+| MTB | gm | 7.082 mS | 7.067 mS | +0.2 % |
+| MTD | id | 729.1 uA | 729 uA | +0.0 % |
+| MTD | gm | 7.082 mS | 7.067 mS | +0.2 % |
+| MTX | id | 72.05 uA | 72.04 uA | +0.0 % |
+| MTX | gm | 699.7 uS | 698.1 uS | +0.2 % |
 | MDF | id | 37.5 uA | 37.5 uA | +0.0 % |
-| MDF | gm | 364 uS | 362.7 uS | +0.4 % |
+| MDF | gm | 363.4 uS | 362.7 uS | +0.2 % |
 | MDX | id | 37.5 uA | 37.5 uA | +0.0 % |
-| MDX | gm | 364 uS | 362.7 uS | +0.4 % |
+| MDX | gm | 363.4 uS | 362.7 uS | +0.2 % |
 | MDD | id | 37.5 uA | 37.5 uA | +0.0 % |
-| MDD | gm | 364 uS | 362.7 uS | +0.4 % |
+| MDD | gm | 363.4 uS | 362.7 uS | +0.2 % |
 | MDB | id | 37.5 uA | 37.5 uA | +0.0 % |
-| MDB | gm | 364 uS | 362.7 uS | +0.4 % |
-| MSH | gds | 4.467 mS | 4.864 mS | -8.2 % |
+| MDB | gm | 363.4 uS | 362.7 uS | +0.2 % |
+| MSH | gds | 4.456 mS | 4.864 mS | -8.4 % |
 
 | Figure | Predicted | Simulated | Error | Bound |
 |---|---|---|---|---|
-| dc_gain_max_db | -2.863 | -2.856 | -0.01 dB | 1 dB |
-| dc_gain_min_db | -17.364 | -16.756 | -0.61 dB | 1 dB |
-| gain_range_db | 14.501 | 13.900 | +0.60 dB | 1 dB |
-| fp_hz | 2.107e+08 | 2.115e+08 | -0.4 % | 20 % |
-| fz_half_hz | 7.383e+07 | 7.422e+07 | -0.5 % | 20 % |
-| fz_full_hz | 5.206e+07 | 5.219e+07 | -0.3 % | 20 % |
+| dc_gain_max_db | -2.859 | -2.856 | -0.00 dB | 1 dB |
+| dc_gain_min_db | -17.342 | -16.756 | -0.59 dB | 1 dB |
+| gain_range_db | 14.483 | 13.900 | +0.58 dB | 1 dB |
+| fp_hz | 2.044e+08 | 2.051e+08 | -0.3 % | 20 % |
+| fz_half_hz | 7.144e+07 | 7.189e+07 | -0.6 % | 20 % |
+| fz_full_hz | 5.037e+07 | 5.054e+07 | -0.3 % | 20 % |
 | output_pole_tt_hz | 2.191e+09 | 2.117e+09 | +3.5 % | 20 % |
-| bandwidth_tt_hz | 1.542e+09 | 1.516e+09 | +1.7 % | 20 % |
-| compression_tt_db | 0.4873 | 0.5012 | -2.8 % | 40 % |
+| bandwidth_tt_hz | 1.535e+09 | 1.509e+09 | +1.7 % | 20 % |
+| compression_tt_db | 0.485 | 0.5012 | -3.2 % | 25 % |
 
 Misses: none.
