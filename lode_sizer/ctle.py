@@ -102,7 +102,7 @@ def device_predictions(solver, sizes):
         device = points[setting]["devices"][role]
         result[name] = {"role": role, "setting": setting} | {
             key: rounded(device[key]) for key in ("id", "gm", "gm_id", "gds", "vgs", "vds", "vsb")}
-    conductance, _ = core.shunt(tt, sizes.shunt_width, points["zero"]["vout"], 0.0)
+    conductance = core.channel(tt, sizes.shunt_width, points["zero"]["vout"], 0.0)
     result["MSH"] = {"role": "shunt", "setting": "zero, VSH = 0", "id": 0.0, "gds": rounded(conductance),
                      "vgs": rounded(points["zero"]["vout"]), "vds": 0.0,
                      "vsb": rounded(tt.vdd - points["zero"]["vout"])}

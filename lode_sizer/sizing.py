@@ -73,6 +73,7 @@ class Design:
     wiring: dict
     roles: dict
     passives: dict
+    diffusion: dict
 
     @property
     def vdd(self):
@@ -106,13 +107,13 @@ def load_design(path):
         raise SizingError(f"{path}: not a readable TOML design file ({error})") from None
 
     sections = {}
-    for section in ("supply", "shares", "targets", "wiring", "roles", "passives"):
+    for section in ("supply", "shares", "targets", "wiring", "roles", "passives", "diffusion"):
         if not isinstance(data.get(section), dict):
             raise SizingError(f"{path}: no [{section}] section")
         sections[section] = data[section]
 
     supply = {key: need(sections["supply"], key, "supply") for key in (
-        "vdd", "load_drop", "unit_current", "load_capacitance", "source_resistance", "source_resistance_width")}
+        "vdd", "load_drop", "unit_current", "load_capacitance", "source_resistance")}
     shares = {key: need(sections["shares"], key, "shares") for key in ("flat", "boost", "cross")}
     targets = {key: need(sections["targets"], key, "targets") for key in (
         "boost_ratio", "gm3_rl", "gm3_rl_max", "fp", "fp_min", "fp_max", "cb_over_cin", "cb_over_cin_min",
@@ -148,8 +149,15 @@ def load_design(path):
         "resistor_length_min": need(passive_keys, "resistor_length_min", "passives"),
         "capacitor_side_step": need(passive_keys, "capacitor_side_step", "passives"),
     }
+    diffusion = {key: need(sections["diffusion"], key, "diffusion") for key in ("squares_width", "table_squares_width")}
+    for role in roles.values():
+        sheet = sections["diffusion"].get(role.device)
+        if not (isinstance(sheet, list) and len(sheet) == 2
+                and all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in sheet)):
+            raise SizingError(f"diffusion.{role.device} must be two numbers, a and b of a nf/W + b ohm per square")
+        diffusion[role.device] = (float(sheet[0]), float(sheet[1]))
     design = Design(path, need(data, "cell", "design", str), need(data, "schematic", "design", str),
-                    supply, shares, targets, wiring, roles, passives)
+                    supply, shares, targets, wiring, roles, passives, diffusion)
     check_drop(design)
     return design
 
@@ -212,6 +220,23 @@ class Core:
     @property
     def count(self):
         return sum(lookup.count for lookup in self.lookups.values())
+
+    def series(self, role, width, part="whole"):
+        """Diffusion resistance in series with one terminal of a device of this total width.
+
+        "whole" is all of it, for figures built on the operating point's gm. "extra" is the
+        part that the tables' currents leave out, for figures built on those currents, and
+        "table" the part that they hold.
+        """
+        spec = self.design.roles[role]
+        slope, base = self.design.diffusion[spec.device]
+        sheet = slope / spec.finger + base
+        squares = {
+            "whole": self.design.diffusion["squares_width"],
+            "extra": self.design.diffusion["squares_width"] - self.design.diffusion["table_squares_width"],
+            "table": self.design.diffusion["table_squares_width"],
+        }[part]
+        return sheet * squares / width
 
     # current of one device in A; a negative VGS or VDS reads as off
     def current(self, corner, role, width, vgs, vds, vsb):
@@ -377,7 +402,7 @@ class Core:
         vgs_c, vds_c = min(max(vgs, 0.0), 1.8), min(max(vds, 0.0), 1.8)
         gmb = width * (lookup.at_vgs("id_w", spec.length, vgs_c, vds_c, low_vsb)
                        - lookup.at_vgs("id_w", spec.length, vgs_c, vds_c, high_vsb)) / (high_vsb - low_vsb)
-        rs = self.design.supply["source_resistance_width"] / width
+        rs = self.series(role, width)
         return {
             "width": width, "id": current, "gm": gm, "gm_id": gm / current, "gds": get("gds_id") * current,
             "gmb": max(gmb, 0.0), "vgs": vgs, "vds": vds, "vsb": vsb, "rs": rs,
@@ -385,8 +410,16 @@ class Core:
         }
 
     # SHUNT
+    def channel(self, corner, width, vout, vsh):
+        """The shunt's conductance at zero VDS inside its diffusion, as the operating point gives it."""
+        conductance, _ = self.shunt(corner, width, vout, vsh)
+        table = 2 * self.series("shunt", width, "table") * conductance
+        if table >= 1:
+            raise SizingError(f"the shunt's diffusion resistance exceeds its table conductance at {corner.name}")
+        return conductance / (1 - table)
+
     def shunt(self, corner, width, vout, vsh):
-        """Triode conductance at zero VDS and the capacitance the shunt puts on each side."""
+        """Triode conductance at zero VDS as the table reads it, and the capacitance the shunt puts on each side."""
         vdd = corner.vdd
         overdrive_gate = vout - vsh
         vsb = vdd - vout
@@ -405,7 +438,15 @@ class Core:
         return conductance, capacitance
 
     def shunt_current(self, corner, width, high, low, vsh):
-        """Current from the higher output to the lower through the shunt."""
+        """Current from the higher output to the lower through the shunt and its diffusion."""
+        series = self.series("shunt", width, "extra")
+        current = 0.0
+        # the loop gain 2 series g is about 0.16, so five passes settle to 1e-4
+        for _ in range(5):
+            current = self.channel_current(corner, width, high - series * current, low + series * current, vsh)
+        return current
+
+    def channel_current(self, corner, width, high, low, vsh):
         vgs = min(high - vsh, 1.8)
         vds = min(high - low, 1.8)
         if vgs <= 0 or vds <= 0:
@@ -467,7 +508,8 @@ class Core:
         gm_boost = terminal(on) if on else 0.0
         cross = devices["cross"]
         gm_cross = terminal(cross)
-        g_shunt, c_shunt = self.shunt(corner, sizes.shunt_width, point["vout"], vsh)
+        g_channel, c_shunt = self.shunt(corner, sizes.shunt_width, point["vout"], vsh)
+        g_shunt = g_channel / (1 + 2 * self.series("shunt", sizes.shunt_width, "extra") * g_channel)
         conducting = [devices[name] for name in ("boost", "dummy") if name in devices]
         g_out = 1 / rl + gds_flat + sum(device["gds"] for device in conducting) + cross["gds"] - gm_cross + 2 * g_shunt
         reference = conducting[0]
@@ -536,8 +578,8 @@ class Core:
         diode = point["flat_diode"]
         dummy_diode = self.diode_vgs(corner, design.supply["unit_current"])
         flat_w = sizes.flat_nf * design.roles["flat"].finger
-        # an extra series resistance of rs on each source adds 2 rs to Rdeg at DC
-        rdeg_total = rdeg + 2 * design.supply["source_resistance_width"] / flat_w
+        # the flat sources' diffusion resistance, beyond what the table holds, adds to Rdeg
+        rdeg_total = rdeg + 2 * self.series("flat", flat_w, "extra")
 
         def residual(x):
             vop, von, sfp, sfn, td, tx = x
@@ -662,7 +704,7 @@ class Solver:
         width = device["width"]
         current = device["id"]
         for _ in range(20):
-            rs = self.design.supply["source_resistance_width"] / width
+            rs = self.core.series(role, width)
             if gm_terminal * rs >= 1:
                 raise Rejected(f"{role}: a terminal gm of {gm_terminal * 1e3:.2f} mS is out of reach of the source resistance")
             gm_id = gm_terminal / (1 - gm_terminal * rs) / current
@@ -801,7 +843,10 @@ class Solver:
             elif per_um <= 0:
                 raise Rejected(f"the shunt does not conduct at VSH = 0 at {weakest.name}")
             else:
-                sizes.shunt_width = needed / per_um
+                # The diffusion resistance times the channel conductance does not depend on
+                # the width, so the terminal conductance is the channel's over 1 + 2 series g.
+                loss = 2 * core.series("shunt", 1.0, "extra") * per_um
+                sizes.shunt_width = needed * (1 + loss) / per_um
 
             full = core.response(sizes, tt, 1.0, tt.vdd, wiring=True)
             cb = targets["cb_over_cin"] * full["c_in"]

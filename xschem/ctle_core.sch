@@ -188,23 +188,23 @@ spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -30 2 0 {name=CBP
 model=cap_mim_m3_1
-W=25
-L=25
+W=24.5
+L=24.5
 MF=1
 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -30 2 1 {name=CBN
 model=cap_mim_m3_1
-W=25
-L=25
+W=24.5
+L=24.5
 MF=1
 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_1p41.sym} 500 30 2 0 {name=RBP
-L=1.34
+L=1.36
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1000 30 2 1 {name=RBN
-L=1.34
+L=1.36
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
@@ -444,7 +444,7 @@ C {lab_pin.sym} 1910 80 0 1 {name=l43 lab=TX}
 C {lab_pin.sym} 1730 100 0 0 {name=l44 lab=IBX}
 C {lab_pin.sym} 1730 230 0 0 {name=l45 lab=VSS}
 C {sky130_fd_pr/res_high_po_1p41.sym} 150 80 1 0 {name=RDEG
-L=1.89
+L=1.85
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}

@@ -6,7 +6,7 @@ ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT is not set)
 endif
 
-.PHONY: all sweep gmid-benchmark
+.PHONY: all sweep gmid-benchmark sizing-model
 
 all: $(DECKS:%=$(RUN)/%/ngspice.out)
 
@@ -36,3 +36,9 @@ gmid-benchmark: gmid_benchmark.py
 	mkdir -p $(RUN)
 	$(PYTHON) gmid_benchmark.py --out $(RUN)/gmid_benchmark > $(RUN)/gmid_benchmark.txt
 	cat $(RUN)/gmid_benchmark.txt
+
+# SIZING MODEL AT THE HAND SIZES
+# The tool's model of the core at tt, evaluated at the sizes of the hand calculation.
+sizing-model: sizing_model.py
+	$(MAKE) -C ../.. tables passives
+	$(PYTHON) sizing_model.py

@@ -9,7 +9,6 @@ load_drop = 0.40
 unit_current = 25e-6
 load_capacitance = 100e-15
 source_resistance = 100
-source_resistance_width = 0
 
 # 20 units in each flat tail, 39 in the boost tail and 1 in the cross-coupled tail
 [shares]
@@ -97,3 +96,9 @@ gate_bias = ["RBP", "RBN"]
 coupling = ["CBP", "CBN"]
 resistor_length_min = 0.5
 capacitor_side_step = 0.5
+
+[diffusion]
+squares_width = 0.0
+table_squares_width = 0.0
+nfet_01v8 = [0.0, 0.0]
+pfet_01v8 = [0.0, 0.0]

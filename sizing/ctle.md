@@ -28,13 +28,13 @@ Written by `lode-sizer size ctle` (lode-sizer 0.1.0 size ctle) from designs/ctle
 | RLP2 | res_high_po_1p41 |  | 3.0 |  |
 | RLN1 | res_high_po_1p41 |  | 3.0 |  |
 | RLN2 | res_high_po_1p41 |  | 3.0 |  |
-| RDEG | res_high_po_1p41 |  | 1.89 |  |
-| RBP | res_high_po_1p41 |  | 1.34 |  |
-| RBN | res_high_po_1p41 |  | 1.34 |  |
-| CBP | cap_mim_m3_1 | 25.0 | 25.0 |  |
-| CBN | cap_mim_m3_1 | 25.0 | 25.0 |  |
+| RDEG | res_high_po_1p41 |  | 1.85 |  |
+| RBP | res_high_po_1p41 |  | 1.36 |  |
+| RBN | res_high_po_1p41 |  | 1.36 |  |
+| CBP | cap_mim_m3_1 | 24.5 | 24.5 |  |
+| CBN | cap_mim_m3_1 | 24.5 | 24.5 |  |
 
-RL is 484.4 ohm per side, Rdeg 713.2 ohm, Rb 586.5 ohm and Cb 1265.0 fF at tt. Each side carries 22 bias units (11 in each flat tail, 20 in the boost or dummy tail and 2 in the cross-coupled tail). The widths settled to 1 % in 4 iterations.
+RL is 484.4 ohm per side, Rdeg 704.0 ohm, Rb 591.1 ohm and Cb 1215.2 fF at tt. Each side carries 22 bias units (11 in each flat tail, 20 in the boost or dummy tail and 2 in the cross-coupled tail). The widths settled to 1 % in 4 iterations.
 
 ## Predicted operating points at tt
 
@@ -57,41 +57,41 @@ RL is 484.4 ohm per side, Rdeg 713.2 ohm, Rb 586.5 ohm and Cb 1265.0 fF at tt. E
 | MDX | diode | zero | 37.5 uA | 363.4 uS | 9.69 | 0.809 V | 0.809 V | 0.000 V |
 | MDD | diode | zero | 37.5 uA | 363.4 uS | 9.69 | 0.809 V | 0.809 V | 0.000 V |
 | MDB | diode | full | 37.5 uA | 363.4 uS | 9.69 | 0.809 V | 0.809 V | 0.000 V |
-| MSH | shunt | zero, VSH = 0 | 0 | conductance 4.456 mS | | 1.413 V | 0 | 0.387 V |
+| MSH | shunt | zero, VSH = 0 | 0 | conductance 4.863 mS | | 1.413 V | 0 | 0.387 V |
 
 ## Predicted figures
 
 | Figure | tt | ss_hot_lowv |
 |---|---|---|
-| DC gain, VSH = VDD and VSH = 0 | -2.86 dB, -17.34 dB | |
-| output pole, without and with the last layout's wiring | 2.191 GHz, 1.874 GHz | 1.712 GHz, 1.472 GHz |
-| bandwidth at zero boost, without and with wiring | 1.535 GHz, 1.319 GHz | 1.271 GHz, 1.097 GHz |
-| boost at 625 MHz, zero and full boost-tail current | -1.52 dB, 10.26 dB | -1.60 dB, 10.19 dB |
-| boost range, with wiring | 11.75 dB | 11.75 dB |
-| fp, without and with wiring | 204.4 MHz, 194.6 MHz | |
-| fz at half and full boost-tail current | 71.44 MHz, 50.37 MHz | |
-| gain range | 14.48 dB | 12.73 dB |
+| DC gain, VSH = VDD and VSH = 0 | -2.77 dB, -16.65 dB | |
+| output pole, without and with the last layout's wiring | 2.192 GHz, 1.874 GHz | 1.712 GHz, 1.472 GHz |
+| bandwidth at zero boost, without and with wiring | 1.542 GHz, 1.326 GHz | 1.276 GHz, 1.101 GHz |
+| boost at 625 MHz, zero and full boost-tail current | -1.50 dB, 10.20 dB | -1.58 dB, 10.14 dB |
+| boost range, with wiring | 11.67 dB | 11.68 dB |
+| fp, without and with wiring | 210.7 MHz, 200.2 MHz | |
+| fz at half and full boost-tail current | 74.14 MHz, 52.25 MHz | |
+| gain range | 13.88 dB | 12.37 dB |
 
-- The boost ratio r at full boost-tail current is 3.06, Cb is 16.2 times the boost gate node with its wiring, and gm3 RL is 0.175.
+- The boost ratio r at full boost-tail current is 3.03, Cb is 15.6 times the boost gate node with its wiring, and gm3 RL is 0.176.
 - The load drop of 0.3996 V is shared as 0.1998 V flat, 0.1817 V boost or dummy and 0.0182 V cross-coupled. The output common mode is 1.413 V and the core draws 1.597 mA at tt.
 - The flat tail node sits at 0.275 V at rest at ss, -40 C and 1.62 V.
-- The gain range at ss, -40 C, 1.62 V with high R is 8.96 dB, and 16.00 dB at ff_cold_highv.
+- The gain range at ss, -40 C, 1.62 V with high R is 8.79 dB, and 15.08 dB at ff_cold_highv.
 
 The compression at 400 mV peak-to-peak, worst over VSH in 25 mV steps, is solved on the tables' ID(VGS) curves:
 
 | Corner | Compression | At VSH |
 |---|---|---|
-| tt | 0.485 dB | 0.500 V |
-| ss_hot_lowv | 0.425 dB | 0.349 V |
-| ff_cold_highv | 0.733 dB | 0.668 V |
-| ss_cold_lowv | 0.719 dB | 0.150 V |
-| ff_cold_highv_high_r | 0.745 dB | 0.569 V |
+| tt | 0.485 dB | 0.525 V |
+| ss_hot_lowv | 0.423 dB | 0.374 V |
+| ff_cold_highv | 0.737 dB | 0.693 V |
+| ss_cold_lowv | 0.723 dB | 0.174 V |
+| ff_cold_highv_high_r | 0.748 dB | 0.569 V |
 
 ss_cold_lowv is ss at -40 C and 1.62 V with high R and C, and ff_cold_highv_high_r is ff at -40 C and 1.98 V with high R and C.
 
 ## Benchmark
 
-`lode-sizer size ctle` took 31.8 s and made 655067 table look-ups on the run that wrote this file.
+`lode-sizer size ctle` took 49.9 s and made 995864 table look-ups on the run that wrote this file.
 
 ## Agreement with ngspice at tt
 
@@ -133,18 +133,18 @@ From `lode-sizer check ctle`, which simulates build/netlist/ctle_core.spice with
 | MDD | gm | 363.4 uS | 362.7 uS | +0.2 % |
 | MDB | id | 37.5 uA | 37.5 uA | +0.0 % |
 | MDB | gm | 363.4 uS | 362.7 uS | +0.2 % |
-| MSH | gds | 4.456 mS | 4.864 mS | -8.4 % |
+| MSH | gds | 4.863 mS | 4.864 mS | -0.0 % |
 
 | Figure | Predicted | Simulated | Error | Bound |
 |---|---|---|---|---|
-| dc_gain_max_db | -2.859 | -2.856 | -0.00 dB | 1 dB |
-| dc_gain_min_db | -17.342 | -16.756 | -0.59 dB | 1 dB |
-| gain_range_db | 14.483 | 13.900 | +0.58 dB | 1 dB |
-| fp_hz | 2.044e+08 | 2.051e+08 | -0.3 % | 20 % |
-| fz_half_hz | 7.144e+07 | 7.189e+07 | -0.6 % | 20 % |
-| fz_full_hz | 5.037e+07 | 5.054e+07 | -0.3 % | 20 % |
-| output_pole_tt_hz | 2.191e+09 | 2.117e+09 | +3.5 % | 20 % |
-| bandwidth_tt_hz | 1.535e+09 | 1.509e+09 | +1.7 % | 20 % |
-| compression_tt_db | 0.485 | 0.5012 | -3.2 % | 25 % |
+| dc_gain_max_db | -2.769 | -2.792 | +0.02 dB | 1 dB |
+| dc_gain_min_db | -16.650 | -16.689 | +0.04 dB | 1 dB |
+| gain_range_db | 13.882 | 13.898 | -0.02 dB | 1 dB |
+| fp_hz | 2.107e+08 | 2.116e+08 | -0.4 % | 20 % |
+| fz_half_hz | 7.414e+07 | 7.461e+07 | -0.6 % | 20 % |
+| fz_full_hz | 5.225e+07 | 5.251e+07 | -0.5 % | 20 % |
+| output_pole_tt_hz | 2.192e+09 | 2.117e+09 | +3.5 % | 20 % |
+| bandwidth_tt_hz | 1.542e+09 | 1.516e+09 | +1.7 % | 20 % |
+| compression_tt_db | 0.4846 | 0.5062 | -4.3 % | 25 % |
 
 Misses: none.
