@@ -36,10 +36,11 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 # LAYOUT
 layout: build/layout/ctle_core.gds
 
-build/layout/ctle_core.gds: layout/ctle_core.tcl layout/draw.tcl build/netlist/ctle_core.spice
+build/layout/ctle_core.gds: layout/ctle_core.tcl layout/draw.tcl layout/sizing.tcl \
+		build/netlist/ctle_core.spice sizing/ctle.json
 	rm -rf build/layout/mag $@
 	mkdir -p build/layout
-	CTLE_NETLIST=build/netlist/ctle_core.spice CTLE_OUT=build/layout \
+	CTLE_NETLIST=build/netlist/ctle_core.spice CTLE_SIZING=sizing/ctle.json CTLE_OUT=build/layout \
 		magic -dnull -noconsole -rcfile $(MAGICRC) layout/ctle_core.tcl </dev/null \
 		> build/layout/ctle_core.log 2>&1 || { tail -20 build/layout/ctle_core.log; exit 1; }
 	grep 'Magic DRC count' build/layout/ctle_core.log

@@ -1,14 +1,20 @@
 source [file join [file dirname [info script]] draw.tcl]
+source [file join [file dirname [info script]] sizing.tcl]
 
 # A failure anywhere exits non-zero, so that make stops instead of Magic
 # waiting at its prompt.
 if {[catch {
-    # schematic netlist and output folder, passed by make
-    set netlist $::env(CTLE_NETLIST)
+    # schematic netlist, sizing record and output folder, passed by make
+    foreach name {CTLE_NETLIST CTLE_SIZING CTLE_OUT} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set"
+        }
+    }
+    set netlist [file normalize $::env(CTLE_NETLIST)]
+    set sizing [file normalize $::env(CTLE_SIZING)]
     set outdir $::env(CTLE_OUT)
     file mkdir $outdir/mag
     set outdir [file normalize $outdir]
-    set netlist [file normalize $netlist]
     cd $outdir/mag
     set draw::scratch $outdir/mag
     snap internal
@@ -66,14 +72,58 @@ if {[catch {
         return [dict get $params $key]
     }
 
+    # SIZING RECORD
+    # Every size that is drawn comes from the record. The netlist must agree
+    # with it, so that LVS compares the layout with the same sizes.
+
+    set record [sizing::read_record $sizing ctle_core]
+
+    # The netlist names an instance with the schematic's name behind an X.
+    proc record_name {name} {
+        if {[string index $name 0] ne "X"} {
+            error "netlist instance $name does not begin with X"
+        }
+        return [string range $name 1 end]
+    }
+
+    # W and L in um, and nf, of an instance
+    proc size {name key} {
+        global record sizing
+        set short [record_name $name]
+        set value [sizing::field $record $sizing $short $key number]
+        set listed [param $name [string tolower $key]]
+        if {![string is double -strict $listed]} {
+            error "instance $short: $key = $listed in the netlist is not a number"
+        }
+        if {$key eq "nf"} {
+            if {![string is entier -strict $value]} {
+                error "$sizing: nf of instance $short is $value, not a whole number"
+            }
+            set unit ""
+            set differ [expr {$listed != $value}]
+        } else {
+            set unit " um"
+            set differ [expr {abs($listed - $value) > 1e-6}]
+        }
+        if {$differ} {
+            error "instance $short: $key is $listed$unit in the netlist and $value$unit in $sizing"
+        }
+        return $value
+    }
+
     proc check_model {name model} {
-        global devices
+        global devices record sizing
         if {![dict exists $devices $name]} {
             error "netlist has no instance $name"
         }
         set found [dict get $devices $name model]
         if {$found ne $model} {
             error "instance $name is $found, the generator draws $model"
+        }
+        set short [record_name $name]
+        set listed [sizing::field $record $sizing $short model string]
+        if {[regsub {^sky130_fd_pr__} $listed ""] ne [regsub {^sky130_fd_pr__} $found ""]} {
+            error "instance $short is $listed in $sizing and $found in the netlist"
         }
         set params [dict get $devices $name params]
         foreach key {m mult mf} {
@@ -86,9 +136,9 @@ if {[catch {
     # finger width, length and count
     proc finger_size {name {model sky130_fd_pr__nfet_01v8}} {
         check_model $name $model
-        set w [param $name w]
-        set nf [param $name nf]
-        return [list [expr {$w / double($nf)}] [param $name l] $nf]
+        set w [size $name W]
+        set nf [size $name nf]
+        return [list [expr {$w / double($nf)}] [size $name L] $nf]
     }
 
     proc same_size {first second} {
@@ -126,12 +176,17 @@ if {[catch {
     finger_size XMSH sky130_fd_pr__pfet_01v8
     foreach name {XRLP1 XRLN1 XRLP2 XRLN2 XRBP XRBN XRDEG} {
         check_model $name sky130_fd_pr__res_high_po_1p41
-        param $name l
+        size $name L
     }
     foreach name {XCBP XCBN} {
         check_model $name sky130_fd_pr__cap_mim_m3_1
-        param $name w
-        param $name l
+        size $name W
+        size $name L
+    }
+    dict for {name fields} $record {
+        if {![dict exists $devices X[string toupper $name]]} {
+            error "$sizing has instance $name, which the netlist lacks"
+        }
     }
 
     # DEVICE ROWS
@@ -276,10 +331,34 @@ if {[catch {
         return [list [lindex $xs 0] [lindex $xs end]]
     }
 
+    proc clear_of {x xs gap} {
+        foreach a $xs {
+            if {abs($x - $a) < $gap - 1e-6} {
+                return 0
+            }
+        }
+        return 1
+    }
+
+    # The x nearest to start, walking towards stop, that keeps gap from every x in avoid.
+    proc clear_x {start stop avoid {gap 0.9}} {
+        set steps [expr {int(abs($stop - $start) / 0.05)}]
+        set step [expr {$stop < $start ? -0.05 : 0.05}]
+        for {set i 0} {$i <= $steps} {incr i} {
+            set x [expr {$start + $i * $step}]
+            if {[clear_of $x $avoid $gap]} {
+                return $x
+            }
+        }
+        error "no x between $start and $stop keeps $gap um from the metal3 at {$avoid}"
+    }
+
     # Vertical metal3 jogs from a metal2 track at y1 to one at y2, spread over
-    # the x range that both tracks share and kept clear of the jumpers at avoid.
+    # the x range that both tracks share and kept clear of the metal3 at avoid.
+    # A jog pushed out of the range or onto another is left out, because one
+    # jog is enough for the connection.
     proc jogs {lo hi y1 y2 {avoid {}} {pitch 3.0}} {
-        if {$hi - $lo < 0.4} {
+        if {$hi < $lo} {
             error "no shared span for jogs between y = $y1 and y = $y2"
         }
         set count [expr {max(2, int(($hi - $lo) / $pitch))}]
@@ -291,13 +370,16 @@ if {[catch {
                     set x [expr {$x < $a ? $a - 0.9 : $a + 0.9}]
                 }
             }
-            if {$x < $lo || $x > $hi} {
-                error "no room for a jog between y = $y1 and y = $y2"
+            if {$x < $lo || $x > $hi || ![clear_of $x $avoid 0.9] || ![clear_of $x $xs 0.7]} {
+                continue
             }
             draw::vwire m3 $x $y1 $y2 0.4
             draw::via2 $x $y1
             draw::via2 $x $y2
             lappend xs $x
+        }
+        if {[llength $xs] == 0} {
+            error "no room for a jog between y = $y1 and y = $y2"
         }
         return $xs
     }
@@ -400,23 +482,35 @@ if {[catch {
             left_dummy [lindex $row 0 3] right_dummy [lindex $row 5 3]]
     }
 
-    # Cross-coupled pair: single-finger units, A's gates strapped down to the
-    # OUTP track and B's up to the OUTN track, drains on metal2 stubs.
+    # Cross-coupled pair: single-finger units as A B B A, repeated for more
+    # fingers, with A's gates strapped down to the OUTP track and B's up to the
+    # OUTN track, drains on metal2 stubs. The units keep one finger each
+    # because at this length the kit alternates the gate contacts of a
+    # multi-finger unit between its ends, and each side's gates can reach
+    # only one of the two tracks.
     proc cross_row {tag pa pb x0} {
         global out_offset
         lassign [pair_size $pa $pb] w l nf
-        set half [expr {$nf / 2}]
-        set unit_a [nfet $w $l $half topc 0 botc 1]
-        set unit_b [nfet $w $l $half topc 1 botc 0]
+        set unit_a [nfet $w $l 1 topc 0 botc 1]
+        set unit_b [nfet $w $l 1 topc 1 botc 0]
         set dummy [nfet $w $l 1 topc 1 botc 0]
-        set row [place_row [list $dummy $unit_a $unit_b $unit_b $unit_a $dummy] $x0 0.0 ${tag}_pair]
+        set units [list $dummy]
+        set sides {}
+        for {set group 0} {$group < $nf / 2} {incr group} {
+            lappend units $unit_a $unit_b $unit_b $unit_a
+            lappend sides A B B A
+        }
+        lappend units $dummy
+        set row [place_row $units $x0 0.0 ${tag}_pair]
         set reach [expr {floor(($w / 2.0 - 0.16) * 100.0) / 100.0}]
         if {$reach < 0.4} {
             error "$pa: finger width $w um leaves no room for three tracks"
         }
         set sources {}
-        foreach item [lrange $row 1 4] side {A B B A} {
+        set contacts {}
+        foreach item [lrange $row 1 end-1] side $sides {
             set con [lindex $item 3]
+            lappend contacts $con
             if {$side eq "A"} {
                 lassign [via_stripes $con 0.0 $reach] found drains
                 foreach x $drains {
@@ -434,10 +528,10 @@ if {[catch {
         }
         lassign [span $sources] lo hi
         draw::hwire m2 0.0 $lo $hi [expr {min(0.4, $reach - 0.16)}]
-        lassign [pad_extremes [list [lindex $row 1 3] [lindex $row 2 3]]] low high
+        lassign [pad_extremes $contacts] low high
         return [dict create x1 $x0 x2 [row_right $row] sources $sources \
             low [expr {min($low, -$out_offset - 0.2)}] high [expr {max($high, $out_offset + 0.2)}] \
-            left_dummy [lindex $row 0 3] right_dummy [lindex $row 5 3]]
+            left_dummy [lindex $row 0 3] right_dummy [lindex $row end 3]]
     }
 
     # Units of a mirror output and its diode, which share a finger size.
@@ -500,10 +594,10 @@ if {[catch {
 
     proc res_array {names dummies} {
         set first [lindex $names 0]
-        set l [param $first l]
+        set l [size $first L]
         foreach name $names {
             check_model $name sky130_fd_pr__res_high_po_1p41
-            if {[param $name l] != $l} {
+            if {[size $name L] != $l} {
                 error "$name differs in length from $first"
             }
         }
@@ -562,7 +656,7 @@ if {[catch {
 
     proc cap_device {name} {
         check_model $name sky130_fd_pr__cap_mim_m3_1
-        return [draw::device sky130_fd_pr__cap_mim_m3_1 w [param $name w] l [param $name l]]
+        return [draw::device sky130_fd_pr__cap_mim_m3_1 w [size $name W] l [size $name L]]
     }
 
     # BUILD
@@ -630,6 +724,14 @@ if {[catch {
     lassign [span $tn_drains] lo hi
     draw::hwire m2 $sfp_tail_y $link_x $hi 0.4
     lassign [span [dict get $flat sources_b]] blo bhi
+    # A short pair row leaves too little of its B source track over the tail
+    # for two jogs clear of the INN jumper, so the track is run on over the
+    # right A unit and dummy, which carry no metal2 at that height.
+    if {min($hi, $bhi) - max($lo, $blo) < 2.0} {
+        set track_end [expr {min($hi, [dict get $flat x2] - 0.3)}]
+        draw::hwire m2 [dict get $flat source_b] $bhi $track_end [dict get $flat source_width]
+        set bhi $track_end
+    }
     jogs [expr {max($lo, $blo)}] [expr {min($hi, $bhi)}] $sfp_tail_y [dict get $flat source_b] [list $inn_x]
     draw::via1 $rdeg_head_x $rdeg_bottom_y
     draw::hwire m2 $rdeg_bottom_y $rdeg_head_x $link_x 0.4
@@ -768,6 +870,13 @@ if {[catch {
     set tails_bottom [expr {$tails_bottom - $ring_step}]
     draw::ptap_ring [expr {$flat_right - 0.6}] $tails_bottom $tails_right $tails_top
 
+    # Metal3 that crosses the tail ring, starting with the bias pins, which
+    # are drawn last but known now.
+    set taken {}
+    dict for {tag result} $tail_rows {
+        lappend taken [lindex [dict get $result bias_span] 0]
+    }
+    set link_y 0.8
     dict for {tag result} $tail_rows {
         set drains [dict get $result drains_1]
         lassign [span $drains] lo hi
@@ -786,16 +895,25 @@ if {[catch {
         lassign [span $pair_sources] plo phi
         set a [expr {max($lo, $plo)}]
         set b [expr {min($hi, $phi)}]
-        if {$b - $a >= 1.0} {
-            if {[dict exists $jumpers $tag]} {
-                jogs $a $b $drain_y 0.0 [dict get $jumpers $tag]
-            } else {
-                jogs $a $b $drain_y 0.0
-            }
+        set avoid $taken
+        if {[dict exists $jumpers $tag]} {
+            lappend avoid {*}[dict get $jumpers $tag]
+        }
+        if {$b - $a >= 1.0 || ($b >= $a && [clear_of [expr {($a + $b) / 2.0}] $avoid 0.9])} {
+            jogs $a $b $drain_y 0.0 $avoid
         } else {
-            set xp [expr {$phi < $lo ? $phi : $plo}]
-            set xt [expr {$phi < $lo ? $lo : $hi}]
-            set yl [expr {$drain_y + 0.8}]
+            # Each link has its own metal4 height, because the runs of two
+            # links can overlap when the tails are much longer than their pairs.
+            if {$phi < $lo} {
+                set xt [clear_x $lo $hi $taken]
+                set xp [clear_x $phi $plo [concat $avoid [list $xt]]]
+            } else {
+                set xt [clear_x $hi $lo $taken]
+                set xp [clear_x $plo $phi [concat $avoid [list $xt]]]
+            }
+            set yl [expr {$drain_y + $link_y}]
+            set link_y [expr {$link_y + 0.8}]
+            lappend taken $xp $xt
             draw::vwire m3 $xp $yl 0.0 0.4
             draw::via2 $xp 0.0
             draw::hwire m4 $yl [expr {min($xp, $xt) - 0.2}] [expr {max($xp, $xt) + 0.2}] 0.4
@@ -929,8 +1047,12 @@ if {[catch {
         set plate_y [expr {$cap_y + $f + 0.5}]
         if {$net eq "GBP"} {
             set px [expr {$x + $g - 0.5}]
+            set gbp_run [expr {max($px, $dx) + 0.25}]
         } else {
-            set px [expr {$dx + 1.0}]
+            set px [expr {min($dx + 1.0, $x + $g - 0.5)}]
+            if {min($px, $dx) - 0.25 < $gbp_run + 0.3} {
+                error "the GBN run on metal4 meets the GBP run"
+            }
         }
         draw::vwire m4 $px $run_y $plate_y 0.5
         draw::hwire m4 $run_y [expr {min($px, $dx) - 0.25}] [expr {max($px, $dx) + 0.25}] 0.5

@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` installs what is missing into build/venv, netlists the schematics and builds the layouts into build/. It also sweeps the gm/ID tables of the six corners into build/gmid (`lode-sizer tables`) and redraws the gm/ID, fT and gain plots in doc/figures from the tt 27 C table (`lode-sizer plots`). The plots are committed, and a redraw from an unchanged table gives the same bytes. doc/gmid.md describes the tables, `lode_sizer.gmid.Lookup` that reads them and how they were checked, and `make -C doc/calc gmid-benchmark` times the table sweep against one ngspice run per length. `make test` runs pytest and the sign-off. `make figures` redraws the layout pictures in doc/figures, and `make -C doc/calc` reruns the single-device decks behind the hand calculation in doc/ctle_core.md. After a sign-off run, `python3 layout/wiring.py build/signoff/ctle/netlists/ctle_core.spice` prints the extracted wiring capacitance of each differential pair of the core, per side. Only a last line of `SIGNOFF PASS` counts as signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+`make` installs what is missing into build/venv, netlists the schematics and builds the layouts into build/. The core's layout generator, layout/ctle_core.tcl, draws every device at the size in the sizing record sizing/ctle.json, and stops with an error if the schematic's netlist gives any device another size. `make` also sweeps the gm/ID tables of the six corners into build/gmid (`lode-sizer tables`) and redraws the gm/ID, fT and gain plots in doc/figures from the tt 27 C table (`lode-sizer plots`). The plots are committed, and a redraw from an unchanged table gives the same bytes. doc/gmid.md describes the tables, `lode_sizer.gmid.Lookup` that reads them and how they were checked, and `make -C doc/calc gmid-benchmark` times the table sweep against one ngspice run per length. `make test` runs pytest and the sign-off. `make figures` redraws the layout pictures in doc/figures, and `make -C doc/calc` reruns the single-device decks behind the hand calculation in doc/ctle_core.md. After a sign-off run, `python3 layout/wiring.py build/signoff/ctle/netlists/ctle_core.spice` prints the extracted wiring capacitance of each differential pair of the core, per side. Only a last line of `SIGNOFF PASS` counts as signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
 signoff/pending is the list of what is not met yet, a row per open item with its reason. CI (`.ci/run`) calls `make test` and prints the list after it, whatever the result.
 

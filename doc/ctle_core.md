@@ -432,6 +432,23 @@ The four core rows still hold with wire resistance, and the bandwidth keeps 195 
 
 The picture is made by `make figures`, which renders the GDS with layout/render_png.py in KLayout.
 
-The four pairs (flat, boost, dummy and cross-coupled) are placed in one horizontal line. Each pair is laid out ABBA with dummy fingers at both ends and has its own p+ guard ring. The OUTP and OUTN metal2 tracks run straight along the line, with each pair's source track between them. The flat pair's ring also holds, below the pair, the diode XMDF, the tails XMTFP and XMTFN and Rdeg between them, with Rdeg's heads on the SFP and SFN tracks. The boost, dummy and cross-coupled tails share a ring of their own below the line, so no output track passes over a tail row. The shunt is placed at the right end of the line in its own n-well, with an n-tap ring to VDD. The RL units above it are ordered dummy, N, P, P, N, dummy as a common centroid and drop straight onto the output tracks. Rb is placed above the boost row and the two Cb capacitors above everything.
+The generator, layout/ctle_core.tcl, takes every W, L and nf from the sizing record sizing/ctle.json, so a new sizing gives a new layout without edits. It reads the schematic's netlist for the ports and device models, and stops if the netlist gives an instance another size than the record (by more than 1e-6 um), because LVS compares the layout with the netlist.
+
+The generator is meant to draw any sizing within the ranges below. tests/test_layout_generator.py builds both ends of the ranges and the mixes that once broke the drawing, and checks that Magic finds no DRC error.
+
+| Devices | Fingers | Finger width, length |
+|---|---|---|
+| XM1P, XM1N | 2 to 8, even | 3.6 um, 0.15 um |
+| XM2P, XM2N, XM4P, XM4N | 4 to 12, even | 3.6 um, 0.15 um |
+| XM3P, XM3N | 2 or 4 | 1.2 um, 0.25 um |
+| XMTFP, XMTFN | 8 to 14 | 4 um, 0.5 um |
+| XMTB, XMTD | 16 to 24 | 4 um, 0.5 um |
+| XMTX | 2 to 4 | 4 um, 0.5 um |
+| XMDF, XMDB, XMDD, XMDX | 1 | 4 um, 0.5 um |
+| XMSH | 4 to 12, even | 3 um, 0.15 um |
+
+The RL units range from 2.4 to 3.4 um in length, Rdeg and Rb from 0.8 to 2.5 um, and each Cb from 18 to 30 um a side.
+
+The four pairs (flat, boost, dummy and cross-coupled) are placed in one horizontal line. Each pair is laid out ABBA with dummy fingers at both ends and has its own p+ guard ring. The cross-coupled pair is drawn in single-finger units, as ABBA ABBA when it has four fingers a side. The OUTP and OUTN metal2 tracks run straight along the line, with each pair's source track between them. The flat pair's ring also holds, below the pair, the diode XMDF, the tails XMTFP and XMTFN and Rdeg between them, with Rdeg's heads on the SFP and SFN tracks. The boost, dummy and cross-coupled tails share a ring of their own below the line, so no output track passes over a tail row. The shunt is placed at the right end of the line in its own n-well, with an n-tap ring to VDD. The RL units above it are ordered dummy, N, P, P, N, dummy as a common centroid and drop straight onto the output tracks. Rb is placed above the boost row and the two Cb capacitors above everything.
 
 The metal1 on the transistor stripes is shortened, the drains by about 20 % at their track's end, the sources by 30 % about the centre and the shunt's stripes by 35 %. This halves the drain-to-source coupling and the shunt's coupling between OUTP and OUTN, at the cost of local-interconnect resistance that only the RC extraction sees (section Wire resistance).
