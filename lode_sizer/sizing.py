@@ -147,6 +147,9 @@ def load_design(path):
         "gate_bias": need(passive_keys, "gate_bias", "passives", list),
         "coupling": need(passive_keys, "coupling", "passives", list),
         "resistor_length_min": need(passive_keys, "resistor_length_min", "passives"),
+        "resistor_length_max": need(passive_keys, "resistor_length_max", "passives"),
+        "capacitor_side_min": need(passive_keys, "capacitor_side_min", "passives"),
+        "capacitor_side_max": need(passive_keys, "capacitor_side_max", "passives"),
         "capacitor_side_step": need(passive_keys, "capacitor_side_step", "passives"),
     }
     diffusion = {key: need(sections["diffusion"], key, "diffusion") for key in ("squares_width", "table_squares_width")}
@@ -883,12 +886,25 @@ class Solver:
             rounded=True,
         )
 
+    def drawable(self, sizes):
+        """Refuse passives that the layout generator cannot draw."""
+        limits = self.design.passives
+        for name in ("rl_length", "rdeg_length", "rb_length"):
+            length = getattr(sizes, name)
+            if not limits["resistor_length_min"] <= length <= limits["resistor_length_max"]:
+                raise Rejected(f"{name} {length:.2f} um is outside the drawable {limits['resistor_length_min']} "
+                               f"to {limits['resistor_length_max']} um")
+        if not limits["capacitor_side_min"] <= sizes.cb_side <= limits["capacitor_side_max"]:
+            raise Rejected(f"Cb side {sizes.cb_side:.1f} um is outside the drawable {limits['capacitor_side_min']} "
+                           f"to {limits['capacitor_side_max']} um")
+
     def size_candidate(self, units):
         sizes = self.start(units)
         self.drop_shares(sizes)
         sizes.flat_nf, _ = self.pick_flat(sizes)
         sizes, iterations = self.iterate(sizes)
         final = self.round(sizes)
+        self.drawable(final)
 
         # the rounded core at the final step, mended once if another corner is now worst
         worst, results = self.worst_compression(final, COMPRESSION_CORNERS)

@@ -95,6 +95,9 @@ degeneration = "RDEG"
 gate_bias = ["RBP", "RBN"]
 coupling = ["CBP", "CBN"]
 resistor_length_min = 0.5
+resistor_length_max = 100.0
+capacitor_side_min = 1.0
+capacitor_side_max = 1000.0
 capacitor_side_step = 0.5
 
 [diffusion]

@@ -11,7 +11,11 @@ make
 make test
 ```
 
-`make` installs what is missing into build/venv, netlists the schematics and builds the layouts into build/. The core's layout generator, layout/ctle_core.tcl, draws every device at the size in the sizing record sizing/ctle.json, and stops with an error if the schematic's netlist gives any device another size. `make` also sweeps the gm/ID tables of the six corners into build/gmid (`lode-sizer tables`) and redraws the gm/ID, fT and gain plots in doc/figures from the tt 27 C table (`lode-sizer plots`). The plots are committed, and a redraw from an unchanged table gives the same bytes. doc/gmid.md describes the tables, `lode_sizer.gmid.Lookup` that reads them and how they were checked, and `make -C doc/calc gmid-benchmark` times the table sweep against one ngspice run per length. `make test` runs pytest and the sign-off. `make figures` redraws the layout pictures in doc/figures, and `make -C doc/calc` reruns the single-device decks behind the hand calculation in doc/ctle_core.md. After a sign-off run, `python3 layout/wiring.py build/signoff/ctle/netlists/ctle_core.spice` prints the extracted wiring capacitance of each differential pair of the core, per side. Only a last line of `SIGNOFF PASS` counts as signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+`make` installs what is missing into build/venv, sweeps the gm/ID tables of the six corners into build/gmid (`lode-sizer tables`) and characterises the kit's `res_high_po_1p41` and `cap_mim_m3_1` at their R and C corners (`lode-sizer passives`). It then sizes the equalizer core (`lode-sizer size ctle`), netlists the schematics and builds the layouts into build/, and redraws the gm/ID, fT and gain plots in doc/figures from the tt 27 C table (`lode-sizer plots`). `make test` also runs the sizing check, pytest and the sign-off.
+
+The sizing reads its targets from designs/ctle.toml and writes the W, L and nf of every device of xschem/ctle_core.sch in place, the sizing record sizing/ctle.json and the report sizing/ctle.md. These three files are committed and remade only when the design file or the tool changes, because a fresh table sweep of the same models gives the same sizes. The core's layout generator, layout/ctle_core.tcl, draws every device at the size in the record, and stops with an error if the schematic's netlist gives any device another size. `lode-sizer check ctle` (`make check`) predicts each device's operating point again from the tables for the recorded sizes, simulates the netlisted schematic at tt in ngspice and fails when a device's gm or ID differs by more than 15 %, or when the DC gain, gain range, fp, fz, output pole, bandwidth or compression misses its bound. It writes the comparison into the last section of sizing/ctle.md.
+
+The plots are committed, and a redraw from an unchanged table gives the same bytes. doc/gmid.md describes the tables, `lode_sizer.gmid.Lookup` that reads them and how they were checked, and `make -C doc/calc gmid-benchmark` times the table sweep against one ngspice run per length. `make figures` redraws the layout pictures in doc/figures, `make -C doc/calc` reruns the single-device decks behind the hand calculation in doc/ctle_core.md, and `make -C doc/calc sizing-model` prints the sizing tool's figures for the sizes of that hand calculation. After a sign-off run, `python3 layout/wiring.py build/signoff/ctle/netlists/ctle_core.spice` prints the extracted wiring capacitance of each differential pair of the core, per side. Only a last line of `SIGNOFF PASS` counts as signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
 signoff/pending is the list of what is not met yet, a row per open item with its reason. CI (`.ci/run`) calls `make test` and prints the list after it, whatever the result.
 
@@ -21,9 +25,10 @@ signoff/pending is the list of what is not met yet, a row per open item with its
 |---|---|
 | signoff | the project's sign-off command, required |
 | ngspice | transistor characterisation and testbenches |
-| numpy, matplotlib | tables and plots, installed into build/venv |
+| numpy, matplotlib | tables, sizing and plots, installed into build/venv |
 | pygmid | a second reading of the tables in the tests only, installed into build/venv |
 | xschem | schematics, symbols and netlisting |
+| tclsh | the layout generator's reader of the sizing record, tested on its own |
 | Magic | layout generation, DRC and extraction |
 | KLayout | DRC and the guard-ring check |
 | netgen | LVS |
@@ -37,6 +42,8 @@ The sky130A PDK is expected under `$PDK_ROOT`. OpenVAF and CACE belong to later 
 | Path | Contents |
 |---|---|
 | lode_sizer/ | the Python package and the `lode-sizer` command |
+| designs/ | design targets that `lode-sizer size` reads |
+| sizing/ | sizing records and reports, written by `lode-sizer size` and `lode-sizer check` |
 | xschem/ | schematics, symbols and testbenches |
 | layout/ | Magic Tcl layout generators and the wiring measurement |
 | benches/ | testbench decks that sign-off runs |
