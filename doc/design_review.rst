@@ -30,32 +30,38 @@ prints the DC gain compression at 400 mV peak-to-peak, worst over VSH from 0 to
 VDD in 25 mV steps. The core note (Equalizer core, hand calculation and
 simulation) predicts the tt figures from a hand calculation and compares them
 with the runs.
-Rows of our own hold the core at every corner. The worst figure of the
-extracted core is given with each, from ``signoff run signoff/ctle.toml -v`` at
-commit 92ee9e9:
+The core's sizes are written into its schematic by ``lode-sizer size ctle``
+from the targets in designs/ctle.toml, and ``lode-sizer check ctle`` holds the
+predictions to ngspice at tt (sizing/ctle.md). The tool gives every transistor
+its hand size and moves RL, Rdeg, Rb and Cb by a few percent (core note,
+section Sizing by lode-sizer). Rows of our own hold the core at every corner.
+The worst figure of the extracted, tool-sized core is given with each, from
+``signoff run signoff/ctle.toml -v`` at commit 34cf38d:
 
-- ``core_bandwidth``, at least 900 MHz (1138 MHz at ss_hot_lowv)
-- ``core_boost_range``, at least 8 dB (11.46 dB at ff_cold_highv)
-- ``core_gain_range``, at least 6 dB (12.75 dB at ss_hot_lowv)
-- ``core_boost_shift_vg``, at most 1.5 dB (0.76 dB at ss_hot_lowv)
+- ``core_bandwidth``, at least 900 MHz (1107 MHz at ss_hot_lowv)
+- ``core_boost_range``, at least 8 dB (11.49 dB at ff_cold_highv)
+- ``core_gain_range``, at least 6 dB (12.74 dB at ss_hot_lowv)
+- ``core_boost_shift_vg``, at most 1.5 dB (0.77 dB at ss_hot_lowv)
 - ``input_compression``, at most 1 dB (0.72 dB at ff_cold_highv)
 
 In that run the core has no DRC violation, its 27 devices and 12 ports match
-in LVS, and extraction finds 309.6 fF of wiring. ``layout/wiring.py`` puts
-25.5 fF per side on the worse output, against the layout's target of 30 fF.
+in LVS, extraction finds 314.7 fF of wiring, and the fault tables_swapped is
+caught. The hand-sized core before it had 309.6 fF, and ``layout/wiring.py``
+put 25.5 fF per side on its worse output, against the layout's target of
+30 fF (commit 92ee9e9).
 The verdict is SIGNOFF OPEN, because the top cell, its LEF and the top-level benches do not exist and
 are listed as pending. Figures of the first core are kept below where they
 explain a finding, each with the run and commit it came from.
 
 The gm/ID tables are made by ``lode-sizer tables`` at six corners (gm/ID
-tables of the 1.8 V transistors). We have no sizing tool and no
-``lode-sizer check`` yet. The
+tables of the 1.8 V transistors). The
 bias, reference, controls (the VC converter and the VG converter that is to
 drive VSH) and power-down, the op, pd, wake, cmrr, eye and noise benches, the
-top-level ``ctle``, the TIA, the CACE datasheet, the faults and the guard-ring
-check are not built either.
+top-level ``ctle``, the TIA, the CACE datasheet, the layout faults and the
+guard-ring check are not built either.
 
-The core sizes follow the fixes of R1 to R5, S1 and S2. The hand figures in
+The core sizes follow the fixes of R1 to R5, S1 and S2. The table gives the
+hand sizing, which the tool reproduces (see above). The hand figures in
 the table are from the core note, whose decks ran by ``make -C doc/calc`` at
 commit 69c605f. The simulated figures are from commit 92ee9e9, the schematic
 ones from ``signoff sim signoff/ctle.toml core large --schematic`` and the
@@ -74,9 +80,10 @@ extracted ones from ``signoff run signoff/ctle.toml -v``.
        L = 0.15 um had 0.211 and was lengthened.
      - R1
    * - RL per side
-     - about 480 ohm, two 960 ohm ``res_high_po`` units in parallel. The plan
-       now has the sizing tool pick RL between about 380 and 480 ohm, and RL
-       keeps its first-core value until the tool exists.
+     - about 480 ohm, two 960 ohm ``res_high_po`` units in parallel, in the
+       hand sizing. The sizing tool picks RL between 380 and 485 ohm and takes
+       484.4 ohm, the largest with 22 bias units per side, because it meets
+       the bandwidth and output-pole targets at ss_hot_lowv.
      - R2, S2
    * - Load drop split
      - 0.198 V flat (412.5 uA per side on split tails), 0.180 V boost or dummy
@@ -256,13 +263,14 @@ row comes with the top-level cell.
    * - R1
      - ``lode-sizer check ctle`` holds the predicted DC gain and output pole
        to the tt AC run. The bandwidth row holds at every corner.
-     - Partly, at core level. The core bench prints DC gain and bandwidth at
-       every corner, and the core note predicts both at tt with the full
-       factor 1/(1 - gm3 RL). At VSH = VDD the schematic gives -2.84 dB and
-       1564 MHz against the hand calculation's -2.82 dB and 1573 MHz (``signoff sim
-       signoff/ctle.toml core large --schematic`` at commit 92ee9e9). The
-       check is not built yet (step 3), and the binding bandwidth row comes
-       with the top-level cell.
+     - Yes for the check, partly for the row. ``lode-sizer check ctle``
+       predicts the DC gain (VSH = VDD and 0) and the output pole with the
+       full factor 1/(1 - gm3 RL) and holds them to the tt runs of the
+       netlisted schematic within 1 dB and 20 %. It runs in ``make test``;
+       at commit 230e2c8 they agree within 0.04 dB and 3.5 %. The output pole
+       is read from the differential output impedance. The core bench prints
+       DC gain and bandwidth at every corner, and the binding bandwidth row
+       comes with the top-level cell.
    * - R2
      - The bandwidth row after extraction at every corner. The sizing report
        shows the predicted ss_hot_lowv pole.
@@ -273,9 +281,10 @@ row comes with the top-level cell.
        (``signoff run signoff/ctle.toml -v`` at commit 92ee9e9), with 25.5 fF
        of output wiring per side. With wire and contact resistance extracted
        as well it is 1095 MHz (``signoff sim signoff/ctle.toml core -D
-       parasitics=rc``, same commit, one run outside CI). The sizing report
-       is not built yet (step 3), and the binding row comes with the top-level
-       cell (steps 5 and 6).
+       parasitics=rc``, same commit, one run outside CI). The tool-sized core
+       gives 1107 MHz (commit 34cf38d), and sizing/ctle.md predicted 1101 MHz
+       there with the last layout's wiring and the output pole at 1.47 GHz.
+       The binding row comes with the top-level cell (steps 5 and 6).
    * - R3
      - The boost_range row at every corner. A sizing test whose drop budget
        is just exceeded must be rejected.
@@ -285,8 +294,12 @@ row comes with the top-level cell.
        core it is 11.46 dB at ff_cold_highv (same run as R2 at commit
        92ee9e9), and 10.31 dB at the crossing of ff, 125 C and 1.62 V
        (``signoff sim signoff/ctle.toml core large --corner ff_cold_highv --at
-       temp=125 --at vdd=1.62``, one run). The rejection test is not built yet
-       (step 3), and boost_range over VC and
+       temp=125 --at vdd=1.62``, one run). ``lode-sizer size`` rejects
+       shares that add to more than the 0.40 V drop, and
+       ``tests/test_sizing_record.py`` and ``tests/test_sizing_small.py``
+       hold that shares of 0.401 V are refused and 0.399 V and 0.400 V pass.
+       The solver also refuses a rounded split of bias units that exceeds the
+       drop. boost_range over VC and
        VG through the converters comes with the top-level cell (steps 4
        to 6).
    * - R4
@@ -302,9 +315,11 @@ row comes with the top-level cell.
        Cgd = cgdo - cgd, and not cgd + cgdo as the fix reads. One pfet point
        stays a listed miss: at L = 0.15 um in saturation Cgd nearly cancels,
        and the table gives 0.0104 fF against 0.0223 fF from the AC current.
-       The sizing that uses the tables is not built yet (step 3). Cb was set from a hand estimate
-       with the Miller term and the overlap parts read from the device's
-       operating point (core note, section Boost path). With the smaller boost
+       ``lode-sizer size ctle`` sizes Cb at 15 times the boost gate node
+       from the tables' Cgg and Cgd with the Miller term and the last layout's
+       gate wiring, 15.6 times at commit 230e2c8. The hand sizing set Cb from
+       a hand estimate with the Miller term and the overlap parts read from
+       the device's operating point (core note, section Boost path). With the smaller boost
        pair Cb is 18.3 times Cin at full boost-tail current without wiring.
        On the first core it was 10.5 times, and extraction at commit 2dda967
        added about 32 fF to each boost gate and brought it to 8.5 times. On
@@ -314,10 +329,13 @@ row comes with the top-level cell.
    * - R5
      - ``lode-sizer check ctle`` holds fp and fz at two VC settings to the tt
        AC run.
-     - Partly, at core level. The hand calculation places fp at 208 MHz and
-       fz at fp/(1 + r) at full boost-tail current (core note, section Boost
-       path). The core bench prints no pole or zero, so no simulated fp or fz
-       exists yet. The check is not built yet (step 3).
+     - Yes, at tt. ``lode-sizer check ctle`` predicts fp = 1/(2 pi Rb (Cb +
+       Cin)) and fz = fp/(1 + r) at half and full boost-tail current. The
+       simulation reads fp from the boost gate's high-pass corner and fits a
+       zero and a pole to the gain at each setting over the gain at zero
+       boost-tail current. Each is held within 20 %, and a test swaps the two
+       and fails. At commit 230e2c8 fp, fz at half and fz at full agree within
+       0.6 %.
    * - R6
      - Sign-off runs every bench, and the CACE run of the datasheet reads the
        same body.
@@ -350,8 +368,12 @@ row comes with the top-level cell.
        benches and faults, which can only be timed once they exist.
    * - R12
      - The tables_swapped fault in sign-off's faults check.
-     - Not built yet (steps 2 and 3). The fault is added together with the
-       check that it tests.
+     - Yes. ``lode-sizer check ctle`` passes on the clean design and predicts
+       the recorded sizes again from the tables. The patch
+       tests/faults/tables_swapped.patch makes every look-up read the other
+       polarity's table, and the check then fails on the agreement of gm and
+       ID with ngspice, which the faults check of ``signoff run
+       signoff/ctle.toml`` caught at commit 34cf38d.
 
 Cases from the second review
 ----------------------------

@@ -20,9 +20,60 @@ This note works the core out from the budgets in lode-sizer architecture (sectio
 | zero boost-tail current | 37.5 uA | 37.5 uA | 0 | 37.5 uA |
 | full boost-tail current | 37.5 uA | 37.5 uA | 37.5 uA | 0 |
 
+## Sizing by lode-sizer
+
+The sizes in xschem/ctle_core.sch are now written by `lode-sizer size ctle` from the targets in designs/ctle.toml (sizing/ctle.md gives them with every prediction). The tool keeps the topology and bias units of the hand sizing below and solves the rest from the gm/ID tables and a characterisation of the kit's resistor and MIM capacitor.
+
+- RL is the largest load in the plan's range whose core meets the bandwidth and output-pole targets at ss_hot_lowv, which is 22 bias units per side (484.4 ohm).
+- The flat pair has the fewest fingers that leave its tail 0.25 V at ss, -40 C and 1.62 V.
+- The boost pair is sized for r = 3 after the Cb divider and the cross-coupled pair for gm3 RL = 0.18.
+- Cb is 15 times the Miller-loaded boost gate node with the last layout's gate wiring, and Rb puts fp at 200 MHz with that wiring.
+- The shunt is sized for an 8 dB gain range at ss, -40 C, 1.62 V with high R.
+- Rdeg is the shortest unit whose worst compression over VSH, solved on the tables' ID(VGS) curves in 25 mV steps at five corners and crossings, stays under 0.75 dB.
+
+Every transistor comes out at its hand size. The passives move a little.
+
+| Instance | Hand sizing (commit 92ee9e9) | lode-sizer |
+|---|---|---|
+| RLP1, RLP2, RLN1, RLN2 | L = 2.96 um, 479.8 ohm per side | L = 3.0 um, 484.4 ohm per side |
+| RDEG | L = 1.83 um, 699.4 ohm | L = 1.85 um, 704.0 ohm |
+| RBP, RBN | L = 1.5 um, 623.4 ohm | L = 1.36 um, 591.1 ohm |
+| CBP, CBN | 24 um a side, 1166 fF | 24.5 um a side, 1215 fF |
+
+The resistances and capacitances are at tt. The rest of this note, from section Choice of sizes on, is the hand calculation and the runs of the hand sizing at the commits it names.
+
+The tool's model was also run at the hand sizes, with `make -C doc/calc sizing-model` at commit 230e2c8, and set against the hand calculation below and the schematic simulation at tt (section Comparison at tt, commit 92ee9e9).
+
+| Figure | Tool's model | Hand calculation | Schematic simulation |
+|---|---|---|---|
+| Gm of the degenerated flat pair | 1.514 mS | 1.516 mS | |
+| gm3 RL | 0.174 | 0.176 | |
+| output pole, VSH = VDD | 2.21 GHz | 2.21 GHz | |
+| DC gain, VSH = VDD and 0 | -2.81 dB, -16.67 dB | -2.82 dB, -16.47 dB | -2.84 dB, -16.71 dB |
+| bandwidth at zero boost-tail current | 1590 MHz | 1573 MHz | 1564 MHz |
+| bandwidth with 25.5 fF of output wiring per side | 1366 MHz | 1352 MHz (25.3 fF) | |
+| fp and fz at full boost-tail current | 207.8 MHz, 51.8 MHz | 208 MHz, 51.4 MHz | |
+| boost range, VSH = VDD | 11.67 dB | 11.74 dB | 11.64 dB |
+| compression, worst over VSH, tt | 0.48 dB at 0.525 V | | 0.50 dB at 0.500 V |
+| compression, worst over VSH, ff_cold_highv | 0.74 dB at 0.693 V | | 0.69 dB at 0.668 V |
+
+The model's shunt conductance at VSH = 0 is 4.11 mS with the diffusion resistance of the schematic's nrs and nrd, against 4.00 mS in the hand calculation, which shunt.sp measured with both ends at 1.4 V instead of the output common mode of 1.417 V.
+
+The tool-sized core after extraction, from `signoff run signoff/ctle.toml -v` at commit 34cf38d, whose sizes and layout are those of commit 230e2c8:
+
+| Row | Limit | tt | ss_hot_lowv | ff_cold_highv | Predicted by the tool |
+|---|---|---|---|---|---|
+| core_bandwidth | at least 900 MHz | 1306 MHz | 1107 MHz | 1520 MHz | 1101 MHz at ss_hot_lowv with the last layout's wiring |
+| core_boost_range | at least 8 dB | 11.68 dB | 11.64 dB | 11.49 dB | 11.68 dB at ss_hot_lowv with wiring |
+| core_gain_range | at least 6 dB | 14.50 dB | 12.74 dB | 16.02 dB | 12.37 dB at ss_hot_lowv, schematic |
+| core_boost_shift_vg | at most 1.5 dB | 0.55 dB | 0.77 dB | 0.39 dB | not predicted |
+| input_compression | at most 1 dB | 0.53 dB | 0.43 dB | 0.72 dB | 0.74 dB at ff_cold_highv, schematic |
+
+Against the hand-sized core (section Extracted core at the corners) the bandwidth at ss_hot_lowv fell from 1138 MHz to 1107 MHz, which the tool's 1101 MHz foresaw. Its RL is 1 % larger and the extraction holds 314.7 fF of wiring against 309.6 fF, in 4342.8 um^2. The fall was not broken down further. The other rows moved by 0.1 dB or less.
+
 ## Choice of sizes
 
-The first core compressed 3.9 to 6.9 dB at 400 mV peak-to-peak after extraction (`signoff run signoff/ctle.toml` at commit d04f670). The new core degenerates the flat pair and sets the gain with the output shunt, which leaves every tail current alone. The sizes were chosen with a schematic-level sweep with drawn diffusion areas, doc/calc/sweep.py, over tt, ss_hot_lowv, ff_cold_highv and four crossings (ss at -40 C and 1.62 V with high and with low R and C, ff at 125 C and 1.62 V, ff at -40 C and 1.98 V with high R and C). It holds its own copy of the core's netlist with the schematic's sizes as the starting variant, and steps VSH in 50 mV for the compression. The figures below are from `make -C doc/calc sweep` at commit 066fc44. Its starting variant gives the same bandwidth, gain range and compression at tt as the core bench on the schematic (1563.5 MHz, 13.87 dB, 0.50 dB), and 0.686 dB against the bench's 0.692 dB at ff_cold_highv, where the bench's 25 mV steps land nearer the peak.
+The hand sizes were chosen before the sizing tool existed. The first core compressed 3.9 to 6.9 dB at 400 mV peak-to-peak after extraction (`signoff run signoff/ctle.toml` at commit d04f670). The new core degenerates the flat pair and sets the gain with the output shunt, which leaves every tail current alone. The sizes were chosen with a schematic-level sweep with drawn diffusion areas, doc/calc/sweep.py, over tt, ss_hot_lowv, ff_cold_highv and four crossings (ss at -40 C and 1.62 V with high and with low R and C, ff at 125 C and 1.62 V, ff at -40 C and 1.98 V with high R and C). It holds its own copy of the core's netlist with the schematic's sizes as the starting variant, and steps VSH in 50 mV for the compression. The figures below are from `make -C doc/calc sweep` at commit 066fc44. Its starting variant gives the same bandwidth, gain range and compression at tt as the core bench on the schematic (1563.5 MHz, 13.87 dB, 0.50 dB), and 0.686 dB against the bench's 0.692 dB at ff_cold_highv, where the bench's 25 mV steps land nearer the peak.
 
 - Rdeg is one `res_high_po_1p41` unit of L = 1.83 um, about 700 ohm at tt. At 500 ohm the worst compression over VSH was 0.91 dB at ff_cold_highv (at VSH 0.69 V) and 1.00 dB at ff, -40 C and 1.98 V with high R, against the schematic target of 0.8 dB. At 700 ohm it is 0.69 dB and 0.74 dB there, for 1.55 dB less DC gain at tt (-2.84 dB against -1.29 dB).
 - The flat pair has four fingers of 3.6 um. Two fingers were more linear (0.52 dB at ff_cold_highv), but they left the flat tail node at 0.21 V at ss, -40 C and 1.62 V, under the 0.25 V budget, and at 0.17 V at the +/-200 mV peak. Four fingers leave 0.27 V there, and 0.22 V at the peak.
@@ -260,7 +311,7 @@ The rows below are from lode-sizer architecture, section Budgets. The corner row
 | Boost ratio r at VC = VDD | 3 | 3.04 at VSH = VDD, 3.08 at VSH = 0 |
 | gm3 RL | at most 0.2 | 0.176 |
 | Output node C | 100 fF load plus devices, wiring from extraction | 151.2 fF at VSH = VDD and 161.2 fF at VSH = 0, without wiring |
-| RL | about 380 to 480 ohm, picked by the sizing tool | 479.8 ohm, kept from the first core because the sizing tool is not built. The pole at tt is 2.21 GHz without wiring and 1.84 GHz with 30 fF per side, against 1.5 GHz. |
+| RL | about 380 to 480 ohm, picked by the sizing tool | 479.8 ohm in the hand sizing, kept from the first core. The tool picks 484.4 ohm (section Sizing by lode-sizer). The pole at tt is 2.21 GHz without wiring and 1.84 GHz with 30 fF per side, against 1.5 GHz. |
 | Flat-pair compression at 400 mV peak-to-peak | at most 0.8 dB at schematic level, worst over VSH, at every corner | 0.06 dB for the pair alone at tt. The worst point over VSH is left to the large-signal bench. |
 | Gain range from the output shunt | at least 8 dB at schematic level at every corner and crossing | 13.65 dB at tt |
 | Bandwidth at ss_hot_lowv, schematic, drawn diffusion areas | at least 1.25 GHz | 1573 MHz at tt without wiring, 1317 MHz with 30 fF per side |
