@@ -6,7 +6,7 @@ from dataclasses import asdict
 from pathlib import Path
 
 from . import __version__
-from .files import temporary_beside
+from .files import read_record, temporary_beside
 from .gmid import Table, TableError
 from .passives import PassiveError, Passives
 from .sizing import CORNERS, Core, Sizes, SizingError, Solver, decibels, load_design
@@ -155,15 +155,7 @@ def write_text(path, text):
 
 
 def load_record(path):
-    path = Path(path)
-    try:
-        record = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise CheckError(f"{path}: no sizing record; `lode-sizer size ctle` writes it") from None
-    except (OSError, ValueError) as error:
-        raise CheckError(f"{path}: not a readable sizing record ({error})") from None
-    if not isinstance(record, dict) or record.get("format") != RECORD_FORMAT:
-        raise CheckError(f"{path}: not a sizing record of format {RECORD_FORMAT}")
+    record = read_record(path, RECORD_FORMAT, "sizing record", "`lode-sizer size ctle` writes it", CheckError)
     for key in ("instances", "devices", "figures"):
         if not isinstance(record.get(key), dict):
             raise CheckError(f"{path}: the record has no {key}")

@@ -1,3 +1,4 @@
+import json
 import os
 import tempfile
 from pathlib import Path
@@ -14,3 +15,17 @@ def temporary_beside(path):
     os.umask(umask)
     os.chmod(handle.name, 0o666 & ~umask)
     return handle
+
+
+def read_record(path, number, what, hint, error):
+    """A JSON object of one format, or error (an exception class) naming the file."""
+    path = Path(path)
+    try:
+        record = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise error(f"{path}: no {what}; {hint}") from None
+    except (OSError, ValueError) as problem:
+        raise error(f"{path}: not a readable {what} ({problem})") from None
+    if not isinstance(record, dict) or record.get("format") != number:
+        raise error(f"{path}: not a {what} of format {number}")
+    return record

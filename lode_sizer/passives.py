@@ -6,7 +6,7 @@ import shutil
 from pathlib import Path
 
 from . import __version__
-from .files import temporary_beside
+from .files import read_record, temporary_beside
 from .gmid import TableError, model_file
 from .spice import SpiceError, run_deck
 
@@ -144,14 +144,7 @@ class Passives:
 
     def __init__(self, path):
         path = Path(path)
-        try:
-            record = json.loads(path.read_text())
-        except FileNotFoundError:
-            raise PassiveError(f"{path}: no passives file; run lode-sizer passives") from None
-        except (OSError, ValueError) as error:
-            raise PassiveError(f"{path}: not a passives file ({error})") from None
-        if not isinstance(record, dict) or record.get("format") != PASSIVES_FORMAT:
-            raise PassiveError(f"{path}: not a passives file of format {PASSIVES_FORMAT}")
+        record = read_record(path, PASSIVES_FORMAT, "passives file", "`lode-sizer passives` writes it", PassiveError)
         try:
             self.corners = {
                 rescap: {int(temperature): (
