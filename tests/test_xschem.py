@@ -303,8 +303,7 @@ def test_not_utf8(tmp_path):
 
 # NETLIST
 def test_xschem_netlists_new_sizes(tmp_path):
-    if shutil.which("xschem") is None:
-        pytest.skip("xschem is not on PATH")
+    assert shutil.which("xschem"), "xschem is not on PATH, so the rewritten schematic cannot be netlisted"
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set, so the kit symbols cannot be found"
 
     folder = tmp_path / "xschem"
