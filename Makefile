@@ -66,7 +66,7 @@ build/gmid/passives.json: lode_sizer/passives.py | $(VENV)/.installed
 # The committed record, report and schematic sizes are remade when the design or the tool
 # changes. The tables are order-only, because a fresh sweep of the same models gives the
 # same sizing, and the report's run time would otherwise change the tree on every build.
-SIZING_TOOL := lode_sizer/sizing.py lode_sizer/ctle.py lode_sizer/gmid.py lode_sizer/passives.py lode_sizer/xschem.py
+SIZING_TOOL := lode_sizer/sizing.py lode_sizer/ctle.py lode_sizer/gmid.py lode_sizer/passives.py lode_sizer/xschem.py lode_sizer/files.py
 size: sizing/ctle.json
 
 sizing/ctle.json sizing/ctle.md xschem/ctle_core.sch &: designs/ctle.toml $(SIZING_TOOL) | $(TABLES) build/gmid/passives.json

@@ -12,3 +12,30 @@ def assemble(bench, folder, stand_in, prefix, overrides=None, vdd=1.8):
     deck = Path(folder) / "deck.sp"
     deck.write_text("\n".join(lines) + "\n" + body)
     return deck
+
+
+def netlist_schematic(schematic, folder):
+    """The netlist of ctle_core drawn as schematic, made as the Makefile makes it."""
+    import os
+    import shutil
+    import subprocess
+
+    root = Path(__file__).resolve().parents[1]
+    folder = Path(folder)
+    drawing = folder / "xschem"
+    drawing.mkdir(parents=True)
+    shutil.copyfile(schematic, drawing / "ctle_core.sch")
+    for name in ("ctle_core.sym", "xschemrc"):
+        shutil.copyfile(root / "xschem" / name, drawing / name)
+    home = folder / "home"
+    (home / ".xschem").mkdir(parents=True)
+    out = folder / "netlist"
+    out.mkdir()
+    result = subprocess.run(
+        ["xschem", "-q", "-x", "-n", "-s", "--rcfile", str(drawing / "xschemrc"),
+         "--tcl", "set undo_type memory; set top_is_subckt 1", "-o", str(out), str(drawing / "ctle_core.sch")],
+        capture_output=True, text=True, env={**os.environ, "HOME": str(home)}, cwd=folder)
+    netlist = out / "ctle_core.spice"
+    if not netlist.is_file() or "IS MISSING" in netlist.read_text():
+        raise RuntimeError(f"xschem did not netlist {schematic}: {result.stdout}{result.stderr}")
+    return netlist

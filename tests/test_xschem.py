@@ -12,7 +12,8 @@ from lode_sizer.xschem import SchematicError, number_text, read_instances, write
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-CORE = ROOT / "xschem" / "ctle_core.sch"
+# the core with its hand sizes, kept as a case so that a new sizing leaves these tests alone
+CORE = ROOT / "tests" / "cases" / "ctle_core_hand.sch"
 
 CORE_SIZES = {
     "M1P": {"W": 17.6, "L": 0.18, "nf": 4},
@@ -308,8 +309,9 @@ def test_xschem_netlists_new_sizes(tmp_path):
 
     folder = tmp_path / "xschem"
     folder.mkdir()
-    for name in ("ctle_core.sch", "ctle_core.sym", "xschemrc"):
+    for name in ("ctle_core.sym", "xschemrc"):
         copy(ROOT / "xschem" / name, folder)
+    shutil.copyfile(CORE, folder / "ctle_core.sch")
     write_sizes(folder / "ctle_core.sch", CORE_SIZES)
 
     home = tmp_path / "home"
