@@ -279,8 +279,9 @@ def size(design_path, tables_folder, passives_path, record_path, report_path, sc
     core = Core(design, tables, Passives(passives_path))
     solver = Solver(core, log)
     sizes, figures, iterations = solver.solve()
+    record = build_record(design, solver, sizes, figures, iterations, tables, 0.0, 0)
     elapsed = time.perf_counter() - started
-    record = build_record(design, solver, sizes, figures, iterations, tables, elapsed, core.count)
+    record["run"] = {"seconds": round(elapsed, 1), "lookups": core.count}
     command = "lode-sizer size ctle"
 
     # the schematic first, so that a failure there leaves the old record in place
