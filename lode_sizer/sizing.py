@@ -1,13 +1,11 @@
 import math
-import time
 import tomllib
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from .gmid import GridError, Lookup, Table, TableError, bracket
-from .passives import PassiveError, Passives
+from .gmid import GridError, Lookup, bracket
 
 TWO_PI = 2 * math.pi
 
@@ -47,9 +45,6 @@ BOOST_FREQUENCY = 625e6
 
 
 # DESIGN FILE
-ROLE_KEYS = ("device", "instances", "finger", "length")
-
-
 @dataclass
 class Role:
     name: str
