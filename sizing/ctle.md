@@ -91,7 +91,7 @@ ss_cold_lowv is ss at -40 C and 1.62 V with high R and C, and ff_cold_highv_high
 
 ## Benchmark
 
-`lode-sizer size ctle` took 56.2 s and made 998317 table look-ups on the run that wrote this file.
+`lode-sizer size ctle` took 57.6 s and made 998317 table look-ups on the run that wrote this file.
 
 ## Agreement with ngspice at tt
 
