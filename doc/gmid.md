@@ -51,7 +51,7 @@ ft = nfet.at_vgs("ft", 0.15, vgs=0.8, vds=0.9)
 
 VGS, VDS and VSB are interpolated linearly between grid points. Between two lengths the figures follow powers of L (ID/W about 1/L, fT about 1/L^2), so positive figures are interpolated on the logarithms of L and of the figure. On straight lines ID/W at L = 1.5 and 3 um read 10 to 15 % high, in a one-off run of the deck of tests/test_gmid_length.py against the look-up of commit ff3601d, before the change. At a given gm/ID the VGS is found on the stretch at the top of the VGS sweep over which gm/ID falls steadily, and the figure is read at that VGS. A finger width must be one of the table's, because the models are binned in it.
 
-The sizing reads currents through `Lookup.current(L, vgs, vds, vsb)`, which, between two VGS points, follows the cubic that matches ID and gm at both instead of a straight line. A gain taken over a few mV then keeps the slope of the device and not that of the chord of its 25 mV step, which moved the gm of the degenerated flat pair enough to put the predicted compression at tt 20 % over the bench. With the cubic it lies within 5 % (sizing/ctle.md, section Agreement with ngspice at tt). `Lookup.curve` gives a figure over the whole VGS axis at one L, VDS and VSB.
+The sizing reads currents through `Lookup.current(L, vgs, vds, vsb)`, which, between two VGS points, follows the cubic that matches ID and gm at both instead of a straight line. A gain taken over a few mV then keeps the slope of the device and not that of the chord of its 25 mV step, which moved the gm of the degenerated flat pair enough to put the predicted compression at tt 28 % over the bench (0.573 dB against 0.449 dB, `lode-sizer check ctle` on the sizing of commit 82103bf). With the cubic it lies within 5 % (sizing/ctle.md, section Agreement with ngspice at tt). `Lookup.curve` gives a figure over the whole VGS axis at one L, VDS and VSB.
 
 A point outside the grid (L, VGS, VDS or VSB) fails with an error that names the axis and its range. A gm/ID outside the falling stretch fails with an error that gives the stretch's range at that L, VDS and VSB.
 
