@@ -69,7 +69,7 @@ build/gmid/passives.json: lode_sizer/passives.py | $(VENV)/.installed
 SIZING_TOOL := lode_sizer/sizing.py lode_sizer/ctle.py lode_sizer/gmid.py lode_sizer/passives.py lode_sizer/xschem.py lode_sizer/files.py
 size: sizing/ctle.json
 
-sizing/ctle.json sizing/ctle.md xschem/ctle_core.sch &: designs/ctle.toml $(SIZING_TOOL) | $(TABLES) build/gmid/passives.json
+sizing/ctle.json sizing/ctle.md sizing/ctle_compression.png xschem/ctle_core.sch &: designs/ctle.toml $(SIZING_TOOL) | $(TABLES) build/gmid/passives.json
 	$(LODE) size ctle --design designs/ctle.toml --tables build/gmid --passives build/gmid/passives.json
 
 # SIZING CHECK

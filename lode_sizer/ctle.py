@@ -5,6 +5,8 @@ import time
 from dataclasses import asdict
 from pathlib import Path
 
+import numpy as np
+
 from . import __version__
 from .files import read_record, temporary_beside
 from .gmid import Table, TableError
@@ -251,6 +253,8 @@ def report(record, command):
         "",
         "ss_cold_lowv is ss at -40 C and 1.62 V with high R and C, and ff_cold_highv_high_r is ff at -40 C and 1.98 V with high R and C.",
         "",
+        f"![Predicted compression over VSH]({COMPRESSION_PLOT})",
+        "",
         "## Benchmark",
         "",
         f"`{command}` took {run['seconds']} s and made {run['lookups']} table look-ups on the run that wrote this file.",
@@ -261,6 +265,54 @@ def report(record, command):
         "",
     ]
     return "\n".join(lines)
+
+
+# COMPRESSION PLOT
+COMPRESSION_PLOT = "ctle_compression.png"
+CORNER_LABELS = {
+    "tt": "tt",
+    "ss_hot_lowv": "ss_hot_lowv",
+    "ff_cold_highv": "ff_cold_highv",
+    "ss_cold_lowv": "ss, -40 C, 1.62 V, high R",
+    "ff_cold_highv_high_r": "ff, -40 C, 1.98 V, high R",
+}
+
+
+def draw_compression(curves, target, path):
+    """Predicted compression against the shunt gate voltage, one curve per corner."""
+    import matplotlib
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+
+    figure = Figure(figsize=(9.0, 4.2), dpi=100)
+    FigureCanvasAgg(figure)
+    axis = figure.subplots()
+    colours = matplotlib.colormaps["viridis"](np.linspace(0.0, 0.9, len(curves)))
+    for colour, (name, curve) in zip(colours, curves.items()):
+        vsh, value = zip(*curve)
+        axis.plot(vsh, value, color=colour, linewidth=1.3, marker=".", markersize=3, label=CORNER_LABELS.get(name, name))
+        worst = max(range(len(value)), key=value.__getitem__)
+        axis.plot([vsh[worst]], [value[worst]], color=colour, marker="o", markersize=6, linestyle="none")
+    axis.axhline(target, color="0.3", linewidth=0.8, linestyle="--", label=f"target {target:g} dB")
+    axis.set_xlabel("VSH (V)")
+    axis.set_ylabel("compression at 400 mV peak-to-peak (dB)")
+    axis.set_xlim(0, 2.0)
+    axis.set_ylim(bottom=0)
+    axis.grid(True, linewidth=0.5, alpha=0.5)
+    axis.legend(fontsize=8, frameon=False, loc="center left", bbox_to_anchor=(1.02, 0.5))
+    figure.suptitle("ctle_core: predicted DC gain compression over the shunt gate voltage", fontsize=11)
+    figure.text(0.01, 0.015, "lode-sizer size ctle, large-signal solve on the gm/ID tables, worst point of each corner ringed",
+                fontsize=7, color="0.35")
+    figure.subplots_adjust(left=0.08, right=0.72, bottom=0.16, top=0.9)
+    handle = temporary_beside(path)
+    try:
+        with handle:
+            # without the Software entry the PNG holds only the pixels, so a redraw is byte-identical
+            figure.savefig(handle, format="png", metadata={"Software": None})
+        os.replace(handle.name, path)
+    except BaseException:
+        Path(handle.name).unlink(missing_ok=True)
+        raise
 
 
 # SIZE COMMAND
@@ -278,7 +330,7 @@ def size(design_path, tables_folder, passives_path, record_path, report_path, sc
     tables = load_tables(tables_folder)
     core = Core(design, tables, Passives(passives_path))
     solver = Solver(core, log)
-    sizes, figures, iterations = solver.solve()
+    sizes, figures, iterations, curves = solver.solve()
     record = build_record(design, solver, sizes, figures, iterations, tables, 0.0, 0)
     elapsed = time.perf_counter() - started
     record["run"] = {"seconds": round(elapsed, 1), "lookups": core.count}
@@ -290,6 +342,7 @@ def size(design_path, tables_folder, passives_path, record_path, report_path, sc
                                       for name, entry in record["instances"].items()})
     write_text(record_path, json.dumps(record, indent=2) + "\n")
     write_text(report_path, report(record, command))
+    draw_compression(curves, design.targets["compression_db"], Path(report_path).with_name(COMPRESSION_PLOT))
     log(f"size: {len(changes)} attribute(s) changed in {schematic}; wrote {record_path} and {report_path}")
     log(f"size: {elapsed:.1f} s, {core.count} table look-ups")
     return record

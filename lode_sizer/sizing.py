@@ -670,7 +670,8 @@ class Core:
             scan(grid(step))
         worst = max(results, key=lambda vsh: results[vsh][0])
         value, small_gain, tail = results[worst]
-        return {"compression_db": value, "vsh": worst, "small_gain": small_gain, "flat_tail_min": tail}
+        curve = [(vsh, results[vsh][0]) for vsh in sorted(results)]
+        return {"compression_db": value, "vsh": worst, "small_gain": small_gain, "flat_tail_min": tail, "curve": curve}
 
 # SOLVER
 class Rejected(Exception):
@@ -996,6 +997,7 @@ class Solver:
         return misses
 
     def solve(self):
+        """Sizes, predicted figures, iterations and the compression over VSH at each corner."""
         rejected = []
         for units in self.candidates():
             rl = self.design.drop / (units * self.design.supply["unit_current"])
@@ -1012,5 +1014,6 @@ class Solver:
                 self.log(f"size: {units} units rejected: {'; '.join(misses)}")
                 rejected.append(f"{units} units: {'; '.join(misses)}")
                 continue
-            return sizes, figures, iterations
+            curves = {name: result["curve"] for name, result in compression.items()}
+            return sizes, figures, iterations, curves
         raise SizingError("no sizing meets the targets:\n  " + "\n  ".join(rejected))

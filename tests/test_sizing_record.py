@@ -37,7 +37,9 @@ def test_a_fresh_sizing_gives_the_committed_one(tmp_path):
                       tmp_path / "ctle.json", tmp_path / "ctle.md", schematic, log=lambda line: None)
     assert fresh["instances"] == RECORD["instances"]
     assert fresh["devices"] == RECORD["devices"]
+    assert fresh["figures"] == RECORD["figures"]
     assert schematic.read_bytes() == (ROOT / "xschem" / "ctle_core.sch").read_bytes()
+    assert (tmp_path / "ctle_compression.png").read_bytes() == (ROOT / "sizing" / "ctle_compression.png").read_bytes()
 
 
 def test_drop_just_over_the_budget_is_rejected(tmp_path):

@@ -89,9 +89,11 @@ The compression at 400 mV peak-to-peak, worst over VSH in 25 mV steps, is solved
 
 ss_cold_lowv is ss at -40 C and 1.62 V with high R and C, and ff_cold_highv_high_r is ff at -40 C and 1.98 V with high R and C.
 
+![Predicted compression over VSH](ctle_compression.png)
+
 ## Benchmark
 
-`lode-sizer size ctle` took 57.6 s and made 998317 table look-ups on the run that wrote this file.
+`lode-sizer size ctle` took 44.4 s and made 998317 table look-ups on the run that wrote this file.
 
 ## Agreement with ngspice at tt
 
