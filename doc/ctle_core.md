@@ -59,6 +59,16 @@ The tool's model was also run at the hand sizes, with `make -C doc/calc sizing-m
 
 The model's shunt conductance at VSH = 0 is 4.11 mS with the diffusion resistance of the schematic's nrs and nrd, against 4.00 mS in the hand calculation, which shunt.sp measured with both ends at 1.4 V instead of the output common mode of 1.417 V.
 
+The check (`lode-sizer check ctle`) holds the tool's predictions to ngspice at tt only. At two more corners the tool-sized schematic was run once, with `signoff sim signoff/ctle.toml core large --schematic --corner ss_hot_lowv` and `signoff sim signoff/ctle.toml large --schematic --corner ff_cold_highv` at commit 034963b.
+
+| Figure | Corner | Predicted | Schematic |
+|---|---|---|---|
+| bandwidth at zero boost-tail current, VSH = VDD | ss_hot_lowv | 1276 MHz | 1286 MHz |
+| boost at zero and full boost-tail current | ss_hot_lowv | -1.58 dB, 10.14 dB | -1.57 dB, 10.12 dB |
+| gain range | ss_hot_lowv | 12.37 dB | 12.32 dB |
+| compression, worst over VSH | ss_hot_lowv | 0.42 dB at 0.374 V | 0.42 dB at 0.399 V |
+| compression, worst over VSH | ff_cold_highv | 0.74 dB at 0.693 V | 0.70 dB at 0.668 V |
+
 The tool-sized core after extraction, from `signoff run signoff/ctle.toml -v` at commit 34cf38d, whose sizes and layout are those of commit 230e2c8:
 
 | Row | Limit | tt | ss_hot_lowv | ff_cold_highv | Predicted by the tool |
