@@ -42,24 +42,16 @@ def test_a_fresh_sizing_gives_the_committed_one(tmp_path):
     assert (tmp_path / "ctle_compression.png").read_bytes() == (ROOT / "sizing" / "ctle_compression.png").read_bytes()
 
 
-def test_drop_just_over_the_budget_is_rejected(tmp_path):
-    text = (ROOT / "designs" / "ctle.toml").read_text().replace("cross = 0.02", "cross = 0.021")
+DESIGN = (ROOT / "designs" / "ctle.toml").read_text()
+
+
+@pytest.mark.parametrize("text, message", [
+    (DESIGN.replace("cross = 0.02", "cross = 0.021"), "0.401 V, over the 0.40 V load drop"),
+    (DESIGN.replace("boost_ratio = 3.0", ""), "boost_ratio"),
+    ("[supply\nvdd = ", "not a readable TOML"),
+])
+def test_bad_design_is_refused(tmp_path, text, message):
     path = tmp_path / "ctle.toml"
     path.write_text(text)
-    with pytest.raises(SizingError, match="0.401 V, over the 0.40 V load drop"):
-        load_design(path)
-
-
-def test_missing_design_key_fails(tmp_path):
-    text = (ROOT / "designs" / "ctle.toml").read_text().replace("boost_ratio = 3.0", "")
-    path = tmp_path / "ctle.toml"
-    path.write_text(text)
-    with pytest.raises(SizingError, match="boost_ratio"):
-        load_design(path)
-
-
-def test_garbled_design_fails(tmp_path):
-    path = tmp_path / "ctle.toml"
-    path.write_text("[supply\nvdd = ")
-    with pytest.raises(SizingError, match="not a readable TOML"):
+    with pytest.raises(SizingError, match=message):
         load_design(path)

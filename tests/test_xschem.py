@@ -1,7 +1,6 @@
 import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +8,8 @@ import pytest
 
 from lode_sizer import xschem
 from lode_sizer.xschem import SchematicError, number_text, read_instances, write_sizes
+
+from decks import netlist_schematic
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -307,25 +308,9 @@ def test_xschem_netlists_new_sizes(tmp_path):
     assert shutil.which("xschem"), "xschem is not on PATH, so the rewritten schematic cannot be netlisted"
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set, so the kit symbols cannot be found"
 
-    folder = tmp_path / "xschem"
-    folder.mkdir()
-    for name in ("ctle_core.sym", "xschemrc"):
-        copy(ROOT / "xschem" / name, folder)
-    shutil.copyfile(CORE, folder / "ctle_core.sch")
-    write_sizes(folder / "ctle_core.sch", CORE_SIZES)
-
-    home = tmp_path / "home"
-    (home / ".xschem").mkdir(parents=True)
-    out = tmp_path / "netlist"
-    out.mkdir()
-    result = subprocess.run(
-        ["xschem", "-q", "-x", "-n", "-s", "--rcfile", str(folder / "xschemrc"),
-         "--tcl", "set undo_type memory; set top_is_subckt 1", "-o", str(out), str(folder / "ctle_core.sch")],
-        capture_output=True, text=True, timeout=120, env={**os.environ, "HOME": str(home)}, cwd=tmp_path)
-    netlist = out / "ctle_core.spice"
-    assert netlist.is_file(), result.stdout + result.stderr
-    text = netlist.read_text()
-    assert "IS MISSING" not in text
+    schematic = copy(CORE, tmp_path)
+    write_sizes(schematic, CORE_SIZES)
+    text = netlist_schematic(schematic, tmp_path / "run").read_text()
     assert re.search(r"^\.subckt ctle_core ", text, re.MULTILINE)
 
     def device(name):
