@@ -111,7 +111,7 @@ def device_predictions(solver, sizes):
     return result
 
 
-def build_record(design, solver, sizes, figures, iterations, tables, elapsed, lookups):
+def build_record(design, solver, sizes, figures, iterations, tables):
     core = solver.core
     tt = CORNERS["tt"]
     record = {
@@ -138,7 +138,6 @@ def build_record(design, solver, sizes, figures, iterations, tables, elapsed, lo
         "devices": device_predictions(solver, sizes),
         "figures": rounded(figures),
         "targets": design.targets,
-        "run": {"seconds": round(elapsed, 1), "lookups": lookups},
     }
     return record
 
@@ -331,7 +330,7 @@ def size(design_path, tables_folder, passives_path, record_path, report_path, sc
     core = Core(design, tables, Passives(passives_path))
     solver = Solver(core, log)
     sizes, figures, iterations, curves = solver.solve()
-    record = build_record(design, solver, sizes, figures, iterations, tables, 0.0, 0)
+    record = build_record(design, solver, sizes, figures, iterations, tables)
     elapsed = time.perf_counter() - started
     record["run"] = {"seconds": round(elapsed, 1), "lookups": core.count}
     command = "lode-sizer size ctle"

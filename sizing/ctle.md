@@ -93,7 +93,7 @@ ss_cold_lowv is ss at -40 C and 1.62 V with high R and C, and ff_cold_highv_high
 
 ## Benchmark
 
-`lode-sizer size ctle` took 44.4 s and made 998317 table look-ups on the run that wrote this file.
+`lode-sizer size ctle` took 60.4 s and made 998317 table look-ups on the run that wrote this file.
 
 ## Agreement with ngspice at tt
 
