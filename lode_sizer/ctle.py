@@ -1,3 +1,4 @@
+import io
 import json
 import math
 import os
@@ -8,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import __version__
-from .files import read_record, temporary_beside
+from .files import read_record, write_atomically
 from .gmid import Table, TableError
 from .passives import PassiveError, Passives
 from .sizing import CORNERS, Core, Sizes, SizingError, Solver, decibels, load_design
@@ -143,16 +144,7 @@ def build_record(design, solver, sizes, figures, iterations, tables):
 
 
 def write_text(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle = temporary_beside(path)
-    try:
-        with handle:
-            handle.write(text.encode())
-        os.replace(handle.name, path)
-    except BaseException:
-        Path(handle.name).unlink(missing_ok=True)
-        raise
+    write_atomically(path, text.encode())
 
 
 def load_record(path):
@@ -164,6 +156,14 @@ def load_record(path):
 
 
 # REPORT
+def beyond_line(beyond):
+    if not beyond:
+        return "No bias point lies beyond the tables' VSB axis."
+    parts = ", ".join(f"{name} up to {value:.3f} V" for name, value in sorted(beyond.items()))
+    return (f"Some tail nodes, at rest or at the largest input, sit above the tables' highest VSB of 0.6 V "
+            f"and are read there ({parts}), which leaves out that part of their body effect.")
+
+
 def si(value, unit):
     prefixes = ((1e9, "G"), (1e6, "M"), (1e3, "k"), (1, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"), (1e-12, "p"), (1e-15, "f"))
     if value == 0:
@@ -237,6 +237,7 @@ def report(record, command):
         f"dummy and {shares['cross']:.4f} V cross-coupled. The output common mode is {figures['vout_v']:.3f} V and the "
         f"core draws {si(figures['supply_current_a'], 'A')} at tt.",
         f"- The flat tail node sits at {figures['tail_headroom_v']:.3f} V at rest at ss, -40 C and 1.62 V.",
+        "- " + beyond_line(figures.get("vsb_read_at_table_top_v", {})),
         f"- The gain range at ss, -40 C, 1.62 V with high R is {figures['gain_range_ss_cold_lowv_db']:.2f} dB, "
         f"and {figures['gain_range_ff_cold_highv_db']:.2f} dB at ff_cold_highv.",
         "",
@@ -303,15 +304,10 @@ def draw_compression(curves, target, path):
     figure.text(0.01, 0.015, "lode-sizer size ctle, large-signal solve on the gm/ID tables, worst point of each corner ringed",
                 fontsize=7, color="0.35")
     figure.subplots_adjust(left=0.08, right=0.72, bottom=0.16, top=0.9)
-    handle = temporary_beside(path)
-    try:
-        with handle:
-            # without the Software entry the PNG holds only the pixels, so a redraw is byte-identical
-            figure.savefig(handle, format="png", metadata={"Software": None})
-        os.replace(handle.name, path)
-    except BaseException:
-        Path(handle.name).unlink(missing_ok=True)
-        raise
+    image = io.BytesIO()
+    # without the Software entry the PNG holds only the pixels, so a redraw is byte-identical
+    figure.savefig(image, format="png", metadata={"Software": None})
+    write_atomically(path, image.getvalue())
 
 
 # SIZE COMMAND

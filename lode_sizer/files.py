@@ -29,3 +29,17 @@ def read_record(path, number, what, hint, error):
     if not isinstance(record, dict) or record.get("format") != number:
         raise error(f"{path}: not a {what} of format {number}")
     return record
+
+
+def write_atomically(path, data):
+    """Write bytes to path through a temporary file beside it, so a failure leaves the old file whole."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle = temporary_beside(path)
+    try:
+        with handle:
+            handle.write(data)
+        os.replace(handle.name, path)
+    except BaseException:
+        Path(handle.name).unlink(missing_ok=True)
+        raise

@@ -502,7 +502,7 @@ class Lookup:
         # positive figures are interpolated on logarithms of both.
         l0, l1, _ = bracket(self._axes["lengths"], length, "L")
         lengths = self.table.lengths
-        weight = float(np.log(length / lengths[l0]) / np.log(lengths[l1] / lengths[l0]))
+        weight = math.log(length / lengths[l0]) / math.log(lengths[l1] / lengths[l0])
         weight = min(max(weight, 0.0), 1.0)
         if weight == 0.0:
             return function(l0)
@@ -573,20 +573,17 @@ class Lookup:
                     slope += weight * value * gm_id[gate, drain_index, bulk_index]
                 ends.append((current, slope))
             (i0, m0), (i1, m1) = ends
-            if not (math.isfinite(m0) and math.isfinite(m1)):
-                return None
             t = gw
+            if not (math.isfinite(m0) and math.isfinite(m1)):
+                # no gm where the sweep has no current, so the straight line stands there
+                return (1 - t) * i0 + t * i1
             return ((2 * t**3 - 3 * t**2 + 1) * i0 + (t**3 - 2 * t**2 + t) * step * m0
                     + (-2 * t**3 + 3 * t**2) * i1 + (t**3 - t**2) * step * m1)
 
-        l0, l1, _ = bracket(self._axes["lengths"], length, "L")
-        if abs(self.table.lengths[l0] - length) < 1e-12 or abs(self.table.lengths[l1] - length) < 1e-12:
-            index = l0 if abs(self.table.lengths[l0] - length) < 1e-12 else l1
-            value = one(index)
-            if value is not None:
-                return max(value, 0.0)
-        self.count -= 1
-        return self.at_vgs("id_w", length, vgs, vds, vsb)
+        value = self._over_length(length, one)
+        if not math.isfinite(value):
+            raise GridError(f"{self.device} has no current at VGS {vgs:g} V, VDS {vds:g} V")
+        return max(value, 0.0)
 
     def curve(self, quantity, length, vds, vsb=0.0):
         """A quantity over the table's whole VGS axis at one L, VDS and VSB."""

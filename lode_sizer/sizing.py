@@ -202,6 +202,7 @@ class Core:
         self.passives = passives
         self.lookups = {}
         self.diodes = {}
+        self.beyond = {}  # corner: the highest VSB read at the table's top
 
     def lookup(self, corner, role):
         key = (corner.table, role)
@@ -236,24 +237,34 @@ class Core:
         }[part]
         return sheet * squares / width
 
+    def grid(self, corner, vgs, vds, vsb):
+        """A bias point held inside the table's axes."""
+        table = self.tables[corner.table]
+        return (min(max(vgs, 0.0), float(table.vgs[-1])), min(max(vds, 0.0), float(table.vds[-1])),
+                min(max(vsb, 0.0), float(table.vsb[-1])))
+
+    def note_sources(self, corner, *nodes):
+        """Keep, for the report, the highest nfet source node that the table's VSB axis does not reach."""
+        top = float(self.tables[corner.table].vsb[-1])
+        highest = max(nodes)
+        if highest > top + 1e-9:
+            self.beyond[corner.name] = max(self.beyond.get(corner.name, 0.0), float(highest))
+
     # current of one device in A; a negative VGS or VDS reads as off
     def current(self, corner, role, width, vgs, vds, vsb):
         if vgs <= 0 or vds <= 0:
             return 0.0
         spec = self.design.roles[role]
-        lookup = self.lookup(corner, role)
-        vgs, vds, vsb = min(vgs, 1.8), min(vds, 1.8), min(max(vsb, 0.0), 0.6)
-        return width * lookup.current(spec.length, vgs, vds, vsb)
+        return width * self.lookup(corner, role).current(spec.length, *self.grid(corner, vgs, vds, vsb))
 
     def quantity(self, corner, role, quantity, vgs, vds, vsb):
         spec = self.design.roles[role]
-        vgs, vds, vsb = min(max(vgs, 0.0), 1.8), min(max(vds, 0.0), 1.8), min(max(vsb, 0.0), 0.6)
-        return self.lookup(corner, role).at_vgs(quantity, spec.length, vgs, vds, vsb)
+        return self.lookup(corner, role).at_vgs(quantity, spec.length, *self.grid(corner, vgs, vds, vsb))
 
     def vgs_for(self, corner, role, width, current, vds, vsb):
         """VGS at which a device of this width carries current."""
         spec = self.design.roles[role]
-        vds, vsb = min(max(vds, 0.0), 1.8), min(max(vsb, 0.0), 0.6)
+        _, vds, vsb = self.grid(corner, 0.0, vds, vsb)
         curve = width * self.lookup(corner, role).curve("id_w", spec.length, vds, vsb)
         vgs = self.tables[corner.table].vgs
         valid = np.isfinite(curve)
@@ -266,7 +277,7 @@ class Core:
         # smooth current that the rest of the model reads
         start = float(np.interp(current, np.maximum.accumulate(curve), vgs))
         step = self.tables[corner.table].vgs[1]
-        low, high = max(start - step, 1e-6), min(start + step, 1.8)
+        low, high = max(start - step, 1e-6), min(start + step, float(vgs[-1]))
         lookup = self.lookup(corner, role)
         flow = lambda gate: width * lookup.current(spec.length, gate, vds, vsb) - current  # noqa: E731
         if flow(low) > 0 or flow(high) < 0:
@@ -362,6 +373,7 @@ class Core:
         else:
             raise SizingError(f"the output common mode did not settle at {corner.name}")
 
+        self.note_sources(corner, flat_source, cross_source, *(pair[0] for pair in pairs.values() if pair))
         devices = {
             "flat": self.small_signal(corner, "flat", flat_w, flat_current, vcm - flat_source, vout - flat_source, flat_source),
             "cross": self.small_signal(corner, "cross", sizes.cross_width, cross_current / 2,
@@ -391,15 +403,13 @@ class Core:
         get = lambda quantity: self.quantity(corner, role, quantity, vgs, vds, vsb)  # noqa: E731
         gm = get("gm_id") * current
         # body transconductance from the VSB grid points around the bias, at fixed VGS and VDS
-        table = self.tables[corner.table]
-        vsb_axis = table.vsb
-        upper = int(min(max(np.searchsorted(vsb_axis, min(max(vsb, 0.0), 0.6)), 1), vsb_axis.size - 1))
-        low_vsb, high_vsb = vsb_axis[upper - 1], vsb_axis[upper]
+        gate, drain, body = self.grid(corner, vgs, vds, vsb)
+        axis = self.tables[corner.table].vsb
+        lower, upper, _ = bracket(axis, body, "VSB")
         spec = self.design.roles[role]
         lookup = self.lookup(corner, role)
-        vgs_c, vds_c = min(max(vgs, 0.0), 1.8), min(max(vds, 0.0), 1.8)
-        gmb = width * (lookup.at_vgs("id_w", spec.length, vgs_c, vds_c, low_vsb)
-                       - lookup.at_vgs("id_w", spec.length, vgs_c, vds_c, high_vsb)) / (high_vsb - low_vsb)
+        gmb = width * (lookup.at_vgs("id_w", spec.length, gate, drain, axis[lower])
+                       - lookup.at_vgs("id_w", spec.length, gate, drain, axis[upper])) / (axis[upper] - axis[lower])
         rs = self.series(role, width)
         return {
             "width": width, "id": current, "gm": gm, "gm_id": gm / current, "gds": get("gds_id") * current,
@@ -418,21 +428,18 @@ class Core:
 
     def shunt(self, corner, width, vout, vsh):
         """Triode conductance at zero VDS as the table reads it, and the capacitance the shunt puts on each side."""
-        vdd = corner.vdd
-        overdrive_gate = vout - vsh
-        vsb = vdd - vout
+        vgs, _, vsb = self.grid(corner, vout - vsh, 0.0, corner.vdd - vout)
         spec = self.design.roles["shunt"]
         lookup = self.lookup(corner, "shunt")
         step = self.tables[corner.table].vds[1]
-        if overdrive_gate <= 0:
+        if vout - vsh <= 0:
             conductance = 0.0
         else:
-            vgs = min(overdrive_gate, 1.8)
             # ID/VDS falls linearly with VDS in triode, so two steps extrapolate it to VDS = 0
             first = lookup.at_vgs("id_w", spec.length, vgs, step, vsb) / step
             second = lookup.at_vgs("id_w", spec.length, vgs, 2 * step, vsb) / (2 * step)
             conductance = max(2 * first - second, 0.0) * width
-        capacitance = lookup.at_vgs("cdd_w", spec.length, min(max(overdrive_gate, 0.0), 1.8), 0.0, vsb) * width
+        capacitance = lookup.at_vgs("cdd_w", spec.length, vgs, 0.0, vsb) * width
         return conductance, capacitance
 
     def shunt_current(self, corner, width, high, low, vsh):
@@ -445,14 +452,12 @@ class Core:
         return current
 
     def channel_current(self, corner, width, high, low, vsh):
-        vgs = min(high - vsh, 1.8)
-        vds = min(high - low, 1.8)
-        if vgs <= 0 or vds <= 0:
+        if high - vsh <= 0 or high - low <= 0:
             return 0.0
+        vgs, vds, vsb = self.grid(corner, high - vsh, high - low, corner.vdd - high)
         spec = self.design.roles["shunt"]
         lookup = self.lookup(corner, "shunt")
         table = self.tables[corner.table]
-        vsb = min(max(corner.vdd - high, 0.0), 0.6)
         step = table.vds[1]
 
         # Near its threshold the shunt's current is exponential in VGS and bends within a few
@@ -610,6 +615,7 @@ class Core:
             f = residual(x)
             size = np.max(np.abs(f))
             if size < 1e-11:
+                self.note_sources(corner, *x[2:])
                 return x
             if jacobian is None or size > 0.25 * previous:
                 jacobian = np.empty((6, 6))
@@ -627,6 +633,7 @@ class Core:
                 delta *= 0.05 / largest
             x = x + delta
             if largest < 1e-10:
+                self.note_sources(corner, *x[2:])
                 return x
         raise SizingError(f"the large-signal solve did not converge at {corner.name}, VSH {vsh:.3f} V, input {vid * 1e3:.0f} mV")
 
@@ -673,6 +680,7 @@ class Core:
         curve = [(vsh, results[vsh][0]) for vsh in sorted(results)]
         return {"compression_db": value, "vsh": worst, "small_gain": small_gain, "flat_tail_min": tail, "curve": curve}
 
+
 # SOLVER
 class Rejected(Exception):
     pass
@@ -707,9 +715,9 @@ class Solver:
             if gm_terminal * rs >= 1:
                 raise Rejected(f"{role}: a terminal gm of {gm_terminal * 1e3:.2f} mS is out of reach of the source resistance")
             gm_id = gm_terminal / (1 - gm_terminal * rs) / current
+            _, vds, vsb = self.core.grid(corner, 0.0, device["vds"], device["vsb"])
             try:
-                density = self.core.lookup(corner, role).current_density(
-                    gm_id, spec.length, min(max(device["vds"], 0.0), 1.8), min(max(device["vsb"], 0.0), 0.6))
+                density = self.core.lookup(corner, role).current_density(gm_id, spec.length, vds, vsb)
             except GridError as error:
                 raise Rejected(f"{role}: {error}") from None
             new = current / density
@@ -901,6 +909,7 @@ class Solver:
         sizes, iterations = self.iterate(sizes)
         final = self.round(sizes)
         self.drawable(final)
+        self.core.beyond.clear()
 
         # the rounded core at the final step, mended once if another corner is now worst
         worst, results = self.worst_compression(final, COMPRESSION_CORNERS)
@@ -967,7 +976,8 @@ class Solver:
         figures["supply_current_a"] = 2 * devices["flat"]["id"] + devices["dummy_tail"]["id"] + devices["cross_tail"]["id"]
         figures["drop_shares_v"] = self.drop_shares(sizes)
         figures["drop_v"] = sum(figures["drop_shares_v"].values())
-        return figures, responses
+        figures["vsb_read_at_table_top_v"] = dict(self.core.beyond)
+        return figures
 
     def check_targets(self, figures):
         """Targets the rounded core misses, as readable lines."""
@@ -1004,7 +1014,7 @@ class Solver:
             self.log(f"size: trying {units} bias units per side, RL about {rl:.0f} ohm")
             try:
                 sizes, iterations, compression = self.size_candidate(units)
-                figures, _ = self.predict(sizes, compression)
+                figures = self.predict(sizes, compression)
             except Rejected as reason:
                 self.log(f"size: {units} units rejected: {reason}")
                 rejected.append(f"{units} units: {reason}")

@@ -206,7 +206,7 @@ def test_rounded_core_meets_the_targets(design, sized):
     solver, rounded = sized["solver"], sized["rounded"]
     compression = {"tt": solver.core.compression(rounded, CORNERS["tt"], VSH_STEP, 4 * VSH_STEP)}
     assert compression["tt"]["compression_db"] <= design.targets["compression_db"]
-    figures, _ = solver.predict(rounded, compression)
+    figures = solver.predict(rounded, compression)
     assert solver.check_targets(figures) == []
 
 

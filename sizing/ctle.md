@@ -75,6 +75,7 @@ RL is 484.4 ohm per side, Rdeg 704.0 ohm, Rb 591.1 ohm and Cb 1215.2 fF at tt. E
 - The boost ratio r at full boost-tail current is 3.03, Cb is 15.6 times the boost gate node with its wiring, and gm3 RL is 0.176.
 - The load drop of 0.3996 V is shared as 0.1998 V flat, 0.1817 V boost or dummy and 0.0182 V cross-coupled. The output common mode is 1.413 V and the core draws 1.597 mA at tt.
 - The flat tail node sits at 0.275 V at rest at ss, -40 C and 1.62 V.
+- Some tail nodes, at rest or at the largest input, sit above the tables' highest VSB of 0.6 V and are read there (ff_cold_highv up to 0.758 V, ff_cold_highv_high_r up to 0.756 V), which leaves out that part of their body effect.
 - The gain range at ss, -40 C, 1.62 V with high R is 8.79 dB, and 15.08 dB at ff_cold_highv.
 
 The compression at 400 mV peak-to-peak, worst over VSH in 25 mV steps, is solved on the tables' ID(VGS) curves:
@@ -93,7 +94,7 @@ ss_cold_lowv is ss at -40 C and 1.62 V with high R and C, and ff_cold_highv_high
 
 ## Benchmark
 
-`lode-sizer size ctle` took 60.4 s and made 998317 table look-ups on the run that wrote this file.
+`lode-sizer size ctle` took 52.5 s and made 998317 table look-ups on the run that wrote this file.
 
 ## Agreement with ngspice at tt
 
