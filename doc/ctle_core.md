@@ -57,7 +57,7 @@ The tool's model was also run at the hand sizes, with `make -C doc/calc sizing-m
 | compression, worst over VSH, tt | 0.48 dB at 0.525 V | | 0.50 dB at 0.500 V |
 | compression, worst over VSH, ff_cold_highv | 0.74 dB at 0.693 V | | 0.69 dB at 0.668 V |
 
-The tables stop at a VSB of 0.6 V. At ff_cold_highv the tail nodes reach about 0.76 V at rest or at the largest input, and the model reads them at 0.6 V (sizing/ctle.md), which may be part of its 6 % excess of compression at that corner. The model's shunt conductance at VSH = 0 is 4.11 mS with the diffusion resistance of the schematic's nrs and nrd, against 4.00 mS in the hand calculation, which shunt.sp measured with both ends at 1.4 V instead of the output common mode of 1.417 V.
+The tables stop at a VSB of 0.6 V. At ff_cold_highv the tail nodes reach about 0.76 V at rest or at the largest input, and the model reads them at 0.6 V (sizing/ctle.md), which may be part of why it reads the compression there 0.04 to 0.05 dB over the schematic. The model's shunt conductance at VSH = 0 is 4.11 mS with the diffusion resistance of the schematic's nrs and nrd, against 4.00 mS in the hand calculation, which shunt.sp measured with both ends at 1.4 V instead of the output common mode of 1.417 V.
 
 The check (`lode-sizer check ctle`) holds the tool's predictions to ngspice at tt only. At two more corners the tool-sized schematic was run once, with `signoff sim signoff/ctle.toml core large --schematic --corner ss_hot_lowv` and `signoff sim signoff/ctle.toml large --schematic --corner ff_cold_highv` at commit 034963b.
 
