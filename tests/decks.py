@@ -1,9 +1,17 @@
+import re
 from pathlib import Path
 
 
 def assemble(bench, folder, stand_in, prefix, overrides=None, vdd=1.8):
-    """A bench with what sign-off supplies put after its title line."""
+    """A bench with what sign-off supplies put after its title line.
+
+    A wrapper's .include of its body, relative to the wrapper's folder, is made absolute, so
+    the deck finds the body from the test's folder as sign-off does from its run folder.
+    """
     title, body = Path(bench).read_text().split("\n", 1)
+    here = Path(bench).resolve().parent
+    body = re.sub(
+        r"(?im)^(\.include\s+)(?![/$])(\S+)$", lambda match: match[1] + str(here / match[2]), body)
     lines = [title, f".param vdd={vdd}"]
     if stand_in is not None:
         lines.append(f".include {stand_in}")
