@@ -7,7 +7,7 @@
 *             the short form has 2, which gives 0, VDD/2 and VDD
 *
 * Printed, with I and J the step numbers of VC and VG (VC = I VDD/ac_steps):
-*   dc_gain_vcI_vgJ_db      DC gain (v(outp) - v(outn)) over (v(inp) - v(inn)) of a 1 kHz .ac
+*   dc_gain_vcI_vgJ_db      DC gain, v(outp) - v(outn) over the differential source, from a 1 kHz .ac
 *   gain_range_db           smallest over VC of G(VG = VDD) - G(VG = 0)
 *   vg_mid_position_vcI     (G(VDD/2) - G(0))/(G(VDD) - G(0)) of VG, gains in dB (S3)
 *   vg_mid_position_min     least of those over VC
