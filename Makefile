@@ -27,7 +27,7 @@ $(VENV)/.installed: pyproject.toml
 
 # SCHEMATIC NETLISTS
 # xschem exits 0 on a missing symbol but writes 'IS MISSING', so the netlist is checked.
-netlist: build/netlist/ctle_core.spice
+netlist: build/netlist/ctle_core.spice build/netlist/ctle_bias.spice
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	mkdir -p "$(HOME)/.xschem" build/netlist
@@ -37,9 +37,10 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	! grep -q 'IS MISSING' $@
 
 # LAYOUT
-layout: build/layout/ctle_core.gds
+# Each generator keeps its kit cells in its own folder under build/layout.
+layout: build/layout/ctle_core.gds build/layout/ctle_bias.gds build/layout/ctle.gds
 
-build/layout/ctle_core.gds: layout/ctle_core.tcl layout/draw.tcl layout/sizing.tcl \
+build/layout/ctle_core.gds: layout/ctle_core.tcl layout/draw.tcl layout/sizing.tcl layout/netlist.tcl \
 		build/netlist/ctle_core.spice sizing/ctle.json
 	rm -rf build/layout/mag $@
 	mkdir -p build/layout
@@ -47,6 +48,25 @@ build/layout/ctle_core.gds: layout/ctle_core.tcl layout/draw.tcl layout/sizing.t
 		magic -dnull -noconsole -rcfile $(MAGICRC) layout/ctle_core.tcl </dev/null \
 		> build/layout/ctle_core.log 2>&1 || { tail -20 build/layout/ctle_core.log; exit 1; }
 	grep 'Magic DRC count' build/layout/ctle_core.log
+	test -s $@
+
+build/layout/ctle_bias.gds: layout/ctle_bias.tcl layout/draw.tcl layout/netlist.tcl \
+		build/netlist/ctle_bias.spice
+	rm -rf build/layout/mag_ctle_bias $@
+	mkdir -p build/layout
+	CTLE_NETLIST=build/netlist/ctle_bias.spice CTLE_OUT=build/layout \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/ctle_bias.tcl </dev/null \
+		> build/layout/ctle_bias.log 2>&1 || { tail -20 build/layout/ctle_bias.log; exit 1; }
+	grep 'Magic DRC count' build/layout/ctle_bias.log
+	test -s $@
+
+# The top cell places the core and bias as their GDS files give them.
+build/layout/ctle.gds: layout/ctle.tcl layout/draw.tcl build/layout/ctle_core.gds build/layout/ctle_bias.gds
+	rm -rf build/layout/mag_ctle $@
+	CTLE_CORE=build/layout/ctle_core.gds CTLE_BIAS=build/layout/ctle_bias.gds CTLE_OUT=build/layout \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/ctle.tcl </dev/null \
+		> build/layout/ctle.log 2>&1 || { tail -20 build/layout/ctle.log; exit 1; }
+	grep 'Magic DRC count' build/layout/ctle.log
 	test -s $@
 
 # GM/ID TABLES
@@ -87,7 +107,7 @@ $(PLOTS) &: build/gmid/tt_27.npz lode_sizer/plots.py | $(VENV)/.installed
 
 # FIGURES
 # Pictures of the layouts for the design notes, committed with this rule as their generator.
-figures: doc/figures/ctle_core_layout.png
+figures: doc/figures/ctle_core_layout.png doc/figures/ctle_layout.png
 
 doc/figures/%_layout.png: build/layout/%.gds layout/render_png.py
 	klayout -zz -rd gds=$< -rd png=$@ -r layout/render_png.py
