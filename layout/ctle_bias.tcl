@@ -386,6 +386,7 @@ if {[catch {
         set units {}
         set terminals {}
         set top -1e9
+        set nmos 0
         set last ""
         foreach item $row {
             if {[llength $item] > 1 || [kind $item] eq "res"} {
@@ -395,6 +396,9 @@ if {[catch {
                 set info [mos_unit $item]
                 set model [model $item]
                 set class [kind $item]
+                if {$class eq "nmos"} {
+                    set nmos 1
+                }
             }
             if {$last ne ""} {
                 lassign $last last_class last_model
@@ -428,7 +432,7 @@ if {[catch {
             set x [expr {$origin + $c}]
             set last [list $class $model]
         }
-        return [dict create units $units terminals $terminals right $x top $top]
+        return [dict create units $units terminals $terminals right $x top $top nmos $nmos]
     }
 
     set ring_width 0.6
@@ -587,6 +591,11 @@ if {[catch {
     # Tracks stand a pitch apart from the row and from each other; the
     # n-well keeps a micron from the last row outside it.
     set clearance 0.7
+    # A row with nfets has a p-tap strip right under it, which keeps every
+    # n-diffusion within the latch-up rule's 15 um of a tap however tall the
+    # row's resistors are. The strip keeps 0.8 um from the resistors' poly.
+    set tap_height 0.6
+    set tap_clearance 0.8
     set ring_bottom 0.0
     set y [expr {$ring_width + $inner_margin}]
     set index 0
@@ -600,9 +609,10 @@ if {[catch {
         set lower [expr {2 * $index}]
         set upper [expr {$lower + 1}]
         set count [dict get $channel_tracks $lower count]
-        set base [on_grid [expr {$y + $clearance + $count * $pitch}]]
+        set strip [expr {[dict get $row nmos] ? $tap_height + $tap_clearance : 0.0}]
+        set base [on_grid [expr {$y + $clearance + $strip + $count * $pitch}]]
         for {set k 0} {$k < $count} {incr k} {
-            dict set track_y $lower $k [expr {$base - $clearance - $k * $pitch}]
+            dict set track_y $lower $k [expr {$base - $strip - $clearance - $k * $pitch}]
         }
         set top [expr {$base + [dict get $row top]}]
         set count [dict get $channel_tracks $upper count]
@@ -725,6 +735,16 @@ if {[catch {
         set x [lindex [dict get $trunks $net] 0]
         draw::via12 $x $y
         draw::via3 $x $y
+    }
+
+    # p-tap strips from side to side of the ring
+    foreach row $rows {
+        if {![dict get $row nmos]} continue
+        set y2 [expr {[dict get $row base] - $tap_clearance}]
+        set y1 [expr {$y2 - $tap_height}]
+        foreach {layer inset} {psubdiff 0 psubdiffcont 0.215 li 0.13 mcon 0.215 m1 0.115} {
+            draw::rect $layer $inset [expr {$y1 + $inset}] [expr {$cell_right - $inset}] [expr {$y2 - $inset}]
+        }
     }
 
     # PORTS
