@@ -27,13 +27,20 @@ $(VENV)/.installed: pyproject.toml
 
 # SCHEMATIC NETLISTS
 # xschem exits 0 on a missing symbol but writes 'IS MISSING', so the netlist is checked.
-netlist: build/netlist/ctle_core.spice
+# A hierarchical cell's netlist holds its own subcircuit first and, below it, the
+# subcircuits of the cells it uses, listed in SUBCELLS_<cell>: build/netlist/ctle.spice
+# is the whole equalizer in one file.
+netlist: build/netlist/ctle_core.spice build/netlist/ctle_bias.spice build/netlist/ctle.spice
+
+SUBCELLS_ctle := ctle_core ctle_bias
+build/netlist/ctle.spice: $(foreach cell,$(SUBCELLS_ctle),xschem/$(cell).sch xschem/$(cell).sym)
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	mkdir -p "$(HOME)/.xschem" build/netlist
 	xschem -q -x -n -s --rcfile xschem/xschemrc \
 		--tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
-	grep -q '^\.subckt $* ' $@
+	for cell in $* $(SUBCELLS_$*); do grep -q "^\.subckt $$cell " $@ || \
+		{ echo "$@ has no subcircuit $$cell"; exit 1; }; done
 	! grep -q 'IS MISSING' $@
 
 # LAYOUT
