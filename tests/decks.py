@@ -14,8 +14,11 @@ def assemble(bench, folder, stand_in, prefix, overrides=None, vdd=1.8):
     return deck
 
 
-def netlist_schematic(schematic, folder):
-    """The netlist of ctle_core drawn as schematic, made as the Makefile makes it."""
+def netlist_schematic(schematic, folder, cell="ctle_core", uses=()):
+    """The netlist of cell drawn as schematic, made as the Makefile makes it.
+
+    The symbol of cell and the schematics and symbols of the cells it uses are taken from xschem/.
+    """
     import os
     import shutil
     import subprocess
@@ -24,8 +27,8 @@ def netlist_schematic(schematic, folder):
     folder = Path(folder)
     drawing = folder / "xschem"
     drawing.mkdir(parents=True)
-    shutil.copyfile(schematic, drawing / "ctle_core.sch")
-    for name in ("ctle_core.sym", "xschemrc"):
+    shutil.copyfile(schematic, drawing / f"{cell}.sch")
+    for name in (f"{cell}.sym", "xschemrc", *(f"{used}.{kind}" for used in uses for kind in ("sch", "sym"))):
         shutil.copyfile(root / "xschem" / name, drawing / name)
     home = folder / "home"
     (home / ".xschem").mkdir(parents=True)
@@ -33,9 +36,10 @@ def netlist_schematic(schematic, folder):
     out.mkdir()
     result = subprocess.run(
         ["xschem", "-q", "-x", "-n", "-s", "--rcfile", str(drawing / "xschemrc"),
-         "--tcl", "set undo_type memory; set top_is_subckt 1", "-o", str(out), str(drawing / "ctle_core.sch")],
+         "--tcl", "set undo_type memory; set top_is_subckt 1", "-o", str(out), str(drawing / f"{cell}.sch")],
         capture_output=True, text=True, env={**os.environ, "HOME": str(home)}, cwd=folder)
-    netlist = out / "ctle_core.spice"
-    if not netlist.is_file() or "IS MISSING" in netlist.read_text():
-        raise RuntimeError(f"xschem did not netlist {schematic}: {result.stdout}{result.stderr}")
+    netlist = out / f"{cell}.spice"
+    if result.returncode or not netlist.is_file() or "IS MISSING" in netlist.read_text():
+        raise RuntimeError(f"xschem did not netlist {schematic} (exit {result.returncode}): "
+                           f"{result.stdout}{result.stderr}")
     return netlist

@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {reference and start-up} -40 -260 0 0 0.4 0.4 {}
-T {power-down: PDB = not PD, switches that hold every node off} 900 -260 0 0 0.4 0.4 {}
+T {power-down: PDB = not PD, and the switches PD and PDB drive} 900 -260 0 0 0.4 0.4 {}
 T {flat and cross-coupled tails} -40 290 0 0 0.4 0.4 {}
 T {common-mode replica} 340 290 0 0 0.4 0.4 {}
 T {VC converter: VC against the DC1 divider, to IBB and IBD} 900 290 0 0 0.4 0.4 {}
-T {VG converter: VG against the DG1 divider, to VSH} -40 1290 0 0 0.4 0.4 {}
-T {shunt-gate replica: VSH = VOR - VT1 + drop, VOR a copy of the output level} 900 1290 0 0 0.4 0.4 {}
+T {VG converter: VG against the DG1 divider, to VSH} -40 1490 0 0 0.4 0.4 {}
+T {shunt-gate replica} 900 1290 0 0 0.4 0.4 {}
 N 400 480 400 490 {lab=CM0_1}
 N 400 490 400 500 {lab=CM0_1}
 N 400 1200 400 1210 {lab=CM0_10}
@@ -65,28 +65,28 @@ N 1300 540 1300 570 {lab=CPD}
 N 1340 450 1400 450 {lab=CPD}
 N 1400 450 1400 500 {lab=CPD}
 N 1400 450 1460 450 {lab=CPD}
-N 60 1680 100 1680 {lab=DA}
-N 100 1630 100 1680 {lab=DA}
-N 100 1630 180 1630 {lab=DA}
-N 100 1680 140 1680 {lab=DA}
-N 180 1610 180 1630 {lab=DA}
-N 180 1630 180 1650 {lab=DA}
-N 300 1610 300 1630 {lab=DB}
-N 300 1630 300 1650 {lab=DB}
-N 300 1630 380 1630 {lab=DB}
-N 340 1680 380 1680 {lab=DB}
-N 380 1630 380 1680 {lab=DB}
-N 380 1680 420 1680 {lab=DB}
+N 60 1880 100 1880 {lab=DA}
+N 100 1830 100 1880 {lab=DA}
+N 100 1830 180 1830 {lab=DA}
+N 100 1880 140 1880 {lab=DA}
+N 180 1810 180 1830 {lab=DA}
+N 180 1830 180 1850 {lab=DA}
+N 300 1810 300 1830 {lab=DB}
+N 300 1830 300 1850 {lab=DB}
+N 300 1830 380 1830 {lab=DB}
+N 340 1880 380 1880 {lab=DB}
+N 380 1830 380 1880 {lab=DB}
+N 380 1880 420 1880 {lab=DB}
 N 1680 420 1680 430 {lab=DC1}
 N 1680 430 1680 440 {lab=DC1}
 N 1680 500 1680 510 {lab=DC2}
 N 1680 510 1680 520 {lab=DC2}
 N 1680 580 1680 595 {lab=DCS}
 N 1680 595 1680 610 {lab=DCS}
-N 800 1500 800 1510 {lab=DG1}
-N 800 1510 800 1520 {lab=DG1}
-N 800 1580 800 1595 {lab=DGS}
-N 800 1595 800 1610 {lab=DGS}
+N 800 1700 800 1710 {lab=DG1}
+N 800 1710 800 1720 {lab=DG1}
+N 800 1780 800 1795 {lab=DGS}
+N 800 1795 800 1810 {lab=DGS}
 N 80 -70 80 -40 {lab=NG}
 N 80 -40 80 -30 {lab=NG}
 N 80 -40 150 -40 {lab=NG}
@@ -156,24 +156,24 @@ N 160 -100 180 -100 {lab=PG}
 N 160 -60 220 -60 {lab=PG}
 N 220 -70 220 -60 {lab=PG}
 N 220 -60 220 -30 {lab=PG}
-N 460 1560 460 1590 {lab=PN}
-N 460 1590 460 1650 {lab=PN}
-N 460 1590 540 1590 {lab=PN}
-N 500 1530 540 1530 {lab=PN}
-N 540 1530 540 1590 {lab=PN}
-N 540 1530 600 1530 {lab=PN}
+N 460 1760 460 1790 {lab=PN}
+N 460 1790 460 1850 {lab=PN}
+N 460 1790 540 1790 {lab=PN}
+N 500 1730 540 1730 {lab=PN}
+N 540 1730 540 1790 {lab=PN}
+N 540 1730 600 1730 {lab=PN}
 N 1180 630 1180 645 {lab=SCA}
 N 1180 645 1180 660 {lab=SCA}
 N 1300 630 1300 645 {lab=SCB}
 N 1300 645 1300 660 {lab=SCB}
-N 180 1480 180 1500 {lab=SGA}
-N 180 1500 180 1525 {lab=SGA}
-N 180 1500 210 1500 {lab=SGA}
-N 180 1525 180 1550 {lab=SGA}
-N 270 1500 300 1500 {lab=SGB}
-N 300 1480 300 1500 {lab=SGB}
-N 300 1500 300 1525 {lab=SGB}
-N 300 1525 300 1550 {lab=SGB}
+N 180 1680 180 1700 {lab=SGA}
+N 180 1700 180 1725 {lab=SGA}
+N 180 1700 210 1700 {lab=SGA}
+N 180 1725 180 1750 {lab=SGA}
+N 270 1700 300 1700 {lab=SGB}
+N 300 1680 300 1700 {lab=SGB}
+N 300 1700 300 1725 {lab=SGB}
+N 300 1725 300 1750 {lab=SGB}
 N 520 -70 520 -50 {lab=SU}
 N 520 -50 520 -30 {lab=SU}
 N 520 -50 580 -50 {lab=SU}
@@ -251,9 +251,9 @@ N 640 930 640 1010 {lab=VSS}
 N 640 1010 640 1090 {lab=VSS}
 N 640 1090 640 1170 {lab=VSS}
 N 640 1170 640 1250 {lab=VSS}
-N 820 1470 840 1470 {lab=VSS}
-N 820 1550 840 1550 {lab=VSS}
-N 840 1470 840 1550 {lab=VSS}
+N 820 1670 840 1670 {lab=VSS}
+N 820 1750 840 1750 {lab=VSS}
+N 840 1670 840 1750 {lab=VSS}
 N 1020 1400 1040 1400 {lab=VSS}
 N 1020 1480 1040 1480 {lab=VSS}
 N 1020 1560 1040 1560 {lab=VSS}
@@ -404,7 +404,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 500 -100 0 0 {name=MS3
 W=0.42
-L=8
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -873,17 +873,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 1470 2 0 {name=RDG0
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 1670 2 0 {name=RDG0
 L=5.5
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 1550 2 0 {name=RDG1
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 1750 2 0 {name=RDG1
 L=5.5
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 780 1640 0 0 {name=MSWG
+C {sky130_fd_pr/nfet_01v8.sym} 780 1840 0 0 {name=MSWG
 W=2
 L=0.5
 nf=1
@@ -897,7 +897,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 160 1450 0 0 {name=MGTA
+C {sky130_fd_pr/pfet_01v8.sym} 160 1650 0 0 {name=MGTA
 W=8
 L=0.5
 nf=2
@@ -911,7 +911,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 320 1450 0 1 {name=MGTB
+C {sky130_fd_pr/pfet_01v8.sym} 320 1650 0 1 {name=MGTB
 W=8
 L=0.5
 nf=2
@@ -925,12 +925,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 240 1500 1 0 {name=RGS
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 240 1700 1 0 {name=RGS
 L=8.3
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 1580 0 0 {name=MGA
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 1780 0 0 {name=MGA
 W=16
 L=0.35
 nf=4
@@ -944,7 +944,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 1580 0 1 {name=MGB
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 1780 0 1 {name=MGB
 W=16
 L=0.35
 nf=4
@@ -958,7 +958,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 160 1680 0 0 {name=MDA
+C {sky130_fd_pr/nfet_01v8.sym} 160 1880 0 0 {name=MDA
 W=4
 L=0.5
 nf=2
@@ -972,7 +972,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 320 1680 0 1 {name=MDB
+C {sky130_fd_pr/nfet_01v8.sym} 320 1880 0 1 {name=MDB
 W=4
 L=0.5
 nf=2
@@ -986,7 +986,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 40 1680 0 1 {name=MOA
+C {sky130_fd_pr/nfet_01v8.sym} 40 1880 0 1 {name=MOA
 W=2
 L=0.5
 nf=1
@@ -1000,7 +1000,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 440 1680 0 0 {name=MOB
+C {sky130_fd_pr/nfet_01v8.sym} 440 1880 0 0 {name=MOB
 W=2
 L=0.5
 nf=1
@@ -1014,7 +1014,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 480 1530 0 1 {name=MPN
+C {sky130_fd_pr/pfet_01v8.sym} 480 1730 0 1 {name=MPN
 W=8
 L=0.5
 nf=2
@@ -1028,7 +1028,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 620 1530 0 0 {name=MPO
+C {sky130_fd_pr/pfet_01v8.sym} 620 1730 0 0 {name=MPO
 W=8
 L=0.5
 nf=2
@@ -1211,14 +1211,14 @@ C {lab_pin.sym} 1680 430 0 0 {name=l39 lab=DC1}
 C {lab_pin.sym} 1680 510 0 0 {name=l40 lab=DC2}
 C {lab_pin.sym} 1720 550 0 1 {name=l41 lab=VSS}
 C {lab_pin.sym} 1680 595 0 0 {name=l42 lab=DCS}
-C {lab_pin.sym} 180 1525 0 0 {name=l43 lab=SGA}
-C {lab_pin.sym} 300 1525 0 1 {name=l44 lab=SGB}
-C {lab_pin.sym} 180 1630 0 1 {name=l45 lab=DA}
-C {lab_pin.sym} 300 1630 0 0 {name=l46 lab=DB}
-C {lab_pin.sym} 460 1590 0 0 {name=l47 lab=PN}
-C {lab_pin.sym} 800 1510 0 0 {name=l48 lab=DG1}
-C {lab_pin.sym} 840 1550 0 1 {name=l49 lab=VSS}
-C {lab_pin.sym} 800 1595 0 0 {name=l50 lab=DGS}
+C {lab_pin.sym} 180 1725 0 0 {name=l43 lab=SGA}
+C {lab_pin.sym} 300 1725 0 1 {name=l44 lab=SGB}
+C {lab_pin.sym} 180 1830 0 1 {name=l45 lab=DA}
+C {lab_pin.sym} 300 1830 0 0 {name=l46 lab=DB}
+C {lab_pin.sym} 460 1790 0 0 {name=l47 lab=PN}
+C {lab_pin.sym} 800 1710 0 0 {name=l48 lab=DG1}
+C {lab_pin.sym} 840 1750 0 1 {name=l49 lab=VSS}
+C {lab_pin.sym} 800 1795 0 0 {name=l50 lab=DGS}
 C {lab_pin.sym} 1000 1440 0 0 {name=l51 lab=OR1}
 C {lab_pin.sym} 1000 1520 0 0 {name=l52 lab=OR2}
 C {lab_pin.sym} 1000 1600 0 0 {name=l53 lab=OR3}
@@ -1247,7 +1247,7 @@ C {lab_pin.sym} 80 0 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 220 0 0 1 {name=l76 lab=VSS}
 C {lab_pin.sym} 220 120 0 0 {name=l77 lab=VSS}
 C {lab_pin.sym} 240 90 0 1 {name=l78 lab=VSS}
-C {lab_pin.sym} 680 -150 0 1 {name=l79 lab=PG}
+C {lab_pin.sym} 680 -150 0 1 {name=l79 lab=VDD}
 C {lab_pin.sym} 680 -90 0 1 {name=l80 lab=NG}
 C {lab_pin.sym} 680 -120 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 600 0 0 0 {name=l82 lab=NG}
@@ -1318,35 +1318,35 @@ C {lab_pin.sym} 1540 -100 0 1 {name=l146 lab=VDD}
 C {lab_pin.sym} 1700 -70 0 1 {name=l147 lab=CPD}
 C {lab_pin.sym} 1700 -130 0 1 {name=l148 lab=VDD}
 C {lab_pin.sym} 1700 -100 0 1 {name=l149 lab=VDD}
-C {lab_pin.sym} 800 1440 0 0 {name=l150 lab=VDD}
-C {lab_pin.sym} 760 1640 0 0 {name=l151 lab=PDB}
-C {lab_pin.sym} 800 1670 0 1 {name=l152 lab=VSS}
-C {lab_pin.sym} 800 1640 0 1 {name=l153 lab=VSS}
-C {lab_pin.sym} 140 1450 0 0 {name=l154 lab=PG}
-C {lab_pin.sym} 180 1420 0 1 {name=l155 lab=VDD}
-C {lab_pin.sym} 180 1450 0 1 {name=l156 lab=VDD}
-C {lab_pin.sym} 340 1450 0 1 {name=l157 lab=PG}
-C {lab_pin.sym} 300 1420 0 0 {name=l158 lab=VDD}
-C {lab_pin.sym} 300 1450 0 0 {name=l159 lab=VDD}
-C {lab_pin.sym} 240 1480 0 0 {name=l160 lab=VSS}
-C {lab_pin.sym} 140 1580 0 0 {name=l161 lab=VG}
-C {lab_pin.sym} 180 1580 0 1 {name=l162 lab=VDD}
-C {lab_pin.sym} 340 1580 0 1 {name=l163 lab=DG1}
-C {lab_pin.sym} 300 1580 0 0 {name=l164 lab=VDD}
-C {lab_pin.sym} 180 1710 0 1 {name=l165 lab=VSS}
-C {lab_pin.sym} 180 1680 0 1 {name=l166 lab=VSS}
-C {lab_pin.sym} 300 1710 0 0 {name=l167 lab=VSS}
-C {lab_pin.sym} 300 1680 0 0 {name=l168 lab=VSS}
-C {lab_pin.sym} 20 1650 0 0 {name=l169 lab=VSH}
-C {lab_pin.sym} 20 1710 0 0 {name=l170 lab=VSS}
-C {lab_pin.sym} 20 1680 0 0 {name=l171 lab=VSS}
-C {lab_pin.sym} 460 1710 0 1 {name=l172 lab=VSS}
-C {lab_pin.sym} 460 1680 0 1 {name=l173 lab=VSS}
-C {lab_pin.sym} 460 1500 0 0 {name=l174 lab=VDD}
-C {lab_pin.sym} 460 1530 0 0 {name=l175 lab=VDD}
-C {lab_pin.sym} 640 1560 0 1 {name=l176 lab=VSH}
-C {lab_pin.sym} 640 1500 0 1 {name=l177 lab=VDD}
-C {lab_pin.sym} 640 1530 0 1 {name=l178 lab=VDD}
+C {lab_pin.sym} 800 1640 0 0 {name=l150 lab=VDD}
+C {lab_pin.sym} 760 1840 0 0 {name=l151 lab=PDB}
+C {lab_pin.sym} 800 1870 0 1 {name=l152 lab=VSS}
+C {lab_pin.sym} 800 1840 0 1 {name=l153 lab=VSS}
+C {lab_pin.sym} 140 1650 0 0 {name=l154 lab=PG}
+C {lab_pin.sym} 180 1620 0 1 {name=l155 lab=VDD}
+C {lab_pin.sym} 180 1650 0 1 {name=l156 lab=VDD}
+C {lab_pin.sym} 340 1650 0 1 {name=l157 lab=PG}
+C {lab_pin.sym} 300 1620 0 0 {name=l158 lab=VDD}
+C {lab_pin.sym} 300 1650 0 0 {name=l159 lab=VDD}
+C {lab_pin.sym} 240 1680 0 0 {name=l160 lab=VSS}
+C {lab_pin.sym} 140 1780 0 0 {name=l161 lab=VG}
+C {lab_pin.sym} 180 1780 0 1 {name=l162 lab=VDD}
+C {lab_pin.sym} 340 1780 0 1 {name=l163 lab=DG1}
+C {lab_pin.sym} 300 1780 0 0 {name=l164 lab=VDD}
+C {lab_pin.sym} 180 1910 0 1 {name=l165 lab=VSS}
+C {lab_pin.sym} 180 1880 0 1 {name=l166 lab=VSS}
+C {lab_pin.sym} 300 1910 0 0 {name=l167 lab=VSS}
+C {lab_pin.sym} 300 1880 0 0 {name=l168 lab=VSS}
+C {lab_pin.sym} 20 1850 0 0 {name=l169 lab=VSH}
+C {lab_pin.sym} 20 1910 0 0 {name=l170 lab=VSS}
+C {lab_pin.sym} 20 1880 0 0 {name=l171 lab=VSS}
+C {lab_pin.sym} 460 1910 0 1 {name=l172 lab=VSS}
+C {lab_pin.sym} 460 1880 0 1 {name=l173 lab=VSS}
+C {lab_pin.sym} 460 1700 0 0 {name=l174 lab=VDD}
+C {lab_pin.sym} 460 1730 0 0 {name=l175 lab=VDD}
+C {lab_pin.sym} 640 1760 0 1 {name=l176 lab=VSH}
+C {lab_pin.sym} 640 1700 0 1 {name=l177 lab=VDD}
+C {lab_pin.sym} 640 1730 0 1 {name=l178 lab=VDD}
 C {lab_pin.sym} 1860 -70 0 1 {name=l179 lab=PN}
 C {lab_pin.sym} 1860 -130 0 1 {name=l180 lab=VDD}
 C {lab_pin.sym} 1860 -100 0 1 {name=l181 lab=VDD}
