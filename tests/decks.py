@@ -2,8 +2,13 @@ from pathlib import Path
 
 
 def assemble(bench, folder, stand_in, prefix, overrides=None, vdd=1.8):
-    """A bench with what sign-off supplies put after its title line."""
+    """A bench with what sign-off supplies put after its title line.
+
+    A relative .include in the bench is made absolute from the bench's own folder, as
+    ngspice and sign-off read it, so that the deck can be written elsewhere.
+    """
     title, body = Path(bench).read_text().split("\n", 1)
+    body = "\n".join(resolve_include(line, Path(bench).resolve().parent) for line in body.split("\n"))
     lines = [title, f".param vdd={vdd}"]
     if stand_in is not None:
         lines.append(f".include {stand_in}")
@@ -12,6 +17,15 @@ def assemble(bench, folder, stand_in, prefix, overrides=None, vdd=1.8):
     deck = Path(folder) / "deck.sp"
     deck.write_text("\n".join(lines) + "\n" + body)
     return deck
+
+
+def resolve_include(line, folder):
+    words = line.split(None, 1)
+    if len(words) == 2 and words[0].lower() in (".include", ".inc"):
+        path = words[1].strip().strip('"')
+        if not Path(path).is_absolute():
+            return f"{words[0]} {folder / path}"
+    return line
 
 
 def netlist_schematic(schematic, folder):

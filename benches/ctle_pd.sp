@@ -1,0 +1,7 @@
+ctle power-down current, short form: VC and VG each at 0, VDD/2 and VDD
+
+.param pd_vc_steps = 2
+.param pd_vg_steps = 2
+.include ctle_pd_body.sp
+
+.end
