@@ -173,8 +173,10 @@ NAME = re.compile(r"\b([A-Za-z_]\w*)\b")
 
 @pytest.mark.parametrize("name", WRAPPERS)
 def test_wrapper_is_thin(name):
-    """A title, .param lines and the include of the body; nothing else."""
-    lines = [line.strip() for line in WRAPPERS[name].read_text().splitlines()[1:] if line.strip()]
+    """A title, comments, .param lines and the include of the body; nothing else."""
+    lines = [
+        line.strip() for line in WRAPPERS[name].read_text().splitlines()[1:] if line.strip() and line[0] != "*"
+    ]
     assert lines[-1] == ".end"
     assert [line for line in lines if line.lower().startswith(".include")] == [f".include ctle_{name}_body.sp"]
     for line in lines[:-1]:
