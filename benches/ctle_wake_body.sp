@@ -17,10 +17,17 @@
 * last 16 periods. The figure is the start of the first period from which every period lies
 * within 1 dB of the final value, so it is read to one period (1.6 ns).
 *
+* Awake: before each transient an .op with PD low gives the setting's awake operating point.
+* A cell that ends the transient away from it has not woken, whatever its outputs did: a
+* start-up that fails can leave the outputs settled where power-down left them. The setting
+* has not woken when its final common mode lies outside the 1 % band about the awake one, or
+* its supply current over the last 16 periods differs from the awake one by more than 10 %.
+*
 * A setting has not settled when, over the last quarter of the span, the common mode leaves
 * half the 1 % band or the amplitude leaves half the 1 dB band, or when the final amplitude is
-* under a tenth of the input's (a dead output). Its figure is then the whole span, which fails
-* a limit of half the span or less, and a warning names it.
+* under a tenth of the input's (a dead output). The figure of a setting that has not settled,
+* and both figures of one that has not woken, are then the whole span, which fails a limit of
+* half the span or less, and a warning names the setting.
 *
 * Prints:
 *   t_wake_ns, t_equalized_ns      slowest over the settings
@@ -56,7 +63,9 @@ CLN outn 0 100f
 * CONTROLS
 VVC vc 0 0
 VVG vg 0 0
-VPD pd 0 PWL(0 {vdd} {wake_pd_fall} {vdd} {wake_pd_fall+wake_pd_edge} 0)
+VPD pd pdx PWL(0 {vdd} {wake_pd_fall} {vdd} {wake_pd_fall+wake_pd_edge} 0)
+* VPDX takes PD low for the awake operating point, and is 0 in the transient.
+VPDX pdx 0 0
 
 * SETTINGS, READ BY THE CONTROL SECTION
 VKVC kvc 0 {wake_vc_steps}
@@ -115,10 +124,23 @@ if grid_ok
       set tag = "vc$&vc_pct"
       set tag = "{$tag}_vg$&vg_pct"
 
+      * AWAKE OPERATING POINT, PD LOW
+      let pd_low = -vdd_set
+      alter vpdx dc = pd_low
+      op
+      let cm_awake_now = (v(outp) + v(outn))/2
+      let idd_awake_now = -i(vdd)
+      set op_plot = $curplot
+      setplot $results
+      let cm_awake = {$op_plot}.cm_awake_now
+      let idd_awake = {$op_plot}.idd_awake_now
+      destroy $op_plot
+      alter vpdx dc = 0
+
       * TRANSIENT, FROM THE OPERATING POINT WITH PD HIGH
       tran $&tstep $&tstop 0 $&tstep
       set tran_plot = $curplot
-      linearize v(outp) v(outn)
+      linearize v(outp) v(outn) vdd#branch
       set lin_plot = $curplot
 
       * The linearized time points are k*tstep from 0.
@@ -131,6 +153,8 @@ if grid_ok
       let final_cycles = {$results}.final_cycles
       let tail_cycles = {$results}.tail_cycles
       let amp_in = {$results}.amp_in
+      let cm_awake = {$results}.cm_awake
+      let idd_awake = {$results}.idd_awake
       let vcm = (v(outp) + v(outn))/2
       let vod = v(outp) - v(outn)
       let points = length(vcm)
@@ -148,8 +172,13 @@ if grid_ok
       let last_out = vecmax((excess gt 0)*watched*(index + 1)) - 1
       let cm_tail = vecmax(abs(vcm[i_tail, i_end] - cm_final))
       let cm_settled = cm_tail le band/2
+
+      * AWAKE
+      let idd_final = mean(-vdd#branch[i_final, i_end])
+      let awake = (abs(cm_final - cm_awake) le band)*(abs(idd_final - idd_awake) le 0.1*abs(idd_awake))
+
       let wake_now = span_seen
-      if cm_settled
+      if cm_settled*awake
         if last_out lt 0
           let wake_now = 0
         else
@@ -182,7 +211,7 @@ if grid_ok
       let tail_low = vecmin(amp[cycles - tail_cycles, cycles - 1])
       let amp_settled = (amp_final ge amp_in/10)*(tail_high le amp_final*10^(0.5/20))*(tail_low ge amp_final*10^(-0.5/20))
       let equalized_now = span_seen
-      if amp_settled
+      if amp_settled*awake
         let equalized_now = (last_amp_out + 1)*period
       end
 
@@ -193,6 +222,14 @@ if grid_ok
       let amp_now = {$lin_plot}.amp_final
       let cm_ok = {$lin_plot}.cm_settled
       let amp_ok = {$lin_plot}.amp_settled
+      let awake_ok = {$lin_plot}.awake
+      let cm_end = {$lin_plot}.cm_final
+      let idd_end = {$lin_plot}.idd_final
+      if awake_ok = 0
+        let idd_end_ma = 1e3*idd_end
+        let idd_awake_ma = 1e3*idd_awake
+        echo "Warning: $tag has not woken: at the end its output common mode is $&cm_end V and its supply current $&idd_end_ma mA, against $&cm_awake V and $&idd_awake_ma mA awake"
+      end
       if cm_ok = 0
         echo "Warning: $tag output common mode has not settled to half its 1 % band over the last quarter of the span"
       end

@@ -400,24 +400,27 @@ def test_wake_just_past_its_limits(tmp_path, side):
 
 # OUTPUTS THAT NEVER SETTLE
 # Each figure that has not settled is the whole span observed, 480 ns, and a warning names
-# the setting.
+# the setting. Each case gives the common-mode and the amplitude failure, and whether the
+# cell ends at its awake operating point.
 UNSETTLED = {
     # the common mode keeps drifting at 0.1 V/us and the gain keeps growing by its own value per us
-    "drift": ({"cm_drift": 0.1, "amp_drift": 1.0}, True, True),
-    # the common mode rings at 10 MHz for ever, while the gain settles
-    "ring": ({"ring": 0.05}, True, False),
+    "drift": ({"cm_drift": 0.1, "amp_drift": 1.0}, True, True, False),
+    # the common mode rings for ever, while the gain settles; a whole number of rings in the
+    # last 16 periods keeps the final common mode at the awake one
+    "ring": ({"ring": 0.05, "fring": 1 / (16 * PERIOD)}, True, False, True),
     # no signal comes through, while the common mode settles
-    "dead": ({"gain": 0.0}, False, True),
+    "dead": ({"gain": 0.0}, False, True, True),
     # both time constants are so long that nothing has settled by the end
-    "slow": ({"tau": 300e-9, "taua": 400e-9}, True, True),
+    "slow": ({"tau": 300e-9, "taua": 400e-9}, True, True, False),
 }
 
 
 @pytest.mark.parametrize("case", UNSETTLED, ids=list(UNSETTLED))
 def test_output_that_never_settles_fails(tmp_path, case):
-    changes, cm_fails, amp_fails = UNSETTLED[case]
+    changes, cm_fails, amp_fails, woken = UNSETTLED[case]
     printed = run_bench("wake", tmp_path, changes, expected=WAKE_FIGURES)
     output = output_of(tmp_path)
+    assert ("has not woken" in output) == (not woken)
     for tag in TAGS.values():
         if cm_fails:
             assert printed[f"t_wake_{tag}_ns"] == pytest.approx(1e9 * SPAN), tag
@@ -431,6 +434,27 @@ def test_output_that_never_settles_fails(tmp_path, case):
             assert printed[f"t_equalized_{tag}_ns"] < 1e9 * (t_equalized(NOMINAL, 0, 0) + PERIOD)
     assert (printed["t_wake_ns"] > limit("wake")) == cm_fails
     assert (printed["t_equalized_ns"] > limit("wake_equalized")) == amp_fails
+
+
+@pytest.mark.parametrize(
+    "changes",
+    [{"tran_awake": 0}, {"tran_awake": 0, "vpd_drop": VDD - NOMINAL["vocm"]}],
+    ids=["outputs_left_high", "same_common_mode"],
+)
+def test_cell_that_does_not_wake_fails(tmp_path, changes):
+    """A failed start-up leaves the outputs settled where power-down left them.
+
+    Both figures fail against the awake operating point, by the common mode where it differs
+    and by the supply current where power-down holds the outputs at the awake common mode.
+    """
+    printed = run_bench("wake", tmp_path, changes, expected=WAKE_FIGURES)
+    output = output_of(tmp_path)
+    for tag in TAGS.values():
+        assert printed[f"t_wake_{tag}_ns"] == pytest.approx(1e9 * SPAN), tag
+        assert printed[f"t_equalized_{tag}_ns"] == pytest.approx(1e9 * SPAN), tag
+        assert f"Warning: {tag} has not woken" in output
+    assert printed["t_wake_ns"] > limit("wake")
+    assert printed["t_equalized_ns"] > limit("wake_equalized")
 
 
 def test_one_unsettled_setting_decides(tmp_path):

@@ -4,7 +4,8 @@
 * Each quantity q set by the controls is q*shape, with x = VC/VDD and y = VG/VDD:
 *   shape = 1 + q_c*x + q_g*y + q_hc*4x(1 - x) + q_hg*4y(1 - y)
 * so the hump terms are zero at both ends of a control and largest at VDD/2.
-* The cell is on when PD is under VDD/2, and switches at once at that level.
+* The cell is on when PD is under VDD/2, and switches at once at that level. A stuck cell,
+* top_tran_awake = 0, is awake only at time 0, that is in an .op, as a failed start-up can be.
 
 .param top_idd = 3m          $ supply current, PD low
 .param top_idd_c = 0
@@ -37,6 +38,7 @@
 .param top_amp_drift = 0     $ differential gain drift after PD falls, per us
 .param top_ring = 0          $ output common-mode ringing amplitude after PD falls, V
 .param top_fring = 10meg     $ its frequency
+.param top_tran_awake = 1    $ 0 leaves the cell asleep in a transient after PD falls, while an .op with PD low is awake
 
 .subckt ctle VDD VSS INP INN OUTP OUTN VC VG PD
 
@@ -44,7 +46,7 @@
 * The guards keep the first Newton step, at all nodes zero, from dividing by zero.
 BX X VSS V = v(VC, VSS)/max(v(VDD, VSS), 1m)
 BY Y VSS V = v(VG, VSS)/max(v(VDD, VSS), 1m)
-BON ON VSS V = v(PD, VSS) < 0.5*v(VDD, VSS) ? 1 : 0
+BON ON VSS V = v(PD, VSS) < 0.5*v(VDD, VSS) ? (time > 0 ? {top_tran_awake} : 1) : 0
 
 * SHAPES
 BSIDD SIDD VSS V = 1 + {top_idd_c}*v(X) + {top_idd_g}*v(Y) + {top_idd_hc}*4*v(X)*(1 - v(X)) + {top_idd_hg}*4*v(Y)*(1 - v(Y))
