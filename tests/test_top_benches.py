@@ -438,14 +438,15 @@ def test_output_that_never_settles_fails(tmp_path, case):
 
 @pytest.mark.parametrize(
     "changes",
-    [{"tran_awake": 0}, {"tran_awake": 0, "vpd_drop": VDD - NOMINAL["vocm"]}],
-    ids=["outputs_left_high", "same_common_mode"],
+    [{"tran_awake": 0, "ipd": NOMINAL["idd"]}, {"tran_awake": 0, "vpd_drop": VDD - NOMINAL["vocm"]}],
+    ids=["by_common_mode", "by_supply_current"],
 )
 def test_cell_that_does_not_wake_fails(tmp_path, changes):
     """A failed start-up leaves the outputs settled where power-down left them.
 
-    Both figures fail against the awake operating point, by the common mode where it differs
-    and by the supply current where power-down holds the outputs at the awake common mode.
+    Both figures fail against the awake operating point: by the common mode, where power-down
+    draws the awake current, and by the supply current, where power-down holds the outputs at
+    the awake common mode.
     """
     printed = run_bench("wake", tmp_path, changes, expected=WAKE_FIGURES)
     output = output_of(tmp_path)
