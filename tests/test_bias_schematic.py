@@ -87,7 +87,7 @@ def edited(old, new, count=1):
 
 def test_reference_read():
     reference = reference_devices()
-    assert len(reference) == 90
+    assert len(reference) == 93
     assert reference["XMPA"]["nets"] == ["NG", "PG", "VDD", "VDD"]
     assert reference["XMPA"]["model"] == "sky130_fd_pr__pfet_01v8"
     assert (reference["XMPA"]["W"], reference["XMPA"]["L"], reference["XMPA"]["nf"]) == ("20", "0.5", "5")
@@ -131,7 +131,7 @@ def test_comparison_finds_changed_device(old, new, message):
 
 def test_comparison_reads_equal_numbers_as_equal():
     # the reference writes W=2.0 for the shunt-gate mirror, the schematic W=2
-    assert differences(reference_devices(), edited("L=0.5 W=2.0 nf=1", "L=0.5 W=2 nf=1", count=2)) == []
+    assert differences(reference_devices(), edited("L=0.5 W=2.0 nf=1", "L=0.5 W=2 nf=1", count=1)) == []
 
 
 # THE SCHEMATICS

@@ -136,6 +136,10 @@ N 1820 60 1980 60 {lab=PD}
 N 1980 60 1980 120 {lab=PD}
 N 1980 60 2140 60 {lab=PD}
 N 2140 60 2140 120 {lab=PD}
+N 2140 60 2300 60 {lab=PD}
+N 2300 60 2300 120 {lab=PD}
+N 2300 60 2460 60 {lab=PD}
+N 2460 60 2460 120 {lab=PD}
 N 1020 -70 1020 -50 {lab=PDB}
 N 1020 -50 1020 -30 {lab=PDB}
 N 1020 -50 1100 -50 {lab=PDB}
@@ -174,6 +178,15 @@ N 270 1700 300 1700 {lab=SGB}
 N 300 1680 300 1700 {lab=SGB}
 N 300 1700 300 1725 {lab=SGB}
 N 300 1725 300 1750 {lab=SGB}
+N 980 400 980 420 {lab=SQ}
+N 980 400 1180 400 {lab=SQ}
+N 1180 400 1180 420 {lab=SQ}
+N 1180 400 1300 400 {lab=SQ}
+N 1300 400 1300 420 {lab=SQ}
+N 1300 400 1500 400 {lab=SQ}
+N 1500 400 1500 420 {lab=SQ}
+N 1500 400 1660 400 {lab=SQ}
+N 1660 360 1660 400 {lab=SQ}
 N 520 -70 520 -50 {lab=SU}
 N 520 -50 520 -30 {lab=SU}
 N 520 -50 580 -50 {lab=SU}
@@ -196,13 +209,6 @@ N 180 390 180 420 {lab=VDD}
 N 400 400 400 420 {lab=VDD}
 N 400 400 600 400 {lab=VDD}
 N 600 400 600 420 {lab=VDD}
-N 980 400 980 420 {lab=VDD}
-N 980 400 1180 400 {lab=VDD}
-N 1180 400 1180 420 {lab=VDD}
-N 1180 400 1300 400 {lab=VDD}
-N 1300 400 1300 420 {lab=VDD}
-N 1300 400 1500 400 {lab=VDD}
-N 1500 400 1500 420 {lab=VDD}
 N 1000 2150 1000 2180 {lab=VOR}
 N 1000 2180 1000 2210 {lab=VOR}
 N 1000 2180 1140 2180 {lab=VOR}
@@ -375,7 +381,7 @@ model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 660 -120 0 0 {name=MS1
-W=1
+W=4
 L=0.5
 nf=1
 mult=1
@@ -404,7 +410,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 500 -100 0 0 {name=MS3
 W=0.42
-L=2
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -529,6 +535,34 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2160 120 0 0 {name=MZDB
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2320 120 0 0 {name=MZSGA
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2480 120 0 0 {name=MZSGB
 W=1
 L=0.5
 nf=1
@@ -787,6 +821,20 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 330 0 0 {name=MSQ
+W=16
+L=0.35
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 450 0 0 {name=MCPB
@@ -1140,7 +1188,7 @@ model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1140 2410 2 1 {name=RT2
-L=20
+L=22
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -1201,161 +1249,170 @@ C {lab_pin.sym} 600 1210 0 0 {name=l29 lab=CM1_10}
 C {lab_pin.sym} 640 1250 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 400 400 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 400 1300 0 0 {name=l32 lab=VCM}
-C {lab_pin.sym} 980 400 0 0 {name=l33 lab=VDD}
-C {lab_pin.sym} 1180 540 0 1 {name=l34 lab=CPB}
-C {lab_pin.sym} 1300 540 0 0 {name=l35 lab=CPD}
-C {lab_pin.sym} 1180 645 0 0 {name=l36 lab=SCA}
-C {lab_pin.sym} 1300 645 0 1 {name=l37 lab=SCB}
-C {lab_pin.sym} 1240 740 0 1 {name=l38 lab=TC}
-C {lab_pin.sym} 1680 430 0 0 {name=l39 lab=DC1}
-C {lab_pin.sym} 1680 510 0 0 {name=l40 lab=DC2}
-C {lab_pin.sym} 1720 550 0 1 {name=l41 lab=VSS}
-C {lab_pin.sym} 1680 595 0 0 {name=l42 lab=DCS}
-C {lab_pin.sym} 180 1725 0 0 {name=l43 lab=SGA}
-C {lab_pin.sym} 300 1725 0 1 {name=l44 lab=SGB}
-C {lab_pin.sym} 180 1830 0 1 {name=l45 lab=DA}
-C {lab_pin.sym} 300 1830 0 0 {name=l46 lab=DB}
-C {lab_pin.sym} 460 1790 0 0 {name=l47 lab=PN}
-C {lab_pin.sym} 800 1710 0 0 {name=l48 lab=DG1}
-C {lab_pin.sym} 840 1750 0 1 {name=l49 lab=VSS}
-C {lab_pin.sym} 800 1795 0 0 {name=l50 lab=DGS}
-C {lab_pin.sym} 1000 1440 0 0 {name=l51 lab=OR1}
-C {lab_pin.sym} 1000 1520 0 0 {name=l52 lab=OR2}
-C {lab_pin.sym} 1000 1600 0 0 {name=l53 lab=OR3}
-C {lab_pin.sym} 1000 1680 0 0 {name=l54 lab=OR4}
-C {lab_pin.sym} 1000 1760 0 0 {name=l55 lab=OR5}
-C {lab_pin.sym} 1000 1840 0 0 {name=l56 lab=OR6}
-C {lab_pin.sym} 1000 1920 0 0 {name=l57 lab=OR7}
-C {lab_pin.sym} 1000 2000 0 0 {name=l58 lab=OR8}
-C {lab_pin.sym} 1000 2080 0 0 {name=l59 lab=OR9}
-C {lab_pin.sym} 1040 2120 0 1 {name=l60 lab=VSS}
-C {lab_pin.sym} 1140 2180 0 1 {name=l61 lab=VOR}
-C {lab_pin.sym} 1080 2290 0 0 {name=l62 lab=VT1}
-C {lab_pin.sym} 1140 2370 0 0 {name=l63 lab=VSH}
-C {lab_pin.sym} 1140 2455 0 0 {name=l64 lab=VSW}
-C {lab_pin.sym} 1000 1370 0 0 {name=l65 lab=VDD}
-C {lab_pin.sym} 1020 -130 0 1 {name=l66 lab=VDD}
-C {lab_pin.sym} 1020 -100 0 1 {name=l67 lab=VDD}
-C {lab_pin.sym} 1020 30 0 1 {name=l68 lab=VSS}
-C {lab_pin.sym} 1020 0 0 1 {name=l69 lab=VSS}
-C {lab_pin.sym} 80 -130 0 0 {name=l70 lab=VDD}
-C {lab_pin.sym} 80 -100 0 0 {name=l71 lab=VDD}
-C {lab_pin.sym} 220 -130 0 1 {name=l72 lab=VDD}
-C {lab_pin.sym} 220 -100 0 1 {name=l73 lab=VDD}
-C {lab_pin.sym} 80 30 0 0 {name=l74 lab=VSS}
-C {lab_pin.sym} 80 0 0 0 {name=l75 lab=VSS}
-C {lab_pin.sym} 220 0 0 1 {name=l76 lab=VSS}
-C {lab_pin.sym} 220 120 0 0 {name=l77 lab=VSS}
-C {lab_pin.sym} 240 90 0 1 {name=l78 lab=VSS}
-C {lab_pin.sym} 680 -150 0 1 {name=l79 lab=VDD}
-C {lab_pin.sym} 680 -90 0 1 {name=l80 lab=NG}
-C {lab_pin.sym} 680 -120 0 1 {name=l81 lab=VSS}
-C {lab_pin.sym} 600 0 0 0 {name=l82 lab=NG}
-C {lab_pin.sym} 640 30 0 1 {name=l83 lab=VSS}
-C {lab_pin.sym} 640 0 0 1 {name=l84 lab=VSS}
-C {lab_pin.sym} 520 -130 0 1 {name=l85 lab=VDD}
-C {lab_pin.sym} 520 -100 0 1 {name=l86 lab=VDD}
-C {lab_pin.sym} 520 30 0 1 {name=l87 lab=VSS}
-C {lab_pin.sym} 520 0 0 1 {name=l88 lab=VSS}
-C {lab_pin.sym} 1220 -70 0 1 {name=l89 lab=PG}
-C {lab_pin.sym} 1220 -130 0 1 {name=l90 lab=VDD}
-C {lab_pin.sym} 1220 -100 0 1 {name=l91 lab=VDD}
-C {lab_pin.sym} 1220 90 0 1 {name=l92 lab=NG}
-C {lab_pin.sym} 1220 150 0 1 {name=l93 lab=VSS}
-C {lab_pin.sym} 1220 120 0 1 {name=l94 lab=VSS}
-C {lab_pin.sym} 1380 90 0 1 {name=l95 lab=IBF}
-C {lab_pin.sym} 1380 150 0 1 {name=l96 lab=VSS}
-C {lab_pin.sym} 1380 120 0 1 {name=l97 lab=VSS}
-C {lab_pin.sym} 1540 90 0 1 {name=l98 lab=IBX}
-C {lab_pin.sym} 1540 150 0 1 {name=l99 lab=VSS}
-C {lab_pin.sym} 1540 120 0 1 {name=l100 lab=VSS}
-C {lab_pin.sym} 1700 90 0 1 {name=l101 lab=IBB}
-C {lab_pin.sym} 1700 150 0 1 {name=l102 lab=VSS}
-C {lab_pin.sym} 1700 120 0 1 {name=l103 lab=VSS}
-C {lab_pin.sym} 1860 90 0 1 {name=l104 lab=IBD}
-C {lab_pin.sym} 1860 150 0 1 {name=l105 lab=VSS}
-C {lab_pin.sym} 1860 120 0 1 {name=l106 lab=VSS}
-C {lab_pin.sym} 2020 90 0 1 {name=l107 lab=DA}
-C {lab_pin.sym} 2020 150 0 1 {name=l108 lab=VSS}
-C {lab_pin.sym} 2020 120 0 1 {name=l109 lab=VSS}
-C {lab_pin.sym} 2180 90 0 1 {name=l110 lab=DB}
-C {lab_pin.sym} 2180 150 0 1 {name=l111 lab=VSS}
-C {lab_pin.sym} 2180 120 0 1 {name=l112 lab=VSS}
-C {lab_pin.sym} 1380 -70 0 1 {name=l113 lab=VSH}
-C {lab_pin.sym} 1380 -130 0 1 {name=l114 lab=VDD}
-C {lab_pin.sym} 1380 -100 0 1 {name=l115 lab=VDD}
-C {lab_pin.sym} 20 480 0 1 {name=l116 lab=IBF}
-C {lab_pin.sym} -20 450 0 0 {name=l117 lab=PG}
-C {lab_pin.sym} 20 450 0 1 {name=l118 lab=VDD}
-C {lab_pin.sym} 180 480 0 1 {name=l119 lab=IBX}
-C {lab_pin.sym} 140 450 0 0 {name=l120 lab=PG}
-C {lab_pin.sym} 180 450 0 1 {name=l121 lab=VDD}
-C {lab_pin.sym} 460 1350 0 0 {name=l122 lab=NG}
-C {lab_pin.sym} 500 1380 0 1 {name=l123 lab=VSS}
-C {lab_pin.sym} 500 1350 0 1 {name=l124 lab=VSS}
-C {lab_pin.sym} 1680 360 0 0 {name=l125 lab=VDD}
-C {lab_pin.sym} 1640 640 0 0 {name=l126 lab=PDB}
-C {lab_pin.sym} 1680 670 0 1 {name=l127 lab=VSS}
-C {lab_pin.sym} 1680 640 0 1 {name=l128 lab=VSS}
-C {lab_pin.sym} 1200 790 0 0 {name=l129 lab=NG}
-C {lab_pin.sym} 1240 820 0 1 {name=l130 lab=VSS}
-C {lab_pin.sym} 1240 790 0 1 {name=l131 lab=VSS}
-C {lab_pin.sym} 1200 690 0 1 {name=l132 lab=VSS}
-C {lab_pin.sym} 1280 690 0 0 {name=l133 lab=VSS}
-C {lab_pin.sym} 1140 600 0 0 {name=l134 lab=VC}
-C {lab_pin.sym} 1180 600 0 1 {name=l135 lab=VSS}
-C {lab_pin.sym} 1340 600 0 1 {name=l136 lab=DC1}
-C {lab_pin.sym} 1300 600 0 0 {name=l137 lab=VSS}
-C {lab_pin.sym} 1180 450 0 1 {name=l138 lab=VDD}
-C {lab_pin.sym} 980 480 0 0 {name=l139 lab=IBB}
-C {lab_pin.sym} 980 450 0 0 {name=l140 lab=VDD}
-C {lab_pin.sym} 1300 450 0 0 {name=l141 lab=VDD}
-C {lab_pin.sym} 1500 480 0 1 {name=l142 lab=IBD}
-C {lab_pin.sym} 1500 450 0 1 {name=l143 lab=VDD}
-C {lab_pin.sym} 1540 -70 0 1 {name=l144 lab=CPB}
-C {lab_pin.sym} 1540 -130 0 1 {name=l145 lab=VDD}
-C {lab_pin.sym} 1540 -100 0 1 {name=l146 lab=VDD}
-C {lab_pin.sym} 1700 -70 0 1 {name=l147 lab=CPD}
-C {lab_pin.sym} 1700 -130 0 1 {name=l148 lab=VDD}
-C {lab_pin.sym} 1700 -100 0 1 {name=l149 lab=VDD}
-C {lab_pin.sym} 800 1640 0 0 {name=l150 lab=VDD}
-C {lab_pin.sym} 760 1840 0 0 {name=l151 lab=PDB}
-C {lab_pin.sym} 800 1870 0 1 {name=l152 lab=VSS}
-C {lab_pin.sym} 800 1840 0 1 {name=l153 lab=VSS}
-C {lab_pin.sym} 140 1650 0 0 {name=l154 lab=PG}
-C {lab_pin.sym} 180 1620 0 1 {name=l155 lab=VDD}
-C {lab_pin.sym} 180 1650 0 1 {name=l156 lab=VDD}
-C {lab_pin.sym} 340 1650 0 1 {name=l157 lab=PG}
-C {lab_pin.sym} 300 1620 0 0 {name=l158 lab=VDD}
-C {lab_pin.sym} 300 1650 0 0 {name=l159 lab=VDD}
-C {lab_pin.sym} 240 1680 0 0 {name=l160 lab=VSS}
-C {lab_pin.sym} 140 1780 0 0 {name=l161 lab=VG}
-C {lab_pin.sym} 180 1780 0 1 {name=l162 lab=VDD}
-C {lab_pin.sym} 340 1780 0 1 {name=l163 lab=DG1}
-C {lab_pin.sym} 300 1780 0 0 {name=l164 lab=VDD}
-C {lab_pin.sym} 180 1910 0 1 {name=l165 lab=VSS}
-C {lab_pin.sym} 180 1880 0 1 {name=l166 lab=VSS}
-C {lab_pin.sym} 300 1910 0 0 {name=l167 lab=VSS}
-C {lab_pin.sym} 300 1880 0 0 {name=l168 lab=VSS}
-C {lab_pin.sym} 20 1850 0 0 {name=l169 lab=VSH}
-C {lab_pin.sym} 20 1910 0 0 {name=l170 lab=VSS}
-C {lab_pin.sym} 20 1880 0 0 {name=l171 lab=VSS}
-C {lab_pin.sym} 460 1910 0 1 {name=l172 lab=VSS}
-C {lab_pin.sym} 460 1880 0 1 {name=l173 lab=VSS}
-C {lab_pin.sym} 460 1700 0 0 {name=l174 lab=VDD}
-C {lab_pin.sym} 460 1730 0 0 {name=l175 lab=VDD}
-C {lab_pin.sym} 640 1760 0 1 {name=l176 lab=VSH}
-C {lab_pin.sym} 640 1700 0 1 {name=l177 lab=VDD}
-C {lab_pin.sym} 640 1730 0 1 {name=l178 lab=VDD}
-C {lab_pin.sym} 1860 -70 0 1 {name=l179 lab=PN}
-C {lab_pin.sym} 1860 -130 0 1 {name=l180 lab=VDD}
-C {lab_pin.sym} 1860 -100 0 1 {name=l181 lab=VDD}
-C {lab_pin.sym} 960 2240 0 0 {name=l182 lab=NG}
-C {lab_pin.sym} 1000 2270 0 1 {name=l183 lab=VSS}
-C {lab_pin.sym} 1000 2240 0 1 {name=l184 lab=VSS}
-C {lab_pin.sym} 1140 2240 0 1 {name=l185 lab=VDD}
-C {lab_pin.sym} 1120 2330 0 0 {name=l186 lab=VSS}
-C {lab_pin.sym} 1120 2410 0 0 {name=l187 lab=VSS}
-C {lab_pin.sym} 1100 2500 0 0 {name=l188 lab=PDB}
-C {lab_pin.sym} 1140 2530 0 1 {name=l189 lab=VSS}
-C {lab_pin.sym} 1140 2500 0 1 {name=l190 lab=VSS}
+C {lab_pin.sym} 980 400 0 0 {name=l33 lab=SQ}
+C {lab_pin.sym} 1660 300 0 1 {name=l34 lab=VDD}
+C {lab_pin.sym} 1620 330 0 0 {name=l35 lab=PD}
+C {lab_pin.sym} 1180 540 0 1 {name=l36 lab=CPB}
+C {lab_pin.sym} 1300 540 0 0 {name=l37 lab=CPD}
+C {lab_pin.sym} 1180 645 0 0 {name=l38 lab=SCA}
+C {lab_pin.sym} 1300 645 0 1 {name=l39 lab=SCB}
+C {lab_pin.sym} 1240 740 0 1 {name=l40 lab=TC}
+C {lab_pin.sym} 1680 430 0 0 {name=l41 lab=DC1}
+C {lab_pin.sym} 1680 510 0 0 {name=l42 lab=DC2}
+C {lab_pin.sym} 1720 550 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 1680 595 0 0 {name=l44 lab=DCS}
+C {lab_pin.sym} 180 1725 0 0 {name=l45 lab=SGA}
+C {lab_pin.sym} 300 1725 0 1 {name=l46 lab=SGB}
+C {lab_pin.sym} 180 1830 0 1 {name=l47 lab=DA}
+C {lab_pin.sym} 300 1830 0 0 {name=l48 lab=DB}
+C {lab_pin.sym} 460 1790 0 0 {name=l49 lab=PN}
+C {lab_pin.sym} 800 1710 0 0 {name=l50 lab=DG1}
+C {lab_pin.sym} 840 1750 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 800 1795 0 0 {name=l52 lab=DGS}
+C {lab_pin.sym} 1000 1440 0 0 {name=l53 lab=OR1}
+C {lab_pin.sym} 1000 1520 0 0 {name=l54 lab=OR2}
+C {lab_pin.sym} 1000 1600 0 0 {name=l55 lab=OR3}
+C {lab_pin.sym} 1000 1680 0 0 {name=l56 lab=OR4}
+C {lab_pin.sym} 1000 1760 0 0 {name=l57 lab=OR5}
+C {lab_pin.sym} 1000 1840 0 0 {name=l58 lab=OR6}
+C {lab_pin.sym} 1000 1920 0 0 {name=l59 lab=OR7}
+C {lab_pin.sym} 1000 2000 0 0 {name=l60 lab=OR8}
+C {lab_pin.sym} 1000 2080 0 0 {name=l61 lab=OR9}
+C {lab_pin.sym} 1040 2120 0 1 {name=l62 lab=VSS}
+C {lab_pin.sym} 1140 2180 0 1 {name=l63 lab=VOR}
+C {lab_pin.sym} 1080 2290 0 0 {name=l64 lab=VT1}
+C {lab_pin.sym} 1140 2370 0 0 {name=l65 lab=VSH}
+C {lab_pin.sym} 1140 2455 0 0 {name=l66 lab=VSW}
+C {lab_pin.sym} 1000 1370 0 0 {name=l67 lab=VDD}
+C {lab_pin.sym} 1020 -130 0 1 {name=l68 lab=VDD}
+C {lab_pin.sym} 1020 -100 0 1 {name=l69 lab=VDD}
+C {lab_pin.sym} 1020 30 0 1 {name=l70 lab=VSS}
+C {lab_pin.sym} 1020 0 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 80 -130 0 0 {name=l72 lab=VDD}
+C {lab_pin.sym} 80 -100 0 0 {name=l73 lab=VDD}
+C {lab_pin.sym} 220 -130 0 1 {name=l74 lab=VDD}
+C {lab_pin.sym} 220 -100 0 1 {name=l75 lab=VDD}
+C {lab_pin.sym} 80 30 0 0 {name=l76 lab=VSS}
+C {lab_pin.sym} 80 0 0 0 {name=l77 lab=VSS}
+C {lab_pin.sym} 220 0 0 1 {name=l78 lab=VSS}
+C {lab_pin.sym} 220 120 0 0 {name=l79 lab=VSS}
+C {lab_pin.sym} 240 90 0 1 {name=l80 lab=VSS}
+C {lab_pin.sym} 680 -150 0 1 {name=l81 lab=VDD}
+C {lab_pin.sym} 680 -90 0 1 {name=l82 lab=NG}
+C {lab_pin.sym} 680 -120 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 600 0 0 0 {name=l84 lab=NG}
+C {lab_pin.sym} 640 30 0 1 {name=l85 lab=VSS}
+C {lab_pin.sym} 640 0 0 1 {name=l86 lab=VSS}
+C {lab_pin.sym} 520 -130 0 1 {name=l87 lab=VDD}
+C {lab_pin.sym} 520 -100 0 1 {name=l88 lab=VDD}
+C {lab_pin.sym} 520 30 0 1 {name=l89 lab=VSS}
+C {lab_pin.sym} 520 0 0 1 {name=l90 lab=VSS}
+C {lab_pin.sym} 1220 -70 0 1 {name=l91 lab=PG}
+C {lab_pin.sym} 1220 -130 0 1 {name=l92 lab=VDD}
+C {lab_pin.sym} 1220 -100 0 1 {name=l93 lab=VDD}
+C {lab_pin.sym} 1220 90 0 1 {name=l94 lab=NG}
+C {lab_pin.sym} 1220 150 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 1220 120 0 1 {name=l96 lab=VSS}
+C {lab_pin.sym} 1380 90 0 1 {name=l97 lab=IBF}
+C {lab_pin.sym} 1380 150 0 1 {name=l98 lab=VSS}
+C {lab_pin.sym} 1380 120 0 1 {name=l99 lab=VSS}
+C {lab_pin.sym} 1540 90 0 1 {name=l100 lab=IBX}
+C {lab_pin.sym} 1540 150 0 1 {name=l101 lab=VSS}
+C {lab_pin.sym} 1540 120 0 1 {name=l102 lab=VSS}
+C {lab_pin.sym} 1700 90 0 1 {name=l103 lab=IBB}
+C {lab_pin.sym} 1700 150 0 1 {name=l104 lab=VSS}
+C {lab_pin.sym} 1700 120 0 1 {name=l105 lab=VSS}
+C {lab_pin.sym} 1860 90 0 1 {name=l106 lab=IBD}
+C {lab_pin.sym} 1860 150 0 1 {name=l107 lab=VSS}
+C {lab_pin.sym} 1860 120 0 1 {name=l108 lab=VSS}
+C {lab_pin.sym} 2020 90 0 1 {name=l109 lab=DA}
+C {lab_pin.sym} 2020 150 0 1 {name=l110 lab=VSS}
+C {lab_pin.sym} 2020 120 0 1 {name=l111 lab=VSS}
+C {lab_pin.sym} 2180 90 0 1 {name=l112 lab=DB}
+C {lab_pin.sym} 2180 150 0 1 {name=l113 lab=VSS}
+C {lab_pin.sym} 2180 120 0 1 {name=l114 lab=VSS}
+C {lab_pin.sym} 2340 90 0 1 {name=l115 lab=SGA}
+C {lab_pin.sym} 2340 150 0 1 {name=l116 lab=VSS}
+C {lab_pin.sym} 2340 120 0 1 {name=l117 lab=VSS}
+C {lab_pin.sym} 2500 90 0 1 {name=l118 lab=SGB}
+C {lab_pin.sym} 2500 150 0 1 {name=l119 lab=VSS}
+C {lab_pin.sym} 2500 120 0 1 {name=l120 lab=VSS}
+C {lab_pin.sym} 1380 -70 0 1 {name=l121 lab=VSH}
+C {lab_pin.sym} 1380 -130 0 1 {name=l122 lab=VDD}
+C {lab_pin.sym} 1380 -100 0 1 {name=l123 lab=VDD}
+C {lab_pin.sym} 20 480 0 1 {name=l124 lab=IBF}
+C {lab_pin.sym} -20 450 0 0 {name=l125 lab=PG}
+C {lab_pin.sym} 20 450 0 1 {name=l126 lab=VDD}
+C {lab_pin.sym} 180 480 0 1 {name=l127 lab=IBX}
+C {lab_pin.sym} 140 450 0 0 {name=l128 lab=PG}
+C {lab_pin.sym} 180 450 0 1 {name=l129 lab=VDD}
+C {lab_pin.sym} 460 1350 0 0 {name=l130 lab=NG}
+C {lab_pin.sym} 500 1380 0 1 {name=l131 lab=VSS}
+C {lab_pin.sym} 500 1350 0 1 {name=l132 lab=VSS}
+C {lab_pin.sym} 1680 360 0 0 {name=l133 lab=VDD}
+C {lab_pin.sym} 1640 640 0 0 {name=l134 lab=PDB}
+C {lab_pin.sym} 1680 670 0 1 {name=l135 lab=VSS}
+C {lab_pin.sym} 1680 640 0 1 {name=l136 lab=VSS}
+C {lab_pin.sym} 1200 790 0 0 {name=l137 lab=NG}
+C {lab_pin.sym} 1240 820 0 1 {name=l138 lab=VSS}
+C {lab_pin.sym} 1240 790 0 1 {name=l139 lab=VSS}
+C {lab_pin.sym} 1200 690 0 1 {name=l140 lab=VSS}
+C {lab_pin.sym} 1280 690 0 0 {name=l141 lab=VSS}
+C {lab_pin.sym} 1140 600 0 0 {name=l142 lab=VC}
+C {lab_pin.sym} 1180 600 0 1 {name=l143 lab=VSS}
+C {lab_pin.sym} 1340 600 0 1 {name=l144 lab=DC1}
+C {lab_pin.sym} 1300 600 0 0 {name=l145 lab=VSS}
+C {lab_pin.sym} 1660 330 0 1 {name=l146 lab=VDD}
+C {lab_pin.sym} 1180 450 0 1 {name=l147 lab=VDD}
+C {lab_pin.sym} 980 480 0 0 {name=l148 lab=IBB}
+C {lab_pin.sym} 980 450 0 0 {name=l149 lab=VDD}
+C {lab_pin.sym} 1300 450 0 0 {name=l150 lab=VDD}
+C {lab_pin.sym} 1500 480 0 1 {name=l151 lab=IBD}
+C {lab_pin.sym} 1500 450 0 1 {name=l152 lab=VDD}
+C {lab_pin.sym} 1540 -70 0 1 {name=l153 lab=CPB}
+C {lab_pin.sym} 1540 -130 0 1 {name=l154 lab=VDD}
+C {lab_pin.sym} 1540 -100 0 1 {name=l155 lab=VDD}
+C {lab_pin.sym} 1700 -70 0 1 {name=l156 lab=CPD}
+C {lab_pin.sym} 1700 -130 0 1 {name=l157 lab=VDD}
+C {lab_pin.sym} 1700 -100 0 1 {name=l158 lab=VDD}
+C {lab_pin.sym} 800 1640 0 0 {name=l159 lab=VDD}
+C {lab_pin.sym} 760 1840 0 0 {name=l160 lab=PDB}
+C {lab_pin.sym} 800 1870 0 1 {name=l161 lab=VSS}
+C {lab_pin.sym} 800 1840 0 1 {name=l162 lab=VSS}
+C {lab_pin.sym} 140 1650 0 0 {name=l163 lab=PG}
+C {lab_pin.sym} 180 1620 0 1 {name=l164 lab=VDD}
+C {lab_pin.sym} 180 1650 0 1 {name=l165 lab=VDD}
+C {lab_pin.sym} 340 1650 0 1 {name=l166 lab=PG}
+C {lab_pin.sym} 300 1620 0 0 {name=l167 lab=VDD}
+C {lab_pin.sym} 300 1650 0 0 {name=l168 lab=VDD}
+C {lab_pin.sym} 240 1680 0 0 {name=l169 lab=VSS}
+C {lab_pin.sym} 140 1780 0 0 {name=l170 lab=VG}
+C {lab_pin.sym} 180 1780 0 1 {name=l171 lab=VDD}
+C {lab_pin.sym} 340 1780 0 1 {name=l172 lab=DG1}
+C {lab_pin.sym} 300 1780 0 0 {name=l173 lab=VDD}
+C {lab_pin.sym} 180 1910 0 1 {name=l174 lab=VSS}
+C {lab_pin.sym} 180 1880 0 1 {name=l175 lab=VSS}
+C {lab_pin.sym} 300 1910 0 0 {name=l176 lab=VSS}
+C {lab_pin.sym} 300 1880 0 0 {name=l177 lab=VSS}
+C {lab_pin.sym} 20 1850 0 0 {name=l178 lab=VSH}
+C {lab_pin.sym} 20 1910 0 0 {name=l179 lab=VSS}
+C {lab_pin.sym} 20 1880 0 0 {name=l180 lab=VSS}
+C {lab_pin.sym} 460 1910 0 1 {name=l181 lab=VSS}
+C {lab_pin.sym} 460 1880 0 1 {name=l182 lab=VSS}
+C {lab_pin.sym} 460 1700 0 0 {name=l183 lab=VDD}
+C {lab_pin.sym} 460 1730 0 0 {name=l184 lab=VDD}
+C {lab_pin.sym} 640 1760 0 1 {name=l185 lab=VSH}
+C {lab_pin.sym} 640 1700 0 1 {name=l186 lab=VDD}
+C {lab_pin.sym} 640 1730 0 1 {name=l187 lab=VDD}
+C {lab_pin.sym} 1860 -70 0 1 {name=l188 lab=PN}
+C {lab_pin.sym} 1860 -130 0 1 {name=l189 lab=VDD}
+C {lab_pin.sym} 1860 -100 0 1 {name=l190 lab=VDD}
+C {lab_pin.sym} 960 2240 0 0 {name=l191 lab=NG}
+C {lab_pin.sym} 1000 2270 0 1 {name=l192 lab=VSS}
+C {lab_pin.sym} 1000 2240 0 1 {name=l193 lab=VSS}
+C {lab_pin.sym} 1140 2240 0 1 {name=l194 lab=VDD}
+C {lab_pin.sym} 1120 2330 0 0 {name=l195 lab=VSS}
+C {lab_pin.sym} 1120 2410 0 0 {name=l196 lab=VSS}
+C {lab_pin.sym} 1100 2500 0 0 {name=l197 lab=PDB}
+C {lab_pin.sym} 1140 2530 0 1 {name=l198 lab=VSS}
+C {lab_pin.sym} 1140 2500 0 1 {name=l199 lab=VSS}
