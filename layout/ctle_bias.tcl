@@ -133,15 +133,17 @@ if {[catch {
     # Rows from the bottom up. A list in braces is one kit resistor array, in
     # which a string's units are joined head to head and "dummy" is a shorted
     # end unit. The pfet rows stand in one n-well at the top, next to the core.
+    # MSQ stands between the VC mirrors whose sources it feeds, so that SQ,
+    # which carries their whole current, stays one short track.
     set nrows {
         {{dummy RCM0 ROR RCM1 dummy}}
         {RT2 RT1 RGS {RDC0 RDC1 RDC2 RDG0 RDG1} {RCA RCB} RS
-         MSWC MSWG MSWT MCA MCB MCT MDA MDB MOA MOB
+         MZSGA MZSGB MSWC MSWG MSWT MCA MCB MCT MDA MDB MOA MOB
          MIN MPDN MS4 MS1 MS2 MNCM MNA MNB MNOR MZIBF MZIBX MZIBB MZIBD MZDA MZDB}
     }
     set prows {
         {MS3 MGTA MPF MPA MPB MPX MGTB MPN MPO}
-        {MIP MPDP MPSH MPCB MPCD MPPN MREP MCPB MCQB MGA MGB MCQD MCPD}
+        {MIP MPDP MPSH MPCB MPCD MPPN MREP MGA MGB MCPB MCQB MSQ MCQD MCPD}
     }
 
     set strings [dict create]
