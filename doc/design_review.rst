@@ -586,3 +586,82 @@ requirements with those gaps closed, and four findings remained.
        outsize value. At ff_cold_highv it is 0.067 dB and at ff, 125 C and
        1.62 V 0.090 dB, the two points where default tolerances had read
        2.83 dB and -3.79 dB in the failing case above.
+
+Review of the bias, controls and power-down
+-------------------------------------------
+
+The bias departs from the plan's wording in three places. The VC converter is
+a differential pair whose two drains feed the boost and dummy tails, not a
+single-ended V-to-I converter. The VG converter takes the shunt's gate from a
+divider under the replica pfet and steers current into it from VG, where the
+plan had VG set the replica's current. lvt devices stand where the stack has no
+headroom at 1.62 V and -40 C, and the replica pfet is 0.15 um long like the
+shunt. One reviewer, who had only the requirements, the plan and a note of
+the change with its netlist, hunted faults in it with simulations of the
+schematic over 135 corners (tt, ss, ff, sf and fs, three R corners, -40, 27
+and 125 C, 1.62, 1.8 and 1.98 V). The netlist changed during the review, so
+the first findings hold for the version described in the note. Six findings
+were made, and each was mended as noted or is listed as open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 8 38 32
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+   * - F1
+     - The reference has a second stable state, and the start-up holds it
+     - high
+     - At sf, -40 C and 1.62 V, at all three R corners, the bias settled with
+       PG and NG 6 mV apart, SU at 1.44 V and 0.8 uA in the reference, and the
+       outputs stayed at 1.614 V for 20 us. The start-up device tied PG to NG,
+       and its pull-down of SU carried exactly what the pull-up supplied. A
+       DC operating point finds the normal state, so a bench that starts from
+       one cannot see this.
+     - The start-up device takes its current from VDD, not from PG, and its
+       pull-up and width were raised (MS3 0.42/1 um, MS1 4/0.5 um). The case
+       wakes in about 60 ns.
+   * - F2
+     - Start-up and mirror settling over the plan's 50 ns budget
+     - medium
+     - 124.6 ns to the output common mode at ss, -40 C, 1.62 V with high R,
+       and 33 of 132 corners over 50 ns.
+     - With the new start-up the schematic wakes in 50.7 ns at ss, -40 C,
+       1.62 V. Extracted figures are in Equalizer top cell, section Results.
+   * - F3
+     - The VG pair's sources float in power-down
+     - medium
+     - At ff, low R, -40 C, 1.98 V with VC = VG = 0 the pd bench's operating
+       point reported SGB = -561 V and 2466 uA.
+     - SGA and SGB are pulled to VSS by PD, as the other nfet mirror nodes are.
+   * - F4
+     - The lvt pfet outputs of the VC mirrors set the power-down current
+     - low
+     - 181 nA each at fs, 125 C, 1.98 V, 72 % of the 0.5 uA leakage budget.
+     - The VC mirrors take their supply through MSQ, which PD opens, and their
+       gates are pulled to VSS instead of VDD. The schematic's power-down
+       current at ff, 125 C, 1.98 V fell from 150 nA to 9 nA.
+   * - F5
+     - VG = VDD/2 just under the middle third at one crossing
+     - low
+     - 0.323 at fs, 125 C, 1.62 V, low R.
+     - RT2 lengthened from 20 to 22 um, which gives 0.35 there.
+   * - F6
+     - The top quarter to third of the VG range does nothing
+     - low
+     - Within 0.1 dB of the highest gain for VG at and above 0.67 VDD at ss,
+       -40 C, 1.62 V, and 0.75 VDD at tt.
+     - Open. Weaker upward steering alone moved the middle of the law off
+       VDD/2. It is noted in Equalizer top cell, section VG converter.
+
+The reviewer also found two thin margins on the schematic, which belong to the
+rows of the full ac bench: a DC gain shift over VC of 0.76 dB at ss, low R,
+125 C, 1.62 V and VG = 0 (limit 1 dB), because the VC tail's drain swings and
+IBB + IBD moves with it, and a gain range of 8.09 dB at the same corner against
+the 8 dB schematic target. Supply current, power-down current over a 7 x 7
+control grid, the converters' end points, the boost range and the boost shift
+over VG held at every one of the 135 corners. Extraction, mismatch, noise and
+the compression row were not part of the review.

@@ -139,11 +139,11 @@ if {[catch {
         {{dummy RCM0 ROR RCM1 dummy}}
         {RT2 RT1 RGS {RDC0 RDC1 RDC2 RDG0 RDG1} {RCA RCB} RS
          MZSGA MZSGB MSWC MSWG MSWT MCA MCB MCT MDA MDB MOA MOB
-         MIN MPDN MS4 MS1 MS2 MNCM MNA MNB MNOR MZIBF MZIBX MZIBB MZIBD MZDA MZDB}
+         MIN MPDN MS4 MS1 MS2 MNCM MNA MNB MNOR MZIBF MZIBX MZIBB MZIBD MZDA MZDB MZCPB MZCPD}
     }
     set prows {
         {MS3 MGTA MPF MPA MPB MPX MGTB MPN MPO}
-        {MIP MPDP MPSH MPCB MPCD MPPN MREP MGA MGB MCPB MCQB MSQ MCQD MCPD}
+        {MIP MPDP MPSH MPPN MREP MGA MGB MCPB MCQB MSQ MCQD MCPD}
     }
 
     set strings [dict create]
@@ -333,8 +333,11 @@ if {[catch {
         set step 0
         foreach column $columns head $heads {
             lassign $head xc low high
+            # A dummy's shorted heads go to VSS, because a floating resistor body
+            # leaves a node that no operating point can solve.
             if {$column eq "dummy"} {
                 lappend dummies $head
+                lappend terminals [list VSS $xc [head_y $low] [side $low $low] y]
                 set previous ""
                 continue
             }

@@ -29,7 +29,7 @@ VDD = 1.8
 GRID = (0.0, 0.5, 1.0)  # VC and VG over VDD in the short form
 TAGS = {(x, y): f"vc{round(100 * x)}_vg{round(100 * y)}" for x in GRID for y in GRID}
 PERIOD = 1.6e-9  # 1010 pattern at 1.25 Gb/s
-SPAN = 480e-9  # observed after PD falls, as the wake wrapper sets it
+SPAN = 400e-9  # observed after PD falls, as the wake wrapper sets it
 ONE_DB = 10 ** (-1 / 20)
 
 
@@ -399,7 +399,7 @@ def test_wake_just_past_its_limits(tmp_path, side):
 
 
 # OUTPUTS THAT NEVER SETTLE
-# Each figure that has not settled is the whole span observed, 480 ns, and a warning names
+# Each figure that has not settled is the whole span observed, 400 ns, and a warning names
 # the setting. Each case gives the common-mode and the amplitude failure, and whether the
 # cell ends at its awake operating point.
 UNSETTLED = {

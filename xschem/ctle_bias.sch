@@ -140,6 +140,10 @@ N 2140 60 2300 60 {lab=PD}
 N 2300 60 2300 120 {lab=PD}
 N 2300 60 2460 60 {lab=PD}
 N 2460 60 2460 120 {lab=PD}
+N 2460 60 2620 60 {lab=PD}
+N 2620 60 2620 120 {lab=PD}
+N 2620 60 2780 60 {lab=PD}
+N 2780 60 2780 120 {lab=PD}
 N 1020 -70 1020 -50 {lab=PDB}
 N 1020 -50 1020 -30 {lab=PDB}
 N 1020 -50 1100 -50 {lab=PDB}
@@ -150,10 +154,6 @@ N 1180 -30 1340 -30 {lab=PDB}
 N 1340 -100 1340 -30 {lab=PDB}
 N 1340 -30 1500 -30 {lab=PDB}
 N 1500 -100 1500 -30 {lab=PDB}
-N 1500 -30 1660 -30 {lab=PDB}
-N 1660 -100 1660 -30 {lab=PDB}
-N 1660 -30 1820 -30 {lab=PDB}
-N 1820 -100 1820 -30 {lab=PDB}
 N 120 -100 160 -100 {lab=PG}
 N 160 -100 160 -60 {lab=PG}
 N 160 -100 180 -100 {lab=PG}
@@ -576,6 +576,34 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+C {sky130_fd_pr/nfet_01v8.sym} 2640 120 0 0 {name=MZCPB
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 120 0 0 {name=MZCPD
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 -100 0 0 {name=MPSH
 W=1
 L=0.35
@@ -824,9 +852,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1640 330 0 0 {name=MSQ
-W=16
-L=0.35
-nf=4
+W=24
+L=0.5
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -839,7 +867,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 450 0 0 {name=MCPB
 W=8
-L=1
+L=0.5
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -853,7 +881,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 450 0 1 {name=MCQB
 W=8
-L=1
+L=0.5
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -867,7 +895,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 450 0 1 {name=MCPD
 W=8
-L=1
+L=0.5
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -881,7 +909,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 450 0 0 {name=MCQD
 W=8
-L=1
+L=0.5
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -891,34 +919,6 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 -100 0 0 {name=MPCB
-W=1
-L=0.35
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 -100 0 0 {name=MPCD
-W=1
-L=0.35
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 1670 2 0 {name=RDG0
@@ -1090,7 +1090,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 1840 -100 0 0 {name=MPPN
+C {sky130_fd_pr/pfet_01v8.sym} 1520 -100 0 0 {name=MPPN
 W=1
 L=0.35
 nf=1
@@ -1337,44 +1337,44 @@ C {lab_pin.sym} 2340 120 0 1 {name=l117 lab=VSS}
 C {lab_pin.sym} 2500 90 0 1 {name=l118 lab=SGB}
 C {lab_pin.sym} 2500 150 0 1 {name=l119 lab=VSS}
 C {lab_pin.sym} 2500 120 0 1 {name=l120 lab=VSS}
-C {lab_pin.sym} 1380 -70 0 1 {name=l121 lab=VSH}
-C {lab_pin.sym} 1380 -130 0 1 {name=l122 lab=VDD}
-C {lab_pin.sym} 1380 -100 0 1 {name=l123 lab=VDD}
-C {lab_pin.sym} 20 480 0 1 {name=l124 lab=IBF}
-C {lab_pin.sym} -20 450 0 0 {name=l125 lab=PG}
-C {lab_pin.sym} 20 450 0 1 {name=l126 lab=VDD}
-C {lab_pin.sym} 180 480 0 1 {name=l127 lab=IBX}
-C {lab_pin.sym} 140 450 0 0 {name=l128 lab=PG}
-C {lab_pin.sym} 180 450 0 1 {name=l129 lab=VDD}
-C {lab_pin.sym} 460 1350 0 0 {name=l130 lab=NG}
-C {lab_pin.sym} 500 1380 0 1 {name=l131 lab=VSS}
-C {lab_pin.sym} 500 1350 0 1 {name=l132 lab=VSS}
-C {lab_pin.sym} 1680 360 0 0 {name=l133 lab=VDD}
-C {lab_pin.sym} 1640 640 0 0 {name=l134 lab=PDB}
-C {lab_pin.sym} 1680 670 0 1 {name=l135 lab=VSS}
-C {lab_pin.sym} 1680 640 0 1 {name=l136 lab=VSS}
-C {lab_pin.sym} 1200 790 0 0 {name=l137 lab=NG}
-C {lab_pin.sym} 1240 820 0 1 {name=l138 lab=VSS}
-C {lab_pin.sym} 1240 790 0 1 {name=l139 lab=VSS}
-C {lab_pin.sym} 1200 690 0 1 {name=l140 lab=VSS}
-C {lab_pin.sym} 1280 690 0 0 {name=l141 lab=VSS}
-C {lab_pin.sym} 1140 600 0 0 {name=l142 lab=VC}
-C {lab_pin.sym} 1180 600 0 1 {name=l143 lab=VSS}
-C {lab_pin.sym} 1340 600 0 1 {name=l144 lab=DC1}
-C {lab_pin.sym} 1300 600 0 0 {name=l145 lab=VSS}
-C {lab_pin.sym} 1660 330 0 1 {name=l146 lab=VDD}
-C {lab_pin.sym} 1180 450 0 1 {name=l147 lab=VDD}
-C {lab_pin.sym} 980 480 0 0 {name=l148 lab=IBB}
-C {lab_pin.sym} 980 450 0 0 {name=l149 lab=VDD}
-C {lab_pin.sym} 1300 450 0 0 {name=l150 lab=VDD}
-C {lab_pin.sym} 1500 480 0 1 {name=l151 lab=IBD}
-C {lab_pin.sym} 1500 450 0 1 {name=l152 lab=VDD}
-C {lab_pin.sym} 1540 -70 0 1 {name=l153 lab=CPB}
-C {lab_pin.sym} 1540 -130 0 1 {name=l154 lab=VDD}
-C {lab_pin.sym} 1540 -100 0 1 {name=l155 lab=VDD}
-C {lab_pin.sym} 1700 -70 0 1 {name=l156 lab=CPD}
-C {lab_pin.sym} 1700 -130 0 1 {name=l157 lab=VDD}
-C {lab_pin.sym} 1700 -100 0 1 {name=l158 lab=VDD}
+C {lab_pin.sym} 2660 90 0 1 {name=l121 lab=CPB}
+C {lab_pin.sym} 2660 150 0 1 {name=l122 lab=VSS}
+C {lab_pin.sym} 2660 120 0 1 {name=l123 lab=VSS}
+C {lab_pin.sym} 2820 90 0 1 {name=l124 lab=CPD}
+C {lab_pin.sym} 2820 150 0 1 {name=l125 lab=VSS}
+C {lab_pin.sym} 2820 120 0 1 {name=l126 lab=VSS}
+C {lab_pin.sym} 1380 -70 0 1 {name=l127 lab=VSH}
+C {lab_pin.sym} 1380 -130 0 1 {name=l128 lab=VDD}
+C {lab_pin.sym} 1380 -100 0 1 {name=l129 lab=VDD}
+C {lab_pin.sym} 20 480 0 1 {name=l130 lab=IBF}
+C {lab_pin.sym} -20 450 0 0 {name=l131 lab=PG}
+C {lab_pin.sym} 20 450 0 1 {name=l132 lab=VDD}
+C {lab_pin.sym} 180 480 0 1 {name=l133 lab=IBX}
+C {lab_pin.sym} 140 450 0 0 {name=l134 lab=PG}
+C {lab_pin.sym} 180 450 0 1 {name=l135 lab=VDD}
+C {lab_pin.sym} 460 1350 0 0 {name=l136 lab=NG}
+C {lab_pin.sym} 500 1380 0 1 {name=l137 lab=VSS}
+C {lab_pin.sym} 500 1350 0 1 {name=l138 lab=VSS}
+C {lab_pin.sym} 1680 360 0 0 {name=l139 lab=VDD}
+C {lab_pin.sym} 1640 640 0 0 {name=l140 lab=PDB}
+C {lab_pin.sym} 1680 670 0 1 {name=l141 lab=VSS}
+C {lab_pin.sym} 1680 640 0 1 {name=l142 lab=VSS}
+C {lab_pin.sym} 1200 790 0 0 {name=l143 lab=NG}
+C {lab_pin.sym} 1240 820 0 1 {name=l144 lab=VSS}
+C {lab_pin.sym} 1240 790 0 1 {name=l145 lab=VSS}
+C {lab_pin.sym} 1200 690 0 1 {name=l146 lab=VSS}
+C {lab_pin.sym} 1280 690 0 0 {name=l147 lab=VSS}
+C {lab_pin.sym} 1140 600 0 0 {name=l148 lab=VC}
+C {lab_pin.sym} 1180 600 0 1 {name=l149 lab=VSS}
+C {lab_pin.sym} 1340 600 0 1 {name=l150 lab=DC1}
+C {lab_pin.sym} 1300 600 0 0 {name=l151 lab=VSS}
+C {lab_pin.sym} 1660 330 0 1 {name=l152 lab=VDD}
+C {lab_pin.sym} 1180 450 0 1 {name=l153 lab=VDD}
+C {lab_pin.sym} 980 480 0 0 {name=l154 lab=IBB}
+C {lab_pin.sym} 980 450 0 0 {name=l155 lab=VDD}
+C {lab_pin.sym} 1300 450 0 0 {name=l156 lab=VDD}
+C {lab_pin.sym} 1500 480 0 1 {name=l157 lab=IBD}
+C {lab_pin.sym} 1500 450 0 1 {name=l158 lab=VDD}
 C {lab_pin.sym} 800 1640 0 0 {name=l159 lab=VDD}
 C {lab_pin.sym} 760 1840 0 0 {name=l160 lab=PDB}
 C {lab_pin.sym} 800 1870 0 1 {name=l161 lab=VSS}
@@ -1404,9 +1404,9 @@ C {lab_pin.sym} 460 1730 0 0 {name=l184 lab=VDD}
 C {lab_pin.sym} 640 1760 0 1 {name=l185 lab=VSH}
 C {lab_pin.sym} 640 1700 0 1 {name=l186 lab=VDD}
 C {lab_pin.sym} 640 1730 0 1 {name=l187 lab=VDD}
-C {lab_pin.sym} 1860 -70 0 1 {name=l188 lab=PN}
-C {lab_pin.sym} 1860 -130 0 1 {name=l189 lab=VDD}
-C {lab_pin.sym} 1860 -100 0 1 {name=l190 lab=VDD}
+C {lab_pin.sym} 1540 -70 0 1 {name=l188 lab=PN}
+C {lab_pin.sym} 1540 -130 0 1 {name=l189 lab=VDD}
+C {lab_pin.sym} 1540 -100 0 1 {name=l190 lab=VDD}
 C {lab_pin.sym} 960 2240 0 0 {name=l191 lab=NG}
 C {lab_pin.sym} 1000 2270 0 1 {name=l192 lab=VSS}
 C {lab_pin.sym} 1000 2240 0 1 {name=l193 lab=VSS}
