@@ -6,7 +6,7 @@ ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT is not set)
 endif
 
-.PHONY: all sweep gmid-benchmark sizing-model
+.PHONY: all sweep gmid-benchmark sizing-model bias
 
 all: $(DECKS:%=$(RUN)/%/ngspice.out)
 
@@ -42,3 +42,11 @@ gmid-benchmark: gmid_benchmark.py
 sizing-model: sizing_model.py
 	$(MAKE) -C ../.. tables passives
 	$(PYTHON) sizing_model.py
+
+# BIAS OPERATING POINT
+# The top cell's schematic at VC = VG = VDD/2 over three corners and the hot, low-R case.
+bias: bias.py sweep.py
+	$(MAKE) -C ../.. netlist
+	mkdir -p $(RUN)
+	python3 bias.py --netlist ../../build/netlist/ctle.spice --out $(RUN)/bias > $(RUN)/bias.txt
+	cat $(RUN)/bias.txt
