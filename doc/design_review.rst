@@ -16,7 +16,10 @@ coverage stands in this repository.
 State of the repository
 -----------------------
 
-Only the equalizer core, ``ctle_core``, is built. Its flat pair has split tails
+The equalizer's top cell ``ctle`` holds the core ``ctle_core`` and its bias
+cell ``ctle_bias``, and both are drawn in xschem, laid out and run through
+sign-off on the extracted top cell (Equalizer top cell, bias and power-down).
+The core's flat pair has split tails
 with the degeneration resistor Rdeg between its sources, and a pfet shunt
 across the outputs, whose gate is the port VSH, sets the gain. The boost,
 dummy and cross-coupled pairs, the RL loads, Cb and Rb and the tail mirrors
@@ -49,16 +52,21 @@ in LVS, extraction finds 314.7 fF of wiring, and the fault tables_swapped is
 caught. The hand-sized core before it had 309.6 fF, and ``layout/wiring.py``
 put 25.5 fF per side on its worse output, against the layout's target of
 30 fF (commit 92ee9e9).
-The verdict is SIGNOFF OPEN, because the top cell, its LEF and the top-level benches do not exist and
-are listed as pending. Figures of the first core are kept below where they
-explain a finding, each with the run and commit it came from.
+The top cell's own benches (op, pd, wake, ac and large_top) run on the
+extracted top cell at every corner, and at -40, 27 and 125 C where a row asks
+for it. ``signoff run signoff/ctle.toml -v`` at commit 5146737 meets supply,
+supply_current (3.565 mA at most), pd_current (10.3 nA), wake (76.0 ns),
+wake_equalized (104.0 ns), gain_range (10.96 dB), input_compression (0.69 dB)
+and the gain-law rows. Its verdict is SIGNOFF OPEN: the top cell's LEF and the
+four rows that need the full ac bench (boost_range, bandwidth,
+dc_gain_shift_vc and boost_shift_vg) are listed as pending. Figures of the
+first core are kept below where they explain a finding, each with the run and
+commit it came from.
 
 The gm/ID tables are made by ``lode-sizer tables`` at six corners (gm/ID
-tables of the 1.8 V transistors). The
-bias, reference, controls (the VC converter and the VG converter that is to
-drive VSH) and power-down, the op, pd, wake, cmrr, eye and noise benches, the
-top-level ``ctle``, the TIA, the CACE datasheet, the layout faults and the
-guard-ring check are not built either.
+tables of the 1.8 V transistors). The full ac bench, the cmrr, eye and noise
+benches, the TIA, the CACE datasheet, the layout faults and the guard-ring
+check are not built yet.
 
 The core sizes follow the fixes of R1 to R5, S1 and S2. The table gives the
 hand sizing, which the tool reproduces (see above). The hand figures in
@@ -339,19 +347,33 @@ row comes with the top-level cell.
    * - R6
      - Sign-off runs every bench, and the CACE run of the datasheet reads the
        same body.
-     - Not built yet. The op, ac and other bench bodies come with steps 4 and
-       5, and the CACE wrapper and datasheet with step 7.
+     - Partly. The top cell's op, pd, wake, ac and large_top benches each
+       have one body on ``.param`` names (``benches/ctle_NAME_body.sp``) and
+       a thin sign-off wrapper (``benches/ctle_NAME.sp``) that includes it.
+       Sign-off writes the body into its run deck in place of the include,
+       and plain ngspice finds it beside the wrapper. The core's two benches
+       are still single decks, and the CACE wrapper and datasheet come with
+       step 7.
    * - R7
      - The TIA bench output offset, and the eye case through the TIA models.
      - Not built yet (step 9 for the TIA and dummy TIA, step 5 for the eye
        bench).
    * - R8
      - The supply_current row at 125 C on ff_cold_highv.
-     - Not built yet (step 4, reference and op bench). The core runs on ideal
-       bias and cannot show the reference current.
+     - Yes. The supply_current row runs at -40, 27 and 125 C at every corner.
+       ``signoff run signoff/ctle.toml -v`` at commit 5146737 gives 3.565 mA
+       on the extracted top cell at ff_cold_highv taken to 125 C (ff, low R,
+       1.98 V), 1.73 times the 2.065 mA of tt, the largest of all nine runs
+       (Equalizer top cell, section Results).
    * - R9
      - The pd_current row over the VC and VG grid at 125 C.
-     - Not built yet (step 4, converters, power-down and pd bench).
+     - Yes. The pd bench prints the largest VDD current with PD high over VC
+       and VG at 0, VDD/2 and VDD. At 125 C it is 10.3 nA at ff_cold_highv,
+       8.0 nA at tt and 6.5 nA at ss_hot_lowv, the same at all nine settings
+       (same run as R8). Each converter's divider has a series switch that PD
+       opens, the VC converter's mirrors take their supply through one more,
+       and the review of the bias change (below) found no setting of VC and
+       VG under which anything conducts.
    * - R10
      - The guard_ring_removed fault, and a ring-with-gap case and a
        missing-GDS case that must both fail.
@@ -543,7 +565,11 @@ requirements with those gaps closed, and four findings remained.
        sim signoff/ctle.toml core large --schematic``), under the 0.8 dB
        target, and 0.66 dB at ss, -40 C and 1.62 V (one run). Extracted it is
        0.52 dB, 0.43 dB and 0.72 dB (``signoff run signoff/ctle.toml -v``).
-       The case over VG comes with the VG converter in the top cell (step 4).
+       Over VG at the top level the bench large_top sweeps VG from 0 to VDD in
+       steps of at most 25 mV at VC = 0, and the row input_compression now
+       reads it: 0.53 dB at tt, 0.44 dB at ss_hot_lowv and 0.69 dB at
+       ff_cold_highv, extracted (``signoff run signoff/ctle.toml -v`` at
+       commit 5146737). The core's own row is kept as core_compression.
    * - S2
      - The core bench's bandwidth at every corner after extraction. The
        sizing report shows the predicted ss_hot_lowv pole.
@@ -563,17 +589,22 @@ requirements with those gaps closed, and four findings remained.
    * - S3
      - The top-level ac bench: VG = VDD/2 lands in the middle third of the
        gain range in dB at every corner.
-     - Not built yet. The VG converter belongs to the top cell (step 4). The
-       core brings its shunt gate out as VSH and the core benches drive it
-       directly, so their mid-range point still follows the gain law that
-       S3 describes (core note, section Output shunt). At commit 92ee9e9 the
-       VSH that puts the gain halfway in dB between its ends (``vsh_mid_v``)
-       is 0.398 V at tt, 0.325 V at ss_hot_lowv and 0.524 V at ff_cold_highv
-       on the extracted core (``signoff sim signoff/ctle.toml core large``),
-       0.122 V at ss, -40 C and 1.62 V and 0.476 V at ff, 125 C and 1.62 V
-       (one run each). It moves by 0.40 V between corners and lies 0.33 to
-       0.69 V under VDD/2, so VSS-referred control would leave most of the
-       range unused, and that is what the converter is to remove.
+     - Yes. The top cell's ac bench prints the DC gain at VC and VG at 0,
+       VDD/2 and VDD, and the own rows vg_mid_position_min and
+       vg_mid_position_max hold (G(VDD/2) - G(0)) / (G(VDD) - G(0)) within
+       1/3 and 2/3 at every corner. ``signoff run signoff/ctle.toml -v`` at
+       commit 5146737 gives 0.530 to 0.551 at tt, 0.485 to 0.518 at
+       ss_hot_lowv and 0.530 to 0.553 at ff_cold_highv on the extracted top
+       cell. The VG converter takes the shunt's gate from a divider under a
+       replica pfet at the output common mode, so the overdrive at VG = VDD/2
+       is a fixed fraction of what the shunt has at VSH = 0 (Equalizer top
+       cell, section VG converter). Over 135 schematic corners the review of
+       the bias change found 0.32 to 0.58 before RT2 was lengthened. The top
+       quarter to third of the VG range still lies within 0.1 dB of the
+       highest gain (F6 below, open). On the core alone, with VSH driven
+       directly, the halfway VSH moves by 0.40 V between corners and lies
+       0.33 to 0.69 V under VDD/2 (commit 92ee9e9), which is what the
+       converter removes.
    * - S4
      - A test that the minimum-gain point repeats and agrees with the
        ``.ac`` gain.

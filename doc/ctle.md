@@ -17,7 +17,7 @@ The bias is sized by hand. lode-sizer sizes the core only. The schematic is xsch
 
 A beta multiplier sets the unit current. MNA (4/0.5 um) is the diode and MNB (four such fingers) carries RS, one `res_high_po_1p41` unit of L = 9.1 um (2374 ohm at tt), in its source. The pfet mirror MPA/MPB and every pfet output of the unit are five fingers of 4/0.5 um, so each output is one unit. In square law the loop sets gm(MNA) RS = 2 (1 - 1/sqrt(4)) = 1, and the core's pairs, which mirror the same current in the same kind of device, follow 1/R as the load resistors do.
 
-The devices sit in moderate inversion, so the product comes out lower, but it holds its value over the corners. The figures are from one `.op` at VC = VG = VDD/2 of the schematic netlist with the corner's models, before the sign-off benches existed.
+The devices sit in moderate inversion, so the product comes out lower, but it holds its value over the corners. The figures are from `make -C doc/calc bias`, one `.op` of the top cell's schematic at VC = VG = VDD/2 at each corner (commit 2a5e00e).
 
 | Corner | Unit current | gm(MNA) | RS | gm(MNA) RS |
 |---|---|---|---|---|
@@ -28,7 +28,7 @@ The devices sit in moderate inversion, so the product comes out lower, but it ho
 
 The last row is the case of design review R8. The current is 1.63 times that at tt, as the plan expected (about 1.6), because it goes as 1/(mu R^2).
 
-The start-up injects current into NG from VDD through MS1 while SU is high. MS3 (pfet 0.42/1 um, on while PD is low) pulls SU up, and MS2, a unit nfet on NG, pulls it down once the reference runs, which turns MS1 off. The first version took MS1's current out of PG. The design review of the change (doc/design_review.rst) found that this held the reference in a second state at sf, -40 C and 1.62 V, with PG and NG tied together and 0.8 uA flowing, and the cell never woke. With MS1 fed from VDD the same case wakes in about 60 ns.
+The start-up injects current into NG from VDD through MS1 while SU is high. MS3 (pfet 0.42/1 um, on while PD is low) pulls SU up, and MS2, a unit nfet on NG, pulls it down once the reference runs, which turns MS1 off. The first version took MS1's current out of PG. The design review of the change (doc/design_review.rst) found that this held the reference in a second state at sf, -40 C and 1.62 V, with PG and NG tied together and 0.8 uA flowing, and the cell never woke. With MS1 fed from VDD and its pull-up and width raised, the reviewer's runs of the same case woke in about 60 ns.
 
 ## Power-down
 
@@ -45,9 +45,9 @@ Every pfet in the bias has L of at least 0.35 um, except MREP, which must match 
 
 ## Common-mode replicas
 
-VCM, the boost-gate bias, is two strings of eleven load units (`res_high_po_1p41`, L = 3 um, 968.8 ohm at tt) from VDD, sunk by two nfet units. Each string carries one unit, so it drops 11 x 968.8 ohm x 37.5 uA = 0.400 V, as the loads drop 22 units through 484.4 ohm. Two strings halve the node's resistance, which charges the 2.4 pF of the two Cb through Rb in wake. The `.op` above gives VCM = 1.384 V at tt, 16 mV under the calculation, because the sink at 1.38 V of drain voltage carries a few percent more than the diode it mirrors.
+VCM, the boost-gate bias, is two strings of eleven load units (`res_high_po_1p41`, L = 3 um, 968.8 ohm at tt) from VDD, sunk by two nfet units. Each string carries one unit, so it drops 11 x 968.8 ohm x 37.5 uA = 0.400 V, as the loads drop 22 units through 484.4 ohm. Two strings halve the node's resistance, which charges the 2.4 pF of the two Cb through Rb in wake. The same run gives VCM = 1.384 V at tt, 16 mV under the calculation, because the sink at 1.38 V of drain voltage carries a few percent more than the diode it mirrors.
 
-VOR, the replica of the output common mode for the shunt-gate converter, is one string of ten units sunk by one unit plus the replica current of MREP, about 4 uA at tt. The `.op` gives 1.399 V at tt against the output common mode of 1.417 V.
+VOR, the replica of the output common mode for the shunt-gate converter, is one string of ten units sunk by one unit plus the replica current of MREP, about 4 uA at tt. The same run gives 1.399 V at tt against an output common mode of 1.407 V.
 
 ## VC converter
 
@@ -69,7 +69,37 @@ The top quarter to third of the VG range sits within 0.1 dB of the highest gain,
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The figures below are from `signoff run signoff/ctle.toml -v` at commit 5146737, on the extracted top cell (capacitance only) at the three corners, and at -40, 27 and 125 C where the row asks for them. VC and VG run at 0, VDD/2 and VDD in every bench. The verdict was SIGNOFF OPEN, with drc, lvs, pex, lock and faults passing and only the rows in signoff/pending open.
+
+| Row | Limit | tt | ss_hot_lowv | ff_cold_highv |
+|---|---|---|---|---|
+| supply_current, -40 / 27 / 125 C | at most 5 mA | 1.65 / 2.07 / 2.59 mA | 1.22 / 1.55 / 1.96 mA | 2.27 / 2.84 / 3.56 mA |
+| pd_current, -40 / 27 / 125 C | at most 1 uA | 0.3 / 0.4 / 8.0 nA | 0.3 / 0.3 / 6.5 nA | 0.4 / 0.5 / 10.3 nA |
+| wake, -40 / 27 / 125 C | at most 200 ns | 44.5 / 42.0 / 38.6 ns | 76.0 / 63.3 / 54.9 ns | 30.8 / 31.0 / 29.2 ns |
+| wake_equalized, -40 / 27 / 125 C | at most 200 ns | 65.6 / 59.2 / 44.8 ns | 104.0 / 88.0 / 62.4 ns | 44.8 / 41.6 / 33.6 ns |
+| gain_range | at least 6 dB | 13.18 dB | 10.96 dB | 14.72 dB |
+| vg_mid_position_min, _max | 0.3333 to 0.6667 | 0.530, 0.551 | 0.485, 0.518 | 0.530, 0.553 |
+| input_compression | at most 1 dB | 0.53 dB at VG = 1.00 V | 0.44 dB at VG = 0.87 V | 0.69 dB at VG = 1.16 V |
+
+The output common mode at VC = 0 and VG = VDD is 1.415 V at tt, 1.198 V at ss_hot_lowv and 1.622 V at ff_cold_highv, and it falls by 10 to 18 mV from VC = 0 to VC = VDD, because the VC tail's drain moves with VC and IBB + IBD moves a little with it.
+
+### Supply current at the hot, low-R peak (R8)
+
+The largest supply current is 3.565 mA at ff_cold_highv taken to 125 C (ff, low R and C, 1.98 V), at VC = VDD and VG = VDD/2, 1.73 times the 2.065 mA of tt. Over the nine control settings it runs from 3.468 mA to 3.565 mA, highest whenever the boost tail carries part of the unit. The plan's tt budget of 3.1 mA and the 5 mA limit both hold. The constant-gm current alone rises 1.63 times there (section Reference and start-up), and the rest of the rise comes from the core's load current at the lower output common mode.
+
+### Power-down current over the control grid (R9)
+
+At 125 C the power-down current is 10.3 nA at ff_cold_highv, 8.0 nA at tt and 6.5 nA at ss_hot_lowv, and at each corner it is the same to within 0.01 nA at all nine settings of VC and VG. Nothing in the converters conducts in power-down, whatever the control pins hold. At 27 C and -40 C it is under 0.5 nA.
+
+### Wake
+
+The slowest wake is at ss_hot_lowv taken to -40 C (ss, high R and C, 1.62 V), 76.0 ns to the output common mode within 1 % and 104.0 ns to the equalized amplitude within 1 dB, both at VC = VG = VDD/2. The common mode settles within 0.6 ns of the same time at every setting, which is the reference's start-up. The amplitude settles last at VG = VDD/2, where VSH is a divider tap that charges through tens of kilohms, and at VC = VDD/2, where the VC converter's mirrors carry only part of the unit.
+
+The plan budgets 50 ns for the reference and mirrors. At ss, -40 C and 1.62 V the schematic wakes in 50.7 ns and equalizes in 59.2 ns (`signoff sim signoff/ctle.toml wake --schematic --corner ss_hot_lowv --at temp=-40` at commit 2a5e00e), and the extracted cell takes 76.0 ns and 104.0 ns. The budget is missed after extraction, while the rows keep 124 ns and 96 ns of margin.
+
+### Schematic and extracted
+
+The extracted cell holds 1205 fF of wiring in 12126 um^2, with 120 devices matched in LVS (same run), against 315 fF in the core alone. The core's rows are unchanged by the top cell, because the core's own layout is placed whole.
 
 ## Layout
 
