@@ -28,7 +28,7 @@ The devices sit in moderate inversion, so the product comes out lower, but it ho
 
 The last row is the case of design review R8. The current is 1.63 times that at tt, as the plan expected (about 1.6), because it goes as 1/(mu R^2).
 
-The start-up injects current into NG from VDD through MS1 while SU is high. MS3 (pfet 0.42/1 um, on while PD is low) pulls SU up, and MS2, a unit nfet on NG, pulls it down once the reference runs, which turns MS1 off. The first version took MS1's current out of PG. The design review of the change (doc/design_review.rst) found that this held the reference in a second state at sf, -40 C and 1.62 V, with PG and NG tied together and 0.8 uA flowing, and the cell never woke. With MS1 fed from VDD and its pull-up and width raised, the reviewer's runs of the same case woke in about 60 ns.
+The start-up injects current into NG from VDD through MS1 while SU is high. MS3 (pfet 0.42/1 um, on while PD is low) pulls SU up, and MS2, a unit nfet on NG, pulls it down once the reference runs, which turns MS1 off. The first version took MS1's current out of PG. The design review of the change (doc/design_review.rst) found that this held the reference in a second state at sf, -40 C and 1.62 V, with PG and NG tied together and 0.8 uA flowing, and the cell never woke. With MS1 fed from VDD the reviewer's runs of the same case woke in 57 to 60 ns, and MS1's width and its pull-up were raised after that for a faster start at ss, -40 C and 1.62 V.
 
 ## Power-down
 
@@ -37,7 +37,7 @@ PD high stops every current path. PDB, its inverse, drives the pfet switches.
 - PG is pulled to VDD and NG to VSS, which stops the reference and every mirror.
 - MS4 holds SU low, so the start-up cannot restart the reference.
 - IBF, IBX, IBB and IBD, the converter diodes DA and DB and the VG pair's sources SGA and SGB are pulled to VSS. Without the last two the pd bench's operating point had no solution at ff, -40 C and 1.98 V (design review of the change, F3).
-- The VC converter's pfet mirrors take their supply through MSQ, which PD opens, and their gates are pulled to VSS. The lvt mirrors leak about 0.4 uA at fs, 125 C and 1.98 V when their supply stays on.
+- The VC converter's pfet mirrors take their supply through MSQ, which PD opens, and their gates are pulled to VSS. With their supply left on, the lvt outputs leaked 181 nA each at fs, 125 C and 1.98 V even at L = 1 um (design review of the change, F4).
 - The two reference dividers open their series switch (MSWC, MSWG), and so does the shunt-gate divider (MSWT). The VC and VG pins then see only gates, so the loops of the next release can hold them on their filter capacitors, and no converter conducts whatever VC and VG are (R9).
 - VSH is pulled to VDD, so the shunt is off and carries nothing with both outputs at VDD.
 
