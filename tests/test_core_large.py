@@ -4,6 +4,9 @@ from pathlib import Path
 
 import pytest
 
+from compression import INPUT_PEAK, LARGEST_STEP, compression_db, sweep
+from compression import expected_figures as shared_figures
+from compression import limit_voltage as shared_limit
 from decks import assemble
 from lode_sizer.spice import SpiceError, run_deck
 
@@ -13,9 +16,6 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 FIGURES = ("compression_db", "compression_vsh_v", "compression_max_gain_db", "compression_min_gain_db")
 
-# BENCH CONDITIONS
-INPUT_PEAK = 0.2
-LARGEST_STEP = 0.025
 
 # NOMINAL TANH STAND-IN, AS IN cases/tanh_core.sp
 TANH = {"vs": 0.3, "vsh_least": 0.9, "curve": 0.0}
@@ -25,29 +25,15 @@ LIMITS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "ctle.to
 
 # HAND CALCULATION
 def shunt_gates(vdd):
-    steps = math.ceil(vdd / LARGEST_STEP - 1e-6)
-    return [vdd * point / steps for point in range(steps + 1)]
+    return sweep(vdd)
 
 
 def limit_voltage(values, vsh):
-    return values["vs"] * (1 + values["curve"] * (vsh - values["vsh_least"]) ** 2)
-
-
-def compression_db(limit):
-    ratio = INPUT_PEAK / limit
-    return 20 * math.log10(ratio / math.tanh(ratio))
+    return shared_limit(values, "vsh", vsh)
 
 
 def expected_figures(values, vdd=1.8):
-    gates = shunt_gates(vdd)
-    compressions = [compression_db(limit_voltage(values, vsh)) for vsh in gates]
-    worst = max(range(len(gates)), key=lambda point: compressions[point])
-    return {
-        "compression_db": compressions[worst],
-        "compression_vsh_v": gates[worst],
-        "compression_max_gain_db": compressions[-1],
-        "compression_min_gain_db": compressions[0],
-    }
+    return shared_figures(values, "vsh", vdd)
 
 
 def test_hand_calculation_matches_series():

@@ -6,6 +6,9 @@ from pathlib import Path
 
 import pytest
 
+from compression import INPUT_PEAK, LARGEST_STEP, compression_db, sweep
+from compression import expected_figures as shared_figures
+from compression import limit_voltage as shared_limit
 from decks import assemble
 from lode_sizer.spice import SpiceError, run_deck
 
@@ -17,9 +20,6 @@ STAND_IN = CASES / "tanh_ctle.sp"
 
 FIGURES = ("compression_db", "compression_vg_v", "compression_max_gain_db", "compression_min_gain_db")
 
-# BENCH CONDITIONS, AS THE WRAPPER SETS THEM
-INPUT_PEAK = 0.2
-LARGEST_STEP = 0.025
 
 # NOMINAL TANH STAND-IN, AS IN cases/tanh_ctle.sp
 TANH = {"a0": 0.4, "a_vg": 1.0, "vs": 0.3, "vg_least": 0.9, "curve": 0.0, "vc_tilt": 0.0, "fold": 0.0}
@@ -30,29 +30,15 @@ LIMIT = next(row for row in tomllib.loads((ROOT / "signoff" / "ctle.toml").read_
 
 # HAND CALCULATION
 def gain_controls(vdd):
-    steps = math.ceil(vdd / LARGEST_STEP - 1e-6)
-    return [vdd * point / steps for point in range(steps + 1)]
+    return sweep(vdd)
 
 
 def limit_voltage(values, vg):
-    return values["vs"] * (1 + values["curve"] * (vg - values["vg_least"]) ** 2)
-
-
-def compression_db(limit):
-    ratio = INPUT_PEAK / limit
-    return 20 * math.log10(ratio / math.tanh(ratio))
+    return shared_limit(values, "vg", vg)
 
 
 def expected_figures(values, vdd=1.8):
-    gates = gain_controls(vdd)
-    compressions = [compression_db(limit_voltage(values, vg)) for vg in gates]
-    worst = max(range(len(gates)), key=lambda point: compressions[point])
-    return {
-        "compression_db": compressions[worst],
-        "compression_vg_v": gates[worst],
-        "compression_max_gain_db": compressions[-1],
-        "compression_min_gain_db": compressions[0],
-    }
+    return shared_figures(values, "vg", vdd)
 
 
 def test_hand_calculation_matches_series():

@@ -11,7 +11,7 @@ The top cell `ctle` holds the core `ctle_core` (Equalizer core, hand calculation
 | VG | input | gain, 0 for the least and VDD for the most |
 | PD | input | power-down, high is off |
 
-The bias is sized by hand. lode-sizer sizes the core only. The schematic is xschem/ctle_bias.sch, drawn from the netlist that the design runs used (tests/cases/ctle_bias_reference.spice, which the schematic's netlist is held to device by device in tests/test_bias_schematic.py).
+The bias sizes come from schematic simulations over the corners, and lode-sizer sizes the core only. The schematic is xschem/ctle_bias.sch, drawn from the netlist that the design runs used (tests/cases/ctle_bias_reference.spice, which the schematic's netlist is held to device by device in tests/test_bias_schematic.py).
 
 ## Reference and start-up
 
