@@ -41,10 +41,6 @@ if {[catch {
 
     # Port labels of a cell in its own coordinates, as centre points on the
     # 10 nm grid, because a label read from GDS has no extent.
-    proc on_grid {value} {
-        return [expr {round($value * 100.0) / 100.0}]
-    }
-
     proc port_points {cell names} {
         load $cell
         box values 0 0 0 0
@@ -52,8 +48,8 @@ if {[catch {
         foreach name $names {
             findlabel $name
             lassign [box values] a b c d
-            dict set points $name [list [on_grid [draw::um [expr {($a + $c) / 2.0}]]] \
-                [on_grid [draw::um [expr {($b + $d) / 2.0}]]]]
+            dict set points $name [list [draw::on_grid [draw::um [expr {($a + $c) / 2.0}]]] \
+                [draw::on_grid [draw::um [expr {($b + $d) / 2.0}]]]]
         }
         return $points
     }
@@ -76,8 +72,8 @@ if {[catch {
     set links {VDD VCM VSH IBF IBB IBD IBX}
     set run_pitch 0.8
     set gap [expr {($run_pitch * ([llength $links] + 1)) + 0.4}]
-    set bias_dx [on_grid [expr {$core_x2 - $bias_x2}]]
-    set bias_dy [on_grid [expr {$core_y1 - $gap - $bias_y2}]]
+    set bias_dx [draw::on_grid [expr {$core_x2 - $bias_x2}]]
+    set bias_dy [draw::on_grid [expr {$core_y1 - $gap - $bias_y2}]]
     set bias_top [expr {$bias_y2 + $bias_dy}]
 
     load ctle
@@ -98,7 +94,7 @@ if {[catch {
         draw::via3 $x $y
         dict set drops $net [list $x $y]
     }
-    set vsh_x [on_grid [expr {$core_x2 + 0.8}]]
+    set vsh_x [draw::on_grid [expr {$core_x2 + 0.8}]]
     lassign [dict get $core_ports VSH] x vsh_y
     draw::hwire m2 $vsh_y $x [expr {$vsh_x + 0.2}] 0.32
     draw::via2 $vsh_x $vsh_y
@@ -176,7 +172,7 @@ if {[catch {
     puts "ctle: channel runs from the bias up: $chosen"
     set k 0
     foreach net $chosen {
-        set y [expr {round(($bias_top + $run_pitch * ($k + 1)) * 100.0) / 100.0}]
+        set y [draw::on_grid [expr {$bias_top + $run_pitch * ($k + 1)}]]
         lassign [dict get $drops $net] xd yd
         lassign [dict get $risers $net] xr yr
         draw::vwire m4 $xd $y $yd 0.3

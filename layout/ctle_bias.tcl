@@ -381,9 +381,6 @@ if {[catch {
     set mixed_gap 1.2
     set res_gap 1.0
 
-    proc on_grid {value} {
-        return [expr {round($value * 100.0) / 100.0}]
-    }
 
     proc lay_row {row x0} {
         global same_gap mixed_gap res_gap
@@ -430,7 +427,7 @@ if {[catch {
             # the 5 nm grid.
             foreach terminal $found {
                 lassign $terminal net tx ty side via
-                lappend terminals [list $net [on_grid $tx] [on_grid [expr {$ty + $yo}]] $side $via]
+                lappend terminals [list $net [draw::on_grid $tx] [draw::on_grid [expr {$ty + $yo}]] $side $via]
             }
             lappend units $unit
             set top [expr {max($top, $d - $b)}]
@@ -615,7 +612,7 @@ if {[catch {
         set upper [expr {$lower + 1}]
         set count [dict get $channel_tracks $lower count]
         set strip [expr {[dict get $row nmos] ? $tap_height + $tap_clearance : 0.0}]
-        set base [on_grid [expr {$y + $clearance + $strip + $count * $pitch}]]
+        set base [draw::on_grid [expr {$y + $clearance + $strip + $count * $pitch}]]
         for {set k 0} {$k < $count} {incr k} {
             dict set track_y $lower $k [expr {$base - $strip - $clearance - $k * $pitch}]
         }
@@ -676,9 +673,9 @@ if {[catch {
             }
             foreach head [dict get $unit dummies] {
                 lassign $head xc low high
-                set xc [on_grid $xc]
-                set yb [on_grid [expr {$shift + [head_y $low]}]]
-                set yt [on_grid [expr {$shift + [head_y $high]}]]
+                set xc [draw::on_grid $xc]
+                set yb [draw::on_grid [expr {$shift + [head_y $low]}]]
+                set yt [draw::on_grid [expr {$shift + [head_y $high]}]]
                 via1y $xc $yb
                 via1y $xc $yt
                 draw::vwire m2 $xc $yb $yt 0.26

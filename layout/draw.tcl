@@ -13,6 +13,11 @@ proc draw::um {units} {
     return [expr {$units / 200.0}]
 }
 
+# Centres of contacts and labels sit on the 10 nm grid.
+proc draw::on_grid {value} {
+    return [expr {round($value * 100.0) / 100.0}]
+}
+
 proc draw::rect {layer x1 y1 x2 y2} {
     box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] \
         [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
