@@ -25,6 +25,7 @@ PROBES = {
     "vt1_v": "v(xdut.xbias.vt1)",
     "vsh_v": "v(xdut.vsh)",
     "vocm_v": "(v(outp)+v(outn))/2",
+    "irep_ua": "1e6*abs(@m.xdut.xbias.xmrep.msky130_fd_pr__pfet_01v8[id])",
 }
 
 BENCH = """
@@ -84,13 +85,13 @@ def main():
 
     print("VC = VG = VDD/2, and VSH at VG = 0 and VDD with VT1 at VG = VDD")
     print("corner         unit uA  gm(MNA) uS  RS ohm  gm RS   VCM V   VOR V   VT1 V   VSH V   VOCM V"
-          "   VSH(0) V  VSH(VDD) V  VT1(VDD) V")
+          "   VSH(0) V  VSH(VDD) V  VT1(VDD) V  MREP uA")
     for corner, figures in results:
         rs = figures["ns_v"] / (1e-6 * figures["unit_ua"])
         print(f"{corner:14} {figures['unit_ua']:7.2f} {figures['gm_mna_us']:10.1f} {rs:7.0f} "
               f"{1e-6 * figures['gm_mna_us'] * rs:6.3f} {figures['vcm_v']:7.3f} {figures['vor_v']:7.3f} "
               f"{figures['vt1_v']:7.3f} {figures['vsh_v']:7.3f} {figures['vocm_v']:7.3f} "
-              f"{figures['vsh_vg0_v']:10.3f} {figures['vsh_vgvdd_v']:11.3f} {figures['vt1_vgvdd_v']:11.3f}")
+              f"{figures['vsh_vg0_v']:10.3f} {figures['vsh_vgvdd_v']:11.3f} {figures['vt1_vgvdd_v']:11.3f} {figures['irep_ua']:8.2f}")
 
 
 if __name__ == "__main__":
