@@ -631,8 +631,9 @@ shunt. One reviewer, who had only the requirements, the plan and a note of
 the change with its netlist, hunted faults in it with simulations of the
 schematic over 135 corners (tt, ss, ff, sf and fs, three R corners, -40, 27
 and 125 C, 1.62, 1.8 and 1.98 V). The netlist changed during the review, so
-the first findings hold for the version described in the note. Six findings
-were made, and each was mended as noted or is listed as open.
+the first findings hold for the version described in the note. The reviewer's
+runs were schematic runs outside the repository and are not committed. Six
+findings were made, and each was mended as noted or is listed as open.
 
 .. list-table::
    :header-rows: 1
@@ -661,7 +662,10 @@ were made, and each was mended as noted or is listed as open.
      - 124.6 ns to the output common mode at ss, -40 C, 1.62 V with high R,
        and 33 of 132 corners over 50 ns.
      - With the new start-up the schematic wakes in 50.7 ns at ss, -40 C,
-       1.62 V. Extracted figures are in Equalizer top cell, section Results.
+       1.62 V (``signoff sim signoff/ctle.toml wake --schematic --corner
+       ss_hot_lowv --at temp=-40`` at commit 2a5e00e), and the extracted cell
+       in 76.0 ns (Equalizer top cell, section Results). The 50 ns budget is
+       missed after extraction, so the finding stays open.
    * - F3
      - The VG pair's sources float in power-down
      - medium
@@ -673,13 +677,15 @@ were made, and each was mended as noted or is listed as open.
      - low
      - 181 nA each at fs, 125 C, 1.98 V, 72 % of the 0.5 uA leakage budget.
      - The VC mirrors take their supply through MSQ, which PD opens, and their
-       gates are pulled to VSS instead of VDD. The schematic's power-down
-       current at ff, 125 C, 1.98 V fell from 150 nA to 9 nA.
+       gates are pulled to VSS instead of VDD. The extracted cell's power-down
+       current is at most 10.3 nA, at ff_cold_highv taken to 125 C
+       (``signoff run signoff/ctle.toml -v`` at commit 5146737).
    * - F5
      - VG = VDD/2 just under the middle third at one crossing
      - low
      - 0.323 at fs, 125 C, 1.62 V, low R.
-     - RT2 lengthened from 20 to 22 um, which gives 0.35 there.
+     - RT2 lengthened from 20 to 22 um, which gave 0.35 there in a schematic
+       run during the design, outside the repository and not committed.
    * - F6
      - The top quarter to third of the VG range does nothing
      - low

@@ -17,7 +17,7 @@ The bias sizes come from schematic simulations over the corners, and lode-sizer 
 
 A beta multiplier sets the unit current. MNA (4/0.5 um) is the diode and MNB (four such fingers) carries RS, one `res_high_po_1p41` unit of L = 9.1 um (2374 ohm at tt), in its source. The pfet mirror MPA/MPB and every pfet output of the unit are five fingers of 4/0.5 um, so each output is one unit. In square law the loop sets gm(MNA) RS = 2 (1 - 1/sqrt(4)) = 1, and the core's pairs, which mirror the same current in the same kind of device, follow 1/R as the load resistors do.
 
-The devices sit in moderate inversion, so the product comes out lower, but it holds its value over the corners. The figures are from `make -C doc/calc bias`, one `.op` of the top cell's schematic at VC = VG = VDD/2 at each corner (commit 2a5e00e).
+The devices sit in moderate inversion, so the product comes out lower, but it holds its value over the corners. The figures are from `make -C doc/calc bias`, one `.op` of the top cell's schematic at VC = VG = VDD/2 at each corner, with VG then set to 0 and to VDD (commit 1a7c298).
 
 | Corner | Unit current | gm(MNA) | RS | gm(MNA) RS |
 |---|---|---|---|---|
@@ -47,23 +47,23 @@ Every pfet in the bias has L of at least 0.35 um, except MREP, which must match 
 
 VCM, the boost-gate bias, is two strings of eleven load units (`res_high_po_1p41`, L = 3 um, 968.8 ohm at tt) from VDD, sunk by two nfet units. Each string carries one unit, so it drops 11 x 968.8 ohm x 37.5 uA = 0.400 V, as the loads drop 22 units through 484.4 ohm. Two strings halve the node's resistance, which charges the 2.4 pF of the two Cb through Rb in wake. The same run gives VCM = 1.384 V at tt, 16 mV under the calculation, because the sink at 1.38 V of drain voltage carries a few percent more than the diode it mirrors.
 
-VOR, the replica of the output common mode for the shunt-gate converter, is one string of ten units sunk by one unit plus the replica current of MREP, about 4 uA at tt. The same run gives 1.399 V at tt against an output common mode of 1.407 V.
+VOR, the replica of the output common mode for the shunt-gate converter, is one string of ten units sunk by one unit plus the replica current of MREP. That current, VT1 / (RT1 + RT2) with no steering, is 2.25 uA at tt. The same run gives VOR = 1.399 V at tt against an output common mode of 1.407 V.
 
 ## VC converter
 
 An nfet_01v8_lvt pair compares VC with 2/3 VDD from a switched divider of `res_xhigh_po_0p35`. Its common tail is one unit, and RCA and RCB (`res_high_po_1p41`, L = 16 um) degenerate it. The VC side's drain current goes through a pfet_01v8_lvt mirror to IBB (boost tail) and the other side's to IBD (dummy tail), so IBB + IBD is one unit at every VC and the load current does not move. At VC = 0 the boost tail is off, and at VC = VDD the dummy tail is off.
 
-The pair is lvt because at ss, -40 C and 1.62 V an nfet_01v8 at 2/3 VDD leaves its tail under 0.1 V, and the mirrors are lvt because the pfet_01v8 threshold of about 1.1 V there would pull their gates under the pair's sources.
+The pair is lvt because at ss, -40 C and 1.62 V an nfet_01v8 at 2/3 VDD leaves its tail under 0.1 V, and the mirrors are lvt because the pfet_01v8 threshold of about 1.1 V there would pull their gates under the pair's sources. Both figures are from schematic runs of earlier versions of the bias during the design, outside the repository, which are not committed.
 
 ## VG converter and the gain law
 
-The plan's converter set the replica's current from VG. A constant-gm current does not scale with the overdrive that the shunt has at VSH = 0, which grows from about 0.7 V at ss_hot_lowv to 1.0 V at ff_cold_highv, so VG = VDD/2 landed between 0.10 and 0.47 of the gain range in dB over the corners, or between 0.46 and 0.84 with a larger replica. The converter built here takes the overdrive as a fraction of what is available.
+The plan's converter set the replica's current from VG. A constant-gm current does not scale with the overdrive that the shunt has at VSH = 0, which grows from about 0.7 V at ss_hot_lowv to 1.0 V at ff_cold_highv, so VG = VDD/2 landed between 0.10 and 0.47 of the gain range in dB over the corners, or between 0.46 and 0.84 with a larger replica (schematic runs of those versions during the design, not committed). The converter built here takes the overdrive as a fraction of what is available.
 
 - MREP, a pfet_01v8 of 1/0.15 um like the shunt's fingers, has its source at VOR and its gate and drain at VT1, which therefore sits near VOR - |Vt| of the shunt.
-- VSH is the tap of RT1 (L = 10 um) and RT2 (L = 22 um), `res_xhigh_po_0p35`, from VT1 to VSS. With no steering the shunt's overdrive is then a fixed fraction, about 0.3, of (VOR - |Vt|).
+- VSH is the tap of RT1 (L = 10 um) and RT2 (L = 22 um), `res_xhigh_po_0p35`, from VT1 to VSS. With no steering VSH is then a fixed fraction of VT1, and the shunt's overdrive a fixed fraction of (VOR - |Vt|). At VC = VG = VDD/2 VSH sits at 0.71 to 0.74 of VT1 over the four cases of `make -C doc/calc bias` (commit 1a7c298), a little above the resistor ratio because the two steering currents do not cancel exactly.
 - VG steers current into the tap through a pfet_01v8_lvt pair against VDD/2, with split tails of two fingers (15 uA at tt) and RGS (`res_xhigh_po_0p35`, L = 8.3 um) between the sources. The VG side's current is mirrored to sink from VSH, which lowers the gain, and the other side's is mirrored twice to source into VSH. At VG = VDD/2 the two cancel.
 
-At VG = 0 VSH falls to about 0.1 V, where the shunt is fully on, and at VG = VDD it rises to VT1, where the shunt is off. The own rows vg_mid_position_min and vg_mid_position_max hold VG = VDD/2 in the middle third of the gain range in dB at every corner (S3).
+At VG = 0 VSH falls to 0.09 to 0.20 V, where the shunt is fully on, and at VG = VDD it rises to VT1, 1.47 to 1.83 V, where the shunt is off (same run). The own rows vg_mid_position_min and vg_mid_position_max hold VG = VDD/2 in the middle third of the gain range in dB at every corner (S3).
 
 The top quarter to third of the VG range sits within 0.1 dB of the highest gain, because the upward steering drives VSH past VT1 before VG reaches VDD (design review of the change, F6). Limiting the upward current alone moved the middle of the law off VDD/2, so the law was left as it is.
 
