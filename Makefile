@@ -13,9 +13,17 @@ CORNERS := tt_27 ss_27 ff_27 ss_125 ff_-40 ss_-40
 TABLES := $(CORNERS:%=build/gmid/%.npz)
 PLOTS := doc/figures/gmid_id_w.png doc/figures/gmid_ft.png doc/figures/gmid_gain.png
 
-.PHONY: all venv netlist layout tables passives size check plots figures signoff test clean
+.PHONY: all venv netlist layout tables passives size check plots figures signoff test clean FORCE
 
 all: venv tables passives size netlist layout plots
+	@echo "make: built"
+	@echo "  build/venv      Python environment, with the command build/venv/bin/lode-sizer"
+	@echo "  build/gmid      gm/ID tables of $(CORNERS) and passives.json"
+	@echo "  sizing/         sizing record, report and plot of ctle_core, and its sizes in xschem/ctle_core.sch"
+	@echo "                  (rewritten only where a size or prediction changed)"
+	@echo "  build/netlist   $(notdir $(NETLISTS))"
+	@echo "  build/layout    $(notdir $(LAYOUTS))"
+	@echo "  doc/figures     $(notdir $(PLOTS))"
 
 # PYTHON ENVIRONMENT
 venv: $(VENV)/.installed
@@ -30,7 +38,8 @@ $(VENV)/.installed: pyproject.toml
 # A hierarchical cell's netlist holds its own subcircuit first and, below it, the
 # subcircuits of the cells it uses, listed in SUBCELLS_<cell>: build/netlist/ctle.spice
 # is the whole equalizer in one file.
-netlist: build/netlist/ctle_core.spice build/netlist/ctle_bias.spice build/netlist/ctle.spice
+NETLISTS := build/netlist/ctle_core.spice build/netlist/ctle_bias.spice build/netlist/ctle.spice
+netlist: $(NETLISTS)
 
 SUBCELLS_ctle := ctle_core ctle_bias
 build/netlist/ctle.spice: $(foreach cell,$(SUBCELLS_ctle),xschem/$(cell).sch xschem/$(cell).sym)
@@ -45,7 +54,8 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 
 # LAYOUT
 # Each generator keeps its kit cells in its own folder under build/layout.
-layout: build/layout/ctle_core.gds build/layout/ctle_bias.gds build/layout/ctle.gds
+LAYOUTS := build/layout/ctle_core.gds build/layout/ctle_bias.gds build/layout/ctle.gds
+layout: $(LAYOUTS)
 
 build/layout/ctle_core.gds: layout/ctle_core.tcl layout/draw.tcl layout/sizing.tcl layout/netlist.tcl \
 		build/netlist/ctle_core.spice sizing/ctle.json
@@ -80,37 +90,38 @@ build/layout/ctle.gds: layout/ctle.tcl layout/draw.tcl build/layout/ctle_core.gd
 # One ngspice run per corner, as many at once as there are cores.
 tables: $(TABLES)
 
-$(TABLES) &: lode_sizer/gmid.py lode_sizer/raw.py lode_sizer/spice.py | $(VENV)/.installed
+$(TABLES) &: lode_sizer/gmid.py lode_sizer/raw.py lode_sizer/spice.py lode_sizer/kit.py | $(VENV)/.installed
 	$(LODE) tables --out build/gmid --pdk $(PDK) $(CORNERS:%=--corner %)
 
 # RESISTOR AND CAPACITOR
 passives: build/gmid/passives.json
 
-build/gmid/passives.json: lode_sizer/passives.py | $(VENV)/.installed
+build/gmid/passives.json: lode_sizer/passives.py lode_sizer/kit.py | $(VENV)/.installed
 	$(LODE) passives --out $@ --pdk $(PDK)
 
 # SIZING
-# The committed record, report and schematic sizes are remade when the design or the tool
-# changes. The tables are order-only, because a fresh sweep of the same models gives the
-# same sizing, and the report's run time would otherwise change the tree on every build.
-SIZING_TOOL := lode_sizer/sizing.py lode_sizer/ctle.py lode_sizer/gmid.py lode_sizer/passives.py lode_sizer/xschem.py lode_sizer/files.py
+# The core is sized on every run. The tool rewrites the committed record, report, plot and
+# schematic sizes only where their bytes change, so an unchanged sizing leaves them, and
+# everything made from them, as they are.
 size: sizing/ctle.json
 
-sizing/ctle.json sizing/ctle.md sizing/ctle_compression.png xschem/ctle_core.sch &: designs/ctle.toml $(SIZING_TOOL) | $(TABLES) build/gmid/passives.json
-	$(LODE) size ctle --design designs/ctle.toml --tables build/gmid --passives build/gmid/passives.json
+sizing/ctle.json sizing/ctle.md sizing/ctle_compression.png xschem/ctle_core.sch &: FORCE | $(TABLES) build/gmid/passives.json
+	$(LODE) size ctle --design designs/ctle.toml --tables build/gmid --passives build/gmid/passives.json --pdk $(PDK)
+
+FORCE:
 
 # SIZING CHECK
 # ngspice .op, AC and large-signal runs of the netlisted schematic at tt against the record.
 # It rewrites the agreement section of sizing/ctle.md.
 check: build/netlist/ctle_core.spice sizing/ctle.json
-	$(LODE) check ctle --netlist build/netlist/ctle_core.spice --folder build/check/ctle
+	$(LODE) check ctle --netlist build/netlist/ctle_core.spice --folder build/check/ctle --pdk $(PDK)
 
 # GM/ID PLOTS
 # Committed with this rule as their generator. A redraw from the same table is byte-identical.
 plots: $(PLOTS)
 
 $(PLOTS) &: build/gmid/tt_27.npz lode_sizer/plots.py | $(VENV)/.installed
-	$(LODE) plots --table build/gmid/tt_27.npz --out doc/figures
+	$(LODE) plots --table build/gmid/tt_27.npz --out doc/figures --pdk $(PDK)
 
 # FIGURES
 # Pictures of the layouts for the design notes, committed with this rule as their generator.

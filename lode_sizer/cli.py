@@ -2,6 +2,7 @@ import argparse
 import sys
 
 from lode_sizer import __version__, ctle, gmid, plots
+from lode_sizer.spice import stop_children
 
 
 def build_parser():
@@ -26,4 +27,9 @@ def main(argv=None):
         parser.print_help(sys.stderr)
         return 2
 
-    return handler(arguments)
+    try:
+        return handler(arguments)
+    except KeyboardInterrupt:
+        stop_children()
+        print(f"lode-sizer {arguments.command}: interrupted, no file was left half-written", file=sys.stderr, flush=True)
+        return 130

@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import shutil
 import time
@@ -9,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from lode_sizer.measure import fit_zero_pole, high_pass_corner, low_pass_corner
-from lode_sizer.spice import SpiceError, run_deck
+from lode_sizer.spice import SpiceError, run_deck, stopping_children
 
 CELL = "ctle_core"
 PORTS = ("VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VCM", "VSH", "IBF", "IBB", "IBD", "IBX")
@@ -81,14 +80,6 @@ def read_core(netlist):
     return devices
 
 
-def model_library(pdk_root=None):
-    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise SpiceError("PDK_ROOT is not set and no pdk_root was given")
-    path = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise SpiceError(f"model library {path} not found")
-    return path
 
 
 def bench_net(net):
@@ -334,7 +325,7 @@ def missing_values(results, path=()):
 
 
 # RUN
-def simulate_core(netlist, folder, pdk_root=None, ngspice="ngspice"):
+def simulate_core(netlist, folder, models, ngspice="ngspice"):
     """Operating points, small-signal figures and compression of the core at tt, as {"op", "ac", "large"}.
 
     Currents are in A, conductances in S, voltages in V, frequencies in Hz, resistances in ohm
@@ -342,7 +333,8 @@ def simulate_core(netlist, folder, pdk_root=None, ngspice="ngspice"):
     """
     start = time.monotonic()
     devices = read_core(netlist)
-    models = model_library(pdk_root)
+    if not Path(models).is_file():
+        raise SpiceError(f"model library {models} not found")
     if shutil.which(ngspice) is None:
         raise SpiceError(f"ngspice not found ({ngspice!r} is not an executable on PATH)")
     folder = Path(folder)
@@ -376,7 +368,7 @@ def simulate_core(netlist, folder, pdk_root=None, ngspice="ngspice"):
         print(f"coresim: {name} deck done in {time.monotonic() - began:.1f} s ({deck_folder})", flush=True)
         return figures
 
-    with ThreadPoolExecutor(max_workers=PARALLEL_DECKS) as pool:
+    with ThreadPoolExecutor(max_workers=PARALLEL_DECKS) as pool, stopping_children():
         futures = {name: pool.submit(run, name) for name in decks}
         figures = {}
         failures = []

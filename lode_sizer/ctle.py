@@ -1,7 +1,7 @@
 import io
 import json
 import math
-import os
+import sys
 import time
 from dataclasses import asdict
 from pathlib import Path
@@ -9,12 +9,13 @@ from pathlib import Path
 import numpy as np
 
 from . import __version__
-from .files import read_record, write_atomically
-from .gmid import Table, TableError
+from .files import read_record, replace_files, write_atomically
+from .gmid import Table, TableError, check_table
+from .kit import KitError, add_arguments, model_file
 from .passives import PassiveError, Passives
 from .sizing import CORNERS, Core, Sizes, SizingError, Solver, decibels, load_design
 from .spice import SpiceError
-from .xschem import SchematicError, write_sizes
+from .xschem import SchematicError, edit_sizes, read_instances
 
 RECORD_FORMAT = 1
 AGREEMENT = 0.15  # gm and ID of every device
@@ -174,7 +175,7 @@ def si(value, unit):
     return f"{value:.3g} {unit}"
 
 
-def report(record, command):
+def report(record, command, agreement=None):
     figures = record["figures"]
     choices = record["choices"]
     lines = [
@@ -248,23 +249,16 @@ def report(record, command):
     ]
     for name in ("tt", "ss_hot_lowv", "ff_cold_highv", "ss_cold_lowv", "ff_cold_highv_high_r"):
         lines.append(f"| {name} | {figures[f'compression_{name}_db']:.3f} dB | {figures[f'compression_{name}_vsh_v']:.3f} V |")
-    run = record["run"]
     lines += [
         "",
         "ss_cold_lowv is ss at -40 C and 1.62 V with high R and C, and ff_cold_highv_high_r is ff at -40 C and 1.98 V with high R and C.",
         "",
         f"![Predicted compression over VSH]({COMPRESSION_PLOT})",
         "",
-        "## Benchmark",
-        "",
-        f"`{command}` took {run['seconds']} s and made {run['lookups']} table look-ups on the run that wrote this file.",
-        "",
-        AGREEMENT_HEADING,
-        "",
-        "Not checked yet. `lode-sizer check ctle` writes this section.",
         "",
     ]
-    return "\n".join(lines)
+    agreement = agreement or f"{AGREEMENT_HEADING}\n\nNot checked yet. `lode-sizer check ctle` writes this section.\n"
+    return "\n".join(lines) + agreement
 
 
 # COMPRESSION PLOT
@@ -278,7 +272,7 @@ CORNER_LABELS = {
 }
 
 
-def draw_compression(curves, target, path):
+def draw_compression(curves, target):
     """Predicted compression against the shunt gate voltage, one curve per corner."""
     import matplotlib
     from matplotlib.backends.backend_agg import FigureCanvasAgg
@@ -307,40 +301,79 @@ def draw_compression(curves, target, path):
     image = io.BytesIO()
     # without the Software entry the PNG holds only the pixels, so a redraw is byte-identical
     figure.savefig(image, format="png", metadata={"Software": None})
-    write_atomically(path, image.getvalue())
+    return image.getvalue()
 
 
 # SIZE COMMAND
-def load_tables(folder):
+def load_tables(folder, models, pdk):
+    """The tables that the corners read, each refused if it is not what its name and the kit say."""
     tables = {}
     for corner in CORNERS.values():
         if corner.table not in tables:
-            tables[corner.table] = Table.load(Path(folder) / f"{corner.table}.npz")
+            path = Path(folder) / f"{corner.table}.npz"
+            tables[corner.table] = check_table(Table.load(path), path, models, pdk)
     return tables
 
 
-def size(design_path, tables_folder, passives_path, record_path, report_path, schematic=None, log=print):
+def agreement_of(report_path, record_text, old_record_text):
+    """The old report's agreement section while the record is the one it was written for."""
+    report_path = Path(report_path)
+    if old_record_text != record_text or not report_path.is_file():
+        return None
+    old = report_path.read_text()
+    if AGREEMENT_HEADING not in old:
+        return None
+    return AGREEMENT_HEADING + old.split(AGREEMENT_HEADING, 1)[1]
+
+
+def read_text(path):
+    path = Path(path)
+    return path.read_text() if path.is_file() else None
+
+
+def size(design_path, tables_folder, passives_path, record_path, report_path, schematic=None,
+         pdk_root=None, pdk=None, log=print):
+    """Size the core and write the schematic's sizes, the record, the report and the plot.
+
+    Only files whose bytes change are written, all of them or none. Returns the record and
+    the schematic's changes as (instance, attribute, old, new).
+    """
     started = time.perf_counter()
+    models = model_file(pdk_root, pdk)
     design = load_design(design_path)
-    tables = load_tables(tables_folder)
-    core = Core(design, tables, Passives(passives_path))
+    schematic = Path(schematic or design.schematic)
+    read_instances(schematic)
+    tables = load_tables(tables_folder, models, pdk)
+    passives = Passives(passives_path).check_kit(models, pdk)
+    core = Core(design, tables, passives)
     solver = Solver(core, log)
     sizes, figures, iterations, curves = solver.solve()
     record = build_record(design, solver, sizes, figures, iterations, tables)
-    elapsed = time.perf_counter() - started
-    record["run"] = {"seconds": round(elapsed, 1), "lookups": core.count}
     command = "lode-sizer size ctle"
 
-    # the schematic first, so that a failure there leaves the old record in place
-    schematic = Path(schematic or design.schematic)
-    changes = write_sizes(schematic, {name: {key: entry[key] for key in ("W", "L", "nf") if key in entry}
-                                      for name, entry in record["instances"].items()})
-    write_text(record_path, json.dumps(record, indent=2) + "\n")
-    write_text(report_path, report(record, command))
-    draw_compression(curves, design.targets["compression_db"], Path(report_path).with_name(COMPRESSION_PLOT))
-    log(f"size: {len(changes)} attribute(s) changed in {schematic}; wrote {record_path} and {report_path}")
-    log(f"size: {elapsed:.1f} s, {core.count} table look-ups")
-    return record
+    # WRITE
+    schematic_data, changes = edit_sizes(schematic, {name: {key: entry[key] for key in ("W", "L", "nf") if key in entry}
+                                                     for name, entry in record["instances"].items()})
+    record_text = json.dumps(record, indent=2) + "\n"
+    agreement = agreement_of(report_path, record_text, read_text(record_path))
+    plot_path = Path(report_path).with_name(COMPRESSION_PLOT)
+    contents = {
+        schematic: schematic_data,
+        Path(record_path): record_text.encode(),
+        Path(report_path): report(record, command, agreement).encode(),
+        plot_path: draw_compression(curves, design.targets["compression_db"]),
+    }
+    changed = {path: data for path, data in contents.items() if not path.is_file() or path.read_bytes() != data}
+    replace_files(changed)
+
+    for instance, attribute, old, new in changes:
+        log(f"size: {instance} {attribute} {old} -> {new}")
+    if changed:
+        log(f"size: wrote {', '.join(str(path) for path in changed)}")
+    else:
+        log("size: no size or prediction changed, every file left as it was")
+    log(f"size: {time.perf_counter() - started:.1f} s, {core.count} table look-ups")
+    return record, changes
 
 
 # CHECK
@@ -413,14 +446,14 @@ def agreement_section(device_rows, figure_rows, misses, command, netlist):
     return "\n".join(lines)
 
 
-def repredict(record, design_path, tables_folder, passives_path):
+def repredict(record, design_path, tables_folder, passives_path, models, pdk):
     """The record's device and tt figures predicted again from the tables for the recorded sizes."""
     try:
         sizes = Sizes(**record["sizes"])
     except (KeyError, TypeError) as error:
         raise CheckError(f"the record's sizes are incomplete ({error})") from None
     design = load_design(design_path)
-    core = Core(design, load_tables(tables_folder), Passives(passives_path))
+    core = Core(design, load_tables(tables_folder, models, pdk), Passives(passives_path).check_kit(models, pdk))
     solver = Solver(core, log=lambda message: None)
     devices = device_predictions(solver, sizes)
     tt = CORNERS["tt"]
@@ -456,17 +489,21 @@ def stale(record, fresh):
 
 
 def check(record_path, report_path, netlist, folder, design_path, tables_folder, passives_path,
-          pdk_root=None, simulate=None, log=print):
+          pdk_root=None, pdk=None, simulate=None, log=print):
     from .coresim import simulate_core
 
+    try:
+        models = model_file(pdk_root, pdk)
+    except KitError as error:
+        raise CheckError(str(error)) from None
     record = load_record(record_path)
     try:
-        fresh = repredict(record, design_path, tables_folder, passives_path)
+        fresh = repredict(record, design_path, tables_folder, passives_path, models, pdk)
     except (SizingError, TableError, PassiveError) as error:
         raise CheckError(f"the tables give no prediction for the recorded sizes ({error})") from None
     changed = stale(record, fresh)
     simulate = simulate or simulate_core
-    simulated = simulate(netlist, folder, pdk_root=pdk_root)
+    simulated = simulate(netlist, folder, models=models)
     device_rows = compare_devices(fresh, simulated)
     figure_rows = compare_figures(fresh, simulated)
 
@@ -507,6 +544,7 @@ def add_parsers(subparsers):
     parser.add_argument("--record", default="sizing/ctle.json")
     parser.add_argument("--report", default="sizing/ctle.md")
     parser.add_argument("--schematic", help="schematic to rewrite (default: the design file's)")
+    add_arguments(parser)
     parser.set_defaults(handler=run_size)
 
     parser = subparsers.add_parser("check", help="hold a sizing's predictions to ngspice at tt")
@@ -518,22 +556,22 @@ def add_parsers(subparsers):
     parser.add_argument("--design", default="designs/ctle.toml")
     parser.add_argument("--tables", default="build/gmid", help="folder of the gm/ID tables")
     parser.add_argument("--passives", default="build/gmid/passives.json")
-    parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT"))
+    add_arguments(parser)
     parser.set_defaults(handler=run_check)
 
     parser = subparsers.add_parser("passives", help="characterise the kit's resistor and MIM capacitor")
     parser.add_argument("--out", default="build/gmid/passives.json")
-    parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT"))
-    parser.add_argument("--pdk", default="sky130A")
+    add_arguments(parser)
     parser.set_defaults(handler=run_passives)
 
 
 def run_size(arguments):
     try:
         size(arguments.design, arguments.tables, arguments.passives, arguments.record, arguments.report,
-             arguments.schematic)
-    except (SizingError, TableError, PassiveError, SchematicError) as error:
-        print(f"lode-sizer size: {error}", flush=True)
+             arguments.schematic, arguments.pdk_root, arguments.pdk, log=lambda line: print(line, flush=True))
+    except (KitError, SizingError, TableError, PassiveError, SchematicError) as error:
+        print(f"lode-sizer size: error: {error}", file=sys.stderr, flush=True)
+        print("lode-sizer size: nothing was written", file=sys.stderr, flush=True)
         return 1
     return 0
 
@@ -541,9 +579,9 @@ def run_size(arguments):
 def run_check(arguments):
     try:
         misses = check(arguments.record, arguments.report, arguments.netlist, arguments.folder, arguments.design,
-                       arguments.tables, arguments.passives, arguments.pdk_root)
+                       arguments.tables, arguments.passives, arguments.pdk_root, arguments.pdk)
     except (CheckError, SpiceError) as error:
-        print(f"lode-sizer check ctle: FAIL, cannot check: {error}", flush=True)
+        print(f"lode-sizer check ctle: FAIL, cannot check: {error}", file=sys.stderr, flush=True)
         return 1
     if misses:
         print(f"lode-sizer check ctle: FAIL, predictions and ngspice disagree: {'; '.join(misses)}", flush=True)
@@ -558,6 +596,6 @@ def run_passives(arguments):
     try:
         characterise(arguments.out, arguments.pdk_root, arguments.pdk)
     except PassiveError as error:
-        print(f"lode-sizer passives: {error}", flush=True)
+        print(f"lode-sizer passives: error: {error}", file=sys.stderr, flush=True)
         return 1
     return 0

@@ -1,6 +1,9 @@
 import json
 import os
+import signal
+import stat
 import tempfile
+import threading
 from pathlib import Path
 
 
@@ -43,3 +46,52 @@ def write_atomically(path, data):
     except BaseException:
         Path(handle.name).unlink(missing_ok=True)
         raise
+
+
+class deferred_interrupts:
+    """Hold SIGINT and SIGTERM back until the block ends, then raise KeyboardInterrupt once.
+
+    Outside the main thread no handler can be set, and the block runs as it is.
+    """
+
+    def __enter__(self):
+        self.caught = []
+        self.previous = {}
+        if threading.current_thread() is threading.main_thread():
+            for number in (signal.SIGINT, signal.SIGTERM):
+                self.previous[number] = signal.signal(number, lambda caught, frame: self.caught.append(caught))
+        return self
+
+    def __exit__(self, kind, value, traceback):
+        for number, handler in self.previous.items():
+            signal.signal(number, handler)
+        if self.caught and kind is None:
+            raise KeyboardInterrupt
+
+
+def replace_files(contents):
+    """Write {path: bytes} so that every file is either its old self or wholly new.
+
+    Each file is written in full beside its target first, then all are renamed into place
+    with interrupts held back, so an interrupt leaves either none or all of them replaced.
+    A linked file stays a link, and an existing file keeps its mode.
+    """
+    staged = []
+    try:
+        for path, data in contents.items():
+            target = Path(os.path.realpath(path))
+            target.parent.mkdir(parents=True, exist_ok=True)
+            handle = temporary_beside(target)
+            staged.append((Path(handle.name), target))
+            with handle:
+                handle.write(data)
+                handle.flush()
+                os.fsync(handle.fileno())
+            if target.exists():
+                os.chmod(handle.name, stat.S_IMODE(target.stat().st_mode))
+        with deferred_interrupts():
+            for temporary, target in staged:
+                os.replace(temporary, target)
+    finally:
+        for temporary, _ in staged:
+            temporary.unlink(missing_ok=True)

@@ -17,8 +17,9 @@ import numpy as np
 
 from lode_sizer import __version__
 from lode_sizer.files import temporary_beside
+from lode_sizer.kit import KitError, add_arguments, check_models, model_file
 from lode_sizer.raw import RawError, read_raw
-from lode_sizer.spice import ERROR, SpiceError, write_spiceinit
+from lode_sizer.spice import ERROR, SpiceError, finish, start, stopping_children, write_spiceinit
 
 TABLE_FORMAT = 1
 
@@ -102,19 +103,6 @@ def parse_corner(text):
     if not -55 <= temperature <= 150:
         raise ValueError(f"corner {text!r}: {temperature} C is outside -55 to 150 C")
     return Corner(match.group(1), temperature)
-
-
-def model_file(pdk_root, pdk):
-    if not pdk_root:
-        raise TableError("PDK_ROOT is not set and no --pdk-root was given")
-    root = Path(pdk_root)
-    if not (root / pdk).is_dir():
-        kits = sorted(path.name for path in root.iterdir() if path.is_dir()) if root.is_dir() else []
-        raise TableError(f"kit {pdk!r} not found under {root} (kits there: {', '.join(kits) or 'none'})")
-    path = root / pdk / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise TableError(f"kit {pdk!r} has no combined model library at {path}")
-    return path
 
 
 # DECK
@@ -238,14 +226,17 @@ def sweep_corner(corner, models, folder, ngspice, devices=FINGER_WIDTHS, lengths
     write_spiceinit(folder)
 
     with open(folder / "ngspice.out", "w") as out, open(folder / "ngspice.err", "w") as err:
-        process = subprocess.Popen([ngspice, "-b", deck.name], cwd=folder, stdout=out, stderr=err)
+        process = start([ngspice, "-b", deck.name], cwd=folder, stdout=out, stderr=err)
         reported = 0
-        while process.poll() is None:
-            time.sleep(0.5)
-            done = sum(1 for index in range(len(vsb_values)) if (folder / f"vsb_{index}.raw").exists())
-            while report and reported < done:
-                report(corner, reported, len(vsb_values))
-                reported += 1
+        try:
+            while process.poll() is None:
+                time.sleep(0.5)
+                done = sum(1 for index in range(len(vsb_values)) if (folder / f"vsb_{index}.raw").exists())
+                while report and reported < done:
+                    report(corner, reported, len(vsb_values))
+                    reported += 1
+        finally:
+            finish(process)
 
     output = (folder / "ngspice.out").read_text() + "\n" + (folder / "ngspice.err").read_text()
     errors = [line.strip() for line in output.splitlines() if ERROR.search(line)]
@@ -318,7 +309,7 @@ def make_tables(corners, out, pdk_root, pdk="sky130A", ngspice="ngspice", jobs=N
         log(f"tables: {corner.label} written to {path} in {time.monotonic() - start:.0f} s")
         return path
 
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
+    with ThreadPoolExecutor(max_workers=jobs) as pool, stopping_children():
         futures = [pool.submit(one, corner) for corner in corners]
         failures = []
         paths = []
@@ -418,6 +409,29 @@ class Table:
                 if contents[key].shape != shape:
                     raise TableError(f"{path}: {key} has shape {contents[key].shape}, expected {shape}")
         return cls(meta, axes["lengths"], axes["vgs"], axes["vds"], axes["vsb"], contents)
+
+
+def check_table(table, path, models, pdk, named=True):
+    """Refuse a table whose kit is not the one asked for, or whose corner is not the one its name gives.
+
+    With named false, a file name that names no corner is let through.
+    """
+    path = Path(path)
+    try:
+        corner_named = parse_corner(path.stem)
+    except ValueError as error:
+        if named:
+            raise TableError(f"{path}: the file name does not name a corner ({error})") from None
+        corner_named = None
+    corner, temperature = table.meta["corner"], table.meta["temperature"]
+    if corner_named and (corner != corner_named.section or temperature != corner_named.temperature):
+        raise TableError(f"{path} holds a table of {corner} at {temperature} C, not the {corner_named.label} "
+                         "that its name says")
+    try:
+        check_models(table.meta["model_file"], models, pdk, f"{path}")
+    except KitError as error:
+        raise TableError(str(error)) from None
+    return table
 
 
 # LOOK-UP
@@ -642,8 +656,7 @@ def add_parser(subparsers):
         "--corner", action="append", dest="corners", metavar="SECTION_TEMP",
         help=f"a corner such as ss_125; may repeat (default {' '.join(CORNERS)})",
     )
-    parser.add_argument("--pdk", default=os.environ.get("PDK", "sky130A"), help="kit name under the PDK root")
-    parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT"), help="folder holding the kit (default $PDK_ROOT)")
+    add_arguments(parser)
     parser.add_argument("--ngspice", default="ngspice", help="ngspice executable")
     parser.add_argument("--jobs", type=int, default=None, help="corners run at once (default: cores)")
     parser.set_defaults(handler=run_command)
@@ -656,7 +669,7 @@ def run_command(arguments):
         if repeated:
             raise ValueError(f"corner {', '.join(repeated)} named more than once")
         make_tables(corners, arguments.out, arguments.pdk_root, arguments.pdk, arguments.ngspice, arguments.jobs)
-    except (ValueError, TableError, SpiceError) as error:
+    except (ValueError, KitError, TableError, SpiceError) as error:
         print(f"lode-sizer tables: error: {error}", file=sys.stderr)
         return 1
     return 0

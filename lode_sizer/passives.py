@@ -6,9 +6,9 @@ import shutil
 from pathlib import Path
 
 from . import __version__
-from .files import read_record, temporary_beside
-from .gmid import TableError, model_file
-from .spice import SpiceError, run_deck
+from .files import read_record, write_atomically
+from .kit import KitError, check_models, model_file
+from .spice import SpiceError, run_deck, stopping_children
 
 PASSIVES_FORMAT = 1
 
@@ -97,7 +97,7 @@ def characterise(out, pdk_root, pdk="sky130A", ngspice="ngspice", log=None):
     log = log or (lambda message: print(message, flush=True))
     try:
         models = model_file(pdk_root, pdk)
-    except TableError as error:
+    except KitError as error:
         raise PassiveError(str(error)) from error
     if shutil.which(ngspice) is None:
         raise PassiveError(f"ngspice not found ({ngspice!r} is not an executable on PATH)")
@@ -121,7 +121,7 @@ def characterise(out, pdk_root, pdk="sky130A", ngspice="ngspice", log=None):
         return rescap, fit(figures, rescap)
 
     jobs = max(1, min(len(os.sched_getaffinity(0)), len(SECTIONS)))
-    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool, stopping_children():
         corners = dict(pool.map(one, SECTIONS))
 
     record = {
@@ -133,9 +133,7 @@ def characterise(out, pdk_root, pdk="sky130A", ngspice="ngspice", log=None):
         "units": {"end": "ohm", "per_um": "ohm/um", "area": "F/um^2", "side": "F/um", "constant": "F"},
         "corners": corners,
     }
-    with temporary_beside(out) as handle:
-        handle.write(json.dumps(record, indent=2, sort_keys=True).encode() + b"\n")
-    os.replace(handle.name, out)
+    write_atomically(out, json.dumps(record, indent=2, sort_keys=True).encode() + b"\n")
     return out
 
 
@@ -156,7 +154,17 @@ class Passives:
             }
         except (KeyError, TypeError, ValueError, AttributeError) as error:
             raise PassiveError(f"{path}: malformed passives entry ({error})") from None
+        if not isinstance(record.get("model_file"), str):
+            raise PassiveError(f"{path}: the passives file names no model library")
         self.path = path
+        self.model_file = record["model_file"]
+
+    def check_kit(self, models, pdk):
+        try:
+            check_models(self.model_file, models, pdk, str(self.path))
+        except KitError as error:
+            raise PassiveError(str(error)) from None
+        return self
 
     def _entry(self, rescap, temperature):
         try:

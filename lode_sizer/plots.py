@@ -10,7 +10,8 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
 from lode_sizer.files import temporary_beside
-from lode_sizer.gmid import GridError, Lookup, Table, TableError, falling_side
+from lode_sizer.gmid import GridError, Lookup, Table, TableError, check_table, falling_side
+from lode_sizer.kit import KitError, add_arguments, model_file
 
 DEVICES = ("nfet_01v8", "pfet_01v8")
 WIDTHS = {"nfet_01v8": 3.6, "pfet_01v8": 3.0}
@@ -172,10 +173,16 @@ def stage(figure, path, staged):
         figure.savefig(handle, format="png", metadata={"Software": None})
 
 
-def make_plots(table_path, out, widths=None, vds=VDS, vsb=VSB):
-    """Draw the three gm/ID figures from one table. Returns their paths."""
+def make_plots(table_path, out, widths=None, vds=VDS, vsb=VSB, kit=None):
+    """Draw the three gm/ID figures from one table. Returns their paths.
+
+    kit is (model library, kit name), which the table must have been swept with. A table
+    named after a corner must hold that corner.
+    """
     widths = {**WIDTHS, **(widths or {})}
     table = Table.load(table_path)
+    if kit:
+        check_table(table, table_path, *kit, named=False)
     for device in DEVICES:
         if device not in table.devices:
             raise TableError(f"{table_path} holds no {device} (it holds {', '.join(table.devices) or 'nothing'})")
@@ -208,14 +215,16 @@ def add_parser(subparsers):
     parser.add_argument("--pfet-width", type=float, default=WIDTHS["pfet_01v8"], help="pfet finger width in um (default 3.0)")
     parser.add_argument("--vds", type=float, default=VDS, help="drain-source voltage magnitude in V (default 0.9)")
     parser.add_argument("--vsb", type=float, default=VSB, help="source-body voltage magnitude in V (default 0)")
+    add_arguments(parser)
     parser.set_defaults(handler=run_command)
 
 
 def run_command(arguments):
     widths = {"nfet_01v8": arguments.nfet_width, "pfet_01v8": arguments.pfet_width}
     try:
-        paths = make_plots(arguments.table, arguments.out, widths, arguments.vds, arguments.vsb)
-    except (TableError, GridError, PlotError, OSError) as error:
+        kit = (model_file(arguments.pdk_root, arguments.pdk), arguments.pdk)
+        paths = make_plots(arguments.table, arguments.out, widths, arguments.vds, arguments.vsb, kit)
+    except (KitError, TableError, GridError, PlotError, OSError) as error:
         print(f"lode-sizer plots: error: {error}", file=sys.stderr)
         return 1
     for path in paths:

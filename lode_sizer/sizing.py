@@ -79,17 +79,78 @@ class Design:
         return self.supply["load_drop"]
 
 
+# RANGES OF THE DESIGN FILE
+# (low, high, unit); a low of 0 is left out of the range, so the figure must be positive.
+# Figures that may be zero have a low of None and start at 0.
+SUPPLY_RANGES = {
+    "vdd": (1.62, 1.98, "V"),  # the 1.8 V devices' supply with 10 %
+    "load_drop": (0, 0.9, "V"),
+    "unit_current": (0, 1e-3, "A"),
+    "load_capacitance": (None, 10e-12, "F"),
+    "source_resistance": (None, 1e4, "ohm"),
+}
+TARGET_RANGES = {
+    "boost_ratio": (0, 20, ""),
+    "gm3_rl": (0, 1, ""),  # at 1 the cross-coupled pair latches
+    "gm3_rl_max": (0, 1, ""),
+    "fp": (0, 10e9, "Hz"),
+    "fp_min": (0, 10e9, "Hz"),
+    "fp_max": (0, 10e9, "Hz"),
+    "cb_over_cin": (0, 1000, ""),
+    "cb_over_cin_min": (0, 1000, ""),
+    "tail_headroom": (0, 1.8, "V"),
+    "compression_db": (0, 6, "dB"),
+    "gain_range_db": (None, 40, "dB"),
+    # a resistively loaded stage of the 1.8 V devices into 100 fF stays well under 10 GHz
+    "bandwidth": (0, 10e9, "Hz"),
+    "output_pole_tt": (0, 10e9, "Hz"),
+    "output_pole_ss_hot_lowv": (0, 10e9, "Hz"),
+    "rl_min": (0, 1e5, "ohm"),
+    "rl_max": (0, 1e5, "ohm"),
+}
+WIRING_RANGES = {key: (None, 1e-12, "F") for key in ("output", "input", "gate", "source", "across_cb")}
+# in pairs that must not cross: (section, lower key, higher key)
+ORDER = (
+    ("targets", "fp_min", "fp"), ("targets", "fp", "fp_max"), ("targets", "cb_over_cin_min", "cb_over_cin"),
+    ("targets", "gm3_rl", "gm3_rl_max"), ("targets", "rl_min", "rl_max"),
+    ("passives", "resistor_length_min", "resistor_length_max"),
+    ("passives", "capacitor_side_min", "capacitor_side_max"),
+)
+
+
 def need(table, key, where, kind=float):
+    """A value of a design file's section; where names the file and the section."""
     if key not in table:
         raise SizingError(f"{where} lacks {key}")
     value = table[key]
     if kind is float:
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise SizingError(f"{where}.{key} = {value!r} is not a number")
+            raise SizingError(f"{where} {key} = {value!r} is not a number")
         return float(value)
     if not isinstance(value, kind):
-        raise SizingError(f"{where}.{key} = {value!r} is not a {kind.__name__}")
+        raise SizingError(f"{where} {key} = {value!r} is not a {kind.__name__}")
     return value
+
+
+def ranged(table, key, where, low, high, unit=""):
+    """A number within its range: above low (or from 0 if low is None) up to high."""
+    value = need(table, key, where)
+    shown = f"{value:g}" + (f" {unit}" if unit else "")
+    if low is None and value < 0:
+        raise SizingError(f"{where} {key} = {shown} is negative; it runs from 0 to {high:g} {unit}".rstrip())
+    if low == 0 and value <= 0:
+        raise SizingError(f"{where} {key} = {shown} must be positive, at most {high:g} {unit}".rstrip())
+    if low is not None and value < low or value > high:
+        bottom = 0 if low is None else low
+        raise SizingError(f"{where} {key} = {shown} is outside {bottom:g} to {high:g} {unit}".rstrip())
+    return value
+
+
+def whole(table, key, where, low, high):
+    value = need(table, key, where)
+    if value != int(value) or not low <= value <= high:
+        raise SizingError(f"{where} {key} = {value:g} is not a whole number from {low} to {high}")
+    return int(value)
 
 
 def load_design(path):
@@ -107,54 +168,69 @@ def load_design(path):
             raise SizingError(f"{path}: no [{section}] section")
         sections[section] = data[section]
 
-    supply = {key: need(sections["supply"], key, "supply") for key in (
-        "vdd", "load_drop", "unit_current", "load_capacitance", "source_resistance")}
-    shares = {key: need(sections["shares"], key, "shares") for key in ("flat", "boost", "cross")}
-    targets = {key: need(sections["targets"], key, "targets") for key in (
-        "boost_ratio", "gm3_rl", "gm3_rl_max", "fp", "fp_min", "fp_max", "cb_over_cin", "cb_over_cin_min",
-        "tail_headroom", "compression_db", "gain_range_db", "bandwidth", "output_pole_tt",
-        "output_pole_ss_hot_lowv", "rl_min", "rl_max")}
-    wiring = {key: need(sections["wiring"], key, "wiring") for key in ("output", "input", "gate", "source", "across_cb")}
+    def where(section):
+        return f"{path}: [{section}]"
+
+    supply = {key: ranged(sections["supply"], key, where("supply"), *limits) for key, limits in SUPPLY_RANGES.items()}
+    shares = {key: ranged(sections["shares"], key, where("shares"), 0, supply["load_drop"], "V")
+              for key in ("flat", "boost", "cross")}
+    targets = {key: ranged(sections["targets"], key, where("targets"), *limits) for key, limits in TARGET_RANGES.items()}
+    wiring = {key: ranged(sections["wiring"], key, where("wiring"), *limits) for key, limits in WIRING_RANGES.items()}
     roles = {}
     for name in ("flat", "boost", "cross", "tail", "shunt"):
         entry = sections["roles"].get(name)
         if not isinstance(entry, dict):
             raise SizingError(f"{path}: no [roles.{name}] section")
-        where = f"roles.{name}"
+        place = where(f"roles.{name}")
         role = Role(
             name=name,
-            device=need(entry, "device", where, str),
-            instances=need(entry, "instances", where, list),
-            finger=need(entry, "finger", where),
-            length=need(entry, "length", where),
+            device=need(entry, "device", place, str),
+            instances=need(entry, "instances", place, list),
+            finger=ranged(entry, "finger", place, 0, 100, "um"),
+            length=ranged(entry, "length", place, 0.15, 4.0, "um"),  # the tables' lengths
         )
         if name != "tail":
-            role.nf_min = int(need(entry, "nf_min", where))
-            role.nf_max = int(need(entry, "nf_max", where))
-            role.nf_step = int(need(entry, "nf_step", where))
-            if not 1 <= role.nf_min <= role.nf_max or role.nf_step < 1:
-                raise SizingError(f"{where}: nf_min, nf_max and nf_step do not make a range")
+            role.nf_min = whole(entry, "nf_min", place, 1, 100)
+            role.nf_max = whole(entry, "nf_max", place, 1, 100)
+            role.nf_step = whole(entry, "nf_step", place, 1, 100)
+            if role.nf_min > role.nf_max:
+                raise SizingError(f"{place} nf_min = {role.nf_min} is over nf_max = {role.nf_max}")
         roles[name] = role
     passive_keys = sections["passives"]
+    place = where("passives")
     passives = {
-        "load": need(passive_keys, "load", "passives", list),
-        "degeneration": need(passive_keys, "degeneration", "passives", str),
-        "gate_bias": need(passive_keys, "gate_bias", "passives", list),
-        "coupling": need(passive_keys, "coupling", "passives", list),
-        "resistor_length_min": need(passive_keys, "resistor_length_min", "passives"),
-        "resistor_length_max": need(passive_keys, "resistor_length_max", "passives"),
-        "capacitor_side_min": need(passive_keys, "capacitor_side_min", "passives"),
-        "capacitor_side_max": need(passive_keys, "capacitor_side_max", "passives"),
-        "capacitor_side_step": need(passive_keys, "capacitor_side_step", "passives"),
+        "load": need(passive_keys, "load", place, list),
+        "degeneration": need(passive_keys, "degeneration", place, str),
+        "gate_bias": need(passive_keys, "gate_bias", place, list),
+        "coupling": need(passive_keys, "coupling", place, list),
+        "resistor_length_min": ranged(passive_keys, "resistor_length_min", place, 0, 1000, "um"),
+        "resistor_length_max": ranged(passive_keys, "resistor_length_max", place, 0, 1000, "um"),
+        "capacitor_side_min": ranged(passive_keys, "capacitor_side_min", place, 0, 1000, "um"),
+        "capacitor_side_max": ranged(passive_keys, "capacitor_side_max", place, 0, 1000, "um"),
+        "capacitor_side_step": ranged(passive_keys, "capacitor_side_step", place, 0, 10, "um"),
     }
-    diffusion = {key: need(sections["diffusion"], key, "diffusion") for key in ("squares_width", "table_squares_width")}
+    values = {"targets": targets, "passives": passives}
+    for section, lower, higher in ORDER:
+        if values[section][lower] > values[section][higher]:
+            raise SizingError(f"{where(section)} {lower} = {values[section][lower]:g} is over "
+                              f"{higher} = {values[section][higher]:g}")
+    if targets["tail_headroom"] >= supply["vdd"] - supply["load_drop"]:
+        raise SizingError(f"{where('targets')} tail_headroom = {targets['tail_headroom']:g} V does not fit under "
+                          f"the input common mode of {supply['vdd'] - supply['load_drop']:g} V")
+
+    place = where("diffusion")
+    diffusion = {"squares_width": ranged(sections["diffusion"], "squares_width", place, None, 10)}
+    diffusion["table_squares_width"] = ranged(sections["diffusion"], "table_squares_width", place, None,
+                                              diffusion["squares_width"])
     for role in roles.values():
         sheet = sections["diffusion"].get(role.device)
         if not (isinstance(sheet, list) and len(sheet) == 2
-                and all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in sheet)):
-            raise SizingError(f"diffusion.{role.device} must be two numbers, a and b of a nf/W + b ohm per square")
+                and all(isinstance(value, (int, float)) and not isinstance(value, bool) and 0 <= value < 1e5
+                        for value in sheet)):
+            raise SizingError(f"{place} {role.device} must be two numbers from 0 to 1e5, "
+                              "a and b of a nf/W + b ohm per square")
         diffusion[role.device] = (float(sheet[0]), float(sheet[1]))
-    design = Design(path, need(data, "cell", "design", str), need(data, "schematic", "design", str),
+    design = Design(path, need(data, "cell", f"{path}:", str), need(data, "schematic", f"{path}:", str),
                     supply, shares, targets, wiring, roles, passives, diffusion)
     check_drop(design)
     return design
@@ -165,10 +241,8 @@ def check_drop(design):
     if total > design.drop + 1e-12:
         parts = ", ".join(f"{name} {value:.3f} V" for name, value in design.shares.items())
         raise SizingError(
-            f"the drop shares ({parts}) add to {total:.3f} V, over the {design.drop:.2f} V load drop; "
+            f"{design.path}: [shares] {parts} add to {total:.3f} V, over the {design.drop:.2f} V load drop; "
             "the input pair and tail would lose their headroom")
-    if min(design.shares.values()) <= 0:
-        raise SizingError("every share of the load drop must be positive")
 
 
 # SIZES

@@ -1,5 +1,6 @@
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -19,6 +20,44 @@ SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
 
 class SpiceError(RuntimeError):
     pass
+
+
+# RUNNING NGSPICE
+# The ngspice processes that are running, so that an interrupt can end them. A thread pool
+# waits for its threads on the way out, and they would otherwise wait for ngspice.
+children = set()
+children_lock = threading.Lock()
+
+
+def start(command, **options):
+    process = subprocess.Popen(command, **options)
+    with children_lock:
+        children.add(process)
+    return process
+
+
+def finish(process):
+    with children_lock:
+        children.discard(process)
+
+
+def stop_children():
+    with children_lock:
+        running = list(children)
+    for process in running:
+        if process.poll() is None:
+            process.kill()
+
+
+class stopping_children:
+    """End the running ngspice processes when an interrupt leaves the block."""
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, traceback):
+        if kind is not None and issubclass(kind, KeyboardInterrupt):
+            stop_children()
 
 
 def parse_figures(text):
@@ -52,29 +91,28 @@ def run_deck(path, workdir, expected=(), ngspice="ngspice", timeout=1800):
 
     write_spiceinit(workdir)
 
+    process = start([ngspice, "-b", str(path)], cwd=workdir, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     try:
-        result = subprocess.run(
-            [ngspice, "-b", str(path)],
-            cwd=workdir,
-            capture_output=True,
-            text=True,
-            timeout=timeout,
-        )
+        stdout, stderr = process.communicate(timeout=timeout)
     except subprocess.TimeoutExpired as expired:
+        process.kill()
+        process.communicate()
         raise SpiceError(f"ngspice ran past {timeout} s on {path.name}") from expired
-    (workdir / "ngspice.out").write_text(result.stdout)
-    (workdir / "ngspice.err").write_text(result.stderr)
+    finally:
+        finish(process)
+    (workdir / "ngspice.out").write_text(stdout)
+    (workdir / "ngspice.err").write_text(stderr)
 
     errors = [
         line.strip()
-        for line in (result.stdout + "\n" + result.stderr).splitlines()
+        for line in (stdout + "\n" + stderr).splitlines()
         if ERROR.search(line)
     ]
-    if result.returncode != 0 or errors:
-        detail = "; ".join(errors[:5]) or f"exit status {result.returncode}"
+    if process.returncode != 0 or errors:
+        detail = "; ".join(errors[:5]) or f"exit status {process.returncode}"
         raise SpiceError(f"ngspice failed on {path.name}: {detail}")
 
-    figures = parse_figures(result.stdout)
+    figures = parse_figures(stdout)
     if not figures:
         raise SpiceError(f"{path.name} printed no figures")
     missing = [name for name in expected if name not in figures]

@@ -264,6 +264,14 @@ def write_sizes(path, sizes):
     new) for each value whose text changed, in file order. Nothing is written
     unless every value can be, and the file is replaced in one rename.
     """
+    data, changes = edit_sizes(path, sizes)
+    if changes:
+        replace_file(path, data)
+    return changes
+
+
+def edit_sizes(path, sizes):
+    """The schematic's bytes with the new sizes, and the changes as write_sizes lists them."""
     path = Path(path)
     wanted = {}
     for instance, values in sizes.items():
@@ -295,15 +303,13 @@ def write_sizes(path, sizes):
                 edits.append((start, end, instance, attribute, old, new))
 
     edits.sort()
-    if edits:
-        pieces = []
-        position = 0
-        for start, end, _, _, _, new in edits:
-            pieces += [text[position:start], new]
-            position = end
-        pieces.append(text[position:])
-        replace_file(path, "".join(pieces).encode("utf-8"))
-    return [(instance, attribute, old, new) for _, _, instance, attribute, old, new in edits]
+    pieces = []
+    position = 0
+    for start, end, _, _, _, new in edits:
+        pieces += [text[position:start], new]
+        position = end
+    pieces.append(text[position:])
+    return "".join(pieces).encode("utf-8"), [(instance, attribute, old, new) for _, _, instance, attribute, old, new in edits]
 
 
 def replace_file(path, data):

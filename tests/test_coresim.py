@@ -1,16 +1,19 @@
 import math
+import os
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from lode_sizer.coresim import missing_values, read_core, read_sweep, simulate_core
+from lode_sizer.kit import model_file
 from lode_sizer.spice import SpiceError
 
 from decks import netlist_schematic
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
+MODELS = model_file(os.environ.get("PDK_ROOT"), "sky130A")
 
 # FIGURES OF doc/ctle_core.md AT TT, FOR THE HAND SIZING
 # Hand figures are from its hand calculation, bench figures from its schematic simulation.
@@ -67,7 +70,7 @@ def netlist(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def results(netlist, tmp_path_factory):
-    return simulate_core(netlist, tmp_path_factory.mktemp("coresim"))
+    return simulate_core(netlist, tmp_path_factory.mktemp("coresim"), MODELS)
 
 
 # FULL RUN
@@ -151,47 +154,41 @@ def test_netlist_without_shunt_fails(netlist, tmp_path):
     path = edited(netlist, tmp_path, without_shunt)
     assert "XMSH" not in path.read_text()
     with pytest.raises(SpiceError, match="no shunt XMSH"):
-        simulate_core(path, tmp_path / "run")
+        simulate_core(path, tmp_path / "run", MODELS)
 
 
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(SpiceError, match="not found"):
-        simulate_core(tmp_path / "ctle_core.spice", tmp_path / "run")
+        simulate_core(tmp_path / "ctle_core.spice", tmp_path / "run", MODELS)
 
 
 def test_ports_out_of_order_fail(netlist, tmp_path):
     path = edited(netlist, tmp_path, lambda text: text.replace("VSS INP INN OUTP", "VSS INN INP OUTP", 1))
     with pytest.raises(SpiceError, match="expected VDD VSS INP INN"):
-        simulate_core(path, tmp_path / "run")
+        simulate_core(path, tmp_path / "run", MODELS)
 
 
 def test_netlist_without_cell_fails(netlist, tmp_path):
     path = edited(netlist, tmp_path, lambda text: text.replace(".subckt ctle_core ", ".subckt other_core ", 1))
     with pytest.raises(SpiceError, match="no .subckt ctle_core"):
-        simulate_core(path, tmp_path / "run")
-
-
-def test_unset_pdk_root_fails(netlist, tmp_path, monkeypatch):
-    monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(SpiceError, match="PDK_ROOT is not set"):
-        simulate_core(netlist, tmp_path / "run")
+        simulate_core(path, tmp_path / "run", MODELS)
 
 
 def test_missing_models_fail(netlist, tmp_path):
     with pytest.raises(SpiceError, match="model library .* not found"):
-        simulate_core(netlist, tmp_path / "run", pdk_root=tmp_path)
+        simulate_core(netlist, tmp_path / "run", tmp_path / "sky130.lib.spice")
 
 
 def test_missing_ngspice_fails(netlist, tmp_path):
     with pytest.raises(SpiceError, match="ngspice not found"):
-        simulate_core(netlist, tmp_path / "run", ngspice=str(tmp_path / "ngspice"))
+        simulate_core(netlist, tmp_path / "run", MODELS, ngspice=str(tmp_path / "ngspice"))
 
 
 def test_missing_boost_gates_fail(netlist, tmp_path):
     # The core still simulates, but the gate nodes that fp is read from are gone.
     renamed = edited(netlist, tmp_path, lambda text: text.replace(" GBP ", " GATEP ").replace(" GBN ", " GATEN "))
     with pytest.raises(SpiceError, match="ac deck.*xdut.gbp"):
-        simulate_core(renamed, tmp_path / "run")
+        simulate_core(renamed, tmp_path / "run", MODELS)
 
 
 # SWEEP FILES

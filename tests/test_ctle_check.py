@@ -1,12 +1,16 @@
 import copy
 import json
+import os
 
 import pytest
 
 from lode_sizer import ctle
 from lode_sizer.ctle import AGREEMENT, CheckError, compare_devices, compare_figures, load_record, worst_row
+from lode_sizer.kit import model_file
 
 ROOT = ctle.Path(__file__).resolve().parents[1]
+PDK_ROOT = os.environ.get("PDK_ROOT")
+MODELS = model_file(PDK_ROOT, "sky130A")
 RECORD = ROOT / "sizing" / "ctle.json"
 
 
@@ -147,20 +151,21 @@ def test_check_passes_on_agreement_and_lists_a_miss(tmp_path):
     report = tmp_path / "ctle.md"
     report.write_text("# Sizing\n\n" + ctle.AGREEMENT_HEADING + "\n\nNot checked yet.\n")
     fresh = ctle.repredict(record(), ROOT / "designs" / "ctle.toml", ROOT / "build" / "gmid",
-                           ROOT / "build" / "gmid" / "passives.json")
+                           ROOT / "build" / "gmid" / "passives.json", MODELS, "sky130A")
 
-    def simulate(netlist, folder, pdk_root=None):
+    def simulate(netlist, folder, models=None):
         return simulated_from(fresh)
 
     arguments = (ROOT / "sizing" / "ctle.json", report, "netlist.spice", tmp_path,
-                 ROOT / "designs" / "ctle.toml", ROOT / "build" / "gmid", ROOT / "build" / "gmid" / "passives.json")
+                 ROOT / "designs" / "ctle.toml", ROOT / "build" / "gmid", ROOT / "build" / "gmid" / "passives.json",
+                 PDK_ROOT, "sky130A")
     assert ctle.check(*arguments, simulate=simulate, log=lambda line: None) == []
     assert "Misses: none." in report.read_text()
 
     shifted = copy.deepcopy(fresh)
     shifted["devices"]["M3N"]["id"] *= 1.2
 
-    def simulate_off(netlist, folder, pdk_root=None):
+    def simulate_off(netlist, folder, models=None):
         return simulated_from(shifted)
 
     misses = ctle.check(*arguments, simulate=simulate_off, log=lambda line: None)
@@ -174,8 +179,8 @@ def test_stale_record_is_a_miss(tmp_path):
     path = tmp_path / "ctle.json"
     path.write_text(json.dumps(stale_record))
     fresh = ctle.repredict(stale_record, ROOT / "designs" / "ctle.toml", ROOT / "build" / "gmid",
-                           ROOT / "build" / "gmid" / "passives.json")
+                           ROOT / "build" / "gmid" / "passives.json", MODELS, "sky130A")
     misses = ctle.check(path, tmp_path / "none.md", "netlist.spice", tmp_path, ROOT / "designs" / "ctle.toml",
-                        ROOT / "build" / "gmid", ROOT / "build" / "gmid" / "passives.json",
+                        ROOT / "build" / "gmid", ROOT / "build" / "gmid" / "passives.json", PDK_ROOT, "sky130A",
                         simulate=lambda *args, **kwargs: simulated_from(fresh), log=lambda line: None)
     assert misses and misses[0].startswith("record differs")

@@ -1,8 +1,11 @@
+import os
+
 import numpy as np
 import pytest
 
 from lode_sizer.cli import main
 from lode_sizer.gmid import QUANTITIES, Table, falling_side
+from lode_sizer.kit import model_file
 from lode_sizer.plots import FILES, ID_W_FLOOR, curves, limits
 
 PNG = b"\x89PNG\r\n\x1a\n"
@@ -47,7 +50,7 @@ def smooth_table(devices=None):
         "generator": "tests/test_plots.py",
         "corner": "tt",
         "temperature": 27,
-        "model_file": "none, made-up curves",
+        "model_file": str(model_file(os.environ.get("PDK_ROOT"), "sky130A")),  # made-up curves
         "devices": devices,
     }
     return Table(meta, lengths, vgs, vds, vsb, arrays)

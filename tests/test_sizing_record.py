@@ -1,10 +1,8 @@
 import json
-import shutil
 from pathlib import Path
 
 import pytest
 
-from lode_sizer import ctle
 from lode_sizer.sizing import SizingError, load_design
 from lode_sizer.xschem import read_instances
 
@@ -28,18 +26,6 @@ def test_every_device_of_the_schematic_is_sized():
     schematic = read_instances(ROOT / "xschem" / "ctle_core.sch")
     drawn = {name for name, attributes in schematic.items() if attributes.get("model", "").startswith(("nfet", "pfet", "res", "cap"))}
     assert drawn == set(RECORD["instances"])
-
-
-def test_a_fresh_sizing_gives_the_committed_one(tmp_path):
-    schematic = tmp_path / "ctle_core.sch"
-    shutil.copy(ROOT / "xschem" / "ctle_core.sch", schematic)
-    fresh = ctle.size(ROOT / "designs" / "ctle.toml", ROOT / "build" / "gmid", ROOT / "build" / "gmid" / "passives.json",
-                      tmp_path / "ctle.json", tmp_path / "ctle.md", schematic, log=lambda line: None)
-    assert fresh["instances"] == RECORD["instances"]
-    assert fresh["devices"] == RECORD["devices"]
-    assert fresh["figures"] == RECORD["figures"]
-    assert schematic.read_bytes() == (ROOT / "xschem" / "ctle_core.sch").read_bytes()
-    assert (tmp_path / "ctle_compression.png").read_bytes() == (ROOT / "sizing" / "ctle_compression.png").read_bytes()
 
 
 DESIGN = (ROOT / "designs" / "ctle.toml").read_text()

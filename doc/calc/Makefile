@@ -6,7 +6,7 @@ ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT is not set)
 endif
 
-.PHONY: all sweep gmid-benchmark sizing-model bias
+.PHONY: all sweep gmid-benchmark size-benchmark sizing-model bias
 
 all: $(DECKS:%=$(RUN)/%/ngspice.out)
 
@@ -36,6 +36,16 @@ gmid-benchmark: gmid_benchmark.py
 	mkdir -p $(RUN)
 	$(PYTHON) gmid_benchmark.py --out $(RUN)/gmid_benchmark > $(RUN)/gmid_benchmark.txt
 	cat $(RUN)/gmid_benchmark.txt
+
+# SIZING BENCHMARK
+# `lode-sizer size ctle` of the commit OLD against this checkout's last commit, alternating,
+# on one core. Nothing else should run meanwhile.
+OLD ?= 47e7ea4
+size-benchmark: size_benchmark.py
+	$(MAKE) -C ../.. venv tables passives
+	mkdir -p $(RUN)
+	$(PYTHON) size_benchmark.py --old $(OLD) --out $(RUN)/size_benchmark > $(RUN)/size_benchmark.txt
+	cat $(RUN)/size_benchmark.txt
 
 # SIZING MODEL AT THE HAND SIZES
 # The tool's model of the core at tt, evaluated at the sizes of the hand calculation.

@@ -11,9 +11,25 @@ make
 make test
 ```
 
-`make` installs what is missing into build/venv, sweeps the gm/ID tables of the six corners into build/gmid (`lode-sizer tables`) and characterises the kit's `res_high_po_1p41` and `cap_mim_m3_1` at their R and C corners (`lode-sizer passives`). It then sizes the equalizer core (`lode-sizer size ctle`), netlists the schematics and builds the layouts into build/, and redraws the gm/ID, fT and gain plots in doc/figures from the tt 27 C table (`lode-sizer plots`). `make test` also runs the sizing check, pytest and the sign-off.
+`make` builds, in this order:
 
-The sizing reads its targets from designs/ctle.toml and writes the W, L and nf of every device of xschem/ctle_core.sch in place, the sizing record sizing/ctle.json and the report sizing/ctle.md. These three files are committed and remade only when the design file or the tool changes, because a fresh table sweep of the same models gives the same sizes. The core's layout generator, layout/ctle_core.tcl, draws every device at the size in the record, and stops with an error if the schematic's netlist gives any device another size. `lode-sizer check ctle` (`make check`) predicts each device's operating point again from the tables for the recorded sizes, simulates the netlisted schematic at tt in ngspice and fails when a device's gm or ID differs by more than 15 %, or when the DC gain, gain range, fp, fz, output pole, bandwidth or compression misses its bound. It writes the comparison into the last section of sizing/ctle.md.
+| Step | Command | Output | When |
+|---|---|---|---|
+| Python environment | pip | build/venv, with the command build/venv/bin/lode-sizer | when missing or pyproject.toml changes |
+| gm/ID tables of six corners | `lode-sizer tables` | build/gmid/*.npz | when missing or the sweep code changes |
+| `res_high_po_1p41` and `cap_mim_m3_1` at their R and C corners | `lode-sizer passives` | build/gmid/passives.json | when missing or its code changes |
+| sizing of the equalizer core | `lode-sizer size ctle` | sizing/ctle.json, sizing/ctle.md, sizing/ctle_compression.png and the sizes in xschem/ctle_core.sch | on every run |
+| schematic netlists | xschem | build/netlist/{ctle_core,ctle_bias,ctle}.spice | when a schematic changes |
+| layouts | Magic | build/layout/{ctle_core,ctle_bias,ctle}.gds | when a netlist, the sizing or a generator changes |
+| gm/ID, fT and gain plots from the tt 27 C table | `lode-sizer plots` | doc/figures/gmid_*.png | when the tt table or the plot code changes |
+
+It ends with a short list of what it built and where. `make test` also runs the sizing check, pytest and the sign-off. The kit is `$PDK` under `$PDK_ROOT`, and sky130A when `$PDK` is not set. Every `lode-sizer` command takes it from there or from `--pdk` and `--pdk-root`, and stops with an error naming the kits it found if the kit is missing.
+
+After `make`, the tool runs as `build/venv/bin/lode-sizer` (for example `build/venv/bin/lode-sizer --version`, or `build/venv/bin/lode-sizer size ctle --help`), or as plain `lode-sizer` after `. build/venv/bin/activate`. The install is editable, so it runs the code of this checkout. Run it from the root of the repository, because its default paths (designs/ctle.toml, build/gmid, sizing/) are relative to it.
+
+The sizing reads its targets from designs/ctle.toml and writes the W, L and nf of every device of xschem/ctle_core.sch in place, the sizing record sizing/ctle.json, the report sizing/ctle.md and its compression plot. These files are committed. A re-size writes only the files whose bytes change, all of them or none, and prints every schematic attribute that it changed with its old and new value. A sizing that changes nothing leaves every file as it was, so `make` sizes on every run without touching the tree. The run time and the number of table look-ups go to the terminal only. Before any sizing, every figure of the design file is checked against its range, and each table is checked against its file name and the kit: a table whose recorded corner or temperature is not the one its name gives (build/gmid/ss_125.npz must hold ss at 125 C), or that was swept with another kit or model library, is refused with an error naming the file, and nothing is written. An interrupt (Ctrl-C) prints one line and exits with status 130 with every file either old or wholly new.
+
+The core's layout generator, layout/ctle_core.tcl, draws every device at the size in the record, and stops with an error if the schematic's netlist gives any device another size. `lode-sizer check ctle` (`make check`) predicts each device's operating point again from the tables for the recorded sizes, simulates the netlisted schematic at tt in ngspice and fails when a device's gm or ID differs by more than 15 %, or when the DC gain, gain range, fp, fz, output pole, bandwidth or compression misses its bound. It writes the comparison into the last section of sizing/ctle.md.
 
 The top cell `ctle` (xschem/ctle.sch) holds the core and its bias cell `ctle_bias` (xschem/ctle_bias.sch), whose sizes come from schematic simulations and not from lode-sizer: the constant-gm reference and start-up, the VC and VG converters, the common-mode replicas and power-down. doc/ctle.md describes it. `make netlist` writes build/netlist/ctle.spice with all three subcircuits, and `make layout` draws the bias with layout/ctle_bias.tcl and places it under the core with layout/ctle.tcl. The top cell's benches in benches/ (op, pd, wake, ac and large_top) each have a body, ctle_NAME_body.sp, on .param names only, and a short-form wrapper, ctle_NAME.sp, which sign-off runs.
 

@@ -92,10 +92,6 @@ ss_cold_lowv is ss at -40 C and 1.62 V with high R and C, and ff_cold_highv_high
 
 ![Predicted compression over VSH](ctle_compression.png)
 
-## Benchmark
-
-`lode-sizer size ctle` took 52.5 s and made 998317 table look-ups on the run that wrote this file.
-
 ## Agreement with ngspice at tt
 
 From `lode-sizer check ctle`, which simulates build/netlist/ctle_core.spice with ngspice at tt. gm and ID must agree within 15 %. The shunt carries no current, so its conductance at VSH = 0 stands for its gm.
