@@ -433,6 +433,56 @@ def bracket(axis, value, name):
     return lower, upper, float(min(max(weight, 0.0), 1.0))
 
 
+class Axis:
+    """One table axis, bracketed as bracket() does it, with its ends and spans worked out once."""
+
+    def __init__(self, values, name):
+        self.name = name
+        self.points = [float(value) for value in values]
+        self.spans = [0.0] + [high - low for low, high in zip(self.points, self.points[1:])]
+        self.low = self.points[0] - 1e-9
+        self.high = self.points[-1] + 1e-9
+        self.last = len(self.points) - 1
+        self.inner = np.array(self.points[1:-1])
+        self.below = np.array([math.nan] + self.points[:-1])  # the point below each upper index
+        self.span_array = np.array(self.spans)
+
+    def bracket(self, value):
+        if not self.low <= value <= self.high:
+            raise GridError(f"{self.name} = {value:g} is outside the table's {self.points[0]:g} to {self.points[-1]:g}")
+        upper = bisect.bisect_left(self.points, value)
+        if upper < 1:
+            upper = 1
+        elif upper > self.last:
+            upper = self.last
+        weight = (value - self.points[upper - 1]) / self.spans[upper]
+        if weight < 0.0:
+            weight = 0.0
+        elif weight > 1.0:
+            weight = 1.0
+        return upper - 1, upper, float(weight)
+
+    def ends(self, values):
+        """The lowest and highest of values, or None where one lies off the axis as bracket() judges it."""
+        if not values.size:
+            return self.points[0], self.points[0]
+        lowest, highest = values.min(), values.max()
+        return (lowest, highest) if self.low <= lowest and highest <= self.high else None
+
+    def outside(self, values):
+        return ~((self.low <= values) & (values <= self.high))
+
+    def brackets(self, values, ends):
+        """bracket() of each of values, which ends() has passed: the upper index and the weight."""
+        # one past the inner points below the value is bracket()'s upper index, kept within 1 to last
+        upper = np.searchsorted(self.inner, values) + 1
+        weight = (values - self.below[upper]) / self.span_array[upper]
+        if ends[0] < self.points[0] or ends[1] > self.points[-1]:
+            weight[weight < 0.0] = 0.0
+            weight[weight > 1.0] = 1.0
+        return upper, weight
+
+
 def falling_side(gm_id):
     """First VGS index of the run at the top of the sweep over which gm/ID falls, or None."""
     start = gm_id.size - 1
@@ -476,9 +526,17 @@ class Lookup:
         self.device = device
         self.width = widths[matches[0]]
         self.index = matches[0]
-        self.count = 0  # queries answered, for the sizing benchmark
-        self._cache = {}
+        self.count = 0  # bias points looked up, for the sizing benchmark
         self._axes = {name: getattr(table, name).tolist() for name in ("lengths", "vgs", "vds", "vsb")}
+        self._gate = Axis(table.vgs, "VGS")
+        self._drain = Axis(table.vds, "VDS")
+        self._body = Axis(table.vsb, "VSB")
+        self._length = Axis(table.lengths, "L")
+        self._drain_stride = table.vsb.size
+        self._gate_stride = table.vds.size * table.vsb.size
+        self._spans = {}
+        self._flat = {}
+        self._banks = {}
 
     def _plane(self, quantity, length_index, vds, vsb):
         """A quantity against VGS at one length, interpolated in VDS and VSB."""
@@ -496,54 +554,90 @@ class Lookup:
             ]
         )
 
-    def _over_length(self, length, function):
+    # The look-ups below read one length's plane of a quantity flattened, at gate * gate
+    # stride + drain * drain stride + bulk, as an array for many points and through a
+    # memoryview for one, which is much quicker than indexing the array for a single value.
+    def _flat_plane(self, quantity, length_index):
+        key = (quantity, length_index)
+        if key not in self._flat:
+            plane = np.ascontiguousarray(self.table.values(self.device, quantity)[self.index, length_index], dtype=float)
+            flat = plane.reshape(-1)
+            self._flat[key] = (flat, memoryview(flat))
+        return self._flat[key]
+
+    def _length_span(self, length):
+        span = self._spans.get(length)
+        if span is None:
+            l0, l1, _ = self._length.bracket(length)
+            lengths = self.table.lengths
+            weight = math.log(length / lengths[l0]) / math.log(lengths[l1] / lengths[l0])
+            span = self._spans[length] = (l0, l1, min(max(weight, 0.0), 1.0))
+        return span
+
+    def _over_length(self, length, function, *arguments):
         # Between two lengths the figures follow powers of L (ID/W about 1/L, fT about
         # 1/L^2), which straight lines between 2 and 4 um overstate by 12 to 15 %, so
         # positive figures are interpolated on logarithms of both.
-        l0, l1, _ = bracket(self._axes["lengths"], length, "L")
-        lengths = self.table.lengths
-        weight = math.log(length / lengths[l0]) / math.log(lengths[l1] / lengths[l0])
-        weight = min(max(weight, 0.0), 1.0)
+        l0, l1, weight = self._length_span(length)
         if weight == 0.0:
-            return function(l0)
+            return function(l0, *arguments)
         if weight == 1.0:
-            return function(l1)
-        low, high = function(l0), function(l1)
+            return function(l1, *arguments)
+        low, high = function(l0, *arguments), function(l1, *arguments)
         if low > 0 and high > 0:
             return float(np.exp((1 - weight) * np.log(low) + weight * np.log(high)))
         return (1 - weight) * low + weight * high
 
+    def _blend(self, length_index, quantity, cells):
+        _, data = self._flat_plane(quantity, length_index)
+        total = 0.0
+        for offset, weight in cells:
+            total = total + weight * data[offset]
+        return total
+
     def at_vgs(self, quantity, length, vgs, vds, vsb=0.0):
         """A quantity at a bias point."""
         self.count += 1
-        g0, g1, gw = bracket(self._axes["vgs"], vgs, "VGS")
-        d0, d1, dw = bracket(self._axes["vds"], vds, "VDS")
-        s0, s1, sw = bracket(self._axes["vsb"], vsb, "VSB")
-        corners = [
-            (gate, drain, bulk, gate_weight * drain_weight * bulk_weight)
-            for gate, gate_weight in ((g0, 1 - gw), (g1, gw))
-            for drain, drain_weight in ((d0, 1 - dw), (d1, dw))
-            for bulk, bulk_weight in ((s0, 1 - sw), (s1, sw))
-        ]
-
-        def one(length_index):
-            if quantity == "vgs":
-                return float(vgs)
-            data = self.table.values(self.device, quantity)[self.index, length_index]
-            return blend([(weight, data[gate, drain, bulk]) for gate, drain, bulk, weight in corners])
-
-        value = self._over_length(length, one)
-        if not np.isfinite(value):
+        g0, g1, gw = self._gate.bracket(vgs)
+        d0, d1, dw = self._drain.bracket(vds)
+        s0, s1, sw = self._body.bracket(vsb)
+        if quantity == "vgs":
+            value = self._over_length(length, lambda length_index: float(vgs))
+        else:
+            # points of zero weight are left out, so a grid point never reads its neighbours
+            cells = []
+            for gate, gate_weight in ((g0, 1 - gw), (g1, gw)):
+                for drain, drain_weight in ((d0, 1 - dw), (d1, dw)):
+                    pair = gate_weight * drain_weight
+                    offset = gate * self._gate_stride + drain * self._drain_stride
+                    for bulk, bulk_weight in ((s0, 1 - sw), (s1, sw)):
+                        weight = pair * bulk_weight
+                        if weight != 0.0:
+                            cells.append((offset + bulk, weight))
+            value = self._over_length(length, self._blend, quantity, cells)
+        if not math.isfinite(value):
             raise GridError(f"{self.device} has no {quantity} at VGS {vgs:g} V, VDS {vds:g} V (no drain current)")
         return float(value)
 
-    def _planes(self, length_index):
-        if length_index not in self._cache:
-            self._cache[length_index] = (
-                self.table.values(self.device, "id_w")[self.index, length_index],
-                self.table.values(self.device, "gm_id")[self.index, length_index],
-            )
-        return self._cache[length_index]
+    def _current(self, length_index, g0, g1, cells, t, step):
+        # Hermite cubic between the two VGS points, falling back to the straight line where
+        # the sweep has no current and so no gm
+        _, id_w = self._flat_plane("id_w", length_index)
+        _, gm_id = self._flat_plane("gm_id", length_index)
+        i0 = m0 = i1 = m1 = 0.0
+        for offset, weight in cells:
+            value = id_w[g0 + offset]
+            i0 += weight * value
+            m0 += weight * value * gm_id[g0 + offset]
+        for offset, weight in cells:
+            value = id_w[g1 + offset]
+            i1 += weight * value
+            m1 += weight * value * gm_id[g1 + offset]
+        if not (math.isfinite(m0) and math.isfinite(m1)):
+            return (1 - t) * i0 + t * i1
+        square, cube = t**2, t**3
+        return ((2 * cube - 3 * square + 1) * i0 + (cube - 2 * square + t) * step * m0
+                + (-2 * cube + 3 * square) * i1 + (cube - square) * step * m1)
 
     def current(self, length, vgs, vds, vsb=0.0):
         """ID/W at a bias point, smooth in VGS.
@@ -553,37 +647,31 @@ class Lookup:
         25 mV step to the next as a straight line's does. VDS and VSB stay linear.
         """
         self.count += 1
-        g0, g1, gw = bracket(self._axes["vgs"], vgs, "VGS")
-        d0, d1, dw = bracket(self._axes["vds"], vds, "VDS")
-        s0, s1, sw = bracket(self._axes["vsb"], vsb, "VSB")
-        step = self._axes["vgs"][g1] - self._axes["vgs"][g0]
-
-        weights = [((d0, s0), (1 - dw) * (1 - sw)), ((d0, s1), (1 - dw) * sw),
-                   ((d1, s0), dw * (1 - sw)), ((d1, s1), dw * sw)]
-        weights = [(corner, weight) for corner, weight in weights if weight != 0.0]
-
-        def one(length_index):
-            id_w, gm_id = self._planes(length_index)
-            ends = []
-            for gate in (g0, g1):
-                current = slope = 0.0
-                for (drain_index, bulk_index), weight in weights:
-                    value = id_w[gate, drain_index, bulk_index]
-                    current += weight * value
-                    slope += weight * value * gm_id[gate, drain_index, bulk_index]
-                ends.append((current, slope))
-            (i0, m0), (i1, m1) = ends
-            t = gw
-            if not (math.isfinite(m0) and math.isfinite(m1)):
-                # no gm where the sweep has no current, so the straight line stands there
-                return (1 - t) * i0 + t * i1
-            return ((2 * t**3 - 3 * t**2 + 1) * i0 + (t**3 - 2 * t**2 + t) * step * m0
-                    + (-2 * t**3 + 3 * t**2) * i1 + (t**3 - t**2) * step * m1)
-
-        value = self._over_length(length, one)
+        g0, g1, t = self._gate.bracket(vgs)
+        d0, d1, dw = self._drain.bracket(vds)
+        s0, s1, sw = self._body.bracket(vsb)
+        stride = self._drain_stride
+        cells = [cell for cell in ((d0 * stride + s0, (1 - dw) * (1 - sw)), (d0 * stride + s1, (1 - dw) * sw),
+                                   (d1 * stride + s0, dw * (1 - sw)), (d1 * stride + s1, dw * sw)) if cell[1] != 0.0]
+        value = self._over_length(length, self._current, g0 * self._gate_stride, g1 * self._gate_stride,
+                                  cells, t, self._gate.spans[g1])
         if not math.isfinite(value):
             raise GridError(f"{self.device} has no current at VGS {vgs:g} V, VDS {vds:g} V")
         return max(value, 0.0)
+
+    # MANY POINTS AT ONCE
+    def _bank(self, length):
+        if length not in self._banks:
+            self._banks[length] = Bank([(self, length)])
+        return self._banks[length]
+
+    def at_vgs_points(self, quantity, length, vgs, vds, vsb=0.0):
+        """at_vgs() at many bias points, given as arrays or numbers, as an array."""
+        return self._bank(length).at_vgs_points(quantity, 0, vgs, vds, vsb)
+
+    def current_points(self, length, vgs, vds, vsb=0.0):
+        """current() at many bias points, given as arrays or numbers, as an array."""
+        return self._bank(length).current_points(0, vgs, vds, vsb)
 
     def curve(self, quantity, length, vds, vsb=0.0):
         """A quantity over the table's whole VGS axis at one L, VDS and VSB."""
@@ -632,6 +720,174 @@ class Lookup:
     def current_density(self, gm_id, length, vds, vsb=0.0):
         """ID/W in A/um at a given gm/ID, L, VDS and VSB."""
         return self.at_gm_id("id_w", gm_id, length, vds, vsb)
+
+
+class Bank:
+    """Look-ups on tables of one grid, each at its own length, read together over arrays.
+
+    Every point names the member, a (Lookup, length) pair, that it is read from. Each
+    element is computed with the same operations in the same order as Lookup.at_vgs()
+    and Lookup.current() use, so that the two agree to the last bit. A point off the grid
+    or without a value is handed to the scalar function, which raises its own error.
+    """
+
+    def __init__(self, members):
+        self.members = list(members)
+        first = self.members[0][0]
+        for lookup, _ in self.members:
+            for name in ("vgs", "vds", "vsb"):
+                if not np.array_equal(getattr(lookup.table, name), getattr(first.table, name)):
+                    raise GridError(f"a bank needs tables of one grid, and their {name.upper()} axes differ")
+        self.axes = (first._gate, first._drain, first._body)
+        self.strides = (first._gate_stride, first._drain_stride)
+        gates, drains = first._gate_stride, first._drain_stride
+        # the eight table points around a bias point, gate outermost, from the one at the
+        # upper index on every axis
+        self.pattern = np.array([0, 1, drains, drains + 1, gates, gates + 1, gates + drains, gates + drains + 1])
+        self.pattern -= gates + drains + 1
+        self.spans = [lookup._length_span(length) for lookup, length in self.members]
+        self.weights = np.array([weight for _, _, weight in self.spans])
+        self.blended = np.array([weight not in (0.0, 1.0) for _, _, weight in self.spans])
+        self._data = {}
+
+    def _planes(self, quantity):
+        """All members' planes of a quantity end to end, with each member's offset at its two lengths."""
+        if quantity not in self._data:
+            planes, offsets, size = [], [], 0
+            for (lookup, _), (l0, l1, weight) in zip(self.members, self.spans):
+                ends = []
+                for length_index in ((l1,) if weight == 1.0 else (l0,) if weight == 0.0 else (l0, l1)):
+                    flat, _ = lookup._flat_plane(quantity, length_index)
+                    planes.append(flat)
+                    ends.append(size)
+                    size += flat.size
+                offsets.append((ends[0], ends[-1]))
+            self._data[quantity] = (np.concatenate(planes), np.array(offsets))
+        return self._data[quantity]
+
+    def _points(self, scalar, which, vgs, vds, vsb):
+        """The points as arrays, their member, the flat index of their upper table point and
+        their three weights, once the scalar function has refused any point off the grid."""
+        points = [np.asarray(value, dtype=float).ravel() for value in (vgs, vds, vsb)]
+        which = np.asarray(which, dtype=np.intp).ravel()
+        if not which.shape == points[0].shape == points[1].shape == points[2].shape:
+            which, *points = np.broadcast_arrays(which, *points)
+        ends = [axis.ends(values) for axis, values in zip(self.axes, points)]
+        if None in ends:
+            outside = np.logical_or.reduce([axis.outside(values) for axis, values in zip(self.axes, points)])
+            first = int(np.argmax(outside))
+            scalar(which[first], *(values[first] for values in points))
+        if len(self.members) == 1:
+            self.members[0][0].count += which.size
+        else:
+            for member, count in enumerate(np.bincount(which, minlength=len(self.members)).tolist()):
+                self.members[member][0].count += count
+        uppers, weights = zip(*(axis.brackets(values, bounds) for axis, values, bounds in zip(self.axes, points, ends)))
+        return which, points, uppers, weights
+
+    def _flat(self, uppers):
+        return uppers[0] * self.strides[0] + uppers[1] * self.strides[1] + uppers[2]
+
+    @staticmethod
+    def _pairs(weights):
+        """1 - w and w side by side, for each of the weights given."""
+        ends = np.array(weights)
+        return np.stack((1 - ends, ends), axis=-1)
+
+    def _finished(self, value, scalar, which, points):
+        # a sum of finite values of table size is finite, so one sum stands for the whole check
+        if not (math.isfinite(np.add.reduce(value)) or np.isfinite(value).all()):
+            first = int(np.argmin(np.isfinite(value)))
+            scalar(which[first], *(values[first] for values in points))
+        return value
+
+    def _over_length(self, which, read):
+        """read() at each point's length, blended on logarithms where a length lies between two."""
+        value = read(0, which)
+        if self.blended.any():
+            blended = self.blended[which]
+            if blended.any():
+                low, high = value[blended], read(1, which, blended)
+                weight = self.weights[which[blended]]
+                with np.errstate(divide="ignore", invalid="ignore"):
+                    logs = np.exp((1 - weight) * np.log(low) + weight * np.log(high))
+                value[blended] = np.where((low > 0) & (high > 0), logs, (1 - weight) * low + weight * high)
+        return value
+
+    def at_vgs_points(self, quantity, which, vgs, vds, vsb=0.0):
+        """Lookup.at_vgs() at many bias points, each read from member which."""
+        def scalar(member, *point):
+            lookup, length = self.members[member]
+            return lookup.at_vgs(quantity, length, *point)
+
+        which, points, uppers, weights = self._points(scalar, which, vgs, vds, vsb)
+        upper = self._flat(uppers)
+        if quantity == "vgs":
+            return self._over_length(which, lambda end, which, subset=slice(None): points[0][subset].copy())
+        gate, drain, body = self._pairs(weights)
+        weights = ((gate[:, :, np.newaxis] * drain[:, np.newaxis, :])[:, :, :, np.newaxis]
+                   * body[:, np.newaxis, np.newaxis, :]).reshape(-1, 8)
+        data, offsets = self._planes(quantity)
+
+        def read(end, which, subset=slice(None)):
+            terms = weights[subset] * data[(upper[subset] + offsets[which[subset], end])[:, np.newaxis] + self.pattern]
+            terms[weights[subset] == 0.0] = 0.0
+            total = 0.0 + terms[:, 0]
+            for column in range(1, 8):
+                total = total + terms[:, column]
+            return total
+
+        return self._finished(self._over_length(which, read), scalar, which, points)
+
+    def current_points(self, which, vgs, vds, vsb=0.0):
+        """Lookup.current() at many bias points, each read from member which."""
+        def scalar(member, *point):
+            lookup, length = self.members[member]
+            return lookup.current(length, *point)
+
+        which, points, uppers, (t, dw, sw) = self._points(scalar, which, vgs, vds, vsb)
+        upper = self._flat(uppers)
+        drain, body = self._pairs([dw, sw])
+        weights = (drain[:, :, np.newaxis] * body[:, np.newaxis, :]).reshape(-1, 1, 4)
+        unused = weights == 0.0
+        step = self.axes[0].span_array[uppers[0]]
+        id_w, offsets = self._planes("id_w")
+        gm_id, _ = self._planes("gm_id")
+
+        # Python's own power, which numpy's does not always match in the last bit
+        gate = t.tolist()
+        square = np.array([value**2 for value in gate])
+        cube = np.array([value**3 for value in gate])
+        three_square = 3 * square
+        hermite = (2 * cube - three_square + 1, (cube - 2 * square + t) * step, -2 * cube + three_square,
+                   (cube - square) * step)
+
+        def read(end, which, subset=slice(None)):
+            index = ((upper[subset] + offsets[which[subset], end])[:, np.newaxis] + self.pattern).reshape(-1, 2, 4)
+            terms = weights[subset] * id_w[index]
+            slopes = terms * gm_id[index]
+            skip = np.broadcast_to(unused[subset], index.shape)
+            terms[skip] = 0.0
+            slopes[skip] = 0.0
+            current = 0.0 + terms[:, :, 0]
+            slope = 0.0 + slopes[:, :, 0]
+            for column in range(1, 4):
+                current = current + terms[:, :, column]
+                slope = slope + slopes[:, :, column]
+            i0, i1, m0, m1 = current[:, 0], current[:, 1], slope[:, 0], slope[:, 1]
+
+            # Hermite cubic between the two VGS points, and the straight line where the sweep
+            # has no current and so no gm
+            a, b, c, d = (term[subset] for term in hermite)
+            value = a * i0 + b * m0 + c * i1 + d * m1
+            straight = ~(np.isfinite(m0) & np.isfinite(m1))
+            if straight.any():
+                value[straight] = ((1 - t[subset]) * i0 + t[subset] * i1)[straight]
+            return value
+
+        value = self._finished(self._over_length(which, read), scalar, which, points)
+        value[value < 0.0] = 0.0
+        return value
 
 
 # COMMAND

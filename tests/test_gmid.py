@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -8,7 +9,7 @@ import numpy as np
 import pytest
 
 from lode_sizer import gmid
-from lode_sizer.gmid import GridError, Lookup, Table, TableError
+from lode_sizer.gmid import Bank, GridError, Lookup, Table, TableError
 from tables import built_table
 
 CASES = Path(__file__).parent / "cases"
@@ -133,6 +134,100 @@ def test_lookup_needs_a_width_the_table_holds(small):
         Lookup(small, "nfet_03v3")
     with pytest.raises(TableError, match="no cgs_w"):
         Lookup(small, "nfet_01v8", 1.0).at_vgs("cgs_w", 0.2, 0.5, 0.5)
+
+
+# LOOK-UP OVER ARRAYS
+# The array look-ups must give the scalar ones to the last bit, at grid points, inside a
+# cell, at both ends of every axis and a hair beyond them, and between two lengths.
+POINTS = [  # VGS, VDS, VSB
+    (0.5, 0.5, 0.0),
+    (0.25, 0.75, 0.25),
+    (0.7, 0.3, 0.5),
+    (0.0, 0.0, 0.0),
+    (1.0, 1.0, 0.5),
+    (1.0 + 5e-10, 0.5, -5e-10),
+    (0.1, 0.0, 0.4),
+]
+
+
+def columns(points):
+    return [np.array(axis) for axis in zip(*points)]
+
+
+@pytest.mark.parametrize("length", [0.2, 0.3, 0.4])
+def test_lookup_over_arrays_matches_the_scalar_lookup(nfet, length):
+    vgs, vds, vsb = columns(POINTS)
+    assert nfet.current_points(length, vgs, vds, vsb).tolist() == [nfet.current(length, *point) for point in POINTS]
+    for quantity in ("id_w", "vth", "vgs"):
+        expected = [nfet.at_vgs(quantity, length, *point) for point in POINTS]
+        assert nfet.at_vgs_points(quantity, length, vgs, vds, vsb).tolist() == expected, quantity
+    # gm/ID has no value in the cells next to VDS = 0
+    conducting = [point for point in POINTS if point[1] >= 0.5]
+    expected = [nfet.at_vgs("gm_id", length, *point) for point in conducting]
+    assert nfet.at_vgs_points("gm_id", length, *columns(conducting)).tolist() == expected
+
+
+def test_lookup_over_arrays_counts_every_point(nfet):
+    nfet.current_points(0.2, *columns(POINTS))
+    nfet.at_vgs_points("id_w", 0.2, 0.5, 0.5, np.array([0.0, 0.25]))
+    assert nfet.count == len(POINTS) + 2
+
+
+def test_bank_reads_each_point_from_its_own_member(small):
+    narrow, wide = Lookup(small, "nfet_01v8", 1.0), Lookup(small, "nfet_01v8", 2.0)
+    bank = Bank([(narrow, 0.2), (wide, 0.3)])
+    which = np.arange(len(POINTS)) % 2
+    members = [(narrow, 0.2), (wide, 0.3)]
+    currents = [members[member][0].current(members[member][1], *point) for member, point in zip(which, POINTS)]
+    densities = [members[member][0].at_vgs("id_w", members[member][1], *point) for member, point in zip(which, POINTS)]
+    before = narrow.count, wide.count
+    assert bank.current_points(which, *columns(POINTS)).tolist() == currents
+    assert bank.at_vgs_points("id_w", which, *columns(POINTS)).tolist() == densities
+    assert (narrow.count - before[0], wide.count - before[1]) == (8, 6)
+
+
+def test_bank_refuses_tables_of_another_grid(small):
+    other = Table(small.meta, small.lengths, small.vgs, small.vds * 1.5, small.vsb, small.arrays)
+    with pytest.raises(GridError, match="VDS axes differ"):
+        Bank([(Lookup(small, "nfet_01v8", 1.0), 0.2), (Lookup(other, "nfet_01v8", 1.0), 0.2)])
+
+
+@pytest.mark.parametrize("length, point", [
+    (0.2, (1.001, 0.5, 0.0)),
+    (0.2, (0.5, -0.001, 0.0)),
+    (0.2, (0.5, 0.5, 0.501)),
+    (0.401, (0.5, 0.5, 0.0)),
+])
+def test_lookup_over_arrays_refuses_a_point_off_the_grid(nfet, length, point):
+    # the point off the grid comes second, after one that the look-up can read
+    vgs, vds, vsb = columns([(0.5, 0.5, 0.0), point])
+    with pytest.raises(GridError) as scalar:
+        nfet.current(length, *point)
+    with pytest.raises(GridError, match=re.escape(str(scalar.value))):
+        nfet.current_points(length, vgs, vds, vsb)
+    with pytest.raises(GridError) as scalar:
+        nfet.at_vgs("id_w", length, *point)
+    with pytest.raises(GridError, match=re.escape(str(scalar.value))):
+        nfet.at_vgs_points("id_w", length, vgs, vds, vsb)
+
+
+def test_lookup_over_arrays_refuses_a_point_without_drain_current(nfet):
+    with pytest.raises(GridError, match="no gm_id at VGS 0.5 V, VDS 0 V"):
+        nfet.at_vgs_points("gm_id", 0.2, 0.5, np.array([0.5, 0.0]), 0.0)
+
+
+def test_lookup_over_arrays_matches_the_scalar_lookup_on_a_built_table():
+    table = built_table("ss_125")
+    generator = np.random.default_rng(7)
+    vgs = np.concatenate([table.vgs[::9], generator.uniform(0.0, 1.8, 300)])
+    vds = np.concatenate([table.vds[::9], generator.uniform(0.0, 1.8, 300)])
+    vsb = np.concatenate([np.resize(table.vsb, table.vgs[::9].size), generator.uniform(0.0, 0.6, 300)])
+    for device, width, length in (("nfet_01v8", 3.6, 0.15), ("nfet_01v8", 4.0, 0.5), ("pfet_01v8", 3.0, 0.3)):
+        lookup = Lookup(table, device, width)
+        expected = [lookup.current(length, *point) for point in zip(vgs, vds, vsb)]
+        assert lookup.current_points(length, vgs, vds, vsb).tolist() == expected, device
+        expected = [lookup.at_vgs("cdd_w", length, *point) for point in zip(vgs, vds, vsb)]
+        assert lookup.at_vgs_points("cdd_w", length, vgs, vds, vsb).tolist() == expected, device
 
 
 # STORAGE
