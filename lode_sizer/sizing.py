@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .gmid import GridError, Lookup, bracket
+from .gmid import Axis, GridError, Lookup
 
 TWO_PI = 2 * math.pi
 
@@ -203,6 +203,7 @@ class Core:
         self.lookups = {}
         self.diodes = {}
         self.beyond = {}  # corner: the highest VSB read at the table's top
+        self.axes = {}
 
     def lookup(self, corner, role):
         key = (corner.table, role)
@@ -237,11 +238,17 @@ class Core:
         }[part]
         return sheet * squares / width
 
+    def axis(self, corner, name):
+        key = (corner.table, name)
+        if key not in self.axes:
+            self.axes[key] = Axis(getattr(self.tables[corner.table], name), name.upper())
+        return self.axes[key]
+
     def grid(self, corner, vgs, vds, vsb):
         """A bias point held inside the table's axes."""
-        table = self.tables[corner.table]
-        return (min(max(vgs, 0.0), float(table.vgs[-1])), min(max(vds, 0.0), float(table.vds[-1])),
-                min(max(vsb, 0.0), float(table.vsb[-1])))
+        return (min(max(vgs, 0.0), self.axis(corner, "vgs").points[-1]),
+                min(max(vds, 0.0), self.axis(corner, "vds").points[-1]),
+                min(max(vsb, 0.0), self.axis(corner, "vsb").points[-1]))
 
     def note_sources(self, corner, *nodes):
         """Keep, for the report, the highest nfet source node that the table's VSB axis does not reach."""
@@ -405,7 +412,7 @@ class Core:
         # body transconductance from the VSB grid points around the bias, at fixed VGS and VDS
         gate, drain, body = self.grid(corner, vgs, vds, vsb)
         axis = self.tables[corner.table].vsb
-        lower, upper, _ = bracket(axis, body, "VSB")
+        lower, upper, _ = self.axis(corner, "vsb").bracket(body)
         spec = self.design.roles[role]
         lookup = self.lookup(corner, role)
         gmb = width * (lookup.at_vgs("id_w", spec.length, gate, drain, axis[lower])
@@ -473,7 +480,7 @@ class Core:
             square = (second - 2 * first) / (2 * step * step)
             return linear * vds + square * vds * vds
 
-        g0, g1, weight = bracket(table.vgs, vgs, "VGS")
+        g0, g1, weight = self.axis(corner, "vgs").bracket(vgs)
         low_current, high_current = at_gate(table.vgs[g0]), at_gate(table.vgs[g1])
         if weight == 0.0:
             current = low_current
@@ -584,26 +591,45 @@ class Core:
         # the flat sources' diffusion resistance, beyond what the table holds, adds to Rdeg
         rdeg_total = rdeg + 2 * self.series("flat", flat_w, "extra")
 
+        tail_w = design.roles["tail"].finger
+
+        # A Jacobian column moves one node, so most of its currents are those of the residual
+        # before it. They are kept for the whole solve and read back rather than looked up again.
+        flows = {}
+        shunts = {}
+
+        def current(role, width, vgs, vds, vsb):
+            key = (role, width, vgs, vds, vsb)
+            if key not in flows:
+                flows[key] = self.current(corner, role, width, vgs, vds, vsb)
+            return flows[key]
+
+        def shunt_current(high, low):
+            key = (high, low)
+            if key not in shunts:
+                shunts[key] = self.shunt_current(corner, sizes.shunt_width, high, low, vsh)
+            return shunts[key]
+
         def residual(x):
             vop, von, sfp, sfn, td, tx = x
-            i1p = self.current(corner, "flat", flat_w, vcm + vid / 2 - sfp, von - sfp, sfp)
-            i1n = self.current(corner, "flat", flat_w, vcm - vid / 2 - sfn, vop - sfn, sfn)
+            i1p = current("flat", flat_w, vcm + vid / 2 - sfp, von - sfp, sfp)
+            i1n = current("flat", flat_w, vcm - vid / 2 - sfn, vop - sfn, sfn)
             through = (sfp - sfn) / rdeg_total
-            i4p = self.current(corner, "boost", sizes.boost_width, vcm - td, von - td, td)
-            i4n = self.current(corner, "boost", sizes.boost_width, vcm - td, vop - td, td)
-            i3p = self.current(corner, "cross", sizes.cross_width, vop - tx, von - tx, tx)
-            i3n = self.current(corner, "cross", sizes.cross_width, von - tx, vop - tx, tx)
+            i4p = current("boost", sizes.boost_width, vcm - td, von - td, td)
+            i4n = current("boost", sizes.boost_width, vcm - td, vop - td, td)
+            i3p = current("cross", sizes.cross_width, vop - tx, von - tx, tx)
+            i3n = current("cross", sizes.cross_width, von - tx, vop - tx, tx)
             if vop >= von:
-                shunt = self.shunt_current(corner, sizes.shunt_width, vop, von, vsh)
+                shunt = shunt_current(vop, von)
             else:
-                shunt = -self.shunt_current(corner, sizes.shunt_width, von, vop, vsh)
+                shunt = -shunt_current(von, vop)
             return np.array([
                 (vdd - vop) / rl - i1n - i4n - i3n - shunt,
                 (vdd - von) / rl - i1p - i4p - i3p + shunt,
-                i1p - self.tail_current(corner, sizes.flat_units, diode, sfp) - through,
-                i1n - self.tail_current(corner, sizes.flat_units, diode, sfn) + through,
-                i4p + i4n - self.tail_current(corner, sizes.boost_units, dummy_diode, td),
-                i3p + i3n - self.tail_current(corner, sizes.cross_units, diode, tx),
+                i1p - current("tail", sizes.flat_units * tail_w, diode, sfp, 0.0) - through,
+                i1n - current("tail", sizes.flat_units * tail_w, diode, sfn, 0.0) + through,
+                i4p + i4n - current("tail", sizes.boost_units * tail_w, dummy_diode, td, 0.0),
+                i3p + i3n - current("tail", sizes.cross_units * tail_w, diode, tx, 0.0),
             ])
 
         # Newton's method, keeping a Jacobian while the residual keeps falling fast
