@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .gmid import Axis, GridError, Lookup
+from .gmid import Axis, Bank, GridError, Lookup
 
 TWO_PI = 2 * math.pi
 
@@ -204,6 +204,7 @@ class Core:
         self.diodes = {}
         self.beyond = {}  # corner: the highest VSB read at the table's top
         self.axes = {}
+        self.banks = {}
 
     def lookup(self, corner, role):
         key = (corner.table, role)
@@ -490,6 +491,101 @@ class Core:
             current = (1 - weight) * low_current + weight * high_current
         return width * max(current, 0.0)
 
+    # MANY BIAS POINTS AT ONCE
+    # current(), shunt_current() and channel_current() over arrays, each element computed
+    # exactly as the scalar function computes it.
+    def held(self, corner, name, values):
+        """grid() of an array of values on one axis."""
+        values = np.where(0.0 > values, 0.0, values)
+        top = self.axis(corner, name).points[-1]
+        values[top < values] = top
+        return values
+
+    def bank(self, corner, roles):
+        """The look-ups of several roles at one corner, read together."""
+        key = (corner.table, roles)
+        if key not in self.banks:
+            self.banks[key] = Bank([(self.lookup(corner, role), self.design.roles[role].length) for role in roles])
+        return self.banks[key]
+
+    def currents(self, corner, roles, which, width, vgs, vds, vsb):
+        """current() of many devices, each of role roles[which]."""
+        on = ~((vgs <= 0) | (vds <= 0))
+        everywhere = bool(on.all())
+        if not everywhere:
+            result = np.zeros(vgs.shape)
+            if not on.any():
+                return result
+            which, vgs, vds, vsb, width = which[on], vgs[on], vds[on], vsb[on], np.broadcast_to(width, on.shape)[on]
+        values = width * self.bank(corner, roles).current_points(
+            which, self.held(corner, "vgs", vgs), self.held(corner, "vds", vds), self.held(corner, "vsb", vsb))
+        if everywhere:
+            return values
+        result[on] = values
+        return result
+
+    def shunt_currents(self, corner, width, high, low, vsh):
+        series = self.series("shunt", width, "extra")
+        current = np.zeros(high.shape)
+        for _ in range(5):
+            current = self.channel_currents(corner, width, high - series * current, low + series * current, vsh)
+        return current
+
+    def channel_currents(self, corner, width, high, low, vsh):
+        result = np.zeros(high.shape)
+        on = ~((high - vsh <= 0) | (high - low <= 0))
+        if not on.all():
+            if not on.any():
+                return result
+            high, low, vsh = high[on], low[on], vsh[on]
+        vgs = self.held(corner, "vgs", high - vsh)
+        vds = self.held(corner, "vds", high - low)
+        vsb = self.held(corner, "vsb", corner.vdd - high)
+        table = self.tables[corner.table]
+        step = table.vds[1]
+        axis = self.axis(corner, "vgs")
+        ends = axis.ends(vgs)
+        if ends is None:
+            axis.bracket(vgs[np.argmax(axis.outside(vgs))])
+        upper, weight = axis.brackets(vgs, ends)
+
+        # the current at the grid VGS below and above, each read at VDS, or on the parabola
+        # through zero and the first two VDS steps, in one look-up
+        bank = self.bank(corner, ("shunt",))
+        gates = np.concatenate([table.vgs[upper - 1], table.vgs[upper]])
+        drains = np.concatenate([vds, vds])
+        bodies = np.concatenate([vsb, vsb])
+        wide = drains >= 2 * step
+        if wide.all():
+            at_gate = bank.at_vgs_points("id_w", 0, gates, drains, bodies)
+        else:
+            narrow = slice(None) if not wide.any() else ~wide
+            count = gates[narrow].size
+            read = bank.at_vgs_points(
+                "id_w", 0, np.concatenate([gates[wide], gates[narrow], gates[narrow]]),
+                np.concatenate([drains[wide], np.full(count, step), np.full(count, 2 * step)]),
+                np.concatenate([bodies[wide], bodies[narrow], bodies[narrow]]))
+            first, second = read[read.size - 2 * count:read.size - count], read[read.size - count:]
+            linear = (4 * first - second) / (2 * step)
+            square = (second - 2 * first) / (2 * step * step)
+            at_gate = np.empty(gates.shape)
+            at_gate[wide] = read[:read.size - 2 * count]
+            at_gate[narrow] = linear * drains[narrow] + square * drains[narrow] * drains[narrow]
+
+        low_current, high_current = at_gate[:vgs.size], at_gate[vgs.size:]
+        current = (1 - weight) * low_current + weight * high_current
+        logs = (weight != 0.0) & (low_current > 0) & (high_current > 0)
+        if logs.any():
+            # math's own exp and log, which numpy's may not match to the last bit
+            current[logs] = [math.exp((1 - w) * math.log(a) + w * math.log(b)) for w, a, b in
+                             zip(weight[logs].tolist(), low_current[logs].tolist(), high_current[logs].tolist())]
+        current = np.where(weight == 0.0, low_current, current)
+        current[current < 0.0] = 0.0
+        if on.all():
+            return width * current
+        result[on] = width * current
+        return result
+
     # SMALL-SIGNAL FIGURES
     def response(self, sizes, corner, boost_fraction=0.0, vsh=None, wiring=False, point=None):
         """Small-signal quantities of the differential half circuit."""
@@ -663,6 +759,109 @@ class Core:
                 return x
         raise SizingError(f"the large-signal solve did not converge at {corner.name}, VSH {vsh:.3f} V, input {vid * 1e3:.0f} mV")
 
+    def transfers(self, sizes, corner, vid, vsh, starts, point):
+        """transfer() at an array of VSH values, one row of starts each.
+
+        The rows run side by side, but each takes exactly the steps that transfer() takes
+        for it alone. A row that fails raises a SizingError without the detail, which
+        transfer() gives when the scan is repeated point by point.
+        """
+        design = self.design
+        vdd = corner.vdd
+        vcm = point["vcm"]
+        rl = point["rl"]
+        rdeg = self.resistance(corner, sizes.rdeg_length)
+        diode = point["flat_diode"]
+        dummy_diode = self.diode_vgs(corner, design.supply["unit_current"])
+        flat_w = sizes.flat_nf * design.roles["flat"].finger
+        rdeg_total = rdeg + 2 * self.series("flat", flat_w, "extra")
+        tail_w = design.roles["tail"].finger
+
+        def between(vop, von, vsh):
+            forward = vop >= von
+            shunt = self.shunt_currents(corner, sizes.shunt_width, np.where(forward, vop, von),
+                                        np.where(forward, von, vop), vsh)
+            return np.where(forward, shunt, -shunt)
+
+        # the ten device currents of a residual, as members of one bank: the flat pair, the
+        # boost pair, the cross-coupled pair and the four tails
+        roles = ("flat", "boost", "cross", "tail")
+        members = [0, 0, 1, 1, 2, 2, 3, 3, 3, 3]
+        widths = [flat_w, flat_w, sizes.boost_width, sizes.boost_width, sizes.cross_width, sizes.cross_width,
+                  sizes.flat_units * tail_w, sizes.flat_units * tail_w, sizes.boost_units * tail_w,
+                  sizes.cross_units * tail_w]
+
+        def residuals(x, vsh, shunt=None):
+            vop, von, sfp, sfn, td, tx = x.T
+            count = len(x)
+            diodes = np.full(count, diode)
+            currents = self.currents(
+                corner, roles, np.repeat(members, count), np.repeat(widths, count),
+                np.concatenate([vcm + vid / 2 - sfp, vcm - vid / 2 - sfn, vcm - td, vcm - td, vop - tx, von - tx,
+                                diodes, diodes, np.full(count, dummy_diode), diodes]),
+                np.concatenate([von - sfp, vop - sfn, von - td, vop - td, von - tx, vop - tx, sfp, sfn, td, tx]),
+                np.concatenate([sfp, sfn, td, td, tx, tx, np.zeros(4 * count)]))
+            i1p, i1n, i4p, i4n, i3p, i3n, flat_p, flat_n, boost, cross = currents.reshape(10, count)
+            through = (sfp - sfn) / rdeg_total
+            if shunt is None:
+                shunt = between(vop, von, vsh)
+            return np.stack([
+                (vdd - vop) / rl - i1n - i4n - i3n - shunt,
+                (vdd - von) / rl - i1p - i4p - i3p + shunt,
+                i1p - flat_p - through,
+                i1n - flat_n + through,
+                i4p + i4n - boost,
+                i3p + i3n - cross,
+            ], axis=1), shunt
+
+        x = np.array(starts, dtype=float)
+        vsh = np.asarray(vsh, dtype=float)
+        jacobians = np.empty((len(x), 6, 6))
+        built = np.zeros(len(x), dtype=bool)
+        previous = np.full(len(x), math.inf)
+        active = np.arange(len(x))
+        step = 1e-5
+        for _ in range(60):
+            f, shunt = residuals(x[active], vsh[active])
+            size = np.max(np.abs(f), axis=1)
+            moving = ~(size < 1e-11)
+            active, f, size, shunt = active[moving], f[moving], size[moving], shunt[moving]
+            if not active.size:
+                break
+
+            # Jacobian columns for the rows whose residual fell too slowly; the shunt sees
+            # only the outputs, so the four source columns keep the residual's shunt current
+            rebuild = ~built[active] | (size > 0.25 * previous[active])
+            if rebuild.any():
+                rows = active[rebuild]
+                shifted = np.repeat(x[rows, np.newaxis, :], 6, axis=1)
+                shifted[:, range(6), range(6)] += step
+                shunts = np.repeat(shunt[rebuild, np.newaxis], 6, axis=1)
+                outputs = shifted[:, :2].reshape(-1, 6)
+                shunts[:, :2] = between(outputs[:, 0], outputs[:, 1], np.repeat(vsh[rows], 2)).reshape(-1, 2)
+                columns, _ = residuals(shifted.reshape(-1, 6), np.repeat(vsh[rows], 6), shunts.reshape(-1))
+                columns = columns.reshape(-1, 6, 6)
+                jacobians[rows] = ((columns - f[rebuild, np.newaxis, :]) / step).transpose(0, 2, 1)
+                built[rows] = True
+            previous[active] = size
+
+            try:
+                delta = np.linalg.solve(jacobians[active], -f[:, :, np.newaxis])[:, :, 0]
+            except np.linalg.LinAlgError:
+                raise SizingError(f"a large-signal solve is singular at {corner.name}") from None
+            largest = np.max(np.abs(delta), axis=1)
+            clipped = largest > 0.05
+            delta[clipped] *= (0.05 / largest[clipped])[:, np.newaxis]
+            x[active] = x[active] + delta
+            active = active[~(largest < 1e-10)]
+            if not active.size:
+                break
+        else:
+            raise SizingError(f"a large-signal solve did not converge at {corner.name}")
+        for row in x:
+            self.note_sources(corner, *row[2:])
+        return x
+
     def compression(self, sizes, corner, step=VSH_STEP, coarse=None):
         """Worst DC gain compression at the largest input over VSH from 0 to VDD.
 
@@ -670,25 +869,52 @@ class Core:
         around the worst coarse point only, which the solver uses between its final runs.
         """
         point = self.bias(sizes, corner, 0.0)
+        beyond = dict(self.beyond)
+        try:
+            return self.scan(sizes, corner, step, coarse, point, side_by_side=True)
+        except (SizingError, GridError):
+            # point by point, the scan meets its first failure in order and says where
+            self.beyond.clear()
+            self.beyond.update(beyond)
+            return self.scan(sizes, corner, step, coarse, point, side_by_side=False)
+
+    def scan(self, sizes, corner, step, coarse, point, side_by_side):
+        """compression() at a given rest point.
+
+        Side by side, the rest points are solved in order, each from the one before, and
+        then the small and large inputs at every VSH at once. Otherwise each VSH is solved
+        in turn.
+        """
         rest_start = [point["vout"], point["vout"], point["flat_source"], point["flat_source"],
                       point["dummy_source"], point["cross_source"]]
         results = {}
 
-        def at(vsh, start):
-            rest = self.transfer(sizes, corner, 0.0, vsh, start, point)
-            small = self.transfer(sizes, corner, SMALL_INPUT, vsh, rest, point)
-            large = self.transfer(sizes, corner, COMPRESSION_INPUT, vsh, small, point)
+        def keep(vsh, small, large):
             small_gain = (small[0] - small[1]) / SMALL_INPUT
             large_gain = (large[0] - large[1]) / COMPRESSION_INPUT
             if small_gain <= 0 or large_gain <= 0:
                 raise SizingError(f"no positive gain at {corner.name}, VSH {vsh:.3f} V")
             results[round(vsh, 9)] = (20 * math.log10(small_gain / large_gain), small_gain, min(large[2], large[3]))
-            return rest
 
         def scan(values):
             start = rest_start
+            if not side_by_side:
+                for vsh in values:
+                    rest = self.transfer(sizes, corner, 0.0, vsh, start, point)
+                    small = self.transfer(sizes, corner, SMALL_INPUT, vsh, rest, point)
+                    large = self.transfer(sizes, corner, COMPRESSION_INPUT, vsh, small, point)
+                    keep(vsh, small, large)
+                    start = rest
+                return
+            rests = []
             for vsh in values:
-                start = at(vsh, start)
+                start = self.transfer(sizes, corner, 0.0, vsh, start, point)
+                rests.append(start)
+            if values:
+                small = self.transfers(sizes, corner, SMALL_INPUT, values, rests, point)
+                large = self.transfers(sizes, corner, COMPRESSION_INPUT, values, small, point)
+                for vsh, small_row, large_row in zip(values, small, large):
+                    keep(vsh, small_row, large_row)
 
         def grid(spacing, low=0.0, high=None):
             high = corner.vdd if high is None else high
@@ -698,7 +924,7 @@ class Core:
         if coarse:
             scan(grid(coarse))
             worst = max(results, key=lambda vsh: results[vsh][0])
-            scan(value for value in grid(step) if abs(value - worst) < coarse and round(value, 9) not in results)
+            scan([value for value in grid(step) if abs(value - worst) < coarse and round(value, 9) not in results])
         else:
             scan(grid(step))
         worst = max(results, key=lambda vsh: results[vsh][0])
