@@ -537,6 +537,7 @@ class Lookup:
         self._spans = {}
         self._flat = {}
         self._banks = {}
+        self._readers = {}
 
     def _plane(self, quantity, length_index, vds, vsb):
         """A quantity against VGS at one length, interpolated in VDS and VSB."""
@@ -619,25 +620,72 @@ class Lookup:
             raise GridError(f"{self.device} has no {quantity} at VGS {vgs:g} V, VDS {vds:g} V (no drain current)")
         return float(value)
 
-    def _current(self, length_index, g0, g1, cells, t, step):
-        # Hermite cubic between the two VGS points, falling back to the straight line where
-        # the sweep has no current and so no gm
-        _, id_w = self._flat_plane("id_w", length_index)
-        _, gm_id = self._flat_plane("gm_id", length_index)
-        i0 = m0 = i1 = m1 = 0.0
-        for offset, weight in cells:
-            value = id_w[g0 + offset]
-            i0 += weight * value
-            m0 += weight * value * gm_id[g0 + offset]
-        for offset, weight in cells:
-            value = id_w[g1 + offset]
-            i1 += weight * value
-            m1 += weight * value * gm_id[g1 + offset]
-        if not (math.isfinite(m0) and math.isfinite(m1)):
-            return (1 - t) * i0 + t * i1
-        square, cube = t**2, t**3
-        return ((2 * cube - 3 * square + 1) * i0 + (cube - 2 * square + t) * step * m0
-                + (-2 * cube + 3 * square) * i1 + (cube - square) * step * m1)
+    def _reader(self, length):
+        """current() at one length, with the planes and axes that it reads bound once."""
+        l0, l1, weight = self._length_span(length)
+        ends = (l0,) if weight == 0.0 else (l1,) if weight == 1.0 else (l0, l1)
+        planes = [(self._flat_plane("id_w", index)[1], self._flat_plane("gm_id", index)[1]) for index in ends]
+        gate, drain, body = self._gate, self._drain, self._body
+        gates, gate_spans, gate_last = gate.points, gate.spans, gate.last
+        drains, drain_spans, drain_last = drain.points, drain.spans, drain.last
+        bodies, body_spans, body_last = body.points, body.spans, body.last
+        gate_stride, drain_stride = self._gate_stride, self._drain_stride
+        offsets = (0, 1, drain_stride, drain_stride + 1)
+        lookup, isfinite, left = self, math.isfinite, bisect.bisect_left
+
+        def cubic(id_w, gm_id, low, cells, t, step):
+            # Hermite cubic between the two VGS points, falling back to the straight line where
+            # the sweep has no current and so no gm
+            high = low + gate_stride
+            i0 = m0 = i1 = m1 = 0.0
+            for offset, cell in cells:
+                value = id_w[low + offset]
+                i0 += cell * value
+                m0 += cell * value * gm_id[low + offset]
+                value = id_w[high + offset]
+                i1 += cell * value
+                m1 += cell * value * gm_id[high + offset]
+            if not (isfinite(m0) and isfinite(m1)):
+                return (1 - t) * i0 + t * i1
+            square, cube = t**2, t**3
+            return ((2 * cube - 3 * square + 1) * i0 + (cube - 2 * square + t) * step * m0
+                    + (-2 * cube + 3 * square) * i1 + (cube - square) * step * m1)
+
+        # Axis.bracket() written out for each axis, which saves a third of the time
+        def read(vgs, vds, vsb):
+            lookup.count += 1
+            vgs, vds, vsb = float(vgs), float(vds), float(vsb)
+            if not (gate.low <= vgs <= gate.high and drain.low <= vds <= drain.high and body.low <= vsb <= body.high):
+                gate.bracket(vgs)
+                drain.bracket(vds)
+                body.bracket(vsb)
+            g = left(gates, vgs)
+            g = 1 if g < 1 else gate_last if g > gate_last else g
+            t = (vgs - gates[g - 1]) / gate_spans[g]
+            t = 0.0 if t < 0.0 else 1.0 if t > 1.0 else t
+            d = left(drains, vds)
+            d = 1 if d < 1 else drain_last if d > drain_last else d
+            dw = (vds - drains[d - 1]) / drain_spans[d]
+            dw = 0.0 if dw < 0.0 else 1.0 if dw > 1.0 else dw
+            s = left(bodies, vsb)
+            s = 1 if s < 1 else body_last if s > body_last else s
+            sw = (vsb - bodies[s - 1]) / body_spans[s]
+            sw = 0.0 if sw < 0.0 else 1.0 if sw > 1.0 else sw
+            weights = ((1 - dw) * (1 - sw), (1 - dw) * sw, dw * (1 - sw), dw * sw)
+            cells = [(offset, cell) for offset, cell in zip(offsets, weights) if cell != 0.0]
+            low = (g - 1) * gate_stride + (d - 1) * drain_stride + s - 1
+            value = cubic(*planes[0], low, cells, t, gate_spans[g])
+            if len(planes) == 2:
+                high = cubic(*planes[1], low, cells, t, gate_spans[g])
+                if value > 0 and high > 0:
+                    value = float(np.exp((1 - weight) * np.log(value) + weight * np.log(high)))
+                else:
+                    value = (1 - weight) * value + weight * high
+            if not isfinite(value):
+                raise GridError(f"{lookup.device} has no current at VGS {vgs:g} V, VDS {vds:g} V")
+            return max(value, 0.0)
+
+        return read
 
     def current(self, length, vgs, vds, vsb=0.0):
         """ID/W at a bias point, smooth in VGS.
@@ -646,18 +694,14 @@ class Lookup:
         so that its slope, and a gain taken from it over a few mV, does not jump from one
         25 mV step to the next as a straight line's does. VDS and VSB stay linear.
         """
-        self.count += 1
-        g0, g1, t = self._gate.bracket(vgs)
-        d0, d1, dw = self._drain.bracket(vds)
-        s0, s1, sw = self._body.bracket(vsb)
-        stride = self._drain_stride
-        cells = [cell for cell in ((d0 * stride + s0, (1 - dw) * (1 - sw)), (d0 * stride + s1, (1 - dw) * sw),
-                                   (d1 * stride + s0, dw * (1 - sw)), (d1 * stride + s1, dw * sw)) if cell[1] != 0.0]
-        value = self._over_length(length, self._current, g0 * self._gate_stride, g1 * self._gate_stride,
-                                  cells, t, self._gate.spans[g1])
-        if not math.isfinite(value):
-            raise GridError(f"{self.device} has no current at VGS {vgs:g} V, VDS {vds:g} V")
-        return max(value, 0.0)
+        read = self._readers.get(length)
+        if read is None:
+            # a bias point off the grid is refused ahead of a length off the table
+            self._gate.bracket(vgs)
+            self._drain.bracket(vds)
+            self._body.bracket(vsb)
+            read = self._readers[length] = self._reader(length)
+        return read(vgs, vds, vsb)
 
     # MANY POINTS AT ONCE
     def _bank(self, length):
