@@ -204,7 +204,10 @@ class Core:
         self.diodes = {}
         self.beyond = {}  # corner: the highest VSB read at the table's top
         self.axes = {}
+        self.tops = {}
         self.banks = {}
+        self.devices = {}
+        self.points = {}  # bias() results, with the source nodes they noted
 
     def lookup(self, corner, role):
         key = (corner.table, role)
@@ -247,9 +250,10 @@ class Core:
 
     def grid(self, corner, vgs, vds, vsb):
         """A bias point held inside the table's axes."""
-        return (min(max(vgs, 0.0), self.axis(corner, "vgs").points[-1]),
-                min(max(vds, 0.0), self.axis(corner, "vds").points[-1]),
-                min(max(vsb, 0.0), self.axis(corner, "vsb").points[-1]))
+        tops = self.tops.get(corner.table)
+        if tops is None:
+            tops = self.tops[corner.table] = tuple(self.axis(corner, name).points[-1] for name in ("vgs", "vds", "vsb"))
+        return min(max(vgs, 0.0), tops[0]), min(max(vds, 0.0), tops[1]), min(max(vsb, 0.0), tops[2])
 
     def note_sources(self, corner, *nodes):
         """Keep, for the report, the highest nfet source node that the table's VSB axis does not reach."""
@@ -260,10 +264,21 @@ class Core:
 
     # current of one device in A; a negative VGS or VDS reads as off
     def current(self, corner, role, width, vgs, vds, vsb):
-        if vgs <= 0 or vds <= 0:
-            return 0.0
-        spec = self.design.roles[role]
-        return width * self.lookup(corner, role).current(spec.length, *self.grid(corner, vgs, vds, vsb))
+        return self.device(corner, role)(width, vgs, vds, vsb)
+
+    def device(self, corner, role):
+        """current() of one role at one corner, as a function of width, VGS, VDS and VSB."""
+        key = (corner, role)
+        if key not in self.devices:
+            length = self.design.roles[role].length
+
+            def current(width, vgs, vds, vsb):
+                if vgs <= 0 or vds <= 0:
+                    return 0.0
+                return width * self.lookup(corner, role).current(length, *self.grid(corner, vgs, vds, vsb))
+
+            self.devices[key] = current
+        return self.devices[key]
 
     def quantity(self, corner, role, quantity, vgs, vds, vsb):
         spec = self.design.roles[role]
@@ -335,6 +350,12 @@ class Core:
 
     def bias(self, sizes, corner, boost_fraction=0.0):
         """DC operating point with both inputs at the common mode."""
+        # the solver asks for most points more than once, so each is kept with the nodes it noted
+        key = (corner, boost_fraction, tuple(vars(sizes).values()))
+        if key in self.points:
+            point, nodes = self.points[key]
+            self.note_sources(corner, *nodes)
+            return point
         design = self.design
         vdd = corner.vdd
         vcm = vdd - design.drop
@@ -345,12 +366,15 @@ class Core:
         boost_diode = self.diode_vgs(corner, unit * boost_fraction) if boost_fraction > 0 else None
         dummy_diode = self.diode_vgs(corner, unit * (1 - boost_fraction)) if boost_fraction < 1 else None
 
+        flat, boost, cross, tail = (self.device(corner, role) for role in ("flat", "boost", "cross", "tail"))
+        tail_w = design.roles["tail"].finger
+
         vout = vcm
         for _ in range(40):
             flat_source = self.source_node(
                 corner,
-                lambda v: self.current(corner, "flat", flat_w, vcm - v, vout - v, v),
-                lambda v: self.tail_current(corner, sizes.flat_units, diode, v),
+                lambda v: flat(flat_w, vcm - v, vout - v, v),
+                lambda v: tail(sizes.flat_units * tail_w, diode, v, 0.0),
                 vcm)
             flat_current = self.tail_current(corner, sizes.flat_units, diode, flat_source)
 
@@ -361,14 +385,14 @@ class Core:
                     continue
                 node = self.source_node(
                     corner,
-                    lambda v: 2 * self.current(corner, "boost", sizes.boost_width, vcm - v, vout - v, v),
-                    lambda v, d=diode_vgs: self.tail_current(corner, sizes.boost_units, d, v),
+                    lambda v: 2 * boost(sizes.boost_width, vcm - v, vout - v, v),
+                    lambda v, d=diode_vgs: tail(sizes.boost_units * tail_w, d, v, 0.0),
                     vcm)
                 pairs[name] = (node, self.tail_current(corner, sizes.boost_units, diode_vgs, node))
             cross_source = self.source_node(
                 corner,
-                lambda v: 2 * self.current(corner, "cross", sizes.cross_width, vout - v, vout - v, v),
-                lambda v: self.tail_current(corner, sizes.cross_units, diode, v),
+                lambda v: 2 * cross(sizes.cross_width, vout - v, vout - v, v),
+                lambda v: tail(sizes.cross_units * tail_w, diode, v, 0.0),
                 vout)
             cross_current = self.tail_current(corner, sizes.cross_units, diode, cross_source)
 
@@ -381,7 +405,8 @@ class Core:
         else:
             raise SizingError(f"the output common mode did not settle at {corner.name}")
 
-        self.note_sources(corner, flat_source, cross_source, *(pair[0] for pair in pairs.values() if pair))
+        nodes = (flat_source, cross_source, *(pair[0] for pair in pairs.values() if pair))
+        self.note_sources(corner, *nodes)
         devices = {
             "flat": self.small_signal(corner, "flat", flat_w, flat_current, vcm - flat_source, vout - flat_source, flat_source),
             "cross": self.small_signal(corner, "cross", sizes.cross_width, cross_current / 2,
@@ -391,7 +416,6 @@ class Core:
             if pairs[name]:
                 node, current = pairs[name]
                 devices[name] = self.small_signal(corner, "boost", sizes.boost_width, current / 2, vcm - node, vout - node, node)
-        tail_w = design.roles["tail"].finger
         devices["flat_tail"] = self.small_signal(corner, "tail", sizes.flat_units * tail_w, flat_current, diode, flat_source, 0.0)
         devices["cross_tail"] = self.small_signal(corner, "tail", sizes.cross_units * tail_w, cross_current, diode, cross_source, 0.0)
         for name, diode_vgs in (("boost", boost_diode), ("dummy", dummy_diode)):
@@ -399,13 +423,15 @@ class Core:
                 node, current = pairs[name]
                 devices[f"{name}_tail"] = self.small_signal(corner, "tail", sizes.boost_units * tail_w, current, diode_vgs, node, 0.0)
         devices["diode"] = self.small_signal(corner, "tail", tail_w, unit, diode, diode, 0.0)
-        return {
+        point = {
             "vdd": vdd, "vcm": vcm, "vout": vout, "rl": rl, "devices": devices,
             "flat_source": flat_source, "cross_source": cross_source,
             "boost_source": pairs["boost"][0] if pairs["boost"] else None,
             "dummy_source": pairs["dummy"][0] if pairs["dummy"] else None,
             "flat_diode": diode, "boost_fraction": boost_fraction,
         }
+        self.points[key] = (point, nodes)
+        return point
 
     def small_signal(self, corner, role, width, current, vgs, vds, vsb):
         get = lambda quantity: self.quantity(corner, role, quantity, vgs, vds, vsb)  # noqa: E731
