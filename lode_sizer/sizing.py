@@ -518,8 +518,10 @@ class Core:
         return width * max(current, 0.0)
 
     # MANY BIAS POINTS AT ONCE
-    # current(), shunt_current() and channel_current() over arrays, each element computed
-    # exactly as the scalar function computes it.
+    # current(), shunt_current() and channel_current() over arrays of points, each at one of
+    # several corners and each element computed exactly as the scalar function computes it.
+    # The corners' tables must share one grid, which their bank checks, so the first corner
+    # stands for all of them where only the grid matters.
     def held(self, corner, name, values):
         """grid() of an array of values on one axis."""
         values = np.where(0.0 > values, 0.0, values)
@@ -527,15 +529,16 @@ class Core:
         values[top < values] = top
         return values
 
-    def bank(self, corner, roles):
-        """The look-ups of several roles at one corner, read together."""
-        key = (corner.table, roles)
+    def bank(self, corners, roles):
+        """The look-ups of several roles at several corners, read together, corner by corner."""
+        key = (tuple(corner.table for corner in corners), roles)
         if key not in self.banks:
-            self.banks[key] = Bank([(self.lookup(corner, role), self.design.roles[role].length) for role in roles])
+            self.banks[key] = Bank([(self.lookup(corner, role), self.design.roles[role].length)
+                                    for corner in corners for role in roles])
         return self.banks[key]
 
-    def currents(self, corner, roles, which, width, vgs, vds, vsb):
-        """current() of many devices, each of role roles[which]."""
+    def currents(self, corners, roles, which, width, vgs, vds, vsb):
+        """current() of many devices, each of member which of the bank of the corners and roles."""
         on = ~((vgs <= 0) | (vds <= 0))
         everywhere = bool(on.all())
         if not everywhere:
@@ -543,30 +546,34 @@ class Core:
             if not on.any():
                 return result
             which, vgs, vds, vsb, width = which[on], vgs[on], vds[on], vsb[on], np.broadcast_to(width, on.shape)[on]
-        values = width * self.bank(corner, roles).current_points(
+        corner = corners[0]
+        values = width * self.bank(corners, roles).current_points(
             which, self.held(corner, "vgs", vgs), self.held(corner, "vds", vds), self.held(corner, "vsb", vsb))
         if everywhere:
             return values
         result[on] = values
         return result
 
-    def shunt_currents(self, corner, width, high, low, vsh):
+    def shunt_currents(self, corners, which, width, high, low, vsh):
+        """shunt_current() at many points, each at corner which."""
         series = self.series("shunt", width, "extra")
         current = np.zeros(high.shape)
         for _ in range(5):
-            current = self.channel_currents(corner, width, high - series * current, low + series * current, vsh)
+            current = self.channel_currents(corners, which, width, high - series * current, low + series * current, vsh)
         return current
 
-    def channel_currents(self, corner, width, high, low, vsh):
+    def channel_currents(self, corners, which, width, high, low, vsh):
         result = np.zeros(high.shape)
         on = ~((high - vsh <= 0) | (high - low <= 0))
         if not on.all():
             if not on.any():
                 return result
-            high, low, vsh = high[on], low[on], vsh[on]
+            which, high, low, vsh = which[on], high[on], low[on], vsh[on]
+        corner = corners[0]
+        vdd = np.array([corner.vdd for corner in corners])[which]
         vgs = self.held(corner, "vgs", high - vsh)
         vds = self.held(corner, "vds", high - low)
-        vsb = self.held(corner, "vsb", corner.vdd - high)
+        vsb = self.held(corner, "vsb", vdd - high)
         table = self.tables[corner.table]
         step = table.vds[1]
         axis = self.axis(corner, "vgs")
@@ -577,18 +584,20 @@ class Core:
 
         # the current at the grid VGS below and above, each read at VDS, or on the parabola
         # through zero and the first two VDS steps, in one look-up
-        bank = self.bank(corner, ("shunt",))
+        bank = self.bank(corners, ("shunt",))
+        members = np.concatenate([which, which])
         gates = np.concatenate([table.vgs[upper - 1], table.vgs[upper]])
         drains = np.concatenate([vds, vds])
         bodies = np.concatenate([vsb, vsb])
         wide = drains >= 2 * step
         if wide.all():
-            at_gate = bank.at_vgs_points("id_w", 0, gates, drains, bodies)
+            at_gate = bank.at_vgs_points("id_w", members, gates, drains, bodies)
         else:
             narrow = slice(None) if not wide.any() else ~wide
             count = gates[narrow].size
             read = bank.at_vgs_points(
-                "id_w", 0, np.concatenate([gates[wide], gates[narrow], gates[narrow]]),
+                "id_w", np.concatenate([members[wide], members[narrow], members[narrow]]),
+                np.concatenate([gates[wide], gates[narrow], gates[narrow]]),
                 np.concatenate([drains[wide], np.full(count, step), np.full(count, 2 * step)]),
                 np.concatenate([bodies[wide], bodies[narrow], bodies[narrow]]))
             first, second = read[read.size - 2 * count:read.size - count], read[read.size - count:]
@@ -785,55 +794,64 @@ class Core:
                 return x
         raise SizingError(f"the large-signal solve did not converge at {corner.name}, VSH {vsh:.3f} V, input {vid * 1e3:.0f} mV")
 
-    def transfers(self, sizes, corner, vid, vsh, starts, point):
-        """transfer() at an array of VSH values, one row of starts each.
+    def transfers(self, sizes, corners, which, vid, vsh, starts, points):
+        """transfer() at many points, each at corner which and its own VSH and start.
 
         The rows run side by side, but each takes exactly the steps that transfer() takes
         for it alone. A row that fails raises a SizingError without the detail, which
         transfer() gives when the scan is repeated point by point.
         """
         design = self.design
-        vdd = corner.vdd
-        vcm = point["vcm"]
-        rl = point["rl"]
-        rdeg = self.resistance(corner, sizes.rdeg_length)
-        diode = point["flat_diode"]
-        dummy_diode = self.diode_vgs(corner, design.supply["unit_current"])
+        unit = design.supply["unit_current"]
         flat_w = sizes.flat_nf * design.roles["flat"].finger
-        rdeg_total = rdeg + 2 * self.series("flat", flat_w, "extra")
         tail_w = design.roles["tail"].finger
+        which = np.asarray(which)
+        vsh = np.asarray(vsh, dtype=float)
 
-        def between(vop, von, vsh):
-            forward = vop >= von
-            shunt = self.shunt_currents(corner, sizes.shunt_width, np.where(forward, vop, von),
-                                        np.where(forward, von, vop), vsh)
-            return np.where(forward, shunt, -shunt)
+        # each row's own constants
+        def each(values):
+            return np.array(values, dtype=float)[which]
 
-        # the ten device currents of a residual, as members of one bank: the flat pair, the
-        # boost pair, the cross-coupled pair and the four tails
+        vdd = each([corner.vdd for corner in corners])
+        vcm = each([point["vcm"] for point in points])
+        rl = each([point["rl"] for point in points])
+        rdeg_total = each([self.resistance(corner, sizes.rdeg_length) + 2 * self.series("flat", flat_w, "extra")
+                           for corner in corners])
+        diode = each([point["flat_diode"] for point in points])
+        dummy_diode = each([self.diode_vgs(corner, unit) for corner in corners])
+
+        # the ten device currents of a residual, read from one bank: the flat pair, the boost
+        # pair, the cross-coupled pair and the four tails, in the roles below at each corner
         roles = ("flat", "boost", "cross", "tail")
-        members = [0, 0, 1, 1, 2, 2, 3, 3, 3, 3]
+        members = np.array([0, 0, 1, 1, 2, 2, 3, 3, 3, 3])[:, np.newaxis]
         widths = [flat_w, flat_w, sizes.boost_width, sizes.boost_width, sizes.cross_width, sizes.cross_width,
                   sizes.flat_units * tail_w, sizes.flat_units * tail_w, sizes.boost_units * tail_w,
                   sizes.cross_units * tail_w]
 
-        def residuals(x, vsh, shunt=None):
+        def between(vop, von, rows):
+            forward = vop >= von
+            shunt = self.shunt_currents(corners, which[rows], sizes.shunt_width, np.where(forward, vop, von),
+                                        np.where(forward, von, vop), vsh[rows])
+            return np.where(forward, shunt, -shunt)
+
+        def residuals(x, rows, shunt=None):
             vop, von, sfp, sfn, td, tx = x.T
             count = len(x)
-            diodes = np.full(count, diode)
+            gate = vcm[rows]
+            diodes = diode[rows]
             currents = self.currents(
-                corner, roles, np.repeat(members, count), np.repeat(widths, count),
-                np.concatenate([vcm + vid / 2 - sfp, vcm - vid / 2 - sfn, vcm - td, vcm - td, vop - tx, von - tx,
-                                diodes, diodes, np.full(count, dummy_diode), diodes]),
+                corners, roles, (len(roles) * which[rows] + members).reshape(-1), np.repeat(widths, count),
+                np.concatenate([gate + vid / 2 - sfp, gate - vid / 2 - sfn, gate - td, gate - td, vop - tx, von - tx,
+                                diodes, diodes, dummy_diode[rows], diodes]),
                 np.concatenate([von - sfp, vop - sfn, von - td, vop - td, von - tx, vop - tx, sfp, sfn, td, tx]),
                 np.concatenate([sfp, sfn, td, td, tx, tx, np.zeros(4 * count)]))
             i1p, i1n, i4p, i4n, i3p, i3n, flat_p, flat_n, boost, cross = currents.reshape(10, count)
-            through = (sfp - sfn) / rdeg_total
+            through = (sfp - sfn) / rdeg_total[rows]
             if shunt is None:
-                shunt = between(vop, von, vsh)
+                shunt = between(vop, von, rows)
             return np.stack([
-                (vdd - vop) / rl - i1n - i4n - i3n - shunt,
-                (vdd - von) / rl - i1p - i4p - i3p + shunt,
+                (vdd[rows] - vop) / rl[rows] - i1n - i4n - i3n - shunt,
+                (vdd[rows] - von) / rl[rows] - i1p - i4p - i3p + shunt,
                 i1p - flat_p - through,
                 i1n - flat_n + through,
                 i4p + i4n - boost,
@@ -841,14 +859,13 @@ class Core:
             ], axis=1), shunt
 
         x = np.array(starts, dtype=float)
-        vsh = np.asarray(vsh, dtype=float)
         jacobians = np.empty((len(x), 6, 6))
         built = np.zeros(len(x), dtype=bool)
         previous = np.full(len(x), math.inf)
         active = np.arange(len(x))
         step = 1e-5
         for _ in range(60):
-            f, shunt = residuals(x[active], vsh[active])
+            f, shunt = residuals(x[active], active)
             size = np.max(np.abs(f), axis=1)
             moving = ~(size < 1e-11)
             active, f, size, shunt = active[moving], f[moving], size[moving], shunt[moving]
@@ -864,8 +881,8 @@ class Core:
                 shifted[:, range(6), range(6)] += step
                 shunts = np.repeat(shunt[rebuild, np.newaxis], 6, axis=1)
                 outputs = shifted[:, :2].reshape(-1, 6)
-                shunts[:, :2] = between(outputs[:, 0], outputs[:, 1], np.repeat(vsh[rows], 2)).reshape(-1, 2)
-                columns, _ = residuals(shifted.reshape(-1, 6), np.repeat(vsh[rows], 6), shunts.reshape(-1))
+                shunts[:, :2] = between(outputs[:, 0], outputs[:, 1], np.repeat(rows, 2)).reshape(-1, 2)
+                columns, _ = residuals(shifted.reshape(-1, 6), np.repeat(rows, 6), shunts.reshape(-1))
                 columns = columns.reshape(-1, 6, 6)
                 jacobians[rows] = ((columns - f[rebuild, np.newaxis, :]) / step).transpose(0, 2, 1)
                 built[rows] = True
@@ -874,7 +891,7 @@ class Core:
             try:
                 delta = np.linalg.solve(jacobians[active], -f[:, :, np.newaxis])[:, :, 0]
             except np.linalg.LinAlgError:
-                raise SizingError(f"a large-signal solve is singular at {corner.name}") from None
+                raise SizingError("a large-signal solve is singular") from None
             largest = np.max(np.abs(delta), axis=1)
             clipped = largest > 0.05
             delta[clipped] *= (0.05 / largest[clipped])[:, np.newaxis]
@@ -883,9 +900,9 @@ class Core:
             if not active.size:
                 break
         else:
-            raise SizingError(f"a large-signal solve did not converge at {corner.name}")
-        for row in x:
-            self.note_sources(corner, *row[2:])
+            raise SizingError("a large-signal solve did not converge")
+        for corner, row in zip(which, x):
+            self.note_sources(corners[corner], *row[2:])
         return x
 
     def compression(self, sizes, corner, step=VSH_STEP, coarse=None):
@@ -894,69 +911,112 @@ class Core:
         With coarse, VSH is first scanned in coarse steps and then in steps of step
         around the worst coarse point only, which the solver uses between its final runs.
         """
-        point = self.bias(sizes, corner, 0.0)
+        return self.compressions(sizes, [corner], step, coarse)[corner.name]
+
+    def compressions(self, sizes, corners, step=VSH_STEP, coarse=None):
+        """compression() at each of several corners, by name, with all their scans solved side by side."""
         beyond = dict(self.beyond)
         try:
-            return self.scan(sizes, corner, step, coarse, point, side_by_side=True)
+            results = self.scan(sizes, corners, step, coarse, [self.bias(sizes, corner, 0.0) for corner in corners])
         except (SizingError, GridError):
-            # point by point, the scan meets its first failure in order and says where
+            # corner by corner and point by point, the scans meet their first failure in order
+            # and say where
             self.beyond.clear()
             self.beyond.update(beyond)
-            return self.scan(sizes, corner, step, coarse, point, side_by_side=False)
+            if len(corners) > 1:
+                return {corner.name: self.compression(sizes, corner, step, coarse) for corner in corners}
+            corner = corners[0]
+            return {corner.name: self.scan_in_turn(sizes, corner, step, coarse, self.bias(sizes, corner, 0.0))}
 
-    def scan(self, sizes, corner, step, coarse, point, side_by_side):
-        """compression() at a given rest point.
+        # the corners' sources beyond the VSB axis, in the order that scans in turn note them
+        noted = dict(self.beyond)
+        self.beyond.clear()
+        self.beyond.update(beyond)
+        for corner in corners:
+            if corner.name in noted:
+                self.beyond[corner.name] = noted[corner.name]
+        return {corner.name: result for corner, result in zip(corners, results)}
 
-        Side by side, the rest points are solved in order, each from the one before, and
-        then the small and large inputs at every VSH at once. Otherwise each VSH is solved
-        in turn.
+    def scan(self, sizes, corners, step, coarse, points):
+        """compression() at each corner from its rest point, side by side.
+
+        The rest points of a corner are solved in order, each from the one before, and then
+        the small and large inputs at every VSH of every corner at once.
         """
-        rest_start = [point["vout"], point["vout"], point["flat_source"], point["flat_source"],
-                      point["dummy_source"], point["cross_source"]]
-        results = {}
-
-        def keep(vsh, small, large):
-            small_gain = (small[0] - small[1]) / SMALL_INPUT
-            large_gain = (large[0] - large[1]) / COMPRESSION_INPUT
-            if small_gain <= 0 or large_gain <= 0:
-                raise SizingError(f"no positive gain at {corner.name}, VSH {vsh:.3f} V")
-            results[round(vsh, 9)] = (20 * math.log10(small_gain / large_gain), small_gain, min(large[2], large[3]))
+        results = [{} for _ in corners]
 
         def scan(values):
-            start = rest_start
-            if not side_by_side:
-                for vsh in values:
-                    rest = self.transfer(sizes, corner, 0.0, vsh, start, point)
-                    small = self.transfer(sizes, corner, SMALL_INPUT, vsh, rest, point)
-                    large = self.transfer(sizes, corner, COMPRESSION_INPUT, vsh, small, point)
-                    keep(vsh, small, large)
-                    start = rest
-                return
-            rests = []
-            for vsh in values:
-                start = self.transfer(sizes, corner, 0.0, vsh, start, point)
-                rests.append(start)
-            if values:
-                small = self.transfers(sizes, corner, SMALL_INPUT, values, rests, point)
-                large = self.transfers(sizes, corner, COMPRESSION_INPUT, values, small, point)
-                for vsh, small_row, large_row in zip(values, small, large):
-                    keep(vsh, small_row, large_row)
-
-        def grid(spacing, low=0.0, high=None):
-            high = corner.vdd if high is None else high
-            count = int(math.ceil((high - low) / spacing - 1e-9))
-            return [low + (high - low) * index / count for index in range(count + 1)] if count else [low]
+            rows, rests = [], []
+            for index, (corner, point) in enumerate(zip(corners, points)):
+                start = rest_start(point)
+                for vsh in values[index]:
+                    start = self.transfer(sizes, corner, 0.0, vsh, start, point)
+                    rows.append((index, vsh))
+                    rests.append(start)
+            if rows:
+                which, vsh = (list(column) for column in zip(*rows))
+                small = self.transfers(sizes, corners, which, SMALL_INPUT, vsh, rests, points)
+                large = self.transfers(sizes, corners, which, COMPRESSION_INPUT, vsh, small, points)
+                for (index, vsh), small_row, large_row in zip(rows, small, large):
+                    results[index][round(vsh, 9)] = gains(corners[index], vsh, small_row, large_row)
 
         if coarse:
-            scan(grid(coarse))
-            worst = max(results, key=lambda vsh: results[vsh][0])
-            scan([value for value in grid(step) if abs(value - worst) < coarse and round(value, 9) not in results])
+            scan([vsh_grid(corner, coarse) for corner in corners])
+            worst = [max(result, key=lambda vsh: result[vsh][0]) for result in results]
+            scan([[value for value in vsh_grid(corner, step) if abs(value - peak) < coarse and round(value, 9) not in result]
+                  for corner, peak, result in zip(corners, worst, results)])
         else:
-            scan(grid(step))
-        worst = max(results, key=lambda vsh: results[vsh][0])
-        value, small_gain, tail = results[worst]
-        curve = [(vsh, results[vsh][0]) for vsh in sorted(results)]
-        return {"compression_db": value, "vsh": worst, "small_gain": small_gain, "flat_tail_min": tail, "curve": curve}
+            scan([vsh_grid(corner, step) for corner in corners])
+        return [summary(result) for result in results]
+
+    def scan_in_turn(self, sizes, corner, step, coarse, point):
+        """compression() at one corner from its rest point, one VSH after the other."""
+        results = {}
+
+        def scan(values):
+            start = rest_start(point)
+            for vsh in values:
+                rest = self.transfer(sizes, corner, 0.0, vsh, start, point)
+                small = self.transfer(sizes, corner, SMALL_INPUT, vsh, rest, point)
+                large = self.transfer(sizes, corner, COMPRESSION_INPUT, vsh, small, point)
+                results[round(vsh, 9)] = gains(corner, vsh, small, large)
+                start = rest
+
+        if coarse:
+            scan(vsh_grid(corner, coarse))
+            worst = max(results, key=lambda vsh: results[vsh][0])
+            scan(value for value in vsh_grid(corner, step) if abs(value - worst) < coarse and round(value, 9) not in results)
+        else:
+            scan(vsh_grid(corner, step))
+        return summary(results)
+
+
+# COMPRESSION SCANS
+def rest_start(point):
+    return [point["vout"], point["vout"], point["flat_source"], point["flat_source"],
+            point["dummy_source"], point["cross_source"]]
+
+
+def vsh_grid(corner, spacing, low=0.0, high=None):
+    high = corner.vdd if high is None else high
+    count = int(math.ceil((high - low) / spacing - 1e-9))
+    return [low + (high - low) * index / count for index in range(count + 1)] if count else [low]
+
+
+def gains(corner, vsh, small, large):
+    """Compression in dB, small-signal gain and lower flat source at one VSH."""
+    small_gain = (small[0] - small[1]) / SMALL_INPUT
+    large_gain = (large[0] - large[1]) / COMPRESSION_INPUT
+    if small_gain <= 0 or large_gain <= 0:
+        raise SizingError(f"no positive gain at {corner.name}, VSH {vsh:.3f} V")
+    return 20 * math.log10(small_gain / large_gain), small_gain, min(large[2], large[3])
+
+
+def summary(results):
+    worst = max(results, key=lambda vsh: results[vsh][0])
+    value, small_gain, tail = results[worst]
+    curve = [(vsh, results[vsh][0]) for vsh in sorted(results)]
+    return {"compression_db": value, "vsh": worst, "small_gain": small_gain, "flat_tail_min": tail, "curve": curve}
 
 
 # SOLVER
@@ -1068,7 +1128,7 @@ class Solver:
                        f"at the flat tail at {corner.name}")
 
     def worst_compression(self, sizes, names, coarse=None):
-        results = {name: self.core.compression(sizes, self.corner(name), VSH_STEP, coarse) for name in names}
+        results = self.core.compressions(sizes, [self.corner(name) for name in names], VSH_STEP, coarse)
         worst = max(results, key=lambda name: results[name]["compression_db"])
         return worst, results
 
