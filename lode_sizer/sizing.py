@@ -807,6 +807,7 @@ class Core:
         tail_w = design.roles["tail"].finger
         which = np.asarray(which)
         vsh = np.asarray(vsh, dtype=float)
+        step = 1e-5
 
         # each row's own constants
         def each(values):
@@ -821,12 +822,26 @@ class Core:
         dummy_diode = each([self.diode_vgs(corner, unit) for corner in corners])
 
         # the ten device currents of a residual, read from one bank: the flat pair, the boost
-        # pair, the cross-coupled pair and the four tails, in the roles below at each corner
+        # pair, the cross-coupled pair and the four tails, in the roles below at each corner,
+        # and the nodes (vop, von, sfp, sfn, td, tx) that each of them sees
         roles = ("flat", "boost", "cross", "tail")
         members = np.array([0, 0, 1, 1, 2, 2, 3, 3, 3, 3])[:, np.newaxis]
-        widths = [flat_w, flat_w, sizes.boost_width, sizes.boost_width, sizes.cross_width, sizes.cross_width,
-                  sizes.flat_units * tail_w, sizes.flat_units * tail_w, sizes.boost_units * tail_w,
-                  sizes.cross_units * tail_w]
+        widths = np.array([flat_w, flat_w, sizes.boost_width, sizes.boost_width, sizes.cross_width, sizes.cross_width,
+                           sizes.flat_units * tail_w, sizes.flat_units * tail_w, sizes.boost_units * tail_w,
+                           sizes.cross_units * tail_w])[:, np.newaxis]
+        sees = np.zeros((10, 6), dtype=bool)
+        for device, nodes in enumerate([(1, 2), (0, 3), (1, 4), (0, 4), (0, 1, 5), (0, 1, 5), (2,), (3,), (4,), (5,)]):
+            sees[device, list(nodes)] = True
+
+        def inputs(x, rows):
+            """Bank member, width, VGS, VDS and VSB of the ten devices, one row each, at each row of x."""
+            vop, von, sfp, sfn, td, tx = x.T
+            gate, diodes, zeros = vcm[rows], diode[rows], np.zeros(len(x))
+            return (len(roles) * which[rows] + members, np.broadcast_to(widths, (10, len(x))),
+                    np.array([gate + vid / 2 - sfp, gate - vid / 2 - sfn, gate - td, gate - td, vop - tx, von - tx,
+                              diodes, diodes, dummy_diode[rows], diodes]),
+                    np.array([von - sfp, vop - sfn, von - td, vop - td, von - tx, vop - tx, sfp, sfn, td, tx]),
+                    np.array([sfp, sfn, td, td, tx, tx, zeros, zeros, zeros, zeros]))
 
         def between(vop, von, rows):
             forward = vop >= von
@@ -834,21 +849,10 @@ class Core:
                                         np.where(forward, von, vop), vsh[rows])
             return np.where(forward, shunt, -shunt)
 
-        def residuals(x, rows, shunt=None):
+        def assemble(x, rows, currents, shunt):
             vop, von, sfp, sfn, td, tx = x.T
-            count = len(x)
-            gate = vcm[rows]
-            diodes = diode[rows]
-            currents = self.currents(
-                corners, roles, (len(roles) * which[rows] + members).reshape(-1), np.repeat(widths, count),
-                np.concatenate([gate + vid / 2 - sfp, gate - vid / 2 - sfn, gate - td, gate - td, vop - tx, von - tx,
-                                diodes, diodes, dummy_diode[rows], diodes]),
-                np.concatenate([von - sfp, vop - sfn, von - td, vop - td, von - tx, vop - tx, sfp, sfn, td, tx]),
-                np.concatenate([sfp, sfn, td, td, tx, tx, np.zeros(4 * count)]))
-            i1p, i1n, i4p, i4n, i3p, i3n, flat_p, flat_n, boost, cross = currents.reshape(10, count)
+            i1p, i1n, i4p, i4n, i3p, i3n, flat_p, flat_n, boost, cross = currents
             through = (sfp - sfn) / rdeg_total[rows]
-            if shunt is None:
-                shunt = between(vop, von, rows)
             return np.stack([
                 (vdd[rows] - vop) / rl[rows] - i1n - i4n - i3n - shunt,
                 (vdd[rows] - von) / rl[rows] - i1p - i4p - i3p + shunt,
@@ -856,35 +860,49 @@ class Core:
                 i1n - flat_n + through,
                 i4p + i4n - boost,
                 i3p + i3n - cross,
-            ], axis=1), shunt
+            ], axis=1)
+
+        def residuals(x, rows):
+            currents = self.currents(corners, roles, *(values.reshape(-1) for values in inputs(x, rows)))
+            currents = currents.reshape(10, len(x))
+            shunt = between(x[:, 0], x[:, 1], rows)
+            return assemble(x, rows, currents, shunt), currents, shunt
+
+        def jacobians_at(x, rows, f, currents, shunt):
+            """Jacobians at rows of x. A column moves one node, so only the currents that see
+            it are looked up again, and the shunt only for the two outputs."""
+            shifted = np.repeat(x[:, np.newaxis, :], 6, axis=1)
+            shifted[:, range(6), range(6)] += step
+            shifted = shifted.reshape(-1, 6)
+            rows = np.repeat(rows, 6)
+            moved = np.broadcast_to(sees[:, np.newaxis, :], (10, len(x), 6)).reshape(10, -1)
+            values = np.repeat(currents, 6, axis=1)
+            values[moved] = self.currents(corners, roles, *(array[moved] for array in inputs(shifted, rows)))
+            shunts = np.repeat(shunt, 6)
+            outputs = np.arange(len(shifted)) % 6 < 2
+            shunts[outputs] = between(shifted[outputs, 0], shifted[outputs, 1], rows[outputs])
+            columns = assemble(shifted, rows, values, shunts).reshape(-1, 6, 6)
+            return ((columns - f[:, np.newaxis, :]) / step).transpose(0, 2, 1)
 
         x = np.array(starts, dtype=float)
         jacobians = np.empty((len(x), 6, 6))
         built = np.zeros(len(x), dtype=bool)
         previous = np.full(len(x), math.inf)
         active = np.arange(len(x))
-        step = 1e-5
         for _ in range(60):
-            f, shunt = residuals(x[active], active)
+            f, currents, shunt = residuals(x[active], active)
             size = np.max(np.abs(f), axis=1)
             moving = ~(size < 1e-11)
-            active, f, size, shunt = active[moving], f[moving], size[moving], shunt[moving]
+            active, f, size = active[moving], f[moving], size[moving]
             if not active.size:
                 break
 
-            # Jacobian columns for the rows whose residual fell too slowly; the shunt sees
-            # only the outputs, so the four source columns keep the residual's shunt current
+            # Jacobians for the rows whose residual fell too slowly
             rebuild = ~built[active] | (size > 0.25 * previous[active])
             if rebuild.any():
                 rows = active[rebuild]
-                shifted = np.repeat(x[rows, np.newaxis, :], 6, axis=1)
-                shifted[:, range(6), range(6)] += step
-                shunts = np.repeat(shunt[rebuild, np.newaxis], 6, axis=1)
-                outputs = shifted[:, :2].reshape(-1, 6)
-                shunts[:, :2] = between(outputs[:, 0], outputs[:, 1], np.repeat(rows, 2)).reshape(-1, 2)
-                columns, _ = residuals(shifted.reshape(-1, 6), np.repeat(rows, 6), shunts.reshape(-1))
-                columns = columns.reshape(-1, 6, 6)
-                jacobians[rows] = ((columns - f[rebuild, np.newaxis, :]) / step).transpose(0, 2, 1)
+                jacobians[rows] = jacobians_at(x[rows], rows, f[rebuild], currents[:, moving][:, rebuild],
+                                               shunt[moving][rebuild])
                 built[rows] = True
             previous[active] = size
 
