@@ -809,41 +809,33 @@ class Bank:
             self._data[quantity] = (np.concatenate(planes), np.array(offsets))
         return self._data[quantity]
 
-    def _points(self, scalar, which, vgs, vds, vsb):
-        """The points as arrays, their member, the flat index of their upper table point and
-        their three weights, once the scalar function has refused any point off the grid."""
-        points = [np.asarray(value, dtype=float).ravel() for value in (vgs, vds, vsb)]
+    def _points(self, scalar, which, values, fixed=(), reads=1):
+        """The members and the values on the last len(values) axes as arrays of one shape, with
+        the upper index and weight of each value on its axis, once the scalar function has
+        refused any point off the grid. fixed holds arguments of the scalar function that
+        come ahead of the values, one for each point, and reads the bias points read at each."""
+        values = [np.asarray(value, dtype=float).ravel() for value in values]
         which = np.asarray(which, dtype=np.intp).ravel()
-        if not which.shape == points[0].shape == points[1].shape == points[2].shape:
-            which, *points = np.broadcast_arrays(which, *points)
-        ends = [axis.ends(values) for axis, values in zip(self.axes, points)]
+        if not all(which.shape == value.shape for value in values):
+            which, *values = np.broadcast_arrays(which, *values)
+        axes = self.axes[len(self.axes) - len(values):]
+        ends = [axis.ends(value) for axis, value in zip(axes, values)]
         if None in ends:
-            outside = np.logical_or.reduce([axis.outside(values) for axis, values in zip(self.axes, points)])
-            first = int(np.argmax(outside))
-            scalar(which[first], *(values[first] for values in points))
+            first = int(np.argmax(np.logical_or.reduce([axis.outside(value) for axis, value in zip(axes, values)])))
+            scalar(which[first], *(argument[first] for argument in fixed), *(value[first] for value in values))
         if len(self.members) == 1:
-            self.members[0][0].count += which.size
+            self.members[0][0].count += reads * which.size
         else:
             for member, count in enumerate(np.bincount(which, minlength=len(self.members)).tolist()):
-                self.members[member][0].count += count
-        uppers, weights = zip(*(axis.brackets(values, bounds) for axis, values, bounds in zip(self.axes, points, ends)))
-        return which, points, uppers, weights
-
-    def _flat(self, uppers):
-        return uppers[0] * self.strides[0] + uppers[1] * self.strides[1] + uppers[2]
+                self.members[member][0].count += reads * count
+        uppers, weights = zip(*(axis.brackets(value, bounds) for axis, value, bounds in zip(axes, values, ends)))
+        return which, values, uppers, weights
 
     @staticmethod
     def _pairs(weights):
         """1 - w and w side by side, for each of the weights given."""
         ends = np.array(weights)
         return np.stack((1 - ends, ends), axis=-1)
-
-    def _finished(self, value, scalar, which, points):
-        # a sum of finite values of table size is finite, so one sum stands for the whole check
-        if not (math.isfinite(np.add.reduce(value)) or np.isfinite(value).all()):
-            first = int(np.argmin(np.isfinite(value)))
-            scalar(which[first], *(values[first] for values in points))
-        return value
 
     def _over_length(self, which, read):
         """read() at each point's length, blended on logarithms where a length lies between two."""
@@ -852,10 +844,19 @@ class Bank:
             blended = self.blended[which]
             if blended.any():
                 low, high = value[blended], read(1, which, blended)
-                weight = self.weights[which[blended]]
+                weight = self.weights[which[blended]].reshape((-1,) + (1,) * (value.ndim - 1))
                 with np.errstate(divide="ignore", invalid="ignore"):
                     logs = np.exp((1 - weight) * np.log(low) + weight * np.log(high))
                 value[blended] = np.where((low > 0) & (high > 0), logs, (1 - weight) * low + weight * high)
+        return value
+
+    def _finished(self, value, scalar, which, arguments):
+        # a sum of finite values of table size is finite, so one sum stands for the whole check
+        if not math.isfinite(np.add.reduce(value, axis=None)):
+            finite = np.isfinite(value).reshape(len(value), -1).all(axis=1)
+            if not finite.all():
+                first = int(np.argmin(finite))
+                scalar(which[first], *(argument[first] for argument in arguments))
         return value
 
     def at_vgs_points(self, quantity, which, vgs, vds, vsb=0.0):
@@ -864,10 +865,10 @@ class Bank:
             lookup, length = self.members[member]
             return lookup.at_vgs(quantity, length, *point)
 
-        which, points, uppers, weights = self._points(scalar, which, vgs, vds, vsb)
-        upper = self._flat(uppers)
+        which, points, uppers, weights = self._points(scalar, which, (vgs, vds, vsb))
         if quantity == "vgs":
             return self._over_length(which, lambda end, which, subset=slice(None): points[0][subset].copy())
+        upper = uppers[0] * self.strides[0] + uppers[1] * self.strides[1] + uppers[2]
         gate, drain, body = self._pairs(weights)
         weights = ((gate[:, :, np.newaxis] * drain[:, np.newaxis, :])[:, :, :, np.newaxis]
                    * body[:, np.newaxis, np.newaxis, :]).reshape(-1, 8)
@@ -883,14 +884,39 @@ class Bank:
 
         return self._finished(self._over_length(which, read), scalar, which, points)
 
+    def at_grid_gates(self, quantity, which, upper, vds, vsb=0.0):
+        """Lookup.at_vgs() of each point at the VGS grid points upper - 1 and upper, as two
+        columns. On a grid point the gate weight is exactly one, so only that row is read."""
+        gate = self.axes[0]
+
+        def scalar(member, upper, *point):
+            lookup, length = self.members[member]
+            return [lookup.at_vgs(quantity, length, vgs, *point) for vgs in (gate.points[upper - 1], gate.points[upper])]
+
+        upper = np.asarray(upper, dtype=np.intp).ravel()
+        which, points, (drain_upper, body_upper), weights = self._points(scalar, which, (vds, vsb), (upper,), 2)
+        lowest = upper * self.strides[0] + drain_upper * self.strides[1] + body_upper
+        drain, body = self._pairs(weights)
+        weights = (drain[:, :, np.newaxis] * body[:, np.newaxis, :]).reshape(-1, 1, 4)
+        unused = np.broadcast_to(weights == 0.0, (len(weights), 2, 4))
+        data, offsets = self._planes(quantity)
+
+        def read(end, which, subset=slice(None)):
+            index = ((lowest[subset] + offsets[which[subset], end])[:, np.newaxis] + self.pattern).reshape(-1, 2, 4)
+            terms = weights[subset] * data[index]
+            terms[unused[subset]] = 0.0
+            return 0.0 + terms[:, :, 0] + terms[:, :, 1] + terms[:, :, 2] + terms[:, :, 3]
+
+        return self._finished(self._over_length(which, read), scalar, which, (upper, *points))
+
     def current_points(self, which, vgs, vds, vsb=0.0):
         """Lookup.current() at many bias points, each read from member which."""
         def scalar(member, *point):
             lookup, length = self.members[member]
             return lookup.current(length, *point)
 
-        which, points, uppers, (t, dw, sw) = self._points(scalar, which, vgs, vds, vsb)
-        upper = self._flat(uppers)
+        which, points, uppers, (t, dw, sw) = self._points(scalar, which, (vgs, vds, vsb))
+        upper = uppers[0] * self.strides[0] + uppers[1] * self.strides[1] + uppers[2]
         drain, body = self._pairs([dw, sw])
         weights = (drain[:, :, np.newaxis] * body[:, np.newaxis, :]).reshape(-1, 1, 4)
         unused = weights == 0.0
@@ -913,11 +939,8 @@ class Bank:
             skip = np.broadcast_to(unused[subset], index.shape)
             terms[skip] = 0.0
             slopes[skip] = 0.0
-            current = 0.0 + terms[:, :, 0]
-            slope = 0.0 + slopes[:, :, 0]
-            for column in range(1, 4):
-                current = current + terms[:, :, column]
-                slope = slope + slopes[:, :, column]
+            current = 0.0 + terms[:, :, 0] + terms[:, :, 1] + terms[:, :, 2] + terms[:, :, 3]
+            slope = 0.0 + slopes[:, :, 0] + slopes[:, :, 1] + slopes[:, :, 2] + slopes[:, :, 3]
             i0, i1, m0, m1 = current[:, 0], current[:, 1], slope[:, 0], slope[:, 1]
 
             # Hermite cubic between the two VGS points, and the straight line where the sweep

@@ -186,6 +186,35 @@ def test_bank_reads_each_point_from_its_own_member(small):
     assert (narrow.count - before[0], wide.count - before[1]) == (8, 6)
 
 
+GATE_POINTS = [  # upper VGS index, VDS, VSB
+    (1, 0.5, 0.0),
+    (2, 0.75, 0.25),
+    (1, 0.0, 0.5),
+    (2, 1.0, 0.5),
+    (1, 1.0 + 5e-10, -5e-10),
+]
+
+
+def test_bank_reads_both_grid_gates_as_the_scalar_lookup(small):
+    lookup = Lookup(small, "nfet_01v8", 1.0)
+    bank = Bank([(lookup, 0.2), (lookup, 0.3)])
+    which = np.arange(len(GATE_POINTS)) % 2
+    expected = [[lookup.at_vgs("id_w", (0.2, 0.3)[member], small.vgs[gate], vds, vsb) for gate in (upper - 1, upper)]
+                for member, (upper, vds, vsb) in zip(which, GATE_POINTS)]
+    upper, vds, vsb = columns(GATE_POINTS)
+    before = lookup.count
+    assert bank.at_grid_gates("id_w", which, upper.astype(int), vds, vsb).tolist() == expected
+    assert lookup.count - before == 2 * len(GATE_POINTS)
+
+
+def test_bank_refuses_grid_gates_off_the_grid(small):
+    lookup = Lookup(small, "nfet_01v8", 1.0)
+    with pytest.raises(GridError) as scalar:
+        lookup.at_vgs("id_w", 0.2, 0.5, 0.5, 0.501)
+    with pytest.raises(GridError, match=re.escape(str(scalar.value))):
+        Bank([(lookup, 0.2)]).at_grid_gates("id_w", 0, np.array([1, 1]), 0.5, np.array([0.0, 0.501]))
+
+
 def test_bank_refuses_tables_of_another_grid(small):
     other = Table(small.meta, small.lengths, small.vgs, small.vds * 1.5, small.vsb, small.arrays)
     with pytest.raises(GridError, match="VDS axes differ"):
