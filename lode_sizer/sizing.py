@@ -350,8 +350,10 @@ class Core:
 
     def bias(self, sizes, corner, boost_fraction=0.0):
         """DC operating point with both inputs at the common mode."""
-        # the solver asks for most points more than once, so each is kept with the nodes it noted
-        key = (corner, boost_fraction, tuple(vars(sizes).values()))
+        # The solver asks for most points more than once, so each is kept with the nodes it
+        # noted. The key holds every size that the operating point reads, and no other.
+        key = (corner, boost_fraction, sizes.rl_length, sizes.flat_nf, sizes.flat_units, sizes.boost_units,
+               sizes.boost_width, sizes.cross_units, sizes.cross_width)
         if key in self.points:
             point, nodes = self.points[key]
             self.note_sources(corner, *nodes)
@@ -557,25 +559,29 @@ class Core:
     def shunt_currents(self, corners, which, width, high, low, vsh):
         """shunt_current() at many points, each at corner which."""
         series = self.series("shunt", width, "extra")
+        vdd = np.array([corner.vdd for corner in corners])[which]
         current = np.zeros(high.shape)
         for _ in range(5):
-            current = self.channel_currents(corners, which, width, high - series * current, low + series * current, vsh)
+            current = self.channel_currents(corners, which, vdd, width, high - series * current,
+                                            low + series * current, vsh)
         return current
 
-    def channel_currents(self, corners, which, width, high, low, vsh):
+    def channel_currents(self, corners, which, vdd, width, high, low, vsh):
         result = np.zeros(high.shape)
         on = ~((high - vsh <= 0) | (high - low <= 0))
-        if not on.all():
+        everywhere = bool(on.all())
+        if not everywhere:
             if not on.any():
                 return result
-            which, high, low, vsh = which[on], high[on], low[on], vsh[on]
+            which, vdd, high, low, vsh = which[on], vdd[on], high[on], low[on], vsh[on]
+
+        # grid(), where VGS and VDS are positive already
         corner = corners[0]
-        vdd = np.array([corner.vdd for corner in corners])[which]
-        vgs = self.held(corner, "vgs", high - vsh)
-        vds = self.held(corner, "vds", high - low)
+        vgs, vds = high - vsh, high - low
+        vgs[vgs > self.axis(corner, "vgs").points[-1]] = self.axis(corner, "vgs").points[-1]
+        vds[vds > self.axis(corner, "vds").points[-1]] = self.axis(corner, "vds").points[-1]
         vsb = self.held(corner, "vsb", vdd - high)
-        table = self.tables[corner.table]
-        step = table.vds[1]
+        step = self.tables[corner.table].vds[1]
         axis = self.axis(corner, "vgs")
         ends = axis.ends(vgs)
         if ends is None:
@@ -585,29 +591,26 @@ class Core:
         # the current at the grid VGS below and above, each read at VDS, or on the parabola
         # through zero and the first two VDS steps, in one look-up
         bank = self.bank(corners, ("shunt",))
-        members = np.concatenate([which, which])
-        gates = np.concatenate([table.vgs[upper - 1], table.vgs[upper]])
-        drains = np.concatenate([vds, vds])
-        bodies = np.concatenate([vsb, vsb])
-        wide = drains >= 2 * step
+        wide = vds >= 2 * step
         if wide.all():
-            at_gate = bank.at_vgs_points("id_w", members, gates, drains, bodies)
+            at_gate = bank.at_grid_gates("id_w", which, upper, vds, vsb)
         else:
             narrow = slice(None) if not wide.any() else ~wide
-            count = gates[narrow].size
-            read = bank.at_vgs_points(
-                "id_w", np.concatenate([members[wide], members[narrow], members[narrow]]),
-                np.concatenate([gates[wide], gates[narrow], gates[narrow]]),
-                np.concatenate([drains[wide], np.full(count, step), np.full(count, 2 * step)]),
-                np.concatenate([bodies[wide], bodies[narrow], bodies[narrow]]))
-            first, second = read[read.size - 2 * count:read.size - count], read[read.size - count:]
+            count = upper[narrow].size
+            read = bank.at_grid_gates(
+                "id_w", np.concatenate([which[wide], which[narrow], which[narrow]]),
+                np.concatenate([upper[wide], upper[narrow], upper[narrow]]),
+                np.concatenate([vds[wide], np.full(count, step), np.full(count, 2 * step)]),
+                np.concatenate([vsb[wide], vsb[narrow], vsb[narrow]]))
+            first, second = read[len(read) - 2 * count:len(read) - count], read[len(read) - count:]
             linear = (4 * first - second) / (2 * step)
             square = (second - 2 * first) / (2 * step * step)
-            at_gate = np.empty(gates.shape)
-            at_gate[wide] = read[:read.size - 2 * count]
-            at_gate[narrow] = linear * drains[narrow] + square * drains[narrow] * drains[narrow]
+            drains = vds[narrow, np.newaxis]
+            at_gate = np.empty((len(vds), 2))
+            at_gate[wide] = read[:len(read) - 2 * count]
+            at_gate[narrow] = linear * drains + square * drains * drains
 
-        low_current, high_current = at_gate[:vgs.size], at_gate[vgs.size:]
+        low_current, high_current = at_gate[:, 0], at_gate[:, 1]
         current = (1 - weight) * low_current + weight * high_current
         logs = (weight != 0.0) & (low_current > 0) & (high_current > 0)
         if logs.any():
@@ -616,7 +619,7 @@ class Core:
                              zip(weight[logs].tolist(), low_current[logs].tolist(), high_current[logs].tolist())]
         current = np.where(weight == 0.0, low_current, current)
         current[current < 0.0] = 0.0
-        if on.all():
+        if everywhere:
             return width * current
         result[on] = width * current
         return result
