@@ -865,48 +865,65 @@ class Core:
                 i3p + i3n - cross,
             ], axis=1)
 
-        def residuals(x, rows):
-            currents = self.currents(corners, roles, *(values.reshape(-1) for values in inputs(x, rows)))
-            currents = currents.reshape(10, len(x))
-            shunt = between(x[:, 0], x[:, 1], rows)
-            return assemble(x, rows, currents, shunt), currents, shunt
-
-        def jacobians_at(x, rows, f, currents, shunt):
-            """Jacobians at rows of x. A column moves one node, so only the currents that see
-            it are looked up again, and the shunt only for the two outputs."""
-            shifted = np.repeat(x[:, np.newaxis, :], 6, axis=1)
+        def evaluate(x, rows, wanted, base=None):
+            """Residuals at rows of x with their device and shunt currents, and the Jacobians at
+            the rows that wanted picks, from one look-up of the devices and one of the shunt.
+            A column moves one node, so only the currents that see it are looked up again, and
+            the shunt only for the two outputs. base holds the residuals when they are known."""
+            shifted = np.repeat(x[wanted, np.newaxis, :], 6, axis=1)
             shifted[:, range(6), range(6)] += step
             shifted = shifted.reshape(-1, 6)
-            rows = np.repeat(rows, 6)
-            moved = np.broadcast_to(sees[:, np.newaxis, :], (10, len(x), 6)).reshape(10, -1)
-            values = np.repeat(currents, 6, axis=1)
-            values[moved] = self.currents(corners, roles, *(array[moved] for array in inputs(shifted, rows)))
-            shunts = np.repeat(shunt, 6)
+            shifted_rows = np.repeat(rows[wanted], 6)
+            moved = np.broadcast_to(sees[:, np.newaxis, :], (10, len(shifted) // 6, 6)).reshape(10, -1)
             outputs = np.arange(len(shifted)) % 6 < 2
-            shunts[outputs] = between(shifted[outputs, 0], shifted[outputs, 1], rows[outputs])
-            columns = assemble(shifted, rows, values, shunts).reshape(-1, 6, 6)
-            return ((columns - f[:, np.newaxis, :]) / step).transpose(0, 2, 1)
+            points = [array[moved] for array in inputs(shifted, shifted_rows)]
+            ends = [shifted[outputs, 0], shifted[outputs, 1], shifted_rows[outputs]]
+            if base is None:
+                points = [np.concatenate([array.reshape(-1), extra]) for array, extra in zip(inputs(x, rows), points)]
+                ends = [np.concatenate(pair) for pair in zip((x[:, 0], x[:, 1], rows), ends)]
+            values = self.currents(corners, roles, *points)
+            shunts = between(*ends)
+            if base is None:
+                currents, values = values[:10 * len(x)].reshape(10, len(x)), values[10 * len(x):]
+                shunt, shunts = shunts[:len(x)], shunts[len(x):]
+                f = assemble(x, rows, currents, shunt)
+            else:
+                f, currents, shunt = base
+            column_currents = np.repeat(currents[:, wanted], 6, axis=1)
+            column_currents[moved] = values
+            column_shunts = np.repeat(shunt[wanted], 6)
+            column_shunts[outputs] = shunts
+            columns = assemble(shifted, shifted_rows, column_currents, column_shunts).reshape(-1, 6, 6)
+            return f, currents, shunt, ((columns - f[wanted, np.newaxis, :]) / step).transpose(0, 2, 1)
 
         x = np.array(starts, dtype=float)
         jacobians = np.empty((len(x), 6, 6))
         built = np.zeros(len(x), dtype=bool)
+        clipped = np.zeros(len(x), dtype=bool)
         previous = np.full(len(x), math.inf)
         active = np.arange(len(x))
         for _ in range(60):
-            f, currents, shunt = residuals(x[active], active)
+            # The Jacobian is looked up along with the residual where it will likely be rebuilt,
+            # at the start and after a clipped step, which leaves the residual falling slowly.
+            # A row rebuilt where it was not guessed gets its Jacobian in a second look-up.
+            guess = ~built[active] | clipped[active]
+            f, currents, shunt, guessed = evaluate(x[active], active, guess)
             size = np.max(np.abs(f), axis=1)
             moving = ~(size < 1e-11)
-            active, f, size = active[moving], f[moving], size[moving]
+            slot = np.full(len(active), -1)
+            slot[guess] = np.arange(len(guessed))
+            active, f, size, slot = active[moving], f[moving], size[moving], slot[moving]
+            currents, shunt = currents[:, moving], shunt[moving]
             if not active.size:
                 break
 
-            # Jacobians for the rows whose residual fell too slowly
             rebuild = ~built[active] | (size > 0.25 * previous[active])
-            if rebuild.any():
-                rows = active[rebuild]
-                jacobians[rows] = jacobians_at(x[rows], rows, f[rebuild], currents[:, moving][:, rebuild],
-                                               shunt[moving][rebuild])
-                built[rows] = True
+            ready = rebuild & (slot >= 0)
+            jacobians[active[ready]] = guessed[slot[ready]]
+            missing = rebuild & (slot < 0)
+            if missing.any():
+                jacobians[active[missing]] = evaluate(x[active], active, missing, (f, currents, shunt))[3]
+            built[active[rebuild]] = True
             previous[active] = size
 
             try:
@@ -914,8 +931,9 @@ class Core:
             except np.linalg.LinAlgError:
                 raise SizingError("a large-signal solve is singular") from None
             largest = np.max(np.abs(delta), axis=1)
-            clipped = largest > 0.05
-            delta[clipped] *= (0.05 / largest[clipped])[:, np.newaxis]
+            long = largest > 0.05
+            delta[long] *= (0.05 / largest[long])[:, np.newaxis]
+            clipped[active] = long
             x[active] = x[active] + delta
             active = active[~(largest < 1e-10)]
             if not active.size:
