@@ -816,7 +816,7 @@ class Bank:
         come ahead of the values, one for each point, and reads the bias points read at each."""
         values = [np.asarray(value, dtype=float).ravel() for value in values]
         which = np.asarray(which, dtype=np.intp).ravel()
-        if not all(which.shape == value.shape for value in values):
+        if not all(which.size == value.size for value in values):
             which, *values = np.broadcast_arrays(which, *values)
         axes = self.axes[len(self.axes) - len(values):]
         ends = [axis.ends(value) for axis, value in zip(axes, values)]
@@ -832,10 +832,13 @@ class Bank:
         return which, values, uppers, weights
 
     @staticmethod
-    def _pairs(weights):
-        """1 - w and w side by side, for each of the weights given."""
-        ends = np.array(weights)
-        return np.stack((1 - ends, ends), axis=-1)
+    def _cells(*weights):
+        """Weights of the cells around each point, (1 - w, w) of each axis multiplied out in
+        the scalar look-ups' order, the first axis outermost, one row of cells for each point."""
+        cells = np.array([1 - weights[0], weights[0]])
+        for weight in weights[1:]:
+            cells = cells[..., np.newaxis, :] * np.array([1 - weight, weight])
+        return cells.reshape(-1, len(weights[0])).T
 
     def _over_length(self, which, read):
         """read() at each point's length, blended on logarithms where a length lies between two."""
@@ -869,14 +872,13 @@ class Bank:
         if quantity == "vgs":
             return self._over_length(which, lambda end, which, subset=slice(None): points[0][subset].copy())
         upper = uppers[0] * self.strides[0] + uppers[1] * self.strides[1] + uppers[2]
-        gate, drain, body = self._pairs(weights)
-        weights = ((gate[:, :, np.newaxis] * drain[:, np.newaxis, :])[:, :, :, np.newaxis]
-                   * body[:, np.newaxis, np.newaxis, :]).reshape(-1, 8)
+        weights = self._cells(*weights)
         data, offsets = self._planes(quantity)
 
         def read(end, which, subset=slice(None)):
-            terms = weights[subset] * data[(upper[subset] + offsets[which[subset], end])[:, np.newaxis] + self.pattern]
-            terms[weights[subset] == 0.0] = 0.0
+            cells = weights[subset]
+            index = (upper[subset] + offsets[which[subset], end])[:, np.newaxis] + self.pattern
+            terms = np.where(cells == 0.0, 0.0, cells * data[index])
             total = 0.0 + terms[:, 0]
             for column in range(1, 8):
                 total = total + terms[:, column]
@@ -896,15 +898,13 @@ class Bank:
         upper = np.asarray(upper, dtype=np.intp).ravel()
         which, points, (drain_upper, body_upper), weights = self._points(scalar, which, (vds, vsb), (upper,), 2)
         lowest = upper * self.strides[0] + drain_upper * self.strides[1] + body_upper
-        drain, body = self._pairs(weights)
-        weights = (drain[:, :, np.newaxis] * body[:, np.newaxis, :]).reshape(-1, 1, 4)
-        unused = np.broadcast_to(weights == 0.0, (len(weights), 2, 4))
+        weights = self._cells(*weights)[:, np.newaxis, :]
+        unused = weights == 0.0
         data, offsets = self._planes(quantity)
 
         def read(end, which, subset=slice(None)):
             index = ((lowest[subset] + offsets[which[subset], end])[:, np.newaxis] + self.pattern).reshape(-1, 2, 4)
-            terms = weights[subset] * data[index]
-            terms[unused[subset]] = 0.0
+            terms = np.where(unused[subset], 0.0, weights[subset] * data[index])
             return 0.0 + terms[:, :, 0] + terms[:, :, 1] + terms[:, :, 2] + terms[:, :, 3]
 
         return self._finished(self._over_length(which, read), scalar, which, (upper, *points))
@@ -917,8 +917,7 @@ class Bank:
 
         which, points, uppers, (t, dw, sw) = self._points(scalar, which, (vgs, vds, vsb))
         upper = uppers[0] * self.strides[0] + uppers[1] * self.strides[1] + uppers[2]
-        drain, body = self._pairs([dw, sw])
-        weights = (drain[:, :, np.newaxis] * body[:, np.newaxis, :]).reshape(-1, 1, 4)
+        weights = self._cells(dw, sw)[:, np.newaxis, :]
         unused = weights == 0.0
         step = self.axes[0].span_array[uppers[0]]
         id_w, offsets = self._planes("id_w")
@@ -934,11 +933,10 @@ class Bank:
 
         def read(end, which, subset=slice(None)):
             index = ((upper[subset] + offsets[which[subset], end])[:, np.newaxis] + self.pattern).reshape(-1, 2, 4)
+            skip = unused[subset]
             terms = weights[subset] * id_w[index]
-            slopes = terms * gm_id[index]
-            skip = np.broadcast_to(unused[subset], index.shape)
-            terms[skip] = 0.0
-            slopes[skip] = 0.0
+            slopes = np.where(skip, 0.0, terms * gm_id[index])
+            terms = np.where(skip, 0.0, terms)
             current = 0.0 + terms[:, :, 0] + terms[:, :, 1] + terms[:, :, 2] + terms[:, :, 3]
             slope = 0.0 + slopes[:, :, 0] + slopes[:, :, 1] + slopes[:, :, 2] + slopes[:, :, 3]
             i0, i1, m0, m1 = current[:, 0], current[:, 1], slope[:, 0], slope[:, 1]

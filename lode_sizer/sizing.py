@@ -568,18 +568,19 @@ class Core:
 
     def channel_currents(self, corners, which, vdd, width, high, low, vsh):
         result = np.zeros(high.shape)
-        on = ~((high - vsh <= 0) | (high - low <= 0))
+        vgs, vds = high - vsh, high - low
+        on = ~((vgs <= 0) | (vds <= 0))
         everywhere = bool(on.all())
         if not everywhere:
             if not on.any():
                 return result
-            which, vdd, high, low, vsh = which[on], vdd[on], high[on], low[on], vsh[on]
+            which, vdd, high, vgs, vds = which[on], vdd[on], high[on], vgs[on], vds[on]
 
-        # grid(), where VGS and VDS are positive already
+        # grid(), where VGS and VDS are positive already, so that the least of each and the
+        # axis top is the held value
         corner = corners[0]
-        vgs, vds = high - vsh, high - low
-        vgs[vgs > self.axis(corner, "vgs").points[-1]] = self.axis(corner, "vgs").points[-1]
-        vds[vds > self.axis(corner, "vds").points[-1]] = self.axis(corner, "vds").points[-1]
+        vgs = np.minimum(vgs, self.axis(corner, "vgs").points[-1])
+        vds = np.minimum(vds, self.axis(corner, "vds").points[-1])
         vsb = self.held(corner, "vsb", vdd - high)
         step = self.tables[corner.table].vds[1]
         axis = self.axis(corner, "vgs")
