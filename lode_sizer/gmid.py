@@ -475,7 +475,7 @@ class Axis:
     def brackets(self, values, ends):
         """bracket() of each of values, which ends() has passed: the upper index and the weight."""
         # one past the inner points below the value is bracket()'s upper index, kept within 1 to last
-        upper = np.searchsorted(self.inner, values) + 1
+        upper = self.inner.searchsorted(values) + 1
         weight = (values - self.below[upper]) / self.span_array[upper]
         if ends[0] < self.points[0] or ends[1] > self.points[-1]:
             weight[weight < 0.0] = 0.0
