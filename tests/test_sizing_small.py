@@ -9,7 +9,8 @@ import pytest
 from lode_sizer.gmid import Table
 from lode_sizer.passives import Passives
 from lode_sizer.sizing import (
-    COMPRESSION_INPUT, CORNERS, HEADROOM_CORNER, VSH_STEP, Core, SizingError, Solver, load_design)
+    COMPRESSION_INPUT, CORNERS, HEADROOM_CORNER, SMALL_INPUT, VSH_STEP, Core, SizingError, Solver, load_design,
+    rest_start)
 
 CASES = Path(__file__).parent / "cases"
 DESIGN = CASES / "sizing_small.toml"
@@ -208,6 +209,37 @@ def test_rounded_core_meets_the_targets(design, sized):
     assert compression["tt"]["compression_db"] <= design.targets["compression_db"]
     figures = solver.predict(rounded, compression)
     assert solver.check_targets(figures) == []
+
+
+# SIDE-BY-SIDE SOLVES
+# Solved side by side, every point must take its own steps and so give the answer that it
+# gives alone, to the last bit.
+def test_side_by_side_solves_match_the_solves_in_turn(sized):
+    core, rounded = sized["solver"].core, sized["rounded"]
+    corners = [CORNERS["tt"], CORNERS["ss_hot_lowv"]]
+    points = [core.bias(rounded, corner, 0.0) for corner in corners]
+    which, vsh, starts = [], [], []
+    for index, (corner, point) in enumerate(zip(corners, points)):
+        start = rest_start(point)
+        for value in (0.0, 0.6, 1.2, corner.vdd):
+            start = core.transfer(rounded, corner, 0.0, value, start, point)
+            which.append(index)
+            vsh.append(value)
+            starts.append(start)
+    for vid in (SMALL_INPUT, COMPRESSION_INPUT):
+        together = core.transfers(rounded, corners, which, vid, vsh, starts, points)
+        alone = [core.transfer(rounded, corners[index], vid, value, start, points[index])
+                 for index, value, start in zip(which, vsh, starts)]
+        assert together.tolist() == np.array(alone).tolist()
+
+
+def test_side_by_side_scans_match_the_scans_in_turn(sized):
+    core, rounded = sized["solver"].core, sized["rounded"]
+    corners = [CORNERS["tt"], CORNERS["ss_hot_lowv"]]
+    together = core.compressions(rounded, corners, VSH_STEP, 4 * VSH_STEP)
+    for corner in corners:
+        alone = core.scan_in_turn(rounded, corner, VSH_STEP, 4 * VSH_STEP, core.bias(rounded, corner, 0.0))
+        assert together[corner.name] == alone
 
 
 # DROP BUDGET
