@@ -989,8 +989,16 @@ class Core:
             rows, rests = [], []
             for index, (corner, point) in enumerate(zip(corners, points)):
                 start = rest_start(point)
+                settled = False
                 for vsh in values[index]:
-                    start = self.transfer(sizes, corner, 0.0, vsh, start, point)
+                    # With both outputs equal the shunt carries no current whatever VSH is, so a
+                    # rest point that held at one VSH without a step holds at every later one.
+                    if settled:
+                        self.note_sources(corner, *start[2:])
+                    else:
+                        rest = self.transfer(sizes, corner, 0.0, vsh, start, point)
+                        settled = rest[0] == rest[1] and np.array_equal(rest, start)
+                        start = rest
                     rows.append((index, vsh))
                     rests.append(start)
             if rows:
