@@ -447,6 +447,56 @@ def bracket(axis, value, name):
     return lower, upper, float(min(max(weight, 0.0), 1.0))
 
 
+class Axis:
+    """One table axis, bracketed as bracket() does it, with its ends and spans worked out once."""
+
+    def __init__(self, values, name):
+        self.name = name
+        self.points = [float(value) for value in values]
+        self.spans = [0.0] + [high - low for low, high in zip(self.points, self.points[1:])]
+        self.low = self.points[0] - 1e-9
+        self.high = self.points[-1] + 1e-9
+        self.last = len(self.points) - 1
+        self.inner = np.array(self.points[1:-1])
+        self.below = np.array([math.nan] + self.points[:-1])  # the point below each upper index
+        self.span_array = np.array(self.spans)
+
+    def bracket(self, value):
+        if not self.low <= value <= self.high:
+            raise GridError(f"{self.name} = {value:g} is outside the table's {self.points[0]:g} to {self.points[-1]:g}")
+        upper = bisect.bisect_left(self.points, value)
+        if upper < 1:
+            upper = 1
+        elif upper > self.last:
+            upper = self.last
+        weight = (value - self.points[upper - 1]) / self.spans[upper]
+        if weight < 0.0:
+            weight = 0.0
+        elif weight > 1.0:
+            weight = 1.0
+        return upper - 1, upper, float(weight)
+
+    def ends(self, values):
+        """The lowest and highest of values, or None where one lies off the axis as bracket() judges it."""
+        if not values.size:
+            return self.points[0], self.points[0]
+        lowest, highest = values.min(), values.max()
+        return (lowest, highest) if self.low <= lowest and highest <= self.high else None
+
+    def outside(self, values):
+        return ~((self.low <= values) & (values <= self.high))
+
+    def brackets(self, values, ends):
+        """bracket() of each of values, which ends() has passed: the upper index and the weight."""
+        # one past the inner points below the value is bracket()'s upper index, kept within 1 to last
+        upper = self.inner.searchsorted(values) + 1
+        weight = (values - self.below[upper]) / self.span_array[upper]
+        if ends[0] < self.points[0] or ends[1] > self.points[-1]:
+            weight[weight < 0.0] = 0.0
+            weight[weight > 1.0] = 1.0
+        return upper, weight
+
+
 def falling_side(gm_id):
     """First VGS index of the run at the top of the sweep over which gm/ID falls, or None."""
     start = gm_id.size - 1
@@ -490,9 +540,18 @@ class Lookup:
         self.device = device
         self.width = widths[matches[0]]
         self.index = matches[0]
-        self.count = 0  # queries answered, for the sizing benchmark
-        self._cache = {}
+        self.count = 0  # bias points looked up, for the sizing benchmark
         self._axes = {name: getattr(table, name).tolist() for name in ("lengths", "vgs", "vds", "vsb")}
+        self._gate = Axis(table.vgs, "VGS")
+        self._drain = Axis(table.vds, "VDS")
+        self._body = Axis(table.vsb, "VSB")
+        self._length = Axis(table.lengths, "L")
+        self._drain_stride = table.vsb.size
+        self._gate_stride = table.vds.size * table.vsb.size
+        self._spans = {}
+        self._flat = {}
+        self._banks = {}
+        self._readers = {}
 
     def _plane(self, quantity, length_index, vds, vsb):
         """A quantity against VGS at one length, interpolated in VDS and VSB."""
@@ -510,54 +569,137 @@ class Lookup:
             ]
         )
 
-    def _over_length(self, length, function):
+    # The look-ups below read one length's plane of a quantity flattened, at gate * gate
+    # stride + drain * drain stride + bulk, as an array for many points and through a
+    # memoryview for one, which is much quicker than indexing the array for a single value.
+    def _flat_plane(self, quantity, length_index):
+        key = (quantity, length_index)
+        if key not in self._flat:
+            plane = np.ascontiguousarray(self.table.values(self.device, quantity)[self.index, length_index], dtype=float)
+            flat = plane.reshape(-1)
+            self._flat[key] = (flat, memoryview(flat))
+        return self._flat[key]
+
+    def _length_span(self, length):
+        span = self._spans.get(length)
+        if span is None:
+            l0, l1, _ = self._length.bracket(length)
+            lengths = self.table.lengths
+            weight = math.log(length / lengths[l0]) / math.log(lengths[l1] / lengths[l0])
+            span = self._spans[length] = (l0, l1, min(max(weight, 0.0), 1.0))
+        return span
+
+    def _over_length(self, length, function, *arguments):
         # Between two lengths the figures follow powers of L (ID/W about 1/L, fT about
         # 1/L^2), which straight lines between 2 and 4 um overstate by 12 to 15 %, so
         # positive figures are interpolated on logarithms of both.
-        l0, l1, _ = bracket(self._axes["lengths"], length, "L")
-        lengths = self.table.lengths
-        weight = math.log(length / lengths[l0]) / math.log(lengths[l1] / lengths[l0])
-        weight = min(max(weight, 0.0), 1.0)
+        l0, l1, weight = self._length_span(length)
         if weight == 0.0:
-            return function(l0)
+            return function(l0, *arguments)
         if weight == 1.0:
-            return function(l1)
-        low, high = function(l0), function(l1)
+            return function(l1, *arguments)
+        low, high = function(l0, *arguments), function(l1, *arguments)
         if low > 0 and high > 0:
             return float(np.exp((1 - weight) * np.log(low) + weight * np.log(high)))
         return (1 - weight) * low + weight * high
 
+    def _blend(self, length_index, quantity, cells):
+        _, data = self._flat_plane(quantity, length_index)
+        total = 0.0
+        for offset, weight in cells:
+            total = total + weight * data[offset]
+        return total
+
     def at_vgs(self, quantity, length, vgs, vds, vsb=0.0):
         """A quantity at a bias point."""
         self.count += 1
-        g0, g1, gw = bracket(self._axes["vgs"], vgs, "VGS")
-        d0, d1, dw = bracket(self._axes["vds"], vds, "VDS")
-        s0, s1, sw = bracket(self._axes["vsb"], vsb, "VSB")
-        corners = [
-            (gate, drain, bulk, gate_weight * drain_weight * bulk_weight)
-            for gate, gate_weight in ((g0, 1 - gw), (g1, gw))
-            for drain, drain_weight in ((d0, 1 - dw), (d1, dw))
-            for bulk, bulk_weight in ((s0, 1 - sw), (s1, sw))
-        ]
-
-        def one(length_index):
-            if quantity == "vgs":
-                return float(vgs)
-            data = self.table.values(self.device, quantity)[self.index, length_index]
-            return blend([(weight, data[gate, drain, bulk]) for gate, drain, bulk, weight in corners])
-
-        value = self._over_length(length, one)
-        if not np.isfinite(value):
+        g0, g1, gw = self._gate.bracket(vgs)
+        d0, d1, dw = self._drain.bracket(vds)
+        s0, s1, sw = self._body.bracket(vsb)
+        if quantity == "vgs":
+            value = self._over_length(length, lambda length_index: float(vgs))
+        else:
+            # points of zero weight are left out, so a grid point never reads its neighbours
+            cells = []
+            for gate, gate_weight in ((g0, 1 - gw), (g1, gw)):
+                for drain, drain_weight in ((d0, 1 - dw), (d1, dw)):
+                    pair = gate_weight * drain_weight
+                    offset = gate * self._gate_stride + drain * self._drain_stride
+                    for bulk, bulk_weight in ((s0, 1 - sw), (s1, sw)):
+                        weight = pair * bulk_weight
+                        if weight != 0.0:
+                            cells.append((offset + bulk, weight))
+            value = self._over_length(length, self._blend, quantity, cells)
+        if not math.isfinite(value):
             raise GridError(f"{self.device} has no {quantity} at VGS {vgs:g} V, VDS {vds:g} V (no drain current)")
         return float(value)
 
-    def _planes(self, length_index):
-        if length_index not in self._cache:
-            self._cache[length_index] = (
-                self.table.values(self.device, "id_w")[self.index, length_index],
-                self.table.values(self.device, "gm_id")[self.index, length_index],
-            )
-        return self._cache[length_index]
+    def _reader(self, length):
+        """current() at one length, with the planes and axes that it reads bound once."""
+        l0, l1, weight = self._length_span(length)
+        ends = (l0,) if weight == 0.0 else (l1,) if weight == 1.0 else (l0, l1)
+        planes = [(self._flat_plane("id_w", index)[1], self._flat_plane("gm_id", index)[1]) for index in ends]
+        gate, drain, body = self._gate, self._drain, self._body
+        gates, gate_spans, gate_last = gate.points, gate.spans, gate.last
+        drains, drain_spans, drain_last = drain.points, drain.spans, drain.last
+        bodies, body_spans, body_last = body.points, body.spans, body.last
+        gate_stride, drain_stride = self._gate_stride, self._drain_stride
+        offsets = (0, 1, drain_stride, drain_stride + 1)
+        lookup, isfinite, left = self, math.isfinite, bisect.bisect_left
+
+        def cubic(id_w, gm_id, low, cells, t, step):
+            # Hermite cubic between the two VGS points, falling back to the straight line where
+            # the sweep has no current and so no gm
+            high = low + gate_stride
+            i0 = m0 = i1 = m1 = 0.0
+            for offset, cell in cells:
+                value = id_w[low + offset]
+                i0 += cell * value
+                m0 += cell * value * gm_id[low + offset]
+                value = id_w[high + offset]
+                i1 += cell * value
+                m1 += cell * value * gm_id[high + offset]
+            if not (isfinite(m0) and isfinite(m1)):
+                return (1 - t) * i0 + t * i1
+            square, cube = t**2, t**3
+            return ((2 * cube - 3 * square + 1) * i0 + (cube - 2 * square + t) * step * m0
+                    + (-2 * cube + 3 * square) * i1 + (cube - square) * step * m1)
+
+        # Axis.bracket() written out for each axis, which saves a third of the time
+        def read(vgs, vds, vsb):
+            lookup.count += 1
+            vgs, vds, vsb = float(vgs), float(vds), float(vsb)
+            if not (gate.low <= vgs <= gate.high and drain.low <= vds <= drain.high and body.low <= vsb <= body.high):
+                gate.bracket(vgs)
+                drain.bracket(vds)
+                body.bracket(vsb)
+            g = left(gates, vgs)
+            g = 1 if g < 1 else gate_last if g > gate_last else g
+            t = (vgs - gates[g - 1]) / gate_spans[g]
+            t = 0.0 if t < 0.0 else 1.0 if t > 1.0 else t
+            d = left(drains, vds)
+            d = 1 if d < 1 else drain_last if d > drain_last else d
+            dw = (vds - drains[d - 1]) / drain_spans[d]
+            dw = 0.0 if dw < 0.0 else 1.0 if dw > 1.0 else dw
+            s = left(bodies, vsb)
+            s = 1 if s < 1 else body_last if s > body_last else s
+            sw = (vsb - bodies[s - 1]) / body_spans[s]
+            sw = 0.0 if sw < 0.0 else 1.0 if sw > 1.0 else sw
+            weights = ((1 - dw) * (1 - sw), (1 - dw) * sw, dw * (1 - sw), dw * sw)
+            cells = [(offset, cell) for offset, cell in zip(offsets, weights) if cell != 0.0]
+            low = (g - 1) * gate_stride + (d - 1) * drain_stride + s - 1
+            value = cubic(*planes[0], low, cells, t, gate_spans[g])
+            if len(planes) == 2:
+                high = cubic(*planes[1], low, cells, t, gate_spans[g])
+                if value > 0 and high > 0:
+                    value = float(np.exp((1 - weight) * np.log(value) + weight * np.log(high)))
+                else:
+                    value = (1 - weight) * value + weight * high
+            if not isfinite(value):
+                raise GridError(f"{lookup.device} has no current at VGS {vgs:g} V, VDS {vds:g} V")
+            return max(value, 0.0)
+
+        return read
 
     def current(self, length, vgs, vds, vsb=0.0):
         """ID/W at a bias point, smooth in VGS.
@@ -566,38 +708,28 @@ class Lookup:
         so that its slope, and a gain taken from it over a few mV, does not jump from one
         25 mV step to the next as a straight line's does. VDS and VSB stay linear.
         """
-        self.count += 1
-        g0, g1, gw = bracket(self._axes["vgs"], vgs, "VGS")
-        d0, d1, dw = bracket(self._axes["vds"], vds, "VDS")
-        s0, s1, sw = bracket(self._axes["vsb"], vsb, "VSB")
-        step = self._axes["vgs"][g1] - self._axes["vgs"][g0]
+        read = self._readers.get(length)
+        if read is None:
+            # a bias point off the grid is refused ahead of a length off the table
+            self._gate.bracket(vgs)
+            self._drain.bracket(vds)
+            self._body.bracket(vsb)
+            read = self._readers[length] = self._reader(length)
+        return read(vgs, vds, vsb)
 
-        weights = [((d0, s0), (1 - dw) * (1 - sw)), ((d0, s1), (1 - dw) * sw),
-                   ((d1, s0), dw * (1 - sw)), ((d1, s1), dw * sw)]
-        weights = [(corner, weight) for corner, weight in weights if weight != 0.0]
+    # MANY POINTS AT ONCE
+    def _bank(self, length):
+        if length not in self._banks:
+            self._banks[length] = Bank([(self, length)])
+        return self._banks[length]
 
-        def one(length_index):
-            id_w, gm_id = self._planes(length_index)
-            ends = []
-            for gate in (g0, g1):
-                current = slope = 0.0
-                for (drain_index, bulk_index), weight in weights:
-                    value = id_w[gate, drain_index, bulk_index]
-                    current += weight * value
-                    slope += weight * value * gm_id[gate, drain_index, bulk_index]
-                ends.append((current, slope))
-            (i0, m0), (i1, m1) = ends
-            t = gw
-            if not (math.isfinite(m0) and math.isfinite(m1)):
-                # no gm where the sweep has no current, so the straight line stands there
-                return (1 - t) * i0 + t * i1
-            return ((2 * t**3 - 3 * t**2 + 1) * i0 + (t**3 - 2 * t**2 + t) * step * m0
-                    + (-2 * t**3 + 3 * t**2) * i1 + (t**3 - t**2) * step * m1)
+    def at_vgs_points(self, quantity, length, vgs, vds, vsb=0.0):
+        """at_vgs() at many bias points, given as arrays or numbers, as an array."""
+        return self._bank(length).at_vgs_points(quantity, 0, vgs, vds, vsb)
 
-        value = self._over_length(length, one)
-        if not math.isfinite(value):
-            raise GridError(f"{self.device} has no current at VGS {vgs:g} V, VDS {vds:g} V")
-        return max(value, 0.0)
+    def current_points(self, length, vgs, vds, vsb=0.0):
+        """current() at many bias points, given as arrays or numbers, as an array."""
+        return self._bank(length).current_points(0, vgs, vds, vsb)
 
     def curve(self, quantity, length, vds, vsb=0.0):
         """A quantity over the table's whole VGS axis at one L, VDS and VSB."""
@@ -646,6 +778,195 @@ class Lookup:
     def current_density(self, gm_id, length, vds, vsb=0.0):
         """ID/W in A/um at a given gm/ID, L, VDS and VSB."""
         return self.at_gm_id("id_w", gm_id, length, vds, vsb)
+
+
+class Bank:
+    """Look-ups on tables of one grid, each at its own length, read together over arrays.
+
+    Every point names the member, a (Lookup, length) pair, that it is read from. Each
+    element is computed with the same operations in the same order as Lookup.at_vgs()
+    and Lookup.current() use, so that the two agree to the last bit. A point off the grid
+    or without a value is handed to the scalar function, which raises its own error.
+    """
+
+    def __init__(self, members):
+        self.members = list(members)
+        first = self.members[0][0]
+        for lookup, _ in self.members:
+            for name in ("vgs", "vds", "vsb"):
+                if not np.array_equal(getattr(lookup.table, name), getattr(first.table, name)):
+                    raise GridError(f"a bank needs tables of one grid, and their {name.upper()} axes differ")
+        self.axes = (first._gate, first._drain, first._body)
+        self.strides = (first._gate_stride, first._drain_stride)
+        gates, drains = first._gate_stride, first._drain_stride
+        # the eight table points around a bias point, gate outermost, from the one at the
+        # upper index on every axis
+        self.pattern = np.array([0, 1, drains, drains + 1, gates, gates + 1, gates + drains, gates + drains + 1])
+        self.pattern -= gates + drains + 1
+        self.spans = [lookup._length_span(length) for lookup, length in self.members]
+        self.weights = np.array([weight for _, _, weight in self.spans])
+        self.blended = np.array([weight not in (0.0, 1.0) for _, _, weight in self.spans])
+        self._data = {}
+
+    def _planes(self, quantity):
+        """All members' planes of a quantity end to end, with each member's offset at its two lengths."""
+        if quantity not in self._data:
+            planes, offsets, size = [], [], 0
+            for (lookup, _), (l0, l1, weight) in zip(self.members, self.spans):
+                ends = []
+                for length_index in ((l1,) if weight == 1.0 else (l0,) if weight == 0.0 else (l0, l1)):
+                    flat, _ = lookup._flat_plane(quantity, length_index)
+                    planes.append(flat)
+                    ends.append(size)
+                    size += flat.size
+                offsets.append((ends[0], ends[-1]))
+            self._data[quantity] = (np.concatenate(planes), np.array(offsets))
+        return self._data[quantity]
+
+    def _points(self, scalar, which, values, fixed=(), reads=1):
+        """The members and the values on the last len(values) axes as arrays of one shape, with
+        the upper index and weight of each value on its axis, once the scalar function has
+        refused any point off the grid. fixed holds arguments of the scalar function that
+        come ahead of the values, one for each point, and reads the bias points read at each."""
+        values = [np.asarray(value, dtype=float).ravel() for value in values]
+        which = np.asarray(which, dtype=np.intp).ravel()
+        if not all(which.size == value.size for value in values):
+            which, *values = np.broadcast_arrays(which, *values)
+        axes = self.axes[len(self.axes) - len(values):]
+        ends = [axis.ends(value) for axis, value in zip(axes, values)]
+        if None in ends:
+            first = int(np.argmax(np.logical_or.reduce([axis.outside(value) for axis, value in zip(axes, values)])))
+            scalar(which[first], *(argument[first] for argument in fixed), *(value[first] for value in values))
+        if len(self.members) == 1:
+            self.members[0][0].count += reads * which.size
+        else:
+            for member, count in enumerate(np.bincount(which, minlength=len(self.members)).tolist()):
+                self.members[member][0].count += reads * count
+        uppers, weights = zip(*(axis.brackets(value, bounds) for axis, value, bounds in zip(axes, values, ends)))
+        return which, values, uppers, weights
+
+    @staticmethod
+    def _cells(*weights):
+        """Weights of the cells around each point, (1 - w, w) of each axis multiplied out in
+        the scalar look-ups' order, the first axis outermost, one row of cells for each point."""
+        cells = np.array([1 - weights[0], weights[0]])
+        for weight in weights[1:]:
+            cells = cells[..., np.newaxis, :] * np.array([1 - weight, weight])
+        return cells.reshape(-1, len(weights[0])).T
+
+    def _over_length(self, which, read):
+        """read() at each point's length, blended on logarithms where a length lies between two."""
+        value = read(0, which)
+        if self.blended.any():
+            blended = self.blended[which]
+            if blended.any():
+                low, high = value[blended], read(1, which, blended)
+                weight = self.weights[which[blended]].reshape((-1,) + (1,) * (value.ndim - 1))
+                with np.errstate(divide="ignore", invalid="ignore"):
+                    logs = np.exp((1 - weight) * np.log(low) + weight * np.log(high))
+                value[blended] = np.where((low > 0) & (high > 0), logs, (1 - weight) * low + weight * high)
+        return value
+
+    def _finished(self, value, scalar, which, arguments):
+        # a sum of finite values of table size is finite, so one sum stands for the whole check
+        if not math.isfinite(np.add.reduce(value, axis=None)):
+            finite = np.isfinite(value).reshape(len(value), -1).all(axis=1)
+            if not finite.all():
+                first = int(np.argmin(finite))
+                scalar(which[first], *(argument[first] for argument in arguments))
+        return value
+
+    def at_vgs_points(self, quantity, which, vgs, vds, vsb=0.0):
+        """Lookup.at_vgs() at many bias points, each read from member which."""
+        def scalar(member, *point):
+            lookup, length = self.members[member]
+            return lookup.at_vgs(quantity, length, *point)
+
+        which, points, uppers, weights = self._points(scalar, which, (vgs, vds, vsb))
+        if quantity == "vgs":
+            return self._over_length(which, lambda end, which, subset=slice(None): points[0][subset].copy())
+        upper = uppers[0] * self.strides[0] + uppers[1] * self.strides[1] + uppers[2]
+        weights = self._cells(*weights)
+        data, offsets = self._planes(quantity)
+
+        def read(end, which, subset=slice(None)):
+            cells = weights[subset]
+            index = (upper[subset] + offsets[which[subset], end])[:, np.newaxis] + self.pattern
+            terms = np.where(cells == 0.0, 0.0, cells * data[index])
+            total = 0.0 + terms[:, 0]
+            for column in range(1, 8):
+                total = total + terms[:, column]
+            return total
+
+        return self._finished(self._over_length(which, read), scalar, which, points)
+
+    def at_grid_gates(self, quantity, which, upper, vds, vsb=0.0):
+        """Lookup.at_vgs() of each point at the VGS grid points upper - 1 and upper, as two
+        columns. On a grid point the gate weight is exactly one, so only that row is read."""
+        gate = self.axes[0]
+
+        def scalar(member, upper, *point):
+            lookup, length = self.members[member]
+            return [lookup.at_vgs(quantity, length, vgs, *point) for vgs in (gate.points[upper - 1], gate.points[upper])]
+
+        upper = np.asarray(upper, dtype=np.intp).ravel()
+        which, points, (drain_upper, body_upper), weights = self._points(scalar, which, (vds, vsb), (upper,), 2)
+        lowest = upper * self.strides[0] + drain_upper * self.strides[1] + body_upper
+        weights = self._cells(*weights)[:, np.newaxis, :]
+        unused = weights == 0.0
+        data, offsets = self._planes(quantity)
+
+        def read(end, which, subset=slice(None)):
+            index = ((lowest[subset] + offsets[which[subset], end])[:, np.newaxis] + self.pattern).reshape(-1, 2, 4)
+            terms = np.where(unused[subset], 0.0, weights[subset] * data[index])
+            return 0.0 + terms[:, :, 0] + terms[:, :, 1] + terms[:, :, 2] + terms[:, :, 3]
+
+        return self._finished(self._over_length(which, read), scalar, which, (upper, *points))
+
+    def current_points(self, which, vgs, vds, vsb=0.0):
+        """Lookup.current() at many bias points, each read from member which."""
+        def scalar(member, *point):
+            lookup, length = self.members[member]
+            return lookup.current(length, *point)
+
+        which, points, uppers, (t, dw, sw) = self._points(scalar, which, (vgs, vds, vsb))
+        upper = uppers[0] * self.strides[0] + uppers[1] * self.strides[1] + uppers[2]
+        weights = self._cells(dw, sw)[:, np.newaxis, :]
+        unused = weights == 0.0
+        step = self.axes[0].span_array[uppers[0]]
+        id_w, offsets = self._planes("id_w")
+        gm_id, _ = self._planes("gm_id")
+
+        # Python's own power, which numpy's does not always match in the last bit
+        gate = t.tolist()
+        square = np.array([value**2 for value in gate])
+        cube = np.array([value**3 for value in gate])
+        three_square = 3 * square
+        hermite = (2 * cube - three_square + 1, (cube - 2 * square + t) * step, -2 * cube + three_square,
+                   (cube - square) * step)
+
+        def read(end, which, subset=slice(None)):
+            index = ((upper[subset] + offsets[which[subset], end])[:, np.newaxis] + self.pattern).reshape(-1, 2, 4)
+            skip = unused[subset]
+            terms = weights[subset] * id_w[index]
+            slopes = np.where(skip, 0.0, terms * gm_id[index])
+            terms = np.where(skip, 0.0, terms)
+            current = 0.0 + terms[:, :, 0] + terms[:, :, 1] + terms[:, :, 2] + terms[:, :, 3]
+            slope = 0.0 + slopes[:, :, 0] + slopes[:, :, 1] + slopes[:, :, 2] + slopes[:, :, 3]
+            i0, i1, m0, m1 = current[:, 0], current[:, 1], slope[:, 0], slope[:, 1]
+
+            # Hermite cubic between the two VGS points, and the straight line where the sweep
+            # has no current and so no gm
+            a, b, c, d = (term[subset] for term in hermite)
+            value = a * i0 + b * m0 + c * i1 + d * m1
+            straight = ~(np.isfinite(m0) & np.isfinite(m1))
+            if straight.any():
+                value[straight] = ((1 - t[subset]) * i0 + t[subset] * i1)[straight]
+            return value
+
+        value = self._finished(self._over_length(which, read), scalar, which, points)
+        value[value < 0.0] = 0.0
+        return value
 
 
 # COMMAND

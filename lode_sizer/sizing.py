@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .gmid import GridError, Lookup, bracket
+from .gmid import Axis, Bank, GridError, Lookup
 
 TWO_PI = 2 * math.pi
 
@@ -277,6 +277,11 @@ class Core:
         self.lookups = {}
         self.diodes = {}
         self.beyond = {}  # corner: the highest VSB read at the table's top
+        self.axes = {}
+        self.tops = {}
+        self.banks = {}
+        self.devices = {}
+        self.points = {}  # bias() results, with the source nodes they noted
 
     def lookup(self, corner, role):
         key = (corner.table, role)
@@ -311,11 +316,18 @@ class Core:
         }[part]
         return sheet * squares / width
 
+    def axis(self, corner, name):
+        key = (corner.table, name)
+        if key not in self.axes:
+            self.axes[key] = Axis(getattr(self.tables[corner.table], name), name.upper())
+        return self.axes[key]
+
     def grid(self, corner, vgs, vds, vsb):
         """A bias point held inside the table's axes."""
-        table = self.tables[corner.table]
-        return (min(max(vgs, 0.0), float(table.vgs[-1])), min(max(vds, 0.0), float(table.vds[-1])),
-                min(max(vsb, 0.0), float(table.vsb[-1])))
+        tops = self.tops.get(corner.table)
+        if tops is None:
+            tops = self.tops[corner.table] = tuple(self.axis(corner, name).points[-1] for name in ("vgs", "vds", "vsb"))
+        return min(max(vgs, 0.0), tops[0]), min(max(vds, 0.0), tops[1]), min(max(vsb, 0.0), tops[2])
 
     def note_sources(self, corner, *nodes):
         """Keep, for the report, the highest nfet source node that the table's VSB axis does not reach."""
@@ -326,10 +338,21 @@ class Core:
 
     # current of one device in A; a negative VGS or VDS reads as off
     def current(self, corner, role, width, vgs, vds, vsb):
-        if vgs <= 0 or vds <= 0:
-            return 0.0
-        spec = self.design.roles[role]
-        return width * self.lookup(corner, role).current(spec.length, *self.grid(corner, vgs, vds, vsb))
+        return self.device(corner, role)(width, vgs, vds, vsb)
+
+    def device(self, corner, role):
+        """current() of one role at one corner, as a function of width, VGS, VDS and VSB."""
+        key = (corner, role)
+        if key not in self.devices:
+            length = self.design.roles[role].length
+
+            def current(width, vgs, vds, vsb):
+                if vgs <= 0 or vds <= 0:
+                    return 0.0
+                return width * self.lookup(corner, role).current(length, *self.grid(corner, vgs, vds, vsb))
+
+            self.devices[key] = current
+        return self.devices[key]
 
     def quantity(self, corner, role, quantity, vgs, vds, vsb):
         spec = self.design.roles[role]
@@ -401,6 +424,14 @@ class Core:
 
     def bias(self, sizes, corner, boost_fraction=0.0):
         """DC operating point with both inputs at the common mode."""
+        # The solver asks for most points more than once, so each is kept with the nodes it
+        # noted. The key holds every size that the operating point reads, and no other.
+        key = (corner, boost_fraction, sizes.rl_length, sizes.flat_nf, sizes.flat_units, sizes.boost_units,
+               sizes.boost_width, sizes.cross_units, sizes.cross_width)
+        if key in self.points:
+            point, nodes = self.points[key]
+            self.note_sources(corner, *nodes)
+            return point
         design = self.design
         vdd = corner.vdd
         vcm = vdd - design.drop
@@ -411,12 +442,15 @@ class Core:
         boost_diode = self.diode_vgs(corner, unit * boost_fraction) if boost_fraction > 0 else None
         dummy_diode = self.diode_vgs(corner, unit * (1 - boost_fraction)) if boost_fraction < 1 else None
 
+        flat, boost, cross, tail = (self.device(corner, role) for role in ("flat", "boost", "cross", "tail"))
+        tail_w = design.roles["tail"].finger
+
         vout = vcm
         for _ in range(40):
             flat_source = self.source_node(
                 corner,
-                lambda v: self.current(corner, "flat", flat_w, vcm - v, vout - v, v),
-                lambda v: self.tail_current(corner, sizes.flat_units, diode, v),
+                lambda v: flat(flat_w, vcm - v, vout - v, v),
+                lambda v: tail(sizes.flat_units * tail_w, diode, v, 0.0),
                 vcm)
             flat_current = self.tail_current(corner, sizes.flat_units, diode, flat_source)
 
@@ -427,14 +461,14 @@ class Core:
                     continue
                 node = self.source_node(
                     corner,
-                    lambda v: 2 * self.current(corner, "boost", sizes.boost_width, vcm - v, vout - v, v),
-                    lambda v, d=diode_vgs: self.tail_current(corner, sizes.boost_units, d, v),
+                    lambda v: 2 * boost(sizes.boost_width, vcm - v, vout - v, v),
+                    lambda v, d=diode_vgs: tail(sizes.boost_units * tail_w, d, v, 0.0),
                     vcm)
                 pairs[name] = (node, self.tail_current(corner, sizes.boost_units, diode_vgs, node))
             cross_source = self.source_node(
                 corner,
-                lambda v: 2 * self.current(corner, "cross", sizes.cross_width, vout - v, vout - v, v),
-                lambda v: self.tail_current(corner, sizes.cross_units, diode, v),
+                lambda v: 2 * cross(sizes.cross_width, vout - v, vout - v, v),
+                lambda v: tail(sizes.cross_units * tail_w, diode, v, 0.0),
                 vout)
             cross_current = self.tail_current(corner, sizes.cross_units, diode, cross_source)
 
@@ -447,7 +481,8 @@ class Core:
         else:
             raise SizingError(f"the output common mode did not settle at {corner.name}")
 
-        self.note_sources(corner, flat_source, cross_source, *(pair[0] for pair in pairs.values() if pair))
+        nodes = (flat_source, cross_source, *(pair[0] for pair in pairs.values() if pair))
+        self.note_sources(corner, *nodes)
         devices = {
             "flat": self.small_signal(corner, "flat", flat_w, flat_current, vcm - flat_source, vout - flat_source, flat_source),
             "cross": self.small_signal(corner, "cross", sizes.cross_width, cross_current / 2,
@@ -457,7 +492,6 @@ class Core:
             if pairs[name]:
                 node, current = pairs[name]
                 devices[name] = self.small_signal(corner, "boost", sizes.boost_width, current / 2, vcm - node, vout - node, node)
-        tail_w = design.roles["tail"].finger
         devices["flat_tail"] = self.small_signal(corner, "tail", sizes.flat_units * tail_w, flat_current, diode, flat_source, 0.0)
         devices["cross_tail"] = self.small_signal(corner, "tail", sizes.cross_units * tail_w, cross_current, diode, cross_source, 0.0)
         for name, diode_vgs in (("boost", boost_diode), ("dummy", dummy_diode)):
@@ -465,13 +499,15 @@ class Core:
                 node, current = pairs[name]
                 devices[f"{name}_tail"] = self.small_signal(corner, "tail", sizes.boost_units * tail_w, current, diode_vgs, node, 0.0)
         devices["diode"] = self.small_signal(corner, "tail", tail_w, unit, diode, diode, 0.0)
-        return {
+        point = {
             "vdd": vdd, "vcm": vcm, "vout": vout, "rl": rl, "devices": devices,
             "flat_source": flat_source, "cross_source": cross_source,
             "boost_source": pairs["boost"][0] if pairs["boost"] else None,
             "dummy_source": pairs["dummy"][0] if pairs["dummy"] else None,
             "flat_diode": diode, "boost_fraction": boost_fraction,
         }
+        self.points[key] = (point, nodes)
+        return point
 
     def small_signal(self, corner, role, width, current, vgs, vds, vsb):
         get = lambda quantity: self.quantity(corner, role, quantity, vgs, vds, vsb)  # noqa: E731
@@ -479,7 +515,7 @@ class Core:
         # body transconductance from the VSB grid points around the bias, at fixed VGS and VDS
         gate, drain, body = self.grid(corner, vgs, vds, vsb)
         axis = self.tables[corner.table].vsb
-        lower, upper, _ = bracket(axis, body, "VSB")
+        lower, upper, _ = self.axis(corner, "vsb").bracket(body)
         spec = self.design.roles[role]
         lookup = self.lookup(corner, role)
         gmb = width * (lookup.at_vgs("id_w", spec.length, gate, drain, axis[lower])
@@ -547,7 +583,7 @@ class Core:
             square = (second - 2 * first) / (2 * step * step)
             return linear * vds + square * vds * vds
 
-        g0, g1, weight = bracket(table.vgs, vgs, "VGS")
+        g0, g1, weight = self.axis(corner, "vgs").bracket(vgs)
         low_current, high_current = at_gate(table.vgs[g0]), at_gate(table.vgs[g1])
         if weight == 0.0:
             current = low_current
@@ -556,6 +592,112 @@ class Core:
         else:
             current = (1 - weight) * low_current + weight * high_current
         return width * max(current, 0.0)
+
+    # MANY BIAS POINTS AT ONCE
+    # current(), shunt_current() and channel_current() over arrays of points, each at one of
+    # several corners and each element computed exactly as the scalar function computes it.
+    # The corners' tables must share one grid, which their bank checks, so the first corner
+    # stands for all of them where only the grid matters.
+    def held(self, corner, name, values):
+        """grid() of an array of values on one axis."""
+        values = np.where(0.0 > values, 0.0, values)
+        top = self.axis(corner, name).points[-1]
+        values[top < values] = top
+        return values
+
+    def bank(self, corners, roles):
+        """The look-ups of several roles at several corners, read together, corner by corner."""
+        key = (tuple(corner.table for corner in corners), roles)
+        if key not in self.banks:
+            self.banks[key] = Bank([(self.lookup(corner, role), self.design.roles[role].length)
+                                    for corner in corners for role in roles])
+        return self.banks[key]
+
+    def currents(self, corners, roles, which, width, vgs, vds, vsb):
+        """current() of many devices, each of member which of the bank of the corners and roles."""
+        on = ~((vgs <= 0) | (vds <= 0))
+        everywhere = bool(on.all())
+        if not everywhere:
+            result = np.zeros(vgs.shape)
+            if not on.any():
+                return result
+            which, vgs, vds, vsb, width = which[on], vgs[on], vds[on], vsb[on], np.broadcast_to(width, on.shape)[on]
+        corner = corners[0]
+        values = width * self.bank(corners, roles).current_points(
+            which, self.held(corner, "vgs", vgs), self.held(corner, "vds", vds), self.held(corner, "vsb", vsb))
+        if everywhere:
+            return values
+        result[on] = values
+        return result
+
+    def shunt_currents(self, corners, which, width, high, low, vsh):
+        """shunt_current() at many points, each at corner which."""
+        series = self.series("shunt", width, "extra")
+        vdd = np.array([corner.vdd for corner in corners])[which]
+        current = np.zeros(high.shape)
+        for _ in range(5):
+            current = self.channel_currents(corners, which, vdd, width, high - series * current,
+                                            low + series * current, vsh)
+        return current
+
+    def channel_currents(self, corners, which, vdd, width, high, low, vsh):
+        result = np.zeros(high.shape)
+        vgs, vds = high - vsh, high - low
+        on = ~((vgs <= 0) | (vds <= 0))
+        everywhere = bool(on.all())
+        if not everywhere:
+            if not on.any():
+                return result
+            which, vdd, high, vgs, vds = which[on], vdd[on], high[on], vgs[on], vds[on]
+
+        # grid(), where VGS and VDS are positive already, so that the least of each and the
+        # axis top is the held value
+        corner = corners[0]
+        vgs = np.minimum(vgs, self.axis(corner, "vgs").points[-1])
+        vds = np.minimum(vds, self.axis(corner, "vds").points[-1])
+        vsb = self.held(corner, "vsb", vdd - high)
+        step = self.tables[corner.table].vds[1]
+        axis = self.axis(corner, "vgs")
+        ends = axis.ends(vgs)
+        if ends is None:
+            axis.bracket(vgs[np.argmax(axis.outside(vgs))])
+        upper, weight = axis.brackets(vgs, ends)
+
+        # the current at the grid VGS below and above, each read at VDS, or on the parabola
+        # through zero and the first two VDS steps, in one look-up
+        bank = self.bank(corners, ("shunt",))
+        wide = vds >= 2 * step
+        if wide.all():
+            at_gate = bank.at_grid_gates("id_w", which, upper, vds, vsb)
+        else:
+            narrow = slice(None) if not wide.any() else ~wide
+            count = upper[narrow].size
+            read = bank.at_grid_gates(
+                "id_w", np.concatenate([which[wide], which[narrow], which[narrow]]),
+                np.concatenate([upper[wide], upper[narrow], upper[narrow]]),
+                np.concatenate([vds[wide], np.full(count, step), np.full(count, 2 * step)]),
+                np.concatenate([vsb[wide], vsb[narrow], vsb[narrow]]))
+            first, second = read[len(read) - 2 * count:len(read) - count], read[len(read) - count:]
+            linear = (4 * first - second) / (2 * step)
+            square = (second - 2 * first) / (2 * step * step)
+            drains = vds[narrow, np.newaxis]
+            at_gate = np.empty((len(vds), 2))
+            at_gate[wide] = read[:len(read) - 2 * count]
+            at_gate[narrow] = linear * drains + square * drains * drains
+
+        low_current, high_current = at_gate[:, 0], at_gate[:, 1]
+        current = (1 - weight) * low_current + weight * high_current
+        logs = (weight != 0.0) & (low_current > 0) & (high_current > 0)
+        if logs.any():
+            # math's own exp and log, which numpy's may not match to the last bit
+            current[logs] = [math.exp((1 - w) * math.log(a) + w * math.log(b)) for w, a, b in
+                             zip(weight[logs].tolist(), low_current[logs].tolist(), high_current[logs].tolist())]
+        current = np.where(weight == 0.0, low_current, current)
+        current[current < 0.0] = 0.0
+        if everywhere:
+            return width * current
+        result[on] = width * current
+        return result
 
     # SMALL-SIGNAL FIGURES
     def response(self, sizes, corner, boost_fraction=0.0, vsh=None, wiring=False, point=None):
@@ -658,26 +800,45 @@ class Core:
         # the flat sources' diffusion resistance, beyond what the table holds, adds to Rdeg
         rdeg_total = rdeg + 2 * self.series("flat", flat_w, "extra")
 
+        tail_w = design.roles["tail"].finger
+
+        # A Jacobian column moves one node, so most of its currents are those of the residual
+        # before it. They are kept for the whole solve and read back rather than looked up again.
+        flows = {}
+        shunts = {}
+
+        def current(role, width, vgs, vds, vsb):
+            key = (role, width, vgs, vds, vsb)
+            if key not in flows:
+                flows[key] = self.current(corner, role, width, vgs, vds, vsb)
+            return flows[key]
+
+        def shunt_current(high, low):
+            key = (high, low)
+            if key not in shunts:
+                shunts[key] = self.shunt_current(corner, sizes.shunt_width, high, low, vsh)
+            return shunts[key]
+
         def residual(x):
             vop, von, sfp, sfn, td, tx = x
-            i1p = self.current(corner, "flat", flat_w, vcm + vid / 2 - sfp, von - sfp, sfp)
-            i1n = self.current(corner, "flat", flat_w, vcm - vid / 2 - sfn, vop - sfn, sfn)
+            i1p = current("flat", flat_w, vcm + vid / 2 - sfp, von - sfp, sfp)
+            i1n = current("flat", flat_w, vcm - vid / 2 - sfn, vop - sfn, sfn)
             through = (sfp - sfn) / rdeg_total
-            i4p = self.current(corner, "boost", sizes.boost_width, vcm - td, von - td, td)
-            i4n = self.current(corner, "boost", sizes.boost_width, vcm - td, vop - td, td)
-            i3p = self.current(corner, "cross", sizes.cross_width, vop - tx, von - tx, tx)
-            i3n = self.current(corner, "cross", sizes.cross_width, von - tx, vop - tx, tx)
+            i4p = current("boost", sizes.boost_width, vcm - td, von - td, td)
+            i4n = current("boost", sizes.boost_width, vcm - td, vop - td, td)
+            i3p = current("cross", sizes.cross_width, vop - tx, von - tx, tx)
+            i3n = current("cross", sizes.cross_width, von - tx, vop - tx, tx)
             if vop >= von:
-                shunt = self.shunt_current(corner, sizes.shunt_width, vop, von, vsh)
+                shunt = shunt_current(vop, von)
             else:
-                shunt = -self.shunt_current(corner, sizes.shunt_width, von, vop, vsh)
+                shunt = -shunt_current(von, vop)
             return np.array([
                 (vdd - vop) / rl - i1n - i4n - i3n - shunt,
                 (vdd - von) / rl - i1p - i4p - i3p + shunt,
-                i1p - self.tail_current(corner, sizes.flat_units, diode, sfp) - through,
-                i1n - self.tail_current(corner, sizes.flat_units, diode, sfn) + through,
-                i4p + i4n - self.tail_current(corner, sizes.boost_units, dummy_diode, td),
-                i3p + i3n - self.tail_current(corner, sizes.cross_units, diode, tx),
+                i1p - current("tail", sizes.flat_units * tail_w, diode, sfp, 0.0) - through,
+                i1n - current("tail", sizes.flat_units * tail_w, diode, sfn, 0.0) + through,
+                i4p + i4n - current("tail", sizes.boost_units * tail_w, dummy_diode, td, 0.0),
+                i3p + i3n - current("tail", sizes.cross_units * tail_w, diode, tx, 0.0),
             ])
 
         # Newton's method, keeping a Jacobian while the residual keeps falling fast
@@ -711,48 +872,273 @@ class Core:
                 return x
         raise SizingError(f"the large-signal solve did not converge at {corner.name}, VSH {vsh:.3f} V, input {vid * 1e3:.0f} mV")
 
+    def transfers(self, sizes, corners, which, vid, vsh, starts, points):
+        """transfer() at many points, each at corner which and its own VSH and start.
+
+        The rows run side by side, but each takes exactly the steps that transfer() takes
+        for it alone. A row that fails raises a SizingError without the detail, which
+        transfer() gives when the scan is repeated point by point.
+        """
+        design = self.design
+        unit = design.supply["unit_current"]
+        flat_w = sizes.flat_nf * design.roles["flat"].finger
+        tail_w = design.roles["tail"].finger
+        which = np.asarray(which)
+        vsh = np.asarray(vsh, dtype=float)
+        step = 1e-5
+
+        # each row's own constants
+        def each(values):
+            return np.array(values, dtype=float)[which]
+
+        vdd = each([corner.vdd for corner in corners])
+        vcm = each([point["vcm"] for point in points])
+        rl = each([point["rl"] for point in points])
+        rdeg_total = each([self.resistance(corner, sizes.rdeg_length) + 2 * self.series("flat", flat_w, "extra")
+                           for corner in corners])
+        diode = each([point["flat_diode"] for point in points])
+        dummy_diode = each([self.diode_vgs(corner, unit) for corner in corners])
+
+        # the ten device currents of a residual, read from one bank: the flat pair, the boost
+        # pair, the cross-coupled pair and the four tails, in the roles below at each corner,
+        # and the nodes (vop, von, sfp, sfn, td, tx) that each of them sees
+        roles = ("flat", "boost", "cross", "tail")
+        members = np.array([0, 0, 1, 1, 2, 2, 3, 3, 3, 3])[:, np.newaxis]
+        widths = np.array([flat_w, flat_w, sizes.boost_width, sizes.boost_width, sizes.cross_width, sizes.cross_width,
+                           sizes.flat_units * tail_w, sizes.flat_units * tail_w, sizes.boost_units * tail_w,
+                           sizes.cross_units * tail_w])[:, np.newaxis]
+        sees = np.zeros((10, 6), dtype=bool)
+        for device, nodes in enumerate([(1, 2), (0, 3), (1, 4), (0, 4), (0, 1, 5), (0, 1, 5), (2,), (3,), (4,), (5,)]):
+            sees[device, list(nodes)] = True
+
+        def inputs(x, rows):
+            """Bank member, width, VGS, VDS and VSB of the ten devices, one row each, at each row of x."""
+            vop, von, sfp, sfn, td, tx = x.T
+            gate, diodes, zeros = vcm[rows], diode[rows], np.zeros(len(x))
+            return (len(roles) * which[rows] + members, np.broadcast_to(widths, (10, len(x))),
+                    np.array([gate + vid / 2 - sfp, gate - vid / 2 - sfn, gate - td, gate - td, vop - tx, von - tx,
+                              diodes, diodes, dummy_diode[rows], diodes]),
+                    np.array([von - sfp, vop - sfn, von - td, vop - td, von - tx, vop - tx, sfp, sfn, td, tx]),
+                    np.array([sfp, sfn, td, td, tx, tx, zeros, zeros, zeros, zeros]))
+
+        def between(vop, von, rows):
+            forward = vop >= von
+            shunt = self.shunt_currents(corners, which[rows], sizes.shunt_width, np.where(forward, vop, von),
+                                        np.where(forward, von, vop), vsh[rows])
+            return np.where(forward, shunt, -shunt)
+
+        def assemble(x, rows, currents, shunt):
+            vop, von, sfp, sfn, td, tx = x.T
+            i1p, i1n, i4p, i4n, i3p, i3n, flat_p, flat_n, boost, cross = currents
+            through = (sfp - sfn) / rdeg_total[rows]
+            return np.stack([
+                (vdd[rows] - vop) / rl[rows] - i1n - i4n - i3n - shunt,
+                (vdd[rows] - von) / rl[rows] - i1p - i4p - i3p + shunt,
+                i1p - flat_p - through,
+                i1n - flat_n + through,
+                i4p + i4n - boost,
+                i3p + i3n - cross,
+            ], axis=1)
+
+        def evaluate(x, rows, wanted, base=None):
+            """Residuals at rows of x with their device and shunt currents, and the Jacobians at
+            the rows that wanted picks, from one look-up of the devices and one of the shunt.
+            A column moves one node, so only the currents that see it are looked up again, and
+            the shunt only for the two outputs. base holds the residuals when they are known."""
+            shifted = np.repeat(x[wanted, np.newaxis, :], 6, axis=1)
+            shifted[:, range(6), range(6)] += step
+            shifted = shifted.reshape(-1, 6)
+            shifted_rows = np.repeat(rows[wanted], 6)
+            moved = np.broadcast_to(sees[:, np.newaxis, :], (10, len(shifted) // 6, 6)).reshape(10, -1)
+            outputs = np.arange(len(shifted)) % 6 < 2
+            points = [array[moved] for array in inputs(shifted, shifted_rows)]
+            ends = [shifted[outputs, 0], shifted[outputs, 1], shifted_rows[outputs]]
+            if base is None:
+                points = [np.concatenate([array.reshape(-1), extra]) for array, extra in zip(inputs(x, rows), points)]
+                ends = [np.concatenate(pair) for pair in zip((x[:, 0], x[:, 1], rows), ends)]
+            values = self.currents(corners, roles, *points)
+            shunts = between(*ends)
+            if base is None:
+                currents, values = values[:10 * len(x)].reshape(10, len(x)), values[10 * len(x):]
+                shunt, shunts = shunts[:len(x)], shunts[len(x):]
+                f = assemble(x, rows, currents, shunt)
+            else:
+                f, currents, shunt = base
+            column_currents = np.repeat(currents[:, wanted], 6, axis=1)
+            column_currents[moved] = values
+            column_shunts = np.repeat(shunt[wanted], 6)
+            column_shunts[outputs] = shunts
+            columns = assemble(shifted, shifted_rows, column_currents, column_shunts).reshape(-1, 6, 6)
+            return f, currents, shunt, ((columns - f[wanted, np.newaxis, :]) / step).transpose(0, 2, 1)
+
+        x = np.array(starts, dtype=float)
+        jacobians = np.empty((len(x), 6, 6))
+        built = np.zeros(len(x), dtype=bool)
+        clipped = np.zeros(len(x), dtype=bool)
+        previous = np.full(len(x), math.inf)
+        active = np.arange(len(x))
+        for _ in range(60):
+            # The Jacobian is looked up along with the residual where it will likely be rebuilt,
+            # at the start and after a clipped step, which leaves the residual falling slowly.
+            # A row rebuilt where it was not guessed gets its Jacobian in a second look-up.
+            guess = ~built[active] | clipped[active]
+            f, currents, shunt, guessed = evaluate(x[active], active, guess)
+            size = np.max(np.abs(f), axis=1)
+            moving = ~(size < 1e-11)
+            slot = np.full(len(active), -1)
+            slot[guess] = np.arange(len(guessed))
+            active, f, size, slot = active[moving], f[moving], size[moving], slot[moving]
+            currents, shunt = currents[:, moving], shunt[moving]
+            if not active.size:
+                break
+
+            rebuild = ~built[active] | (size > 0.25 * previous[active])
+            ready = rebuild & (slot >= 0)
+            jacobians[active[ready]] = guessed[slot[ready]]
+            missing = rebuild & (slot < 0)
+            if missing.any():
+                jacobians[active[missing]] = evaluate(x[active], active, missing, (f, currents, shunt))[3]
+            built[active[rebuild]] = True
+            previous[active] = size
+
+            try:
+                delta = np.linalg.solve(jacobians[active], -f[:, :, np.newaxis])[:, :, 0]
+            except np.linalg.LinAlgError:
+                raise SizingError("a large-signal solve is singular") from None
+            largest = np.max(np.abs(delta), axis=1)
+            long = largest > 0.05
+            delta[long] *= (0.05 / largest[long])[:, np.newaxis]
+            clipped[active] = long
+            x[active] = x[active] + delta
+            active = active[~(largest < 1e-10)]
+            if not active.size:
+                break
+        else:
+            raise SizingError("a large-signal solve did not converge")
+        for corner, row in zip(which, x):
+            self.note_sources(corners[corner], *row[2:])
+        return x
+
     def compression(self, sizes, corner, step=VSH_STEP, coarse=None):
         """Worst DC gain compression at the largest input over VSH from 0 to VDD.
 
         With coarse, VSH is first scanned in coarse steps and then in steps of step
         around the worst coarse point only, which the solver uses between its final runs.
         """
-        point = self.bias(sizes, corner, 0.0)
-        rest_start = [point["vout"], point["vout"], point["flat_source"], point["flat_source"],
-                      point["dummy_source"], point["cross_source"]]
-        results = {}
+        return self.compressions(sizes, [corner], step, coarse)[corner.name]
 
-        def at(vsh, start):
-            rest = self.transfer(sizes, corner, 0.0, vsh, start, point)
-            small = self.transfer(sizes, corner, SMALL_INPUT, vsh, rest, point)
-            large = self.transfer(sizes, corner, COMPRESSION_INPUT, vsh, small, point)
-            small_gain = (small[0] - small[1]) / SMALL_INPUT
-            large_gain = (large[0] - large[1]) / COMPRESSION_INPUT
-            if small_gain <= 0 or large_gain <= 0:
-                raise SizingError(f"no positive gain at {corner.name}, VSH {vsh:.3f} V")
-            results[round(vsh, 9)] = (20 * math.log10(small_gain / large_gain), small_gain, min(large[2], large[3]))
-            return rest
+    def compressions(self, sizes, corners, step=VSH_STEP, coarse=None):
+        """compression() at each of several corners, by name, with all their scans solved side by side."""
+        beyond = dict(self.beyond)
+        try:
+            results = self.scan(sizes, corners, step, coarse, [self.bias(sizes, corner, 0.0) for corner in corners])
+        except (SizingError, GridError):
+            # corner by corner and point by point, the scans meet their first failure in order
+            # and say where
+            self.beyond.clear()
+            self.beyond.update(beyond)
+            if len(corners) > 1:
+                return {corner.name: self.compression(sizes, corner, step, coarse) for corner in corners}
+            corner = corners[0]
+            return {corner.name: self.scan_in_turn(sizes, corner, step, coarse, self.bias(sizes, corner, 0.0))}
+
+        # the corners' sources beyond the VSB axis, in the order that scans in turn note them
+        noted = dict(self.beyond)
+        self.beyond.clear()
+        self.beyond.update(beyond)
+        for corner in corners:
+            if corner.name in noted:
+                self.beyond[corner.name] = noted[corner.name]
+        return {corner.name: result for corner, result in zip(corners, results)}
+
+    def scan(self, sizes, corners, step, coarse, points):
+        """compression() at each corner from its rest point, side by side.
+
+        The rest points of a corner are solved in order, each from the one before, and then
+        the small and large inputs at every VSH of every corner at once.
+        """
+        results = [{} for _ in corners]
 
         def scan(values):
-            start = rest_start
-            for vsh in values:
-                start = at(vsh, start)
-
-        def grid(spacing, low=0.0, high=None):
-            high = corner.vdd if high is None else high
-            count = int(math.ceil((high - low) / spacing - 1e-9))
-            return [low + (high - low) * index / count for index in range(count + 1)] if count else [low]
+            rows, rests = [], []
+            for index, (corner, point) in enumerate(zip(corners, points)):
+                start = rest_start(point)
+                settled = False
+                for vsh in values[index]:
+                    # With both outputs equal the shunt carries no current whatever VSH is, so a
+                    # rest point that held at one VSH without a step holds at every later one.
+                    if settled:
+                        self.note_sources(corner, *start[2:])
+                    else:
+                        rest = self.transfer(sizes, corner, 0.0, vsh, start, point)
+                        settled = rest[0] == rest[1] and np.array_equal(rest, start)
+                        start = rest
+                    rows.append((index, vsh))
+                    rests.append(start)
+            if rows:
+                which, vsh = (list(column) for column in zip(*rows))
+                small = self.transfers(sizes, corners, which, SMALL_INPUT, vsh, rests, points)
+                large = self.transfers(sizes, corners, which, COMPRESSION_INPUT, vsh, small, points)
+                for (index, vsh), small_row, large_row in zip(rows, small, large):
+                    results[index][round(vsh, 9)] = gains(corners[index], vsh, small_row, large_row)
 
         if coarse:
-            scan(grid(coarse))
-            worst = max(results, key=lambda vsh: results[vsh][0])
-            scan(value for value in grid(step) if abs(value - worst) < coarse and round(value, 9) not in results)
+            scan([vsh_grid(corner, coarse) for corner in corners])
+            worst = [max(result, key=lambda vsh: result[vsh][0]) for result in results]
+            scan([[value for value in vsh_grid(corner, step) if abs(value - peak) < coarse and round(value, 9) not in result]
+                  for corner, peak, result in zip(corners, worst, results)])
         else:
-            scan(grid(step))
-        worst = max(results, key=lambda vsh: results[vsh][0])
-        value, small_gain, tail = results[worst]
-        curve = [(vsh, results[vsh][0]) for vsh in sorted(results)]
-        return {"compression_db": value, "vsh": worst, "small_gain": small_gain, "flat_tail_min": tail, "curve": curve}
+            scan([vsh_grid(corner, step) for corner in corners])
+        return [summary(result) for result in results]
+
+    def scan_in_turn(self, sizes, corner, step, coarse, point):
+        """compression() at one corner from its rest point, one VSH after the other."""
+        results = {}
+
+        def scan(values):
+            start = rest_start(point)
+            for vsh in values:
+                rest = self.transfer(sizes, corner, 0.0, vsh, start, point)
+                small = self.transfer(sizes, corner, SMALL_INPUT, vsh, rest, point)
+                large = self.transfer(sizes, corner, COMPRESSION_INPUT, vsh, small, point)
+                results[round(vsh, 9)] = gains(corner, vsh, small, large)
+                start = rest
+
+        if coarse:
+            scan(vsh_grid(corner, coarse))
+            worst = max(results, key=lambda vsh: results[vsh][0])
+            scan(value for value in vsh_grid(corner, step) if abs(value - worst) < coarse and round(value, 9) not in results)
+        else:
+            scan(vsh_grid(corner, step))
+        return summary(results)
+
+
+# COMPRESSION SCANS
+def rest_start(point):
+    return [point["vout"], point["vout"], point["flat_source"], point["flat_source"],
+            point["dummy_source"], point["cross_source"]]
+
+
+def vsh_grid(corner, spacing, low=0.0, high=None):
+    high = corner.vdd if high is None else high
+    count = int(math.ceil((high - low) / spacing - 1e-9))
+    return [low + (high - low) * index / count for index in range(count + 1)] if count else [low]
+
+
+def gains(corner, vsh, small, large):
+    """Compression in dB, small-signal gain and lower flat source at one VSH."""
+    small_gain = (small[0] - small[1]) / SMALL_INPUT
+    large_gain = (large[0] - large[1]) / COMPRESSION_INPUT
+    if small_gain <= 0 or large_gain <= 0:
+        raise SizingError(f"no positive gain at {corner.name}, VSH {vsh:.3f} V")
+    return 20 * math.log10(small_gain / large_gain), small_gain, min(large[2], large[3])
+
+
+def summary(results):
+    worst = max(results, key=lambda vsh: results[vsh][0])
+    value, small_gain, tail = results[worst]
+    curve = [(vsh, results[vsh][0]) for vsh in sorted(results)]
+    return {"compression_db": value, "vsh": worst, "small_gain": small_gain, "flat_tail_min": tail, "curve": curve}
 
 
 # SOLVER
@@ -864,7 +1250,7 @@ class Solver:
                        f"at the flat tail at {corner.name}")
 
     def worst_compression(self, sizes, names, coarse=None):
-        results = {name: self.core.compression(sizes, self.corner(name), VSH_STEP, coarse) for name in names}
+        results = self.core.compressions(sizes, [self.corner(name) for name in names], VSH_STEP, coarse)
         worst = max(results, key=lambda name: results[name]["compression_db"])
         return worst, results
 
