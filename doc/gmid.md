@@ -125,3 +125,20 @@ make -C doc/calc gmid-benchmark
 ```
 
 The target writes its report to build/calc/gmid_benchmark.txt.
+
+## Sizing speed
+
+`lode-sizer size ctle` spends nearly all of its time in the large-signal solves of the compression scans, which read device currents from the tables. The solves of a scan now run side by side as rows of arrays: every VSH point of every compression corner at once for the small and the large input, while the rest points are still solved in order. Each row takes exactly the steps it would take alone, with its own Jacobian reuse, step limits and tolerances. The currents of a residual are read in one call through `lode_sizer.gmid.Bank`, a Jacobian column reads again only the currents that see the moved node, and each bias point is solved once. Every element is computed with the scalar look-up's operations in the same order, so the record's instances, device predictions and figures come out identical, not merely close. tests/test_gmid.py holds the array look-ups to the scalar ones, and tests/test_sizing_small.py the side-by-side solves to the point-by-point ones.
+
+| Code | Median of 3 runs | Table look-ups |
+|---|---|---|
+| before, commit 47e7ea4 | 30.1 s | 998317 |
+| after, commit 01638d7 | 5.0 s | 606960 |
+
+The new code is 6.0 times faster. Both sized the committed design from the same tables, alternating, on one core (taskset) of an otherwise idle machine of 8 cores, and gave the same sizes and predictions. The one-minute load average was 0.56 before the run and 0.95 after it. A look-up is now one bias point read, so an array of n points counts n. About 2 s of the new time does not depend on the sizing: 1.3 s goes into decompressing the four tables and 0.6 s into starting Python and importing numpy and matplotlib. The figures come from this command, which writes build/calc/size_benchmark.txt:
+
+```
+make -C doc/calc size-benchmark OLD=47e7ea4
+```
+
+An earlier run of the same command, right after a table sweep had loaded the machine, gave 30.6 s against 4.8 s (6.4 times).
