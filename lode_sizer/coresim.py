@@ -80,8 +80,6 @@ def read_core(netlist):
     return devices
 
 
-
-
 def bench_net(net):
     return BENCH_NETS.get(net.upper(), f"xdut.{net.lower()}")
 

@@ -315,6 +315,11 @@ def load_tables(folder, models, pdk):
     return tables
 
 
+def kit_inputs(tables_folder, passives_path, models, pdk):
+    """The tables and passives of the kit asked for, each refused if it is not."""
+    return load_tables(tables_folder, models, pdk), Passives(passives_path).check_kit(models, pdk)
+
+
 def agreement_of(report_path, record_text, old_record_text):
     """The old report's agreement section while the record is the one it was written for."""
     report_path = Path(report_path)
@@ -343,8 +348,7 @@ def size(design_path, tables_folder, passives_path, record_path, report_path, sc
     design = load_design(design_path)
     schematic = Path(schematic or design.schematic)
     read_instances(schematic)
-    tables = load_tables(tables_folder, models, pdk)
-    passives = Passives(passives_path).check_kit(models, pdk)
+    tables, passives = kit_inputs(tables_folder, passives_path, models, pdk)
     core = Core(design, tables, passives)
     solver = Solver(core, log)
     sizes, figures, iterations, curves = solver.solve()
@@ -453,7 +457,7 @@ def repredict(record, design_path, tables_folder, passives_path, models, pdk):
     except (KeyError, TypeError) as error:
         raise CheckError(f"the record's sizes are incomplete ({error})") from None
     design = load_design(design_path)
-    core = Core(design, load_tables(tables_folder, models, pdk), Passives(passives_path).check_kit(models, pdk))
+    core = Core(design, *kit_inputs(tables_folder, passives_path, models, pdk))
     solver = Solver(core, log=lambda message: None)
     devices = device_predictions(solver, sizes)
     tt = CORNERS["tt"]

@@ -34,20 +34,6 @@ def read_record(path, number, what, hint, error):
     return record
 
 
-def write_atomically(path, data):
-    """Write bytes to path through a temporary file beside it, so a failure leaves the old file whole."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle = temporary_beside(path)
-    try:
-        with handle:
-            handle.write(data)
-        os.replace(handle.name, path)
-    except BaseException:
-        Path(handle.name).unlink(missing_ok=True)
-        raise
-
-
 class deferred_interrupts:
     """Hold SIGINT and SIGTERM back until the block ends, then raise KeyboardInterrupt once.
 
@@ -95,3 +81,8 @@ def replace_files(contents):
     finally:
         for temporary, _ in staged:
             temporary.unlink(missing_ok=True)
+
+
+def write_atomically(path, data):
+    """Write bytes to path through a temporary file beside it, so a failure leaves the old file whole."""
+    replace_files({path: data})

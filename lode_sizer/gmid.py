@@ -435,20 +435,8 @@ def check_table(table, path, models, pdk, named=True):
 
 
 # LOOK-UP
-def bracket(axis, value, name):
-    """Indices and weight of the two grid points around value."""
-    points = axis.tolist() if isinstance(axis, np.ndarray) else axis
-    if not points[0] - 1e-9 <= value <= points[-1] + 1e-9:
-        raise GridError(f"{name} = {value:g} is outside the table's {points[0]:g} to {points[-1]:g}")
-    upper = bisect.bisect_left(points, value)
-    upper = min(max(upper, 1), len(points) - 1)
-    lower = upper - 1
-    weight = (value - points[lower]) / (points[upper] - points[lower])
-    return lower, upper, float(min(max(weight, 0.0), 1.0))
-
-
 class Axis:
-    """One table axis, bracketed as bracket() does it, with its ends and spans worked out once."""
+    """One table axis, with its ends and spans worked out once for bracketing values on it."""
 
     def __init__(self, values, name):
         self.name = name
@@ -462,6 +450,7 @@ class Axis:
         self.span_array = np.array(self.spans)
 
     def bracket(self, value):
+        """Indices and weight of the two grid points around value."""
         if not self.low <= value <= self.high:
             raise GridError(f"{self.name} = {value:g} is outside the table's {self.points[0]:g} to {self.points[-1]:g}")
         upper = bisect.bisect_left(self.points, value)
@@ -541,7 +530,6 @@ class Lookup:
         self.width = widths[matches[0]]
         self.index = matches[0]
         self.count = 0  # bias points looked up, for the sizing benchmark
-        self._axes = {name: getattr(table, name).tolist() for name in ("lengths", "vgs", "vds", "vsb")}
         self._gate = Axis(table.vgs, "VGS")
         self._drain = Axis(table.vds, "VDS")
         self._body = Axis(table.vsb, "VSB")
@@ -558,8 +546,8 @@ class Lookup:
         if quantity == "vgs":
             return self.table.vgs.copy()
         data = self.table.values(self.device, quantity)[self.index, length_index]
-        d0, d1, dw = bracket(self._axes["vds"], vds, "VDS")
-        s0, s1, sw = bracket(self._axes["vsb"], vsb, "VSB")
+        d0, d1, dw = self._drain.bracket(vds)
+        s0, s1, sw = self._body.bracket(vsb)
         return blend(
             [
                 ((1 - dw) * (1 - sw), data[:, d0, s0]),
@@ -734,7 +722,7 @@ class Lookup:
     def curve(self, quantity, length, vds, vsb=0.0):
         """A quantity over the table's whole VGS axis at one L, VDS and VSB."""
         self.count += 1
-        l0, l1, _ = bracket(self._axes["lengths"], length, "L")
+        l0, l1, _ = self._length.bracket(length)
         lengths = self.table.lengths
         weight = float(np.log(length / lengths[l0]) / np.log(lengths[l1] / lengths[l0]))
         weight = min(max(weight, 0.0), 1.0)

@@ -1,12 +1,10 @@
 import math
 import numbers
-import os
 import re
-import stat
 from dataclasses import dataclass
 from pathlib import Path
 
-from lode_sizer.files import temporary_beside
+from lode_sizer.files import replace_files
 
 HEADER = "v {xschem version="
 RECORD_TAGS = set("vGKVSELBAPTNC")
@@ -266,7 +264,7 @@ def write_sizes(path, sizes):
     """
     data, changes = edit_sizes(path, sizes)
     if changes:
-        replace_file(path, data)
+        replace_files({path: data})
     return changes
 
 
@@ -310,20 +308,3 @@ def edit_sizes(path, sizes):
         position = end
     pieces.append(text[position:])
     return "".join(pieces).encode("utf-8"), [(instance, attribute, old, new) for _, _, instance, attribute, old, new in edits]
-
-
-def replace_file(path, data):
-    # A symlinked schematic stays a link, and the file keeps its own mode.
-    target = Path(os.path.realpath(path))
-    mode = stat.S_IMODE(target.stat().st_mode)
-    handle = temporary_beside(target)
-    try:
-        with handle:
-            handle.write(data)
-            handle.flush()
-            os.fsync(handle.fileno())
-        os.chmod(handle.name, mode)
-        os.replace(handle.name, target)
-    except BaseException:
-        Path(handle.name).unlink(missing_ok=True)
-        raise

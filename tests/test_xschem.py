@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lode_sizer import xschem
+from lode_sizer import files, xschem
 from lode_sizer.xschem import SchematicError, number_text, read_instances, write_sizes
 
 from decks import netlist_schematic
@@ -224,7 +224,7 @@ def test_failed_rename_leaves_old_file(tmp_path, monkeypatch):
     def refuse(source, target):
         raise OSError("rename refused")
 
-    monkeypatch.setattr(xschem.os, "replace", refuse)
+    monkeypatch.setattr(files.os, "replace", refuse)
     with pytest.raises(OSError, match="rename refused"):
         write_sizes(path, CORE_SIZES)
     assert snapshot(path) == before
