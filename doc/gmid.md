@@ -135,10 +135,12 @@ The target writes its report to build/calc/gmid_benchmark.txt.
 | before, commit 47e7ea4 | 30.1 s | 998317 |
 | after, commit 01638d7 | 5.0 s | 606960 |
 
-The new code is 6.0 times faster. Both sized the committed design from the same tables, alternating, on one core (taskset) of an otherwise idle machine of 8 cores, and gave the same sizes and predictions. The one-minute load average was 0.56 before the run and 0.95 after it. A look-up is now one bias point read, so an array of n points counts n. About 2 s of the new time does not depend on the sizing: 1.3 s goes into decompressing the four tables and 0.6 s into starting Python and importing numpy and matplotlib. The figures come from this command, which writes build/calc/size_benchmark.txt:
+The new code is 6.0 times faster. Both sized the committed design from the same tables, alternating, on one core (taskset) of an otherwise idle machine of 8 cores, and gave the same sizes and predictions. The one-minute load average was 0.56 before the run and 0.95 after it. A look-up is now one bias point read, so an array of n points counts n. The figures come from this command, which writes build/calc/size_benchmark.txt:
 
 ```
 make -C doc/calc size-benchmark OLD=47e7ea4
 ```
 
-An earlier run of the same command, right after a table sweep had loaded the machine, gave 30.6 s against 4.8 s (6.4 times).
+An earlier run of the same command on the same two commits, right after a table sweep had loaded the machine, gave 30.6 s against 4.8 s (6.4 times).
+
+About 2 s of the new time does not depend on the sizing. Under cProfile at commit b77c0b0 (`python -m cProfile -m lode_sizer size ctle` with the record, report and schematic copied to a scratch folder, on one core), reading the four tables took 1.33 s of the 4.46 s, 0.93 s of it in decompression, the compression scans 1.51 s and the plot 0.20 s. Starting Python and importing the tool, numpy and matplotlib took 0.55 to 0.79 s in three runs of `python -c "import lode_sizer.cli, matplotlib.figure, matplotlib.backends.backend_agg"` on the same core.
