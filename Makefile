@@ -13,15 +13,16 @@ CORNERS := tt_27 ss_27 ff_27 ss_125 ff_-40 ss_-40
 TABLES := $(CORNERS:%=build/gmid/%.npz)
 PLOTS := doc/figures/gmid_id_w.png doc/figures/gmid_ft.png doc/figures/gmid_gain.png
 
-.PHONY: all venv netlist layout tables passives size check plots figures signoff test clean FORCE
+.PHONY: all venv netlist bodies layout tables passives size check plots figures signoff test clean FORCE
 
-all: venv tables passives size netlist layout plots
+all: venv tables passives size netlist bodies layout plots
 	@echo "make: built"
 	@echo "  build/venv      Python environment, with the command build/venv/bin/lode-sizer"
 	@echo "  build/gmid      gm/ID tables of $(CORNERS) and passives.json"
 	@echo "  sizing/         sizing record, report and plot of ctle_core, and its sizes in xschem/ctle_core.sch"
 	@echo "                  (rewritten only where a size or prediction changed)"
 	@echo "  build/netlist   $(notdir $(NETLISTS))"
+	@echo "  build/bench     $(notdir $(BODIES)), the bench bodies drawn in xschem"
 	@echo "  build/layout    $(notdir $(LAYOUTS))"
 	@echo "  doc/figures     $(notdir $(PLOTS))"
 
@@ -51,6 +52,24 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	for cell in $* $(SUBCELLS_$*); do grep -q "^\.subckt $$cell " $@ || \
 		{ echo "$@ has no subcircuit $$cell"; exit 1; }; done
 	! grep -q 'IS MISSING' $@
+
+# BENCH BODIES
+# Each bench body is a testbench schematic, xschem/tb_ctle_NAME.sch, holding the top cell's
+# symbol, its sources and loads, and its measurement as a code block. xschem netlists the
+# cells under test below the bench; sign-off supplies those, so the include keeps the bench
+# alone, up to xschem's closing comment "**.ends". The wrappers in benches/ include it.
+BENCHES := ac
+BODIES := $(BENCHES:%=build/bench/tb_ctle_%.spice)
+bodies: $(BODIES)
+
+build/bench/tb_%.spice: xschem/tb_%.sch xschem/ctle.sym xschem/xschemrc
+	mkdir -p "$(HOME)/.xschem" build/bench/whole
+	xschem -q -x -n -s --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/bench/whole $<
+	! grep -q 'IS MISSING' build/bench/whole/tb_$*.spice
+	grep -q '^\*\*\.ends' build/bench/whole/tb_$*.spice || { echo "$< netlisted without **.ends"; exit 1; }
+	sed '/^\*\*\.ends/q' build/bench/whole/tb_$*.spice > $@.part
+	! grep -Eiq '^\.(subckt|end|lib|include)( |$$)' $@.part || { echo "$@ holds a cell, model or .end"; exit 1; }
+	mv $@.part $@
 
 # LAYOUT
 # Each generator keeps its kit cells in its own folder under build/layout.
