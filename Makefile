@@ -13,7 +13,7 @@ CORNERS := tt_27 ss_27 ff_27 ss_125 ff_-40 ss_-40
 TABLES := $(CORNERS:%=build/gmid/%.npz)
 PLOTS := doc/figures/gmid_id_w.png doc/figures/gmid_ft.png doc/figures/gmid_gain.png
 
-.PHONY: all venv netlist bodies layout tables passives size check plots figures signoff test clean FORCE
+.PHONY: all venv netlist bodies layout tables passives size check plots figures ac-curves crossings signoff test clean FORCE
 
 all: venv tables passives size netlist bodies layout plots
 	@echo "make: built"
@@ -148,6 +148,30 @@ figures: doc/figures/ctle_core_layout.png doc/figures/ctle_layout.png
 
 doc/figures/%_layout.png: build/layout/%.gds layout/render_png.py
 	klayout -zz -rd gds=$< -rd png=$@ -r layout/render_png.py
+
+# AC RESPONSE CURVES
+# The ac bench's long form (nine VC and five VG settings) on the extracted top cell at tt,
+# outside CI, in about a minute. The PNG files are committed with this rule as their generator.
+ac-curves: bodies layout
+	rm -rf build/ac_long
+	signoff sim signoff/ctle_outside.toml ac_long --corner tt --out build/ac_long
+	$(PYTHON) doc/calc/ac_curves.py build/ac_long/spec/ac_long/tt doc/figures \
+		--note "make ac-curves at $$(git rev-parse --short HEAD): long-form ac bench, extracted ctle, tt"
+
+# CORNER CROSSINGS
+# The op, pd and ac short forms on the extracted top cell at the crossings that the
+# specification's corners leave out, and wake at sf and fs, -40 C, 1.62 V, outside CI
+# (about 15 minutes on one core). Each run prints its figures into build/crossings.
+CROSSINGS := ss_cold_lowv_high_rc ff_hot_lowv_low_rc sf fs ss_hot_lowv_low_rc ff_cold_highv_high_rc
+CROSSING_RUNS := $(foreach bench,op pd ac,$(CROSSINGS:%=$(bench)/%)) wake/sf_cold_lowv wake/fs_cold_lowv
+crossings: bodies layout
+	rm -rf build/crossings
+	for run in $(CROSSING_RUNS); do \
+		mkdir -p build/crossings/$$run; \
+		signoff sim signoff/ctle_outside.toml $${run%/*} --corner $${run#*/} --out build/crossings/$$run \
+			> build/crossings/$$run.txt 2>&1 || { tail -5 build/crossings/$$run.txt; exit 1; }; \
+	done
+	grep -h -e '^[a-z]* [a-z_]*:' -e '^row ' build/crossings/*/*.txt
 
 # SIGN-OFF
 signoff: all
