@@ -294,7 +294,7 @@ def test_zero_common_mode_gain(tmp_path):
     pair = ("BP OUTN S I = v(G)*(v(INP) - v(S))\nBN OUTP S I = v(G)*(v(INN) - v(S))\n"
             "GT S VSS S VSS {cmrr_gt}\n")
     assert pair in text
-    # The pair is made of G elements, because a B-source pair starts with no gm and leaves S floating.
+    # The pair is made of G elements, because with no tail conductance ngspice finds S singular under the B-source pair.
     stand_in.write_text(text.replace(pair, "GP OUTN S INP S {cmrr_gm0}\nGN OUTP S INN S {cmrr_gm0}\n"))
     printed = run_case(tmp_path / "case", {"delta0": 0.01}, stand_in=stand_in)
     assert printed["add_vc0_vg0_db"] == pytest.approx(db(10.05), abs=1e-4)

@@ -75,10 +75,11 @@ C {devices/code.sym} -600 250 0 0 {name=MEASURE only_toplevel=false value="
 *   cmrr_above_db     printed in place of all of the above when no setting resolves acd
 *
 * A netlist without mismatch converts no common mode at DC. What is left at 1 kHz is rounding
-* and the capacitive imbalance of the wiring, which reads as 160 to 200 dB and means nothing,
-* so acd counts only where the CMRR is at most floor_db (120 dB). Elsewhere a note is printed
-* and no acd or cmrr figure. Where no setting resolves acd, cmrr_db is left out and
-* cmrr_above_db = 120 says that the CMRR lies above the floor at every setting.
+* and a small capacitive imbalance, in quadrature with the drive, which reads as 160 to 200 dB
+* at tt and would vanish at DC. acd therefore counts only where the CMRR is at most floor_db
+* (120 dB). Elsewhere a note is printed and no acd or cmrr figure. Where no setting resolves
+* acd, cmrr_db is left out and cmrr_above_db = 120 says that the CMRR lies above the floor at
+* every setting.
 * A differential gain under -60 dB means that the outputs do not follow the input. It prints
 * an error line and leaves out the summary.
 
