@@ -1,9 +1,10 @@
 """The op, pd and wake benches of the top cell ctle, run on a behavioural stand-in.
 
-Each bench is a body that holds the circuit and the measurement, and a thin wrapper that sets
-the short-form grid and includes the body. The tests run the wrappers as sign-off would, with
-the stand-in tests/cases/top_behaviour.sp in place of the cell, and hold every printed figure
-to a hand calculation from the stand-in's parameters.
+Each bench is a testbench schematic, xschem/tb_ctle_NAME.sch, that holds the circuit and the
+measurement and is netlisted by make into build/bench, and a thin wrapper that sets the
+short-form grid and includes that body. The tests run the wrappers as sign-off would, with the
+stand-in tests/cases/top_behaviour.sp in place of the cell, and hold every printed figure to a
+hand calculation from the stand-in's parameters.
 """
 
 import math
@@ -22,7 +23,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 STAND_IN = CASES / "top_behaviour.sp"
 
 WRAPPERS = {name: BENCHES / f"ctle_{name}.sp" for name in ("op", "pd", "wake")}
-BODIES = {name: BENCHES / f"ctle_{name}_body.sp" for name in ("op", "pd", "wake")}
+BODIES = {name: ROOT / "build" / "bench" / f"tb_ctle_{name}.spice" for name in ("op", "pd", "wake")}
 
 # BENCH CONDITIONS
 VDD = 1.8
@@ -178,7 +179,9 @@ def test_wrapper_is_thin(name):
         line.strip() for line in WRAPPERS[name].read_text().splitlines()[1:] if line.strip() and line[0] != "*"
     ]
     assert lines[-1] == ".end"
-    assert [line for line in lines if line.lower().startswith(".include")] == [f".include ctle_{name}_body.sp"]
+    assert [line for line in lines if line.lower().startswith(".include")] == [
+        f".include ../build/bench/tb_ctle_{name}.spice"
+    ]
     for line in lines[:-1]:
         assert line.startswith(".param ") or line.startswith(".include "), line
 

@@ -14,7 +14,7 @@ from lode_sizer.spice import SpiceError, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "ctle_large.sp"
-BODY = ROOT / "benches" / "ctle_large_body.sp"
+BODY = ROOT / "build" / "bench" / "tb_ctle_large.spice"
 CASES = Path(__file__).resolve().parent / "cases"
 STAND_IN = CASES / "tanh_ctle.sp"
 
@@ -65,12 +65,12 @@ def test_stand_in_values_match_hand_calculation():
 
 
 def test_wrapper_sets_the_short_form_and_includes_the_body():
-    """One body on .param names (design review R6), found beside the wrapper, at VC = 0."""
+    """One body on .param names (design review R6), netlisted from xschem/tb_ctle_large.sch, at VC = 0."""
     lines = [line.split() for line in BENCH.read_text().splitlines() if line.startswith(".")]
     for name, value in (("large_vc", "0"), ("large_step", "25m"), ("large_peak", "0.2")):
         assert [".param", name, "=", value] in lines, name
         assert f".param {name}" not in BODY.read_text(), name
-    assert [".include", BODY.name] in lines
+    assert [".include", "../build/bench/tb_ctle_large.spice"] in lines
     assert not any(word[0].lower() in (".control", ".subckt") for word in lines)
 
 
