@@ -9,7 +9,7 @@ T {The body of the op bench: netlisted into build/bench/tb_ctle_op.spice, which 
 benches/ctle_op.sp includes after setting vdd, op_vc_steps and op_vg_steps.
 The cell is awake (PD = 0). One .op per setting, over every VC with every VG.} -600 -480 0 0 0.2 0.2 {}
 T {Every other source returns through ground, so -i(VDD) is the cell's own supply current.} -640 -380 0 0 0.2 0.2 {}
-T {VKVC and VKVG carry the grid to the control section.} -240 -380 0 0 0.2 0.2 {}
+T {VKVC and VKVG carry the grid to the control section.} -240 -410 0 0 0.2 0.2 {}
 T {differential source, 100 ohm a side, about the input common mode} -840 -120 0 0 0.2 0.2 {}
 C {ctle.sym} 0 0 0 0 {name=XDUT}
 C {devices/lab_pin.sym} 0 -100 0 0 {name=l1 lab=vdd}

@@ -10,7 +10,7 @@ benches/ctle_pd.sp includes after setting vdd, pd_vc_steps and pd_vg_steps.
 The cell is powered down (PD = VDD) with its inputs at their common mode. One .op per setting,
 over every VC with every VG.} -600 -480 0 0 0.2 0.2 {}
 T {Every other source returns through ground, so -i(VDD) is the cell's own supply current.} -640 -380 0 0 0.2 0.2 {}
-T {VKVC and VKVG carry the grid to the control section.} -240 -380 0 0 0.2 0.2 {}
+T {VKVC and VKVG carry the grid to the control section.} -240 -410 0 0 0.2 0.2 {}
 T {differential source, 100 ohm a side, about the input common mode} -840 -120 0 0 0.2 0.2 {}
 C {ctle.sym} 0 0 0 0 {name=XDUT}
 C {devices/lab_pin.sym} 0 -100 0 0 {name=l1 lab=vdd}

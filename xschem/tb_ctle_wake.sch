@@ -9,7 +9,7 @@ T {The body of the wake bench: netlisted into build/bench/tb_ctle_wake.spice, wh
 benches/ctle_wake.sp includes after setting vdd, wake_vc_steps, wake_vg_steps, wake_span and
 wake_cycle_points. PD falls at 20 ns while a 1010 pattern at 1.25 Gb/s is driven throughout.} -600 -480 0 0 0.2 0.2 {}
 T {VPDX takes PD low for the awake operating point, and is 0 in the transient.} -340 -380 0 0 0.2 0.2 {}
-T {VKVC to VKVID carry the settings to the control section.} -200 -400 0 0 0.2 0.2 {}
+T {VKVC to VKVID carry the settings to the control section.} -200 -420 0 0 0.2 0.2 {}
 T {differential source, 100 ohm a side, about the input common mode
 VID is the differential input, a 1010 pattern split evenly about the common mode.} -840 -120 0 0 0.2 0.2 {}
 C {ctle.sym} 0 0 0 0 {name=XDUT}
