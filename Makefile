@@ -58,7 +58,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 # symbol, its sources and loads, and its measurement as a code block. xschem netlists the
 # cells under test below the bench; sign-off supplies those, so the include keeps the bench
 # alone, up to xschem's closing comment "**.ends". The wrappers in benches/ include it.
-BENCHES := ac
+BENCHES := ac noise
 BODIES := $(BENCHES:%=build/bench/tb_ctle_%.spice)
 bodies: $(BODIES)
 
