@@ -82,9 +82,10 @@ C {devices/code.sym} -600 250 0 0 {name=MEASURE only_toplevel=false value="
 * RESULTS PLOT
 setplot new
 set results = $curplot
-let points = noise_points
+* A .csparam can carry a rounding error, so the count is rounded before it is checked.
+let points = floor(noise_points + 0.5)
 let write = noise_write
-if (points lt 1) | (points ne floor(points))
+if (points lt 1) | (abs(noise_points - points) gt 1e-6)
   echo \\"Error: noise_points must be a whole number of at least 1\\"
   quit 1
 end
