@@ -184,6 +184,18 @@ def test_source_resistors_are_not_counted(tmp_path):
     assert printed["vn_in_uvrms"] == pytest.approx(own, rel=0.02)
 
 
+def test_source_share_against_noisy_resistors(tmp_path):
+    """vn_source_uvrms is computed, so it is held to a run with the resistors noisy and the guard off."""
+    text = BODY.read_text()
+    guard = "if (@rsp[noisy] ne 0) | (@rsn[noisy] ne 0)"
+    assert text.count(guard) == 1 and text.count(" 100 noisy=0 ") == 2
+    body = tmp_path / "noisy_body.spice"
+    body.write_text(text.replace(" 100 noisy=0 ", " 100 ").replace(guard, "if 0"))
+    printed = run_case(tmp_path, wrapper=wrapper_with(tmp_path, body=body))
+    own = expected_figures(NOMINAL)["vn_in_uvrms"]
+    assert printed["vn_in_uvrms"] == pytest.approx(math.hypot(own, printed["vn_source_uvrms"]), rel=0.005)
+
+
 # JUST PAST EACH LIMIT
 @pytest.mark.parametrize("target, holds", [(LIMIT * 0.99, True), (LIMIT * 1.01, False)], ids=["under", "over"])
 def test_row_limit(tmp_path, target, holds):
@@ -379,7 +391,7 @@ def test_schematic_has_no_nan_and_meets_the_row(schematic):
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "the hand calculation counts thermal noise only, and flicker noise is 58 % of the simulated power "
+    "the hand calculation counts thermal noise only, and flicker noise is 57 % of the simulated power "
     "at tt (the boost pair's alone 45 %): simulated 340.6 uV, hand 199.0 uV, 42 % under"))
 def test_schematic_noise_against_hand_calculation(schematic):
     hand = schematic["hand"]["total"]

@@ -101,6 +101,63 @@ The plan budgets 50 ns for the reference and mirrors. At ss, -40 C and 1.62 V th
 
 The extracted cell holds 1205 fF of wiring in 12126 um^2, with 120 devices matched in LVS (same run), against 315 fF in the core alone. The core's rows are unchanged by the top cell, because the core's own layout is placed whole.
 
+## Noise
+
+The noise bench (xschem/tb_ctle_noise.sch, wrapper benches/ctle_noise.sp) runs one `.noise` of v(OUTP) - v(OUTN) against VSIG, which drives the inputs differentially through two VCVS and 100 ohm a side, at VC = VG = VDD. The figure is the equalizer's own noise referred to VSIG. The two source resistors carry `noisy=0`, which this ngspice honours (with them noisy the schematic's figure at tt rises from 340.6 to 346.6 uV, exactly their 64.3 uV added in quadrature), and the bench fails if either is noisy. Their share is printed as vn_source_uvrms from 4kT (RSP + RSN) over the band, which is exact because they sit in series with the source. Thermal and flicker noise of every device in the core and the bias are counted.
+
+The sweep has 62 points a decade from 1 MHz, because ngspice stops a decade sweep at the last point under the stop frequency. At 50 points a decade that point is 1202 MHz, and at 62 it is 1249.6 MHz. The bench fails if the last point is more than 0.1 % under 1.25 GHz. vn_in_uvrms is ngspice's inoise_total. The bench also sums the same spectrum by the trapezoid rule and fails if the two differ by more than 2 % (they differ by 0.3 %). It fails as well on a density that is not finite and positive, such as the nan of the kit's fully-on 5 V nfet, and on a gain under -60 dB at any point, where no input referral exists.
+
+| Figure | Meaning |
+|---|---|
+| vn_in_uvrms | input-referred noise, 1 MHz to 1.25 GHz, from inoise_total |
+| vn_in_check_uvrms | the same by the trapezoid rule |
+| vn_out_uvrms | differential output noise over the band |
+| vn_source_uvrms | what the 100 ohm resistors would add at the input |
+| gain_1mhz_db, gain_625mhz_db, gain_1250mhz_db | differential gain, read from the noise spectra |
+
+### Results
+
+`signoff sim signoff/ctle.toml noise --out DIR` at commit 2166d09, on the extracted top cell (capacitance only), took 5.2 s of wall time for the three corners.
+
+| Corner | vn_in_uvrms | vn_out_uvrms | vn_source_uvrms | Gain at 1 MHz, 625 MHz, 1.25 GHz |
+|---|---|---|---|---|
+| tt | 338.4 uV | 464.4 uV | 64.3 uV | -2.79, 7.55, 6.55 dB |
+| ss_hot_lowv | 344.1 uV | 538.4 uV | 74.1 uV | -2.35, 7.48, 5.91 dB |
+| ff_cold_highv | 356.4 uV | 427.6 uV | 56.7 uV | -3.08, 7.53, 7.04 dB |
+
+The stretch row input_noise (at most 500 uV) holds at every corner, with 29 % margin at the worst, ff_cold_highv. The schematic at tt gives 340.6 uV (`signoff sim signoff/ctle.toml noise --schematic --corner tt`). Adding the source resistors in quadrature would give 344.5 uV at tt.
+
+### Hand calculation
+
+doc/calc/noise.py computes the thermal noise at tt from sizing/ctle.json (`build/venv/bin/python doc/calc/noise.py`). Every term reaches the outputs as a differential current, so we refer it to the input through the half circuit's transconductance Gm(f) = Gm_f (1 + r H(f)), where H is the boost path's high-pass at fp. The output impedance, and with it the output pole, cancels. Gm_f is the predicted DC gain over the predicted output resistance (1.508 mS), r is the boost ratio at full boost (3.03) and fp is 210.7 MHz. The flat pair's degeneration gm/Gm_f (2.64) is also taken from the prediction, so that its body effect is counted. Every transistor has a channel noise factor gamma of 1, the usual round figure for short channels (2/3 is the long-channel value).
+
+| Term | Input-referred density at low frequency | Hand | Simulated thermal | Simulated flicker |
+|---|---|---|---|---|
+| Loads, RL = 484 ohm a side | 2 (4kT/RL) / Gm_f^2 | 67.4 uV | 70.7 uV | |
+| Flat pair | 2 (4kT gamma / gm1) | 35.4 uV | 42.5 uV | 94.9 uV |
+| Rdeg, 704 ohm | 4kT Rdeg (gms/gm1)^2 | 49.2 uV | 50.1 uV | |
+| Flat tails | 2 (4kT gamma gmt) (Rdeg/2)^2 (gms/gm1)^2 | 57.3 uV | 80.8 uV | 55.0 uV |
+| Boost pair | 2 (4kT gamma gm2) / Gm_f^2 | 104.0 uV | 122.5 uV | 228.3 uV |
+| Rb, 591 ohm a side | 2 (4kT Rb) (gm2 / Gm_f)^2, falling above fp | 128.3 uV | 130.7 uV | |
+| Cross-coupled pair | 2 (4kT gamma gm3) / Gm_f^2 | 28.6 uV | 38.6 uV | 48.1 uV |
+| Total | | 199.0 uV | 222.3 uV | 257.8 uV |
+
+Here gms = gm1 + gmb1 is the flat device's source transconductance, found from the degeneration, and all but Rb fall above the zero as Gm(f) rises. Rb's noise at the boost gate falls at fp while the gain rises there, so its input-referred density is flat up to fz = fp/(1 + r) and then falls. It is the largest thermal term. The simulated columns are the integrated input shares of each generator, read from the same run with noise_write = 1.
+
+tests/test_top_noise.py runs the bench once on the netlisted schematic at tt and holds the hand calculation to it. The simulated thermal noise (222.3 uV) is within 12 % of the hand total, and the loads, flat pair, Rdeg, boost pair and Rb each lie within 30 % of their own simulated share. The gain model lies within 1.5 dB of the bench's gain at all three frequencies. The listed misses (strict xfail) are:
+
+- The whole figure. The simulation gives 340.6 uV against 199.0 uV by hand, because flicker noise is 57 % of the simulated power and the hand calculation has none. The boost pair's flicker alone is 45 %. At low frequency the boost path carries no signal, so its L = 0.15 um devices' flicker is referred to the input through the flat path only.
+- The flat tails (80.8 uV against 57.3 uV) and the cross-coupled pair (38.6 uV against 28.6 uV). Their simulated power is 1.99 and 1.82 times the hand figure, against 1.10 for the loads, so the kit's thermal noise model (BSIM4 with tnoimod = 1) gives these L = 0.5 um and 0.25 um devices a channel noise factor near 1.8 and 1.7.
+
+The hand calculation also leaves out:
+
+- the input network. The 100 ohm source against the input capacitance takes about 1 dB off the gain at 625 MHz (8.57 dB predicted, 7.60 dB simulated), which raises every input-referred density near the top of the band and is the likely cause of the 10 % more power that the loads show than by hand,
+- the dummy pair, which is off at full boost (2.4 uV a device),
+- the boost and cross-coupled tails, whose noise is common mode,
+- the shunt, which is off at VG = VDD (0.26 uV),
+- the bias cell, all of it 0.25 uV, including VCM, which reaches both boost gates alike,
+- the terminal and substrate resistances and the gate currents of the transistors (12.6 uV, 0.1 % of the power).
+
 ## Layout
 
 ![Layout of ctle](figures/ctle_layout.png)
