@@ -18,9 +18,12 @@ STAND_IN = Path(__file__).resolve().parent / "cases" / "ac_ctle.sp"
 DC = 1e3  # first point of every .ac, which the bench takes as DC
 BOOST = 625e6
 TOP = 20e9
-SPACING = 1 / 40  # decades between points
 DROP = 3.0  # dB under the DC gain for the bandwidth
 
+# ngspice spreads the points of "ac dec 40" evenly from DC to TOP, in whole steps just over
+# 1/40 decade.
+POINTS = math.floor(40 * math.log10(TOP / DC)) + 1
+SPACING = math.log10(TOP / DC) / (POINTS - 1)
 # ngspice prints six significant digits of a negative number and seven of a positive one, and
 # its solution carries about 1e-9 dB
 PRINTED = 5e-6
@@ -74,9 +77,9 @@ def boost(values, u, x):
     return float(gain_db(values, u, x, BOOST)) - dc_gain(values, u, x)
 
 
-def bandwidth(values, u, x):
-    """First frequency DROP dB under the DC gain, in Hz, or None if there is none by TOP."""
-    target = dc_gain(values, u, x) - DROP
+def bandwidth(values, u, x, drop=DROP):
+    """First frequency drop dB under the DC gain, in Hz, or None if there is none by TOP."""
+    target = dc_gain(values, u, x) - drop
     frequencies = np.logspace(math.log10(DC), math.log10(TOP), 20000)
     under = np.nonzero(gain_db(values, u, x, frequencies) < target)[0]
     if not len(under):
