@@ -24,10 +24,11 @@ DROP = 3.0  # dB under the DC gain for the bandwidth
 # 1/40 decade.
 POINTS = math.floor(40 * math.log10(TOP / DC)) + 1
 SPACING = math.log10(TOP / DC) / (POINTS - 1)
-# ngspice prints six significant digits of a negative number and seven of a positive one, and
-# its solution carries about 1e-9 dB
+
+# PRINTED FIGURES
+# ngspice prints six significant digits of a negative number and seven of a positive one.
 PRINTED = 5e-6
-FLOOR = 1e-6
+FLOOR = 1e-6  # for figures near zero
 
 
 def stand_in_values(path=STAND_IN):
@@ -164,6 +165,7 @@ def bandwidth_tolerance(values, u, x):
     centre = math.log10(crossing)
     logs = np.arange(centre - SPACING - step, centre + SPACING + 2 * step, step)
     slope = np.min(np.abs(np.diff(gain_db(values, u, x, 10**logs)) / step))
+    assert slope > 1, "no clear fall at the crossing, so its tolerance would be loose"
     shift = curvature_bound(values, u, x, crossing) / slope
     return crossing * (10**shift - 1) / 1e6
 
@@ -188,9 +190,9 @@ def tolerances(values, vc_steps=2, vg_steps=2):
 
 
 # RUNS
-def run_case(folder, overrides=None, stand_in=STAND_IN, bench=BENCH, expected=(), vdd=1.8):
-    deck = assemble(bench, folder, stand_in, "ac", overrides, vdd)
-    return run_deck(deck, Path(folder) / "run", expected=expected)
+def run_case(folder, overrides=None, stand_in=STAND_IN, vdd=1.8):
+    deck = assemble(BENCH, folder, stand_in, "ac", overrides, vdd)
+    return run_deck(deck, Path(folder) / "run")
 
 
 def output_of(folder):

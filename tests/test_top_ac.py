@@ -61,6 +61,7 @@ def test_body_is_the_schematics_code_block():
     assert BODY.is_file(), f"{BODY} is missing: run make bodies"
     drawing = SCHEMATIC.read_text()
     block = re.search(r'^C \{devices/code\.sym\}.*?value="(.*?)"\}\s*$', drawing, re.DOTALL | re.MULTILINE)
+    assert block, f"{SCHEMATIC} has no code block"
     code = block.group(1).replace("\\{", "{").replace("\\}", "}").replace('\\\\"', '"')
     netlisted = BODY.read_text().split("**** begin user architecture code\n")[1]
     netlisted = netlisted.split("**** end user architecture code")[0]
@@ -74,7 +75,8 @@ def test_body_uses_only_parameter_names():
     given = set(re.findall(r"^\.param (\w+)", BENCH.read_text(), re.MULTILINE))
     assert given == {"ac_vc_steps", "ac_vg_steps", "ac_write"}
     circuit = body.split(".control")[0]
-    used = {word for expression in re.findall(r"\{([^{}]*)\}", circuit) for word in re.findall(r"[A-Za-z_]\w*", expression)}
+    expressions = re.findall(r"\{([^{}]*)\}", circuit)
+    used = {word for expression in expressions for word in re.findall(r"[A-Za-z_]\w*", expression)}
     assert used == given | {"vdd"}
 
 
@@ -169,50 +171,40 @@ def per_setting(figure, values, vc_steps=2, vg_steps=2):
 LEAST = {"boost_range_db", "gain_range_db", "bw_min_boost_mhz"}
 
 EXTREMES = [
-    ("boost_range_db", {"k_vc_vg": 1.0}, 0),
-    ("boost_range_db", {"k_vc_vg": -1.0}, 2),
-    ("boost_range_db", {"k_vg": 2.0, "k_vg2": -2.0, "k_vc_vg": 0.3}, 1),
-    ("gain_range_db", {"range_vc": 3.0, "k_vg": 0.5}, 0),
-    ("gain_range_db", {"range_vc": -3.0, "k_vg": 0.5}, 2),
-    ("bw_min_boost_mhz", {"fo_vg": 5e8}, 0),
-    ("bw_min_boost_mhz", {"fo_vg": -5e8}, 2),
-    ("bw_min_boost_mhz", {"k0": 0.6, "k_vg": -2.0, "k_vg2": 2.0, "fo_vg": 1e8}, 1),
-    ("dc_gain_shift_vc_db", {"shift": 0.5, "range_vc": -0.4}, 0),
-    ("dc_gain_shift_vc_db", {"shift": 0.5, "range_vc": 0.4}, 2),
-    ("dc_gain_shift_vc_db", {"shift": 0.2, "bend_vc": 0.4, "range_vc": 0.1}, 1),
-    ("dc_gain_shift_vc_db", {"shift": 2.0, "shift2": -2.0, "range_vc": 0.2}, 2),
-    ("boost_shift_vg_db", {"k_vg": 1.0, "k_vc_vg": -0.5}, 0),
-    ("boost_shift_vg_db", {"k_vg": 0.2, "k_vc_vg": 1.0}, 2),
-    ("boost_shift_vg_db", {"k_vg": 2.0, "k_vg2": -2.0, "k_vc_vg": 0.3}, 0),
+    pytest.param("boost_range_db", {"k_vc_vg": 1.0}, 0, id="boost_range_least_at_vg0"),
+    pytest.param("boost_range_db", {"k_vc_vg": -1.0}, 2, id="boost_range_least_at_vgmax"),
+    pytest.param("boost_range_db", {"k_vg": 2.0, "k_vg2": -2.0, "k_vc_vg": 0.3}, 1, id="boost_range_least_at_vgmid"),
+    pytest.param("gain_range_db", {"range_vc": 3.0, "k_vg": 0.5}, 0, id="gain_range_least_at_vc0"),
+    pytest.param("gain_range_db", {"range_vc": -3.0, "k_vg": 0.5}, 2, id="gain_range_least_at_vcmax"),
+    pytest.param("bw_min_boost_mhz", {"fo_vg": 5e8}, 0, id="bandwidth_least_at_vg0"),
+    pytest.param("bw_min_boost_mhz", {"fo_vg": -5e8}, 2, id="bandwidth_least_at_vgmax"),
+    pytest.param(
+        "bw_min_boost_mhz", {"k0": 0.6, "k_vg": -2.0, "k_vg2": 2.0, "fo_vg": 1e8}, 1, id="bandwidth_least_at_vgmid"
+    ),
+    pytest.param("dc_gain_shift_vc_db", {"shift": 0.5, "range_vc": -0.4}, 0, id="dc_gain_shift_greatest_at_vg0"),
+    pytest.param("dc_gain_shift_vc_db", {"shift": 0.5, "range_vc": 0.4}, 2, id="dc_gain_shift_greatest_at_vgmax"),
+    pytest.param(
+        "dc_gain_shift_vc_db", {"shift": 0.2, "bend_vc": 0.4, "range_vc": 0.1}, 1, id="dc_gain_shift_greatest_at_vgmid"
+    ),
+    pytest.param("boost_shift_vg_db", {"k_vg": 1.0, "k_vc_vg": -0.5}, 0, id="boost_shift_greatest_at_vc0"),
+    pytest.param("boost_shift_vg_db", {"k_vg": 0.2, "k_vc_vg": 1.0}, 2, id="boost_shift_greatest_at_vcmax"),
 ]
-EXTREME_IDS = [
-    "boost_range_least_at_vg0",
-    "boost_range_least_at_vgmax",
-    "boost_range_least_at_vgmid",
-    "gain_range_least_at_vc0",
-    "gain_range_least_at_vcmax",
-    "bandwidth_least_at_vg0",
-    "bandwidth_least_at_vgmax",
-    "bandwidth_least_at_vgmid",
-    "dc_gain_shift_greatest_at_vg0",
-    "dc_gain_shift_greatest_at_vgmax",
-    "dc_gain_shift_greatest_at_vgmid",
-    "dc_gain_shift_peak_at_vcmid",
-    "boost_shift_greatest_at_vc0",
-    "boost_shift_greatest_at_vcmax",
-    "boost_shift_peak_at_vgmid",
+
+# The DC gain peaks at VC = VDD/2 and the boost at VG = VDD/2, so each span is more than
+# the difference between its ends.
+PEAKS = [
+    pytest.param("dc_gain_shift_vc_db", {"shift": 2.0, "shift2": -2.0, "range_vc": 0.2}, 2, id="dc_gain_peak_at_vcmid"),
+    pytest.param("boost_shift_vg_db", {"k_vg": 2.0, "k_vg2": -2.0, "k_vc_vg": 0.3}, 0, id="boost_peak_at_vgmid"),
 ]
-MIDDLE_PEAKS = {"dc_gain_shift_peak_at_vcmid", "boost_shift_peak_at_vgmid"}
 
 
-@pytest.mark.parametrize("figure, changes, where", EXTREMES, ids=EXTREME_IDS)
-def test_least_or_greatest(tmp_path, request, figure, changes, where):
+def check_extreme(folder, figure, changes, where):
     values = dict(NOMINAL, **changes)
     allowed = tolerances(values)[figure]
     rows = per_setting(figure, values)
     spans = [span(row) for row in rows] if isinstance(rows[0], list) else rows
 
-    # the case has one clear extreme where it is meant to be, far from the other pick
+    # one clear extreme where it is meant to be, far from the other pick
     pick, other = (min, max) if figure in LEAST else (max, min)
     assert spans.index(pick(spans)) == where
     for index, value in enumerate(spans):
@@ -220,16 +212,21 @@ def test_least_or_greatest(tmp_path, request, figure, changes, where):
             assert abs(value - spans[where]) > 10 * allowed, index
     assert abs(other(spans) - spans[where]) > 10 * allowed
 
-    # inside the span the extreme is at the middle, so the end-to-end difference is short of it
-    if request.node.callspec.id in MIDDLE_PEAKS:
-        row = rows[where]
-        assert abs(row[1] - row[0]) > 10 * allowed and abs(row[1] - row[2]) > 10 * allowed
-        assert spans[where] - abs(row[2] - row[0]) > 10 * allowed
-        assert min(row[0], row[2]) < row[1] > max(row[0], row[2]) or min(row[0], row[2]) > row[1]
-
-    printed = run_case(tmp_path, changes)
+    printed = run_case(folder, changes)
     check_figures(printed, values)
     assert printed[figure] == pytest.approx(spans[where], abs=allowed, rel=0)
+    return rows[where], allowed
+
+
+@pytest.mark.parametrize("figure, changes, where", EXTREMES)
+def test_least_or_greatest(tmp_path, figure, changes, where):
+    check_extreme(tmp_path, figure, changes, where)
+
+
+@pytest.mark.parametrize("figure, changes, where", PEAKS)
+def test_span_with_its_peak_in_the_middle(tmp_path, figure, changes, where):
+    row, allowed = check_extreme(tmp_path, figure, changes, where)
+    assert span(row) - abs(row[-1] - row[0]) > 10 * allowed
 
 
 # JUST PAST EACH LIMIT
@@ -238,21 +235,21 @@ def test_least_or_greatest(tmp_path, request, figure, changes, where):
 JUST = {"dB": 0.01, "MHz": 2.0}
 
 TUNED = {
-    "boost_range": ("k_vc", {}, 0.5, 10.0),
-    "gain_range": ("range", {}, 1.0, 20.0),
-    "gain_range_12": ("range", {}, 1.0, 20.0),
-    "bandwidth": ("fo0", {}, 3e8, 3e9),
-    "dc_gain_shift_vc": ("shift", {}, 0.0, 3.0),
-    "boost_shift_vg": ("k_vc_vg", {}, 0.0, 3.0),
+    "boost_range": ("k_vc", 0.5, 10.0),
+    "gain_range": ("range", 1.0, 20.0),
+    "gain_range_12": ("range", 1.0, 20.0),
+    "bandwidth": ("fo0", 3e8, 3e9),
+    "dc_gain_shift_vc": ("shift", 0.0, 3.0),
+    "boost_shift_vg": ("k_vc_vg", 0.0, 3.0),
 }
 
 
 def tuned(row, target):
-    parameter, changes, low, high = TUNED[row]
+    parameter, low, high = TUNED[row]
     figure = LIMITS[row]["figure"].split(".")[1]
 
     def value(setting):
-        return expected_figures(dict(NOMINAL, **changes, **{parameter: setting}))[figure]
+        return expected_figures(dict(NOMINAL, **{parameter: setting}))[figure]
 
     rising = value(high) > value(low)
     assert (value(low) - target) * (value(high) - target) < 0, row
@@ -262,7 +259,7 @@ def tuned(row, target):
             low = middle
         else:
             high = middle
-    return dict(changes, **{parameter: (low + high) / 2})
+    return {parameter: (low + high) / 2}
 
 
 @pytest.mark.parametrize("inside", [True, False], ids=["inside", "outside"])
@@ -310,12 +307,14 @@ def test_output_that_does_not_follow_the_input_fails(tmp_path):
     assert "bw_min_boost_mhz =" not in output_of(tmp_path)
 
 
+# The run above fails on ngspice's own db() error, which also voids it at sign-off. The body
+# itself should still print no figure that it could not measure.
 @pytest.mark.xfail(
     strict=True,
-    reason="tb_ctle_ac.sch: when db() fails the body keeps the zeros it started its gain and boost "
-    "vectors with, and prints them as dc_gain_vcI_vgJ_db and boost_vcI_vgJ_db with the summaries "
-    "built on them (boost_range_db, boost_shift_vg_db, dc_gain_shift_vc_db, gain_range_db all 0), "
-    "though its own rule is to leave out every summary built on a figure that cannot be found",
+    reason="tb_ctle_ac.sch: after db() fails on a zero output the body keeps the zeros that its gains "
+    "and boosts vectors start with, and prints every dc_gain_vcI_vgJ_db and boost_vcI_vgJ_db as 0 "
+    "and boost_range_db, boost_shift_vg_db, dc_gain_shift_vc_db and gain_range_db as 0, against "
+    "its own rule that a figure that cannot be found leaves out every summary built on it",
 )
 def test_output_that_does_not_follow_the_input_prints_no_summary(tmp_path):
     with pytest.raises(SpiceError):
