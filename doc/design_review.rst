@@ -347,13 +347,14 @@ row comes with the top-level cell.
    * - R6
      - Sign-off runs every bench, and the CACE run of the datasheet reads the
        same body.
-     - Partly. The top cell's op, pd, wake, ac and large_top benches each
-       have one body on ``.param`` names (``benches/ctle_NAME_body.sp``) and
-       a thin sign-off wrapper (``benches/ctle_NAME.sp``) that includes it.
-       Sign-off writes the body into its run deck in place of the include,
-       and plain ngspice finds it beside the wrapper. The core's two benches
-       are still single decks, and the CACE wrapper and datasheet come with
-       step 7.
+     - Partly. The top cell's op, pd, wake, ac, cmrr, noise and large_top
+       benches each have one body, a testbench schematic
+       (``xschem/tb_ctle_NAME.sch``) that make netlists into an include on
+       ``.param`` names (``build/bench/tb_ctle_NAME.spice``), and a thin
+       sign-off wrapper (``benches/ctle_NAME.sp``) that includes it. Sign-off
+       writes the body into its run deck in place of the include. The core's
+       two benches are still single decks, and the CACE wrapper and datasheet
+       come with step 7.
    * - R7
      - The TIA bench output offset, and the eye case through the TIA models.
      - Not built yet (step 9 for the TIA and dummy TIA, step 5 for the eye

@@ -300,22 +300,14 @@ def dead_stand_in(folder):
 
 
 def test_output_that_does_not_follow_the_input_fails(tmp_path):
-    with pytest.raises(SpiceError):
+    with pytest.raises(SpiceError, match="do not follow the differential input"):
         run_case(tmp_path, stand_in=dead_stand_in(tmp_path))
-    errors = (tmp_path / "run" / "ngspice.err").read_text() + output_of(tmp_path)
-    assert "argument out of range for db" in errors
-    assert "bw_min_boost_mhz =" not in output_of(tmp_path)
+    text = output_of(tmp_path)
+    assert text.count("outputs do not follow the differential input") == 9
+    assert "no figure over the grid is printed" in text
+    assert not parse_figures(text)
 
 
-# The run above fails on ngspice's own db() error, which also voids it at sign-off. The body
-# itself should still print no figure that it could not measure.
-@pytest.mark.xfail(
-    strict=True,
-    reason="tb_ctle_ac.sch: after db() fails on a zero output the body keeps the zeros that its gains "
-    "and boosts vectors start with, and prints every dc_gain_vcI_vgJ_db and boost_vcI_vgJ_db as 0 "
-    "and boost_range_db, boost_shift_vg_db, dc_gain_shift_vc_db and gain_range_db as 0, against "
-    "its own rule that a figure that cannot be found leaves out every summary built on it",
-)
 def test_output_that_does_not_follow_the_input_prints_no_summary(tmp_path):
     with pytest.raises(SpiceError):
         run_case(tmp_path, stand_in=dead_stand_in(tmp_path))
@@ -382,3 +374,23 @@ def test_long_form_writes_every_response(tmp_path):
     assert gain == pytest.approx(expected, abs=1e-6, rel=1e-7)
     swapped = gain_db(values, 1 / 4, 3 / 8, frequency)
     assert np.max(np.abs(gain - swapped)) > 0.1
+
+
+# GAIN FLOOR OF THE BODY: -60 DB AT 1 KHZ
+# VG = 0 carries g0 at every VC, so a floor crossing there voids three settings of nine.
+@pytest.mark.parametrize("g0, voided", [(-59.9, 0), (-60.1, 3)], ids=["over_floor", "under_floor"])
+def test_gain_just_past_the_floor(tmp_path, g0, voided):
+    changes = {"g0": g0, "range": 50.0}
+    if not voided:
+        printed = run_case(tmp_path, changes)
+        assert printed["dc_gain_vc0_vg0_db"] == pytest.approx(g0, abs=1e-3)
+        assert printed["gain_range_db"] == pytest.approx(50.0, abs=1e-3)
+        return
+    with pytest.raises(SpiceError, match="do not follow the differential input"):
+        run_case(tmp_path, changes)
+    text = output_of(tmp_path)
+    assert text.count("outputs do not follow the differential input") == voided
+    printed = parse_figures(text)
+    assert not set(printed) & set(SUMMARIES)
+    assert not any(name.endswith("_vg0_db") for name in printed)
+    assert "dc_gain_vc2_vg2_db" in printed

@@ -81,9 +81,10 @@ C {devices/code.sym} -600 250 0 0 {name=MEASURE only_toplevel=false value="
 setplot new
 set results = $curplot
 let vdd_v = @vdd[dc]
-let vc_steps = ac_vc_steps
-let vg_steps = ac_vg_steps
-if (vc_steps lt 1) | (vg_steps lt 1) | (vc_steps ne floor(vc_steps)) | (vg_steps ne floor(vg_steps))
+* A .csparam can arrive a rounding error off a whole number.
+let vc_steps = nint(ac_vc_steps)
+let vg_steps = nint(ac_vg_steps)
+if (vc_steps lt 1) | (vg_steps lt 1) | (abs(ac_vc_steps - vc_steps) gt 1e-9) | (abs(ac_vg_steps - vg_steps) gt 1e-9)
   echo \\"Error: ac_vc_steps and ac_vg_steps must be whole numbers of at least 1\\"
   quit 1
 end
@@ -93,6 +94,7 @@ let gains = vector(vc_count*vg_count)*0
 let boosts = vector(vc_count*vg_count)*0
 let bws = vector(vg_count)*0
 let bw_ok = 1
+let gains_ok = 1
 
 * GRID
 let vc_step = 0
@@ -109,46 +111,57 @@ while vc_step le vc_steps
     alter vg dc = vg_now
     ac dec 40 1k 20G
     set ac_plot = $curplot
-    let gain_now = db(v(outp) - v(outn))
-    let log_f = log10(real(frequency))
-    let points = length(log_f)
-    let g_dc = gain_now[0]
-    let log_boost = log10(625e6)
-    let log_bw = 0
-    let k = 0
-    let boost_found = 0
-    let bw_found = 0
-    while k lt points - 1
-      if (boost_found = 0) & (log_f[k + 1] ge log_boost)
-        let g_boost = gain_now[k] + (gain_now[k + 1] - gain_now[k])*(log_boost - log_f[k])/(log_f[k + 1] - log_f[k])
-        let boost_found = 1
+
+    * An output that does not follow the input has no gain in dB, and a response that falls
+    * to zero anywhere has no curve to read. Either voids every figure built on this setting.
+    let mag_now = mag(v(outp) - v(outn))
+    let here_ok = (mag_now[0] ge 1e-3) & (vecmin(mag_now) gt 0)
+    if here_ok
+      let gain_now = db(mag_now)
+      let log_f = log10(real(frequency))
+      let points = length(log_f)
+      let g_dc = gain_now[0]
+      let log_boost = log10(625e6)
+      let log_bw = 0
+      let k = 0
+      let boost_found = 0
+      let bw_found = 0
+      while k lt points - 1
+        if (boost_found = 0) & (log_f[k + 1] ge log_boost)
+          let g_boost = gain_now[k] + (gain_now[k + 1] - gain_now[k])*(log_boost - log_f[k])/(log_f[k + 1] - log_f[k])
+          let boost_found = 1
+        end
+        if (bw_found = 0) & (gain_now[k + 1] lt g_dc - 3)
+          let log_bw = log_f[k] + (log_f[k + 1] - log_f[k])*(g_dc - 3 - gain_now[k])/(gain_now[k + 1] - gain_now[k])
+          let bw_found = 1
+        end
+        let k = k + 1
       end
-      if (bw_found = 0) & (gain_now[k + 1] lt g_dc - 3)
-        let log_bw = log_f[k] + (log_f[k + 1] - log_f[k])*(g_dc - 3 - gain_now[k])/(gain_now[k + 1] - gain_now[k])
-        let bw_found = 1
+      if ac_write
+        wrdata ac_vc\{$vc_tag\}_vg\{$vg_tag\}.txt gain_now
       end
-      let k = k + 1
-    end
-    if ac_write
-      wrdata ac_vc\{$vc_tag\}_vg\{$vg_tag\}.txt gain_now
-    end
-    setplot $results
-    let gains[here] = \{$ac_plot\}.g_dc
-    let boosts[here] = \{$ac_plot\}.g_boost - \{$ac_plot\}.g_dc
-    let dc_gain_vc\{$vc_tag\}_vg\{$vg_tag\}_db = gains[here]
-    let boost_vc\{$vc_tag\}_vg\{$vg_tag\}_db = boosts[here]
-    print dc_gain_vc\{$vc_tag\}_vg\{$vg_tag\}_db boost_vc\{$vc_tag\}_vg\{$vg_tag\}_db
-    let bw_now_found = \{$ac_plot\}.bw_found
-    let bw_now = 10^(\{$ac_plot\}.log_bw)/1e6
-    if vc_step = 0
-      if bw_now_found
-        let bws[vg_step] = bw_now
-        let bw_vc0_vg\{$vg_tag\}_mhz = bws[vg_step]
-        print bw_vc0_vg\{$vg_tag\}_mhz
-      else
-        echo \\"Error: at VC = 0 and VG step $vg_tag the gain does not fall 3 dB under its DC value by 20 GHz\\"
-        let bw_ok = 0
+      setplot $results
+      let gains[here] = \{$ac_plot\}.g_dc
+      let boosts[here] = \{$ac_plot\}.g_boost - \{$ac_plot\}.g_dc
+      let dc_gain_vc\{$vc_tag\}_vg\{$vg_tag\}_db = gains[here]
+      let boost_vc\{$vc_tag\}_vg\{$vg_tag\}_db = boosts[here]
+      print dc_gain_vc\{$vc_tag\}_vg\{$vg_tag\}_db boost_vc\{$vc_tag\}_vg\{$vg_tag\}_db
+      let bw_now_found = \{$ac_plot\}.bw_found
+      let bw_now = 10^(\{$ac_plot\}.log_bw)/1e6
+      if vc_step = 0
+        if bw_now_found
+          let bws[vg_step] = bw_now
+          let bw_vc0_vg\{$vg_tag\}_mhz = bws[vg_step]
+          print bw_vc0_vg\{$vg_tag\}_mhz
+        else
+          echo \\"Error: at VC = 0 and VG step $vg_tag the gain does not fall 3 dB under its DC value by 20 GHz\\"
+          let bw_ok = 0
+        end
       end
+    else
+      echo \\"Error: at VC step $vc_tag and VG step $vg_tag the outputs do not follow the differential input\\"
+      setplot $results
+      let gains_ok = 0
     end
     destroy $ac_plot
     let vg_step = vg_step + 1
@@ -158,6 +171,10 @@ end
 
 * SUMMARY
 setplot $results
+if gains_ok = 0
+  echo \\"Error: a setting has no gain, so no figure over the grid is printed\\"
+  quit 1
+end
 * boost range and boost shift over VG
 let vg_step = 0
 while vg_step le vg_steps

@@ -31,7 +31,7 @@ The sizing reads its targets from designs/ctle.toml and writes the W, L and nf o
 
 The core's layout generator, layout/ctle_core.tcl, draws every device at the size in the record, and stops with an error if the schematic's netlist gives any device another size. `lode-sizer check ctle` (`make check`) predicts each device's operating point again from the tables for the recorded sizes, simulates the netlisted schematic at tt in ngspice and fails when a device's gm or ID differs by more than 15 %, or when the DC gain, gain range, fp, fz, output pole, bandwidth or compression misses its bound. It writes the comparison into the last section of sizing/ctle.md.
 
-The top cell `ctle` (xschem/ctle.sch) holds the core and its bias cell `ctle_bias` (xschem/ctle_bias.sch), whose sizes come from schematic simulations and not from lode-sizer: the constant-gm reference and start-up, the VC and VG converters, the common-mode replicas and power-down. doc/ctle.md describes it. `make netlist` writes build/netlist/ctle.spice with all three subcircuits, and `make layout` draws the bias with layout/ctle_bias.tcl and places it under the core with layout/ctle.tcl. The top cell's benches (op, pd, wake, ac and large_top) each have a body drawn as a testbench schematic, xschem/tb_ctle_NAME.sch, on .param names only, which `make bodies` netlists into build/bench, and a short-form wrapper, benches/ctle_NAME.sp, which sign-off runs. The large_top bench uses the name large in both file names.
+The top cell `ctle` (xschem/ctle.sch) holds the core and its bias cell `ctle_bias` (xschem/ctle_bias.sch), whose sizes come from schematic simulations and not from lode-sizer: the constant-gm reference and start-up, the VC and VG converters, the common-mode replicas and power-down. doc/ctle.md describes it. `make netlist` writes build/netlist/ctle.spice with all three subcircuits, and `make layout` draws the bias with layout/ctle_bias.tcl and places it under the core with layout/ctle.tcl. The top cell's benches (op, pd, wake, ac, cmrr, noise and large_top) each have a body drawn as a testbench schematic, xschem/tb_ctle_NAME.sch, on .param names only, which `make bodies` netlists into build/bench, and a short-form wrapper, benches/ctle_NAME.sp, which sign-off runs. The large_top bench uses the name large in both file names. Two runs stay outside CI: `make ac-curves` runs the ac bench's long form at tt and redraws the boost and gain curves in doc/figures, and `make crossings` runs the op, pd and ac short forms at the corner crossings (signoff/ctle_outside.toml) into build/crossings.
 
 The plots are committed, and a redraw from an unchanged table gives the same bytes. doc/gmid.md describes the tables, `lode_sizer.gmid.Lookup` that reads them and how they were checked, and `make -C doc/calc gmid-benchmark` times the table sweep against one ngspice run per length. `make figures` redraws the layout pictures in doc/figures, `make -C doc/calc` reruns the single-device decks behind the hand calculation in doc/ctle_core.md, and `make -C doc/calc sizing-model` prints the sizing tool's figures for the sizes of that hand calculation. After a sign-off run, `python3 layout/wiring.py build/signoff/ctle/netlists/ctle_core.spice` prints the extracted wiring capacitance of each differential pair of the core, per side. Only a last line of `SIGNOFF PASS` counts as signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
