@@ -52,21 +52,27 @@ in LVS, extraction finds 314.7 fF of wiring, and the fault tables_swapped is
 caught. The hand-sized core before it had 309.6 fF, and ``layout/wiring.py``
 put 25.5 fF per side on its worse output, against the layout's target of
 30 fF (commit 92ee9e9).
-The top cell's own benches (op, pd, wake, ac and large_top) run on the
-extracted top cell at every corner, and at -40, 27 and 125 C where a row asks
-for it. ``signoff run signoff/ctle.toml -v`` at commit 5146737 meets supply,
-supply_current (3.565 mA at most), pd_current (10.3 nA), wake (76.0 ns),
-wake_equalized (104.0 ns), gain_range (10.96 dB), input_compression (0.69 dB)
-and the gain-law rows. Its verdict is SIGNOFF OPEN: the top cell's LEF and the
-four rows that need the full ac bench (boost_range, bandwidth,
-dc_gain_shift_vc and boost_shift_vg) are listed as pending. Figures of the
+The top cell's own benches (op, pd, wake, ac, cmrr, noise and large_top) run
+on the extracted top cell at every corner, and at -40, 27 and 125 C where a
+row asks for it. ``signoff run signoff/ctle.toml -v`` at commit 4653cfb meets
+supply, supply_current (3.565 mA at most), boost_range (11.55 dB at least),
+gain_range (10.96 dB), bandwidth (1104 MHz), dc_gain_shift_vc (0.49 dB),
+boost_shift_vg (0.74 dB), pd_current (10.3 nA), wake (76.0 ns),
+wake_equalized (104.0 ns), input_compression (0.69 dB) and the gain-law rows,
+and prints the stretch rows cmrr (50.29 dB least over 20 samples),
+input_noise (356.4 uV) and gain_range_12 (missed, 10.96 dB). Its verdict is
+SIGNOFF OPEN, with the top cell's LEF listed as pending. Figures of the
 first core are kept below where they explain a finding, each with the run and
 commit it came from.
 
 The gm/ID tables are made by ``lode-sizer tables`` at six corners (gm/ID
-tables of the 1.8 V transistors). The full ac bench, the cmrr, eye and noise
-benches, the TIA, the CACE datasheet, the layout faults and the guard-ring
-check are not built yet.
+tables of the 1.8 V transistors). The top cell's bench bodies are testbench
+schematics (``xschem/tb_ctle_NAME.sch``). The full ac bench, the cmrr bench
+with 20 mismatch samples and the noise bench run in sign-off, and the ac, op
+and pd short forms have run once at the six corner crossings outside CI
+(Equalizer top cell, sections Results and Corner crossings). The eye bench,
+the TIA, the CACE datasheet, the layout faults and the guard-ring check are
+not built yet.
 
 The core sizes follow the fixes of R1 to R5, S1 and S2. The table gives the
 hand sizing, which the tool reproduces (see above). The hand figures in
@@ -699,7 +705,8 @@ The reviewer also found two thin margins on the schematic, which belong to the
 rows of the full ac bench: a DC gain shift over VC of 0.76 dB at ss, low R,
 125 C, 1.62 V and VG = 0 (limit 1 dB), because the VC tail's drain swings and
 IBB + IBD moves with it, and a gain range of 8.09 dB at the same corner against
-the 8 dB schematic target. Supply current, power-down current over a 7 x 7
+the 8 dB schematic target. On the extracted cell at that crossing they are
+0.68 dB and 8.45 dB (``make crossings`` at commit f7ca6b2). Supply current, power-down current over a 7 x 7
 control grid, the converters' end points, the boost range and the boost shift
 over VG held at every one of the 135 corners. Extraction, mismatch, noise and
 the compression row were not part of the review.

@@ -69,7 +69,7 @@ The top quarter to third of the VG range sits within 0.1 dB of the highest gain,
 
 ## Results
 
-The figures below are from `signoff run signoff/ctle.toml -v` at commit 5146737, on the extracted top cell (capacitance only) at the three corners, and at -40, 27 and 125 C where the row asks for them. VC and VG run at 0, VDD/2 and VDD in every bench. The verdict was SIGNOFF OPEN, with drc, lvs, pex, lock and faults passing and only the rows in signoff/pending open.
+The figures below are from `signoff run signoff/ctle.toml -v` at commit 4653cfb, on the extracted top cell (capacitance only) at the three corners, and at -40, 27 and 125 C where the row asks for them. VC and VG run at 0, VDD/2 and VDD in every bench. The verdict was SIGNOFF OPEN, with drc, lvs, pex, lock, spec and faults passing, and only the top cell's LEF view open. The rows that the bias issue measured gave the same figures as at commit 5146737.
 
 | Row | Limit | tt | ss_hot_lowv | ff_cold_highv |
 |---|---|---|---|---|
@@ -77,9 +77,23 @@ The figures below are from `signoff run signoff/ctle.toml -v` at commit 5146737,
 | pd_current, -40 / 27 / 125 C | at most 1 uA | 0.3 / 0.4 / 8.0 nA | 0.3 / 0.3 / 6.5 nA | 0.4 / 0.5 / 10.3 nA |
 | wake, -40 / 27 / 125 C | at most 200 ns | 44.5 / 42.0 / 38.6 ns | 76.0 / 63.3 / 54.9 ns | 30.8 / 31.0 / 29.2 ns |
 | wake_equalized, -40 / 27 / 125 C | at most 200 ns | 65.6 / 59.2 / 44.8 ns | 104.0 / 88.0 / 62.4 ns | 44.8 / 41.6 / 33.6 ns |
+| boost_range | at least 8 dB | 11.95 dB | 11.55 dB | 12.15 dB |
 | gain_range | at least 6 dB | 13.18 dB | 10.96 dB | 14.72 dB |
+| bandwidth | at least 900 MHz | 1308 MHz | 1104 MHz | 1549 MHz |
+| dc_gain_shift_vc | at most 1 dB | 0.32 dB | 0.49 dB | 0.32 dB |
+| boost_shift_vg | at most 1.5 dB | 0.53 dB | 0.74 dB | 0.38 dB |
 | vg_mid_position_min, _max | 0.3333 to 0.6667 | 0.530, 0.551 | 0.485, 0.518 | 0.530, 0.553 |
 | input_compression | at most 1 dB | 0.53 dB at VG = 1.00 V | 0.44 dB at VG = 0.87 V | 0.69 dB at VG = 1.16 V |
+
+The stretch rows gate nothing and are printed in the same run:
+
+| Row | Limit | tt | ss_hot_lowv | ff_cold_highv |
+|---|---|---|---|---|
+| gain_range_12 | at least 12 dB | 13.18 dB | 10.96 dB, missed | 14.72 dB |
+| cmrr, 20 mismatch samples | at least 40 dB | 50.29 dB least, 72.58 dB greatest | not run | not run |
+| input_noise | at most 500 uV | 338.4 uV | 344.1 uV | 356.4 uV |
+
+The eye rows are not measured, because the eye bench is not built yet. gain_range_12 misses at ss_hot_lowv, where the shunt's overdrive at VG = 0 is least, as it did on the bias issue's cell.
 
 The output common mode at VC = 0 and VG = VDD is 1.415 V at tt, 1.198 V at ss_hot_lowv and 1.622 V at ff_cold_highv, and it falls by 10 to 18 mV from VC = 0 to VC = VDD, because the VC tail's drain moves with VC and IBB + IBD moves a little with it.
 
@@ -100,6 +114,45 @@ The plan budgets 50 ns for the reference and mirrors. At ss, -40 C and 1.62 V th
 ### Schematic and extracted
 
 The extracted cell holds 1205 fF of wiring in 12126 um^2, with 120 devices matched in LVS (same run), against 315 fF in the core alone. The core's rows are unchanged by the top cell, because the core's own layout is placed whole.
+
+### Boost and gain over the controls
+
+![Boost over VC at VG = VDD](figures/ctle_boost_curves.png)
+
+![Gain over VG at VC = 0](figures/ctle_gain_curves.png)
+
+The curves are the ac bench's long form, nine VC and five VG settings, on the extracted top cell at tt (`make ac-curves` at commit f7ca6b2). The boost at 625 MHz and VG = VDD is -1.61 dB for VC up to 0.675 V, 0.84 dB at 0.90 V, 6.26 dB at 1.125 V, 9.10 dB at 1.35 V and 10.34 dB at VDD. The VC converter compares VC with 2/3 VDD through a degenerated pair, so the boost moves only between about 0.7 V and 1.6 V, and the lower third of the VC range does nothing. The boost loop of the next release has to start its search inside that window. The gain at VG = 0.75 VDD is within 0.03 dB of the gain at VDD, as F6 says.
+
+At VC = 0 the response sags by about 1 dB between 100 MHz and 1 GHz before the output pole. That is the reason the boost at VC = 0 reads -1.1 to -1.7 dB, and it enters the bandwidth at minimum boost.
+
+The short form visits VC and VG at 0, VDD/2 and VDD only. The long form at tt finds the largest DC gain shift over VC at an inner VC (0.43 dB against 0.32 dB in the short form), the least bandwidth at VG = 0.75 VDD (1289 MHz against 1308 MHz) and a boost shift over VG of 0.547 dB against 0.534 dB. Each is well inside its limit, but the short form reads them a little optimistic.
+
+### Corner crossings
+
+`make crossings` ran the op, pd and ac short forms on the extracted top cell at the six crossings that the named corners leave out, at commit f7ca6b2, in 18 min 23 s on one core. Each crossing runs at its own temperature only. No limit is judged there (signoff/ctle_outside.toml holds no rows), so we compare by hand, and every figure meets the specification's limit.
+
+| Crossing | boost_range | gain_range | bw_min_boost | dc_gain_shift_vc | boost_shift_vg | vg_mid_position min, max | idd | ipd | output common mode |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, 1.62 V, high R and C | 11.05 dB | 12.53 dB | 1149 MHz | 0.29 dB | 0.68 dB | 0.569, 0.589 | 1.22 mA | 0.3 nA | 1.367 to 1.373 V |
+| ff, 125 C, 1.62 V, low R and C | 10.95 dB | 9.03 dB | 1670 MHz | 0.46 dB | 0.36 dB | 0.453, 0.491 | 2.92 mA | 9.9 nA | 1.117 to 1.140 V |
+| sf, 27 C, 1.8 V | 11.83 dB | 12.38 dB | 1333 MHz | 0.27 dB | 0.51 dB | 0.569, 0.589 | 2.04 mA | 0.4 nA | 1.409 to 1.417 V |
+| fs, 27 C, 1.8 V | 11.99 dB | 13.31 dB | 1309 MHz | 0.33 dB | 0.55 dB | 0.480, 0.501 | 2.09 mA | 0.4 nA | 1.401 to 1.413 V |
+| ss, 125 C, 1.62 V, low R and C | 10.40 dB | 8.45 dB | 1334 MHz | 0.68 dB | 0.41 dB | 0.420, 0.473 | 2.84 mA | 6.5 nA | 1.145 to 1.176 V |
+| ff, -40 C, 1.98 V, high R and C | 12.79 dB | 17.10 dB | 1288 MHz | 0.37 dB | 0.61 dB | 0.512, 0.534 | 1.58 mA | 0.4 nA | 1.643 to 1.653 V |
+
+The thinnest margins are at ss, 125 C, 1.62 V with low R and C, where the review found a DC gain shift over VC of 0.76 dB and a gain range of 8.09 dB on the schematic. After extraction they are 0.68 dB against 1 dB and 8.45 dB against 6 dB. The two hot, low-R crossings also put the output common mode 0.45 to 0.50 V under VDD, against 0.40 V nominal, because the constant-gm current is highest there.
+
+The same run woke the cell at sf and fs, -40 C, 1.62 V, where the first start-up held the reference in its second state (F1). It reached the output common mode in 63.3 ns at sf and 69.1 ns at fs, and the equalized amplitude in 88.0 ns and 91.2 ns, against 200 ns. The wake run at fs started after the wake body moved into xschem at commit 3ac0462, which prints the same figures as the hand-written body it replaced.
+
+## CMRR
+
+The cmrr bench (xschem/tb_ctle_cmrr.sch, wrapper benches/ctle_cmrr.sp) runs two .ac at 1 kHz at each of the nine control settings, one with the source differential and one with both inputs driven in phase through the same 100 ohm resistors, on the same operating point. The CMRR is the differential gain over the common-mode-to-differential gain, and cmrr_db is the least over the settings. The bench also prints the common-mode-to-common-mode gain acc_db, which mismatch turns into a differential output.
+
+A symmetric netlist has no common-mode-to-differential gain at DC, and what ngspice leaves at 1 kHz (164 to 172 dB of CMRR on the extracted cell, about 200 dB on the schematic) is capacitive and numerical, not a measurement. The bench therefore counts a setting only where its CMRR is 120 dB or less. A nominal run, with no mismatch, prints cmrr_above_db = 120 and no cmrr_db. The row cmrr runs the bench with 20 mismatch samples at tt with sign-off's fixed seeds, and every sample must hold.
+
+In the sign-off run at commit 4653cfb the 20 samples gave 50.29 dB to 72.58 dB. The least, sample 4, falls at VC = 0 and VG = VDD/2, with a differential gain of -10.80 dB, a common-mode-to-differential gain of -61.10 dB and a common-mode-to-common-mode gain of -32.93 dB. The least falls at VG = VDD/2 in most samples, so the grid's middle point is needed. The common-mode gain stays near -31 to -34 dB in every sample, so the figure is set by the mismatch of the pairs and loads, not by the tails. On the schematic the least of the same 20 seeds is 49.59 dB (`signoff sim signoff/ctle.toml cmrr --schematic --corner tt`, run at the bench's own commit fa4ea7a). The run of the 20 samples took 40 s of wall time on two cores.
+
+tests/test_top_cmrr.py holds the bench to a hand calculation on a linear stand-in (tests/cases/cmrr_ctle.sp): two transconductors of 10 mS on a tail of 1 mS into 1 kohm loads, with the OUTP load 1 % high. By hand the CMRR is (1 + d/2)(1 + 2 gm/gt)/d = 2110.5 with d = 0.01, which is 66.49 dB, and the bench prints it within 1e-4 dB.
 
 ## Noise
 
