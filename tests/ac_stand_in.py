@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from decks import assemble
+from decks import assemble, stand_in_values
 from lode_sizer.spice import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -31,16 +31,7 @@ PRINTED = 5e-6
 FLOOR = 1e-6  # for figures near zero
 
 
-def stand_in_values(path=STAND_IN):
-    values = {}
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"\.param ac_(\w+) = (\S+)", line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
-
-
-NOMINAL = stand_in_values()
+NOMINAL = stand_in_values(STAND_IN, "ac")
 
 
 # HAND CALCULATION

@@ -1,4 +1,7 @@
+import re
 from pathlib import Path
+
+SCALE = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "t": 1e12}
 
 
 def assemble(bench, folder, stand_in, prefix, overrides=None, vdd=1.8):
@@ -57,3 +60,22 @@ def netlist_schematic(schematic, folder, cell="ctle_core", uses=()):
         raise RuntimeError(f"xschem did not netlist {schematic} (exit {result.returncode}): "
                            f"{result.stdout}{result.stderr}")
     return netlist
+
+
+def spice_number(text):
+    """A SPICE number with an optional scale suffix, such as 1.5k or 100f."""
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[kmunpft])?", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    value = float(match.group(1))
+    return value * SCALE[match.group(2)] if match.group(2) else value
+
+
+def stand_in_values(path, prefix):
+    """The stand-in's .param values named prefix_NAME, by NAME."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.match(rf"\.param {prefix}_(\w+) = (\S+)", line)
+        if match:
+            values[match.group(1)] = spice_number(match.group(2))
+    return values

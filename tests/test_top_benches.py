@@ -14,7 +14,7 @@ from pathlib import Path
 
 import pytest
 
-from decks import assemble
+from decks import assemble, stand_in_values
 from lode_sizer.spice import SpiceError, parse_figures, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -50,25 +50,7 @@ def limit(row):
 
 
 # STAND-IN PARAMETERS
-SCALE = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "t": 1e12}
-
-
-def number(text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[kmunpft])?", text.strip().lower())
-    value = float(match.group(1))
-    return value * SCALE[match.group(2)] if match.group(2) else value
-
-
-def stand_in_values():
-    values = {}
-    for line in STAND_IN.read_text().splitlines():
-        match = re.match(r"\.param top_(\w+) = (\S+)", line)
-        if match:
-            values[match.group(1)] = number(match.group(2))
-    return values
-
-
-NOMINAL = stand_in_values()
+NOMINAL = stand_in_values(STAND_IN, "top")
 
 
 # HAND CALCULATION

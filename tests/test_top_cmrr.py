@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from decks import assemble
+from decks import assemble, stand_in_values
 from lode_sizer.spice import SpiceError, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -40,24 +40,7 @@ LIMIT = locked_row()["min"]
 
 
 # STAND-IN PARAMETERS
-SCALE = {"k": 1e3, "m": 1e-3, "u": 1e-6}
-
-
-def number(text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([kmu])?", text.strip().lower())
-    return float(match.group(1)) * SCALE.get(match.group(2), 1)
-
-
-def stand_in_values():
-    values = {}
-    for line in STAND_IN.read_text().splitlines():
-        match = re.match(r"\.param cmrr_(\w+) = (\S+)", line)
-        if match:
-            values[match.group(1)] = number(match.group(2))
-    return values
-
-
-NOMINAL = stand_in_values()
+NOMINAL = stand_in_values(STAND_IN, "cmrr")
 
 
 # HAND CALCULATION

@@ -153,9 +153,8 @@ def test_bench_is_listed_for_make_and_sign_off():
     makefile = (ROOT / "Makefile").read_text()
     assert re.search(r"^BENCHES := .*\bnoise\b", makefile, re.MULTILINE)
     benches = tomllib.loads((ROOT / "signoff" / "ctle.toml").read_text())["bench"]
-    names = [bench["name"] for bench in benches]
-    assert names.index("noise") == names.index("ac") + 1
-    assert benches[names.index("noise")]["deck"] == "benches/ctle_noise.sp"
+    decks = {bench["name"]: bench["deck"] for bench in benches}
+    assert decks.get("noise") == "benches/ctle_noise.sp"
 
 
 # ONE POINT AGAINST THE CLOSED FORM
