@@ -404,7 +404,7 @@ def test_thermal_noise_against_hand_calculation(schematic):
 
 
 # The kit's thermal noise model (BSIM4, tnoimod 1) gives the flat tails (L = 0.5 um) and the
-# cross-coupled pair (L = 0.25 um) a channel noise factor well above the 1 taken by hand.
+# cross-coupled pair (L = 0.25 um) a channel noise factor well above the 1 taken in the hand calculation.
 GAMMA_MISSES = {
     "flat tails": ("simulated 80.8 uV, hand 57.3 uV, 41 % over; the power ratio is 1.99 against the loads' 1.10, "
                    "so the kit's channel noise factor is near 1.8 here"),
@@ -428,3 +428,33 @@ def test_gain_model_against_bench(schematic, name, frequency):
     """The hand calculation's gain, without the input network, within 1.5 dB of the bench's."""
     predicted = 20 * math.log10(abs(CALC.gain(schematic["hand"]["quantities"], frequency)))
     assert schematic["printed"][name] == pytest.approx(predicted, abs=1.5), name
+
+
+# INTEGRAL CHECK: 2 % BETWEEN INOISE_TOTAL AND THE TRAPEZOID RULE
+# A tank across the noise resistor puts a peak at 307 MHz between the sweep's points, where
+# ngspice's power-law integration and the trapezoid rule part. Q = 14.4 parts them by 1.98 %
+# and Q = 14.5 by just over 2 %.
+def tank_stand_in(folder, quality, centre=307e6, resistance=1e4):
+    inductance = resistance / (2 * math.pi * centre * quality)
+    capacitance = 1 / ((2 * math.pi * centre) ** 2 * inductance)
+    text = STAND_IN.read_text()
+    old = "RN NR VSS {stand_r}\nCN NR VSS {1/(2*3.141592653589793*stand_r*stand_fc)}\n"
+    assert old in text
+    stand_in = Path(folder) / "tank.sp"
+    stand_in.write_text(text.replace(
+        old, f"RN NR VSS {resistance}\nLN NR VSS {inductance:.6e}\nCN NR VSS {capacitance:.6e}\n"))
+    return stand_in
+
+
+@pytest.mark.parametrize("quality, inside", [(14.4, True), (14.5, False)], ids=["under_2_percent", "over_2_percent"])
+def test_integral_check_just_past_its_bound(tmp_path, quality, inside):
+    stand_in = tank_stand_in(tmp_path, quality)
+    if inside:
+        printed = run_case(tmp_path, stand_in=stand_in)
+        assert 0.019 < printed["vn_in_check_uvrms"] / printed["vn_in_uvrms"] - 1 < 0.02
+        return
+    with pytest.raises(SpiceError, match="differ by more than 2 %"):
+        run_case(tmp_path, stand_in=stand_in)
+    text = output_of(tmp_path)
+    assert "vn_in_uvrms =" not in text and "vn_out_uvrms =" not in text
+    assert "gain_625mhz_db =" in text

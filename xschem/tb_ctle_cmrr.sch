@@ -87,9 +87,10 @@ C {devices/code.sym} -600 250 0 0 {name=MEASURE only_toplevel=false value="
 setplot new
 set results = $curplot
 let vdd_v = @vdd[dc]
-let vc_steps = cmrr_vc_steps
-let vg_steps = cmrr_vg_steps
-if (vc_steps lt 1) | (vg_steps lt 1) | (vc_steps ne floor(vc_steps)) | (vg_steps ne floor(vg_steps))
+* A .csparam can arrive a rounding error off a whole number.
+let vc_steps = nint(cmrr_vc_steps)
+let vg_steps = nint(cmrr_vg_steps)
+if (vc_steps lt 1) | (vg_steps lt 1) | (abs(cmrr_vc_steps - vc_steps) gt 1e-9) | (abs(cmrr_vg_steps - vg_steps) gt 1e-9)
   echo \\"Error: cmrr_vc_steps and cmrr_vg_steps must be whole numbers of at least 1\\"
   quit 1
 end

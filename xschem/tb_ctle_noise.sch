@@ -174,9 +174,10 @@ if noise1.ok
   let gain_625mhz_db = noise1.g_mid
   let gain_1250mhz_db = noise1.gain[noise1.n - 1]
   if abs(vn_in_check_uvrms/vn_in_uvrms - 1) gt 0.02
-    echo \\"Error: ngspice's integral of the input noise and the trapezoid rule differ by more than 2 %\\"
+    echo \\"Error: ngspice's integral of the input noise and the trapezoid rule differ by more than 2 %, so no noise figure is printed\\"
+  else
+    print vn_in_uvrms vn_in_check_uvrms vn_out_uvrms vn_source_uvrms
   end
-  print vn_in_uvrms vn_in_check_uvrms vn_out_uvrms vn_source_uvrms
   print gain_1mhz_db gain_625mhz_db gain_1250mhz_db
 end
 

@@ -129,7 +129,7 @@ The short form visits VC and VG at 0, VDD/2 and VDD only. The long form at tt fi
 
 ### Corner crossings
 
-`make crossings` ran the op, pd and ac short forms on the extracted top cell at the six crossings that the named corners leave out, at commit f7ca6b2, in 18 min 23 s on one core. Each crossing runs at its own temperature only. No limit is judged there (signoff/ctle_outside.toml holds no rows), so we compare by hand, and every figure meets the specification's limit.
+`make crossings` ran the op, pd and ac short forms on the extracted top cell at the six crossings that the named corners leave out, at commit f7ca6b2, in 18 min 23 s on one core. Each crossing runs at its own temperature only. No limit is judged there, because signoff/ctle_outside.toml holds no rows. Each printed figure was compared with the specification's limit by reading it, and every one meets it.
 
 | Crossing | boost_range | gain_range | bw_min_boost | dc_gain_shift_vc | boost_shift_vg | vg_mid_position min, max | idd | ipd | output common mode |
 |---|---|---|---|---|---|---|---|---|---|
@@ -152,7 +152,7 @@ A symmetric netlist has no common-mode-to-differential gain at DC, and what ngsp
 
 In the sign-off run at commit 4653cfb the 20 samples gave 50.29 dB to 72.58 dB. The least, sample 4, falls at VC = 0 and VG = VDD/2, with a differential gain of -10.80 dB, a common-mode-to-differential gain of -61.10 dB and a common-mode-to-common-mode gain of -32.93 dB. The least falls at VG = VDD/2 in most samples, so the grid's middle point is needed. The common-mode gain stays near -31 to -34 dB in every sample, so the figure is set by the mismatch of the pairs and loads, not by the tails. On the schematic the least of the same 20 seeds is 49.59 dB (`signoff sim signoff/ctle.toml cmrr --schematic --corner tt`, run at the bench's own commit fa4ea7a). The run of the 20 samples took 40 s of wall time on two cores.
 
-tests/test_top_cmrr.py holds the bench to a hand calculation on a linear stand-in (tests/cases/cmrr_ctle.sp): two transconductors of 10 mS on a tail of 1 mS into 1 kohm loads, with the OUTP load 1 % high. By hand the CMRR is (1 + d/2)(1 + 2 gm/gt)/d = 2110.5 with d = 0.01, which is 66.49 dB, and the bench prints it within 1e-4 dB.
+tests/test_top_cmrr.py holds the bench to a hand calculation on a linear stand-in (tests/cases/cmrr_ctle.sp): two transconductors of 10 mS on a tail of 1 mS into 1 kohm loads, with the OUTP load 1 % high. The closed form gives a CMRR of (1 + d/2)(1 + 2 gm/gt)/d = 2110.5 with d = 0.01, which is 66.49 dB, and the bench prints it within 1e-4 dB.
 
 ## Noise
 
@@ -199,12 +199,12 @@ Here gms = gm1 + gmb1 is the flat device's source transconductance, found from t
 
 tests/test_top_noise.py runs the bench once on the netlisted schematic at tt and holds the hand calculation to it. The simulated thermal noise (222.3 uV) is within 12 % of the hand total, and the loads, flat pair, Rdeg, boost pair and Rb each lie within 30 % of their own simulated share. The gain model lies within 1.5 dB of the bench's gain at all three frequencies. The listed misses (strict xfail) are:
 
-- The whole figure. The simulation gives 340.6 uV against 199.0 uV by hand, because flicker noise is 57 % of the simulated power and the hand calculation has none. The boost pair's flicker alone is 45 %. At low frequency the boost path carries no signal, so its L = 0.15 um devices' flicker is referred to the input through the flat path only.
+- The whole figure. The simulation gives 340.6 uV against 199.0 uV from the hand calculation, because flicker noise is 57 % of the simulated power and the hand calculation has none. The boost pair's flicker alone is 45 %. At low frequency the boost path carries no signal, so its L = 0.15 um devices' flicker is referred to the input through the flat path only.
 - The flat tails (80.8 uV against 57.3 uV) and the cross-coupled pair (38.6 uV against 28.6 uV). Their simulated power is 1.99 and 1.82 times the hand figure, against 1.10 for the loads, so the kit's thermal noise model (BSIM4 with tnoimod = 1) gives these L = 0.5 um and 0.25 um devices a channel noise factor near 1.8 and 1.7.
 
 The hand calculation also leaves out:
 
-- the input network. The 100 ohm source against the input capacitance takes about 1 dB off the gain at 625 MHz (8.57 dB predicted, 7.60 dB simulated), which raises every input-referred density near the top of the band and is the likely cause of the 10 % more power that the loads show than by hand,
+- the input network. The 100 ohm source against the input capacitance takes about 1 dB off the gain at 625 MHz (8.57 dB predicted, 7.60 dB simulated), which raises every input-referred density near the top of the band and is the likely cause of the 10 % more power that the loads show than in the hand calculation,
 - the dummy pair, which is off at full boost (2.4 uV a device),
 - the boost and cross-coupled tails, whose noise is common mode,
 - the shunt, which is off at VG = VDD (0.26 uV),
