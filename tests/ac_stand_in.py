@@ -11,7 +11,6 @@ from lode_sizer.spice import run_deck
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "ctle_ac.sp"
 BODY = ROOT / "build" / "bench" / "tb_ctle_ac.spice"
-SCHEMATIC = ROOT / "xschem" / "tb_ctle_ac.sch"
 STAND_IN = Path(__file__).resolve().parent / "cases" / "ac_ctle.sp"
 
 # THE BENCH'S SWEEP

@@ -31,36 +31,49 @@ def resolve_include(line, folder):
     return line
 
 
-def netlist_schematic(schematic, folder, cell="ctle_core", uses=()):
-    """The netlist of cell drawn as schematic, made as the Makefile makes it.
-
-    The symbol of cell and the schematics and symbols of the cells it uses are taken from xschem/.
-    """
+def run_xschem(schematic, rcfile, folder, top_is_subckt):
+    """xschem's netlist of schematic in folder/netlist, made as the Makefile makes it."""
     import os
-    import shutil
     import subprocess
 
-    root = Path(__file__).resolve().parents[1]
     folder = Path(folder)
-    drawing = folder / "xschem"
-    drawing.mkdir(parents=True)
-    shutil.copyfile(schematic, drawing / f"{cell}.sch")
-    for name in (f"{cell}.sym", "xschemrc", *(f"{used}.{kind}" for used in uses for kind in ("sch", "sym"))):
-        shutil.copyfile(root / "xschem" / name, drawing / name)
     home = folder / "home"
-    (home / ".xschem").mkdir(parents=True)
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
     out = folder / "netlist"
-    out.mkdir()
+    out.mkdir(exist_ok=True)
+    setup = "set undo_type memory; set top_is_subckt 1" if top_is_subckt else "set undo_type memory"
     result = subprocess.run(
-        ["xschem", "-q", "-x", "-n", "-s", "--rcfile", str(drawing / "xschemrc"),
-         "--tcl", "set undo_type memory; set top_is_subckt 1", "-o", str(out), str(drawing / f"{cell}.sch")],
+        ["xschem", "-q", "-x", "-n", "-s", "--rcfile", str(rcfile), "--tcl", setup, "-o", str(out), str(schematic)],
         capture_output=True, text=True, env={**os.environ, "HOME": str(home)}, cwd=folder)
-    netlist = out / f"{cell}.spice"
+    netlist = out / f"{Path(schematic).stem}.spice"
     if result.returncode or not netlist.is_file() or "IS MISSING" in netlist.read_text():
         raise RuntimeError(f"xschem did not netlist {schematic} (exit {result.returncode}): "
                            f"{result.stdout}{result.stderr}")
     return netlist
 
+
+def netlist_schematic(schematic, folder, cell="ctle_core", uses=()):
+    """The netlist of cell drawn as schematic, made as the Makefile makes it.
+
+    The symbol of cell and the schematics and symbols of the cells it uses are taken from xschem/.
+    """
+    import shutil
+
+    root = Path(__file__).resolve().parents[1]
+    drawing = Path(folder) / "xschem"
+    drawing.mkdir(parents=True)
+    shutil.copyfile(schematic, drawing / f"{cell}.sch")
+    for name in (f"{cell}.sym", "xschemrc", *(f"{used}.{kind}" for used in uses for kind in ("sch", "sym"))):
+        shutil.copyfile(root / "xschem" / name, drawing / name)
+    return run_xschem(drawing / f"{cell}.sch", drawing / "xschemrc", folder, top_is_subckt=True)
+
+
+def netlist_bench(schematic, folder):
+    """A testbench schematic's body as make bodies writes it: the bench alone, up to "**.ends"."""
+    root = Path(__file__).resolve().parents[1]
+    whole = run_xschem(schematic, root / "xschem" / "xschemrc", folder, top_is_subckt=False).read_text()
+    end = whole.index("\n**.ends\n") + len("\n**.ends\n")
+    return whole[:end]
 
 def spice_number(text):
     """A SPICE number with an optional scale suffix, such as 1.5k or 100f."""

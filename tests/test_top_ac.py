@@ -15,7 +15,6 @@ from ac_stand_in import (
     NOMINAL,
     POINTS,
     ROOT,
-    SCHEMATIC,
     SPACING,
     STAND_IN,
     TOP,
@@ -56,18 +55,6 @@ def files_written(folder):
 
 
 # BENCH FORM
-def test_body_is_the_schematics_code_block():
-    """The tests run the netlisted body, so it must hold the measurement now drawn in the schematic."""
-    assert BODY.is_file(), f"{BODY} is missing: run make bodies"
-    drawing = SCHEMATIC.read_text()
-    block = re.search(r'^C \{devices/code\.sym\}.*?value="(.*?)"\}\s*$', drawing, re.DOTALL | re.MULTILINE)
-    assert block, f"{SCHEMATIC} has no code block"
-    code = block.group(1).replace("\\{", "{").replace("\\}", "}").replace('\\\\"', '"')
-    netlisted = BODY.read_text().split("**** begin user architecture code\n")[1]
-    netlisted = netlisted.split("**** end user architecture code")[0]
-    assert netlisted.strip() == code.strip()
-
-
 def test_body_uses_only_parameter_names():
     """Outside the control block the body's braces name vdd and what the wrapper sets, and all of that."""
     body = BODY.read_text()

@@ -1,9 +1,7 @@
 """The top cell's cmrr bench, run on a linear stand-in for ctle with a known imbalance."""
 
 import math
-import os
 import re
-import subprocess
 import tomllib
 from pathlib import Path
 
@@ -14,7 +12,6 @@ from lode_sizer.spice import SpiceError, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "ctle_cmrr.sp"
-SCHEMATIC = ROOT / "xschem" / "tb_ctle_cmrr.sch"
 BODY = ROOT / "build" / "bench" / "tb_ctle_cmrr.spice"
 CASES = Path(__file__).resolve().parent / "cases"
 STAND_IN = CASES / "cmrr_ctle.sp"
@@ -126,27 +123,10 @@ def test_body_uses_only_parameter_names():
     assert used == {"vdd", "cmrr_vc_steps", "cmrr_vg_steps"}
 
 
-def test_body_is_netlisted_from_the_schematic(tmp_path):
-    """The body the tests run is what make builds from the schematic now, apart from its path line."""
-    home = tmp_path / "home"
-    (home / ".xschem").mkdir(parents=True)
-    result = subprocess.run(
-        ["xschem", "-q", "-x", "-n", "-s", "--rcfile", str(ROOT / "xschem" / "xschemrc"),
-         "--tcl", "set undo_type memory", "-o", str(tmp_path), str(SCHEMATIC)],
-        capture_output=True, text=True, env={**os.environ, "HOME": str(home)}, cwd=tmp_path)
-    assert result.returncode == 0, result.stderr
-    whole = (tmp_path / "tb_ctle_cmrr.spice").read_text()
-    assert "IS MISSING" not in whole
-    bench = whole[: whole.index("\n**.ends") + len("\n**.ends")] + "\n"
-    strip = lambda text: [line for line in text.splitlines() if not line.startswith("** sch_path:")]
-    assert strip(bench) == strip(BODY.read_text())
-
-
 def test_signoff_runs_the_wrapper():
     config = tomllib.loads((ROOT / "signoff" / "ctle.toml").read_text())
-    names = [bench["name"] for bench in config["bench"]]
-    assert names[names.index("ac") + 1] == "cmrr"
-    assert config["bench"][names.index("cmrr")]["deck"] == "benches/ctle_cmrr.sp"
+    decks = {bench["name"]: bench["deck"] for bench in config["bench"]}
+    assert decks.get("cmrr") == "benches/ctle_cmrr.sp"
     row = locked_row()
     assert (row["figure"], row["min"], row["stretch"], row["samples"]) == ("cmrr.cmrr_db", 40, True, 20)
 

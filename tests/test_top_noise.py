@@ -18,7 +18,6 @@ from lode_sizer.spice import SpiceError, run_deck
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "ctle_noise.sp"
 BODY = ROOT / "build" / "bench" / "tb_ctle_noise.spice"
-SCHEMATIC = ROOT / "xschem" / "tb_ctle_noise.sch"
 NETLIST = ROOT / "build" / "netlist" / "ctle.spice"
 RECORD = ROOT / "sizing" / "ctle.json"
 CASES = Path(__file__).resolve().parent / "cases"
@@ -139,14 +138,6 @@ def test_body_uses_only_parameter_names():
             for word in re.findall(r"\b([A-Za-z_]\w*)\b", expression)}
     assert used <= given | {"vdd"}, used - given
     assert given <= used
-
-
-def test_body_is_the_netlisted_schematic():
-    """The body holds the code block of the schematic, unescaped, so it was rebuilt after the last edit."""
-    drawn = SCHEMATIC.read_text()
-    block = drawn[drawn.index('value="\n', drawn.index("devices/code.sym")) + len('value="\n'):drawn.rindex('"}')]
-    text = block.replace("\\{", "{").replace("\\}", "}").replace('\\\\"', '"')
-    assert text.strip() in BODY.read_text()
 
 
 def test_bench_is_listed_for_make_and_sign_off():

@@ -125,7 +125,7 @@ The curves are the ac bench's long form, nine VC and five VG settings, on the ex
 
 At VC = 0 the response sags by about 1 dB between 100 MHz and 1 GHz before the output pole. That is the reason the boost at VC = 0 reads -1.1 to -1.7 dB, and it enters the bandwidth at minimum boost.
 
-The short form visits VC and VG at 0, VDD/2 and VDD only. The long form at tt finds the largest DC gain shift over VC at an inner VC (0.43 dB against 0.32 dB in the short form), the least bandwidth at VG = 0.75 VDD (1289 MHz against 1308 MHz) and a boost shift over VG of 0.547 dB against 0.534 dB. Each is well inside its limit, but the short form reads them a little optimistic.
+The short form visits VC and VG at 0, VDD/2 and VDD only. Against the short form of the sign-off run at commit 4653cfb (section Results), the long form at tt (the same `make ac-curves` run) finds the largest DC gain shift over VC at an inner VC (0.43 dB against 0.32 dB in the short form), the least bandwidth at VG = 0.75 VDD (1289 MHz against 1308 MHz) and a boost shift over VG of 0.547 dB against 0.534 dB. Each is well inside its limit, but the short form reads them a little optimistic.
 
 ### Corner crossings
 
