@@ -177,10 +177,16 @@ crossings: bodies layout
 signoff: all
 	signoff run signoff/ctle.toml
 
+# Sign-off runs beside pytest, because its last wake runs leave most cores idle. Its log is
+# followed until it ends, so that its verdict is the last line, and either failure fails.
 test: all
 	$(MAKE) check
-	$(PYTHON) -m pytest -q tests
-	signoff run signoff/ctle.toml
+	mkdir -p build
+	signoff run signoff/ctle.toml > build/signoff.log 2>&1 & signoff_pid=$$!; \
+	$(PYTHON) -m pytest -q tests; pytest_status=$$?; \
+	tail -n +1 -f --pid=$$signoff_pid build/signoff.log; \
+	wait $$signoff_pid; signoff_status=$$?; \
+	test $$pytest_status -eq 0 -a $$signoff_status -eq 0
 
 clean:
 	rm -rf build

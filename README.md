@@ -23,7 +23,7 @@ make test
 | layouts | Magic | build/layout/{ctle_core,ctle_bias,ctle}.gds | when a netlist, the sizing or a generator changes |
 | gm/ID, fT and gain plots from the tt 27 C table | `lode-sizer plots` | doc/figures/gmid_*.png | when the tt table or the plot code changes |
 
-It ends with a short list of what it built and where. `make test` also runs the sizing check, pytest and the sign-off. The kit is `$PDK` under `$PDK_ROOT`, and sky130A when `$PDK` is not set. Every `lode-sizer` command takes it from there or from `--pdk` and `--pdk-root`, and stops with an error naming the kits it found if the kit is missing.
+It ends with a short list of what it built and where. `make test` also runs the sizing check, then pytest and the sign-off side by side, with the sign-off log (build/signoff.log) printed after pytest so that its verdict is the last line. The kit is `$PDK` under `$PDK_ROOT`, and sky130A when `$PDK` is not set. Every `lode-sizer` command takes it from there or from `--pdk` and `--pdk-root`, and stops with an error naming the kits it found if the kit is missing.
 
 After `make`, the tool runs as `build/venv/bin/lode-sizer` (for example `build/venv/bin/lode-sizer --version`, or `build/venv/bin/lode-sizer size ctle --help`), or as plain `lode-sizer` after `. build/venv/bin/activate`. The install is editable, so it runs the code of this checkout. Run it from the root of the repository, because its default paths (designs/ctle.toml, build/gmid, sizing/) are relative to it.
 
