@@ -5,7 +5,7 @@ The top cell `ctle` holds the core `ctle_core` (Equalizer core, hand calculation
 | Pin | Direction | Use |
 |---|---|---|
 | VDD, VSS | supply | 1.62 V to 1.98 V, ground and substrate |
-| INP, INN | input | common mode VDD - 0.40 V |
+| INP, INN | input | common mode VDD - 0.40 V, driven through 100 ohm per side in every bench. A source of higher impedance lowers the bandwidth at minimum boost. |
 | OUTP, OUTN | output | common mode VDD - 0.40 V at tt, 100 fF load each |
 | VC | input | boost, 0 for the least and VDD for the most |
 | VG | input | gain, 0 for the least and VDD for the most |
@@ -69,7 +69,7 @@ The top quarter to third of the VG range sits within 0.1 dB of the highest gain,
 
 ## Results
 
-The figures below are from `signoff run signoff/ctle.toml -v` at commit 4653cfb, on the extracted top cell (capacitance only) at the three corners, and at -40, 27 and 125 C where the row asks for them. VC and VG run at 0, VDD/2 and VDD in every bench. The verdict was SIGNOFF OPEN, with drc, lvs, pex, lock, spec and faults passing, and only the top cell's LEF view open. The rows that the bias issue measured gave the same figures as at commit 5146737.
+The figures below are from `signoff run signoff/ctle.toml -v` at commit 4653cfb, on the extracted top cell (capacitance only) with the inputs driven through 100 ohm per side and 100 fF on each output, at the three corners, and at -40, 27 and 125 C where the row asks for them. VC and VG run at 0, VDD/2 and VDD in every bench. The verdict was SIGNOFF OPEN, with drc, lvs, pex, lock, spec and faults passing, and only the top cell's LEF view open. The rows that the bias issue measured gave the same figures as at commit 5146737.
 
 | Row | Limit | tt | ss_hot_lowv | ff_cold_highv |
 |---|---|---|---|---|
